@@ -18,7 +18,7 @@ xdrv vdd vss phi1 phi1e phi2 phi2b phi2e samp step rstc calm force fval q
 + xcm xcmb bin binb bcm bcmb cfo cfob cso csob cstx cstxb cstc cstcb rp rpb rn rnb selra_swdrv
 xmdac vdd vss vinp vinn vcm vrefp vrefn outp outn vbn vbnc vbp vbpc vbref
 + xcm xcmb bin binb bcm bcmb cfo cfob cso csob cstx cstxb cstc cstcb rp rpb rn rnb
-+ phi1 phi1b phi2 phi2b selra_mdac
++ phi1 phi1b phi2 phi2b outp outn selra_mdac
 xcomp vdd vss outp outn strobe vbcmp q qb selra_comp
 * Reference decoupling: each reference carries the switched Cs (250 fF a side) at every phi2; 2 x 1.8 pF of
 * MIM (30 x 30 um units) keeps the kick under about 25 mV and lets the 50 ohm source restore it in ns

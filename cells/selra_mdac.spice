@@ -14,9 +14,12 @@
 *   cfo  Cf bottom to the output                    cso  Cs bottom to the output
 *   cstx Cs top to X                                cstc Cs top to vcm
 *   rp   Cs bottom to the reference of D = +1        rn   Cs bottom to the reference of D = -1
+* fbp, fbn: the feedback side of the output nets (switches, CMFB sense). selra_adc joins them to outp/outn;
+* they are apart so that the loop bench (mdac_loop) can open the differential and common-mode loops at the
+* OTA output, where both loops pass, with the comparator's load left on the OTA side.
 .subckt selra_mdac vdd vss vinp vinn vcm vrefp vrefn outp outn vbn vbnc vbp vbpc vbref
 + xcm xcmb bin binb bcm bcmb cfo cfob cso csob cstx cstxb cstc cstcb rp rpb rn rnb
-+ phi1 phi1b phi2 phi2b
++ phi1 phi1b phi2 phi2b fbp fbn
 .include selra_ota.spice
 .include selra_cmfb.spice
 .include selra_tg.spice
@@ -24,7 +27,7 @@
 
 * Amplifier and its common-mode loop
 xota vdd vss xn xp outp outn cmfb vbn vbnc vbp vbpc selra_ota
-xcmfb vdd vss outp outn vcm vbref cmfb phi1 phi1b phi2 phi2b selra_cmfb
+xcmfb vdd vss fbp fbn vcm vbref cmfb phi1 phi1b phi2 phi2b selra_cmfb
 
 * Capacitor array: Cf between X and cfb, Cs between cst and csb, per side
 xcap xp cfbp cstp csbp xn cfbn cstn csbn selra_caps
@@ -33,10 +36,10 @@ xcap xp cfbp cstp csbp xn cfbn cstn csbn selra_caps
 xsxcmp xp vcm xcm xcmb vdd vss selra_tg wn=1 wp=2
 xsxcmn xn vcm xcm xcmb vdd vss selra_tg wn=1 wp=2
 * Output reset to vcm: shares the X reset timing; it clears Cf (and Cs through cso) in cycle 15
-xsorsp outp vcm xcm xcmb vdd vss selra_tg wn=1 wp=2
-xsorsn outn vcm xcm xcmb vdd vss selra_tg wn=1 wp=2
-* Input sampling onto both bottom plates: 1 kohm source plus about 0.6 kohm switch into 275 fF settles in
-* about 0.5 ns; wn = 2 keeps its signal-dependent resistance a small part of the source's
+xsorsp fbp vcm xcm xcmb vdd vss selra_tg wn=1 wp=2
+xsorsn fbn vcm xcm xcmb vdd vss selra_tg wn=1 wp=2
+* Input sampling onto both bottom plates: 1 kohm source plus the switch (2.0 kohm worst over 0.5..1.2 V at tt,
+* 4.1 kohm at ss_cold, bench tg_ron) into 275 fF: a time constant of 1.4 ns at worst in a 110 ns phase
 xsbincp csbp vinp bin binb vdd vss selra_tg wn=2 wp=4
 xsbinfp cfbp vinp bin binb vdd vss selra_tg wn=2 wp=4
 xsbincn csbn vinn bin binb vdd vss selra_tg wn=2 wp=4
@@ -46,22 +49,22 @@ xsbcmcp csbp vcm bcm bcmb vdd vss selra_tg wn=1 wp=2
 xsbcmfp cfbp vcm bcm bcmb vdd vss selra_tg wn=1 wp=2
 xsbcmcn csbn vcm bcm bcmb vdd vss selra_tg wn=1 wp=2
 xsbcmfn cfbn vcm bcm bcmb vdd vss selra_tg wn=1 wp=2
-* Cf bottom to the output: inside the loop, in series with Cf: 2/4 um gives about 0.6 kohm, a zero near
-* 1 GHz with 300 fF, far above the loop's crossover
-xscfop cfbp outp cfo cfob vdd vss selra_tg wn=2 wp=4
-xscfon cfbn outn cfo cfob vdd vss selra_tg wn=2 wp=4
+* Cf bottom to the output: inside the loop, in series with Cf: 2/4 um gives 1.7 to 2.0 kohm at tt (tg_ron),
+* a zero near 270 MHz with 300 fF, several times the loop's crossover
+xscfop cfbp fbp cfo cfob vdd vss selra_tg wn=2 wp=4
+xscfon cfbn fbn cfo cfob vdd vss selra_tg wn=2 wp=4
 * Cs bottom to the output (transfer, tracking): same size and reason
-xscsop csbp outp cso csob vdd vss selra_tg wn=2 wp=4
-xscson csbn outn cso csob vdd vss selra_tg wn=2 wp=4
+xscsop csbp fbp cso csob vdd vss selra_tg wn=2 wp=4
+xscson csbn fbn cso csob vdd vss selra_tg wn=2 wp=4
 * Cs top to X: in the loop in the amplify state; design review R3 limits it to 9 kohm at ss_cold. 2/4 um of
-* low-Vt devices is below 2 kohm there; larger would add junction capacitance to X
+* low-Vt devices gives 4.1 kohm there (tg_ron, 0.70..1.00 V); larger would add junction capacitance to X
 xscstxp cstp xp cstx cstxb vdd vss selra_tg wn=2 wp=4
 xscstxn cstn xn cstx cstxb vdd vss selra_tg wn=2 wp=4
 * Cs top to vcm while Cs tracks the output
 xscstcp cstp vcm cstc cstcb vdd vss selra_tg wn=1 wp=2
 xscstcn cstn vcm cstc cstcb vdd vss selra_tg wn=1 wp=2
 * Reference switches: D = +1 puts side p on vrefp and side n on vrefn. The 50 ohm bench reference plus the
-* IP's decoupling settles well inside a phase; wn = 2 / wp = 4 against 250 fF is a 0.2 ns time constant
+* IP's decoupling settles well inside a phase; wn = 2 / wp = 4 (1.8 kohm at tt) against 250 fF is 0.5 ns
 xsrpp csbp vrefp rp rpb vdd vss selra_tg wn=2 wp=4
 xsrpn csbn vrefn rp rpb vdd vss selra_tg wn=2 wp=4
 xsrnp csbp vrefn rn rnb vdd vss selra_tg wn=2 wp=4
@@ -71,8 +74,10 @@ xsrnn csbn vrefp rn rnb vdd vss selra_tg wn=2 wp=4
 * the CMFB, 10 fF; bottom-plate nets 4 fF
 cwxp xp vss 3f
 cwxn xn vss 3f
-cwop outp vss 10f
-cwon outn vss 10f
+cwop outp vss 5f
+cwon outn vss 5f
+cwfbp fbp vss 5f
+cwfbn fbn vss 5f
 cwcsbp csbp vss 4f
 cwcsbn csbn vss 4f
 cwcfbp cfbp vss 4f
