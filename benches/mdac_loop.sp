@@ -1,0 +1,343 @@
+* mdac_loop: loop gain of selra_mdac in every closed-loop state, differential and common mode (design
+* review R2): transfer (cycle 0 phi2, Cs and Cf in feedback, F = 0.85), hold (step phi1, Cf alone, Cs tracking
+* on the output), amplify (step phi2, Cs on a reference) and reset (cycle 15: X and outputs to vcm).
+* The switches are held in each state by DC gate levels (kit-cell drivers leave them at the rails); the CMFB's
+* switches are held in the phase of that state. The loops are opened at the OTA output, between the MDAC's
+* outp/outn (OTA side, loaded by the real comparator) and fbp/fbn (feedback side: switches, Cf, Cs, CMFB
+* sense), where both the differential and the common-mode loop pass. Middlebrook's double injection: a series
+* voltage (vpp, vpn) and a shunt current (ipp, ipn) at the break, both sides in anti-phase (dm) or in phase
+* (cm); benches/loop_pm.tcl (post) combines them and prints each state's margin, pm_deg and cm_pm_deg.
+* Operating point: in a held state X and the CMFB node have only capacitors to them. For the operating point
+* alone, 10 Gohm from each feedback net to its X (a DC copy of Cf; its impedance is 20x that of Cf at 1 kHz)
+* and from the CMFB node to a bench source, which a bisection sets so that the output common mode is vcm
+* (what the switched CMFB does over many phases). Bias from selra_bias; references through 50 ohm.
+
+.param on_xcm=0
+.param on_bin=0
+.param on_bcm=0
+.param on_cfo=0
+.param on_cso=0
+.param on_cstx=0
+.param on_cstc=0
+.param on_rp=0
+.param on_rn=0
+.param on_phi1=0 on_phi2=0
+
+vsup vdd 0 {vdd}
+vcms vcmsrc 0 0.85
+rcms vcmsrc vcm 50
+vrps vrpsrc 0 1.20
+rrps vrpsrc vrefp 50
+vrns vrnsrc 0 0.50
+rrns vrnsrc vrefn 50
+* inputs at vcm through the 1 kohm column source (input switches are open in every state here)
+rinp vcm vinp 1k
+rinn vcm vinn 1k
+xbias vdd 0 0 vbn vbnc vbp vbpc vbref vbcmp selra_bias
+* switch gates and CMFB phases, held
+
+vgxcm xcm 0 {on_xcm*vdd}
+vgxcmb xcmb 0 {(1-on_xcm)*vdd}
+vgbin bin 0 {on_bin*vdd}
+vgbinb binb 0 {(1-on_bin)*vdd}
+vgbcm bcm 0 {on_bcm*vdd}
+vgbcmb bcmb 0 {(1-on_bcm)*vdd}
+vgcfo cfo 0 {on_cfo*vdd}
+vgcfob cfob 0 {(1-on_cfo)*vdd}
+vgcso cso 0 {on_cso*vdd}
+vgcsob csob 0 {(1-on_cso)*vdd}
+vgcstx cstx 0 {on_cstx*vdd}
+vgcstxb cstxb 0 {(1-on_cstx)*vdd}
+vgcstc cstc 0 {on_cstc*vdd}
+vgcstcb cstcb 0 {(1-on_cstc)*vdd}
+vgrp rp 0 {on_rp*vdd}
+vgrpb rpb 0 {(1-on_rp)*vdd}
+vgrn rn 0 {on_rn*vdd}
+vgrnb rnb 0 {(1-on_rn)*vdd}
+vgphi1 phi1 0 {on_phi1*vdd}
+vgphi1b phi1b 0 {(1-on_phi1)*vdd}
+vgphi2 phi2 0 {on_phi2*vdd}
+vgphi2b phi2b 0 {(1-on_phi2)*vdd}
+
+xmdac vdd 0 vinp vinn vcm vrefp vrefn outp outn vbn vbnc vbp vbpc vbref
++ xcm xcmb bin binb bcm bcmb cfo cfob cso csob cstx cstxb cstc cstcb rp rpb rn rnb
++ phi1 phi1b phi2 phi2b fbp fbn selra_mdac
+* the comparator loads the OTA outputs (held in reset: strobe low through its driver's resistance)
+rstb strb 0 1k
+xcomp vdd 0 outp outn strb vbcmp q qb selra_comp
+* break and injection
+vpp fbp outp dc 0 ac 0
+vpn fbn outn dc 0 ac 0
+ipp 0 outp dc 0 ac 0
+ipn 0 outn dc 0 ac 0
+* operating-point aids (see the header)
+rdcp fbp xmdac.xp 10g
+rdcn fbn xmdac.xn 10g
+vcmfb vcmfbsrc 0 0.6
+rdccm vcmfbsrc xmdac.cmfb 10g
+
+.control
+set num_threads=1
+
+* ---- state transfer: cso, cfo, cstx on; CMFB in phi2 ----
+alterparam on_xcm = 0
+alterparam on_bin = 0
+alterparam on_bcm = 0
+alterparam on_cfo = 1
+alterparam on_cso = 1
+alterparam on_cstx = 1
+alterparam on_cstc = 0
+alterparam on_rp = 0
+alterparam on_rn = 0
+alterparam on_phi1 = 0
+alterparam on_phi2 = 1
+reset
+set lo = 0.2
+set hi = 1.4
+repeat 22
+  let tmp = ($lo + $hi) / 2
+  set mid = "$&tmp"
+  alter vcmfb = $mid
+  op
+  let cmv = (v(outp) + v(outn)) / 2
+  if cmv > 0.85
+    set lo = "$mid"
+  else
+    set hi = "$mid"
+  end
+end
+echo "cmfb_op_transfer = $mid"
+alter @vpp[acmag] = 1
+alter @vpn[acmag] = 1
+alter @vpn[acphase] = 180
+alter @ipp[acmag] = 0
+alter @ipn[acmag] = 0
+ac dec 20 1k 10g
+set pv = $curplot
+alter @vpp[acmag] = 0
+alter @vpn[acmag] = 0
+alter @ipp[acmag] = 1
+alter @ipn[acmag] = 1
+alter @ipn[acphase] = 180
+ac dec 20 1k 10g
+set pq = $curplot
+let tv = -({$pv}.v(outp) - {$pv}.v(outn)) / ({$pv}.v(fbp) - {$pv}.v(fbn))
+let iy = -({$pq}.vpp#branch - {$pq}.vpn#branch) / 2
+let ti = (1 - iy) / iy
+wrdata loop_transfer_dm.txt tv ti
+alter @vpp[acmag] = 1
+alter @vpn[acmag] = 1
+alter @vpn[acphase] = 0
+alter @ipp[acmag] = 0
+alter @ipn[acmag] = 0
+ac dec 20 1k 10g
+set pv = $curplot
+alter @vpp[acmag] = 0
+alter @vpn[acmag] = 0
+alter @ipp[acmag] = 1
+alter @ipn[acmag] = 1
+alter @ipn[acphase] = 0
+ac dec 20 1k 10g
+set pq = $curplot
+let tv = -({$pv}.v(outp) + {$pv}.v(outn)) / ({$pv}.v(fbp) + {$pv}.v(fbn))
+let iy = -({$pq}.vpp#branch + {$pq}.vpn#branch) / 2
+let ti = (1 - iy) / iy
+wrdata loop_transfer_cm.txt tv ti
+
+* ---- state hold: cfo, cso, cstc on; CMFB in phi1 ----
+alterparam on_xcm = 0
+alterparam on_bin = 0
+alterparam on_bcm = 0
+alterparam on_cfo = 1
+alterparam on_cso = 1
+alterparam on_cstx = 0
+alterparam on_cstc = 1
+alterparam on_rp = 0
+alterparam on_rn = 0
+alterparam on_phi1 = 1
+alterparam on_phi2 = 0
+reset
+set lo = 0.2
+set hi = 1.4
+repeat 22
+  let tmp = ($lo + $hi) / 2
+  set mid = "$&tmp"
+  alter vcmfb = $mid
+  op
+  let cmv = (v(outp) + v(outn)) / 2
+  if cmv > 0.85
+    set lo = "$mid"
+  else
+    set hi = "$mid"
+  end
+end
+echo "cmfb_op_hold = $mid"
+alter @vpp[acmag] = 1
+alter @vpn[acmag] = 1
+alter @vpn[acphase] = 180
+alter @ipp[acmag] = 0
+alter @ipn[acmag] = 0
+ac dec 20 1k 10g
+set pv = $curplot
+alter @vpp[acmag] = 0
+alter @vpn[acmag] = 0
+alter @ipp[acmag] = 1
+alter @ipn[acmag] = 1
+alter @ipn[acphase] = 180
+ac dec 20 1k 10g
+set pq = $curplot
+let tv = -({$pv}.v(outp) - {$pv}.v(outn)) / ({$pv}.v(fbp) - {$pv}.v(fbn))
+let iy = -({$pq}.vpp#branch - {$pq}.vpn#branch) / 2
+let ti = (1 - iy) / iy
+wrdata loop_hold_dm.txt tv ti
+alter @vpp[acmag] = 1
+alter @vpn[acmag] = 1
+alter @vpn[acphase] = 0
+alter @ipp[acmag] = 0
+alter @ipn[acmag] = 0
+ac dec 20 1k 10g
+set pv = $curplot
+alter @vpp[acmag] = 0
+alter @vpn[acmag] = 0
+alter @ipp[acmag] = 1
+alter @ipn[acmag] = 1
+alter @ipn[acphase] = 0
+ac dec 20 1k 10g
+set pq = $curplot
+let tv = -({$pv}.v(outp) + {$pv}.v(outn)) / ({$pv}.v(fbp) + {$pv}.v(fbn))
+let iy = -({$pq}.vpp#branch + {$pq}.vpn#branch) / 2
+let ti = (1 - iy) / iy
+wrdata loop_hold_cm.txt tv ti
+
+* ---- state amplify: cfo, cstx, rp on; CMFB in phi2 ----
+alterparam on_xcm = 0
+alterparam on_bin = 0
+alterparam on_bcm = 0
+alterparam on_cfo = 1
+alterparam on_cso = 0
+alterparam on_cstx = 1
+alterparam on_cstc = 0
+alterparam on_rp = 1
+alterparam on_rn = 0
+alterparam on_phi1 = 0
+alterparam on_phi2 = 1
+reset
+set lo = 0.2
+set hi = 1.4
+repeat 22
+  let tmp = ($lo + $hi) / 2
+  set mid = "$&tmp"
+  alter vcmfb = $mid
+  op
+  let cmv = (v(outp) + v(outn)) / 2
+  if cmv > 0.85
+    set lo = "$mid"
+  else
+    set hi = "$mid"
+  end
+end
+echo "cmfb_op_amplify = $mid"
+alter @vpp[acmag] = 1
+alter @vpn[acmag] = 1
+alter @vpn[acphase] = 180
+alter @ipp[acmag] = 0
+alter @ipn[acmag] = 0
+ac dec 20 1k 10g
+set pv = $curplot
+alter @vpp[acmag] = 0
+alter @vpn[acmag] = 0
+alter @ipp[acmag] = 1
+alter @ipn[acmag] = 1
+alter @ipn[acphase] = 180
+ac dec 20 1k 10g
+set pq = $curplot
+let tv = -({$pv}.v(outp) - {$pv}.v(outn)) / ({$pv}.v(fbp) - {$pv}.v(fbn))
+let iy = -({$pq}.vpp#branch - {$pq}.vpn#branch) / 2
+let ti = (1 - iy) / iy
+wrdata loop_amplify_dm.txt tv ti
+alter @vpp[acmag] = 1
+alter @vpn[acmag] = 1
+alter @vpn[acphase] = 0
+alter @ipp[acmag] = 0
+alter @ipn[acmag] = 0
+ac dec 20 1k 10g
+set pv = $curplot
+alter @vpp[acmag] = 0
+alter @vpn[acmag] = 0
+alter @ipp[acmag] = 1
+alter @ipn[acmag] = 1
+alter @ipn[acphase] = 0
+ac dec 20 1k 10g
+set pq = $curplot
+let tv = -({$pv}.v(outp) + {$pv}.v(outn)) / ({$pv}.v(fbp) + {$pv}.v(fbn))
+let iy = -({$pq}.vpp#branch + {$pq}.vpn#branch) / 2
+let ti = (1 - iy) / iy
+wrdata loop_amplify_cm.txt tv ti
+
+* ---- state reset: xcm, cfo, cso, cstx on; CMFB in phi1 ----
+alterparam on_xcm = 1
+alterparam on_bin = 0
+alterparam on_bcm = 0
+alterparam on_cfo = 1
+alterparam on_cso = 1
+alterparam on_cstx = 1
+alterparam on_cstc = 0
+alterparam on_rp = 0
+alterparam on_rn = 0
+alterparam on_phi1 = 1
+alterparam on_phi2 = 0
+reset
+set lo = 0.2
+set hi = 1.4
+repeat 22
+  let tmp = ($lo + $hi) / 2
+  set mid = "$&tmp"
+  alter vcmfb = $mid
+  op
+  let cmv = (v(outp) + v(outn)) / 2
+  if cmv > 0.85
+    set lo = "$mid"
+  else
+    set hi = "$mid"
+  end
+end
+echo "cmfb_op_reset = $mid"
+alter @vpp[acmag] = 1
+alter @vpn[acmag] = 1
+alter @vpn[acphase] = 180
+alter @ipp[acmag] = 0
+alter @ipn[acmag] = 0
+ac dec 20 1k 10g
+set pv = $curplot
+alter @vpp[acmag] = 0
+alter @vpn[acmag] = 0
+alter @ipp[acmag] = 1
+alter @ipn[acmag] = 1
+alter @ipn[acphase] = 180
+ac dec 20 1k 10g
+set pq = $curplot
+let tv = -({$pv}.v(outp) - {$pv}.v(outn)) / ({$pv}.v(fbp) - {$pv}.v(fbn))
+let iy = -({$pq}.vpp#branch - {$pq}.vpn#branch) / 2
+let ti = (1 - iy) / iy
+wrdata loop_reset_dm.txt tv ti
+alter @vpp[acmag] = 1
+alter @vpn[acmag] = 1
+alter @vpn[acphase] = 0
+alter @ipp[acmag] = 0
+alter @ipn[acmag] = 0
+ac dec 20 1k 10g
+set pv = $curplot
+alter @vpp[acmag] = 0
+alter @vpn[acmag] = 0
+alter @ipp[acmag] = 1
+alter @ipn[acmag] = 1
+alter @ipn[acphase] = 0
+ac dec 20 1k 10g
+set pq = $curplot
+let tv = -({$pv}.v(outp) + {$pv}.v(outn)) / ({$pv}.v(fbp) + {$pv}.v(fbn))
+let iy = -({$pq}.vpp#branch + {$pq}.vpn#branch) / 2
+let ti = (1 - iy) / iy
+wrdata loop_reset_cm.txt tv ti
+
+.endc
+.end
