@@ -1,0 +1,78 @@
+* selra_clkgen: non-overlapping two-phase clock generator with early phases and the comparator strobe.
+* Ports: vdd vss clk run phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb strobe strobeb
+* Timing (the cycle starts at clk rising):
+*   a  = clk AND (clk delayed by an RC of res_high_po and MIM): rises Td after clk rises, falls with clk.
+*   phi1e = a AND run1 AND NOT fb2;   phi2e = NOT a AND run2 AND NOT fb1
+*   phi1, phi2 (late) = phi1e, phi2e delayed by an RC of about 1.6 ns (phiXe falls 1.2 to 2.3 ns first).
+*   fb1, fb2 = phi1, phi2 delayed by an RC of about 2.7 ns: a phase starts only that long after the late
+*   version of the other phase has fallen (the non-overlap gap).
+*   strobe = clk AND run2: the comparator decides at clk rising, Td before phi2 ends (R8).
+* run is latched twice so that phases start and stop only at whole phases, whichever clk edge the
+* controller changes it after: run1 (transparent while clk high) gates phi1, run2 (transparent while
+* clk low) gates phi2 and the strobe, so the strobe at a clk rise always pairs with the phi2 that ends
+* in that clk-high phase. With run low all phases and the strobe are low and the complements high.
+* Delays come from RC products of kit passives (res_high_po +-12.5 %, MIM +-11 % at the corners) read by
+* kit gates; over the corners the RC moves by a factor 1.6 and the gate thresholds add about 1.2: Td (clk
+* rise to phi2 fall) runs from about 12 ns (ff, cold) to 23 ns (ss, cold), the gap from 2.7 to 5.4 ns.
+* 16 kit cells. Each output is an inv_1 output sized for about 30 fF plus a kit inverter of load.
+
+.subckt selra_clkgen vdd vss clk run phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb strobe strobeb
+
+* ---- phase request a: clk with its rising edge delayed by Td ----
+x1 clk vss vss vdd vdd ckb sky130_fd_sc_hd__inv_1
+* Td: about 71 kohm (0.35 um wide, 222 squares) into about 208 fF (10 x 10 um MIM): RC about 15 ns, read
+* by the NOR2's series PMOS well below vdd/2, so phi2e falls about 14.6 ns after clk rises at tt (11 ns
+* at ff, cold); fully recharged within the 125 ns clk-low phase
+xrd ckb nrc vss sky130_fd_pr__res_high_po w=0.35 l=72
+xcd nrc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+x2 ckb nrc vss vss vdd vdd a sky130_fd_sc_hd__nor2_1
+
+* ---- run latches ----
+x3 run clk vss vss vdd vdd run1 r1b sky130_fd_sc_hd__dlxbp_1
+x4 run clk vss vss vdd vdd run2 r2b sky130_fd_sc_hd__dlxbn_1
+
+* ---- phase 1 ----
+* p1 = NOT fb2 AND NOT r1b AND a
+x5 fb2 r1b a vss vss vdd vdd p1 sky130_fd_sc_hd__nor3b_1
+x6 p1 vss vss vdd vdd phi1eb sky130_fd_sc_hd__inv_1
+x7 phi1eb vss vss vdd vdd phi1e sky130_fd_sc_hd__inv_1
+* early-to-late delay: about 30 kohm (93 squares) into about 54 fF (5 x 5 um MIM): RC about 1.6 ns,
+* read near vdd/2 by the next inverter: phi1e falls 1.7 ns before phi1 at tt
+xre1 phi1eb n1l vss sky130_fd_pr__res_high_po w=0.35 l=30
+xce1 n1l vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+x8 n1l vss vss vdd vdd phi1 sky130_fd_sc_hd__inv_1
+x9 phi1 vss vss vdd vdd phi1b sky130_fd_sc_hd__inv_1
+* gap: about 50 kohm (154 squares) into about 54 fF: RC about 2.7 ns, read well below vdd/2 by the
+* other phase's NOR3 series PMOS: 3.6 ns at tt, at least 2.7 ns at ff, cold
+xrg1 phi1 fb1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xcg1 fb1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* ---- phase 2 ----
+* p2 = NOT a AND NOT r2b AND NOT fb1
+x10 a r2b fb1 vss vss vdd vdd p2 sky130_fd_sc_hd__nor3_1
+x11 p2 vss vss vdd vdd phi2eb sky130_fd_sc_hd__inv_1
+x12 phi2eb vss vss vdd vdd phi2e sky130_fd_sc_hd__inv_1
+xre2 phi2eb n2l vss sky130_fd_pr__res_high_po w=0.35 l=30
+xce2 n2l vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+x13 n2l vss vss vdd vdd phi2 sky130_fd_sc_hd__inv_1
+x14 phi2 vss vss vdd vdd phi2b sky130_fd_sc_hd__inv_1
+xrg2 phi2 fb2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xcg2 fb2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* ---- strobe = clk AND run2 ----
+x15 clk run2 vss vss vdd vdd strobeb sky130_fd_sc_hd__nand2_1
+x16 strobeb vss vss vdd vdd strobe sky130_fd_sc_hd__inv_1
+
+* ---- estimated wire loads ----
+cw1 ckb vss 1f   $ estimated wire load
+cw2 a vss 2f   $ estimated wire load (a feeds both phase gates)
+cw3 r1b vss 1f   $ estimated wire load
+cw4 r2b vss 1f   $ estimated wire load
+cw5 run2 vss 1f   $ estimated wire load
+cw6 p1 vss 0.5f   $ estimated wire load
+cw7 p2 vss 0.5f   $ estimated wire load
+cw8 fb1 vss 1f   $ estimated wire load (feedback across the cell)
+cw9 fb2 vss 1f   $ estimated wire load (feedback across the cell)
+cw10 clk vss 2f   $ estimated wire load
+
+.ends selra_clkgen
