@@ -1,0 +1,112 @@
+// Acceptance of an estimate by the controller: beta counts only with a bracket and 1.70 <= beta <= 1.95,
+// and is accepted when two successive estimates count and agree within 2^-12 (16 / 2^16); otherwise
+// the estimation repeats, and after five cal_err rises with the designed beta. The residue model's
+// gain is changed between estimations; each scenario starts with a cal request:
+//   1. gains 1.810, 1.812, 1.812: the second estimate is higher than the first by more than 2^-12,
+//      so it is not accepted; the third agrees with the second and is accepted (3 estimations)
+//   2. gains 1.812, 1.810, 1.810: the same with the second estimate lower (3 estimations)
+//   3. gain 1.690 (below 1.70): five estimations, cal_err, designed beta
+//   4. gain 1.960 (above 1.95): five estimations, cal_err, designed beta
+//   5. gain 1.705 and 6. gain 1.945 (inside): accepted after 2 estimations, cal_err low again
+// For every scenario the bench also applies the rule itself to the estimates it saw and compares.
+`timescale 1ns / 1ps
+
+module tb_accept;
+    `include "selra_tb_util.svh"
+
+    logic clk = 1'b0, rst_n = 1'b0, cal = 1'b0;
+    always #125 clk = ~clk;
+
+    wire run, samp, step, rstc, calm, frc, fval, ovr, valid, ready, cal_err, busy, q;
+    wire [11:0] value;
+    wire [9:0]  code;
+    wire [16:0] beta;
+    real vin = 0.0;
+
+    selra_ctrl c (
+        .clk(clk), .rst_n(rst_n), .cal(cal), .conv(1'b1), .q(q),
+        .run(run), .samp(samp), .step(step), .rstc(rstc), .calm(calm), .force_d1(frc),
+        .fval(fval), .value(value), .code(code), .ovr(ovr), .valid(valid), .beta(beta),
+        .ready(ready), .cal_err(cal_err), .busy(busy));
+    selra_resmodel #(.BETA(1.81), .OFFSET(0.013)) mdl (
+        .clk(clk), .run(run), .samp(samp), .step(step), .rstc(rstc), .calm(calm),
+        .force_d1(frc), .fval(fval), .vin(vin), .inv_force(1'b0), .q(q));
+
+    // gains of the estimations of the scenario under way
+    real    gains [0:4];
+    integer k = 0;                     // estimations seen in this scenario
+    integer eb [0:4];                  // estimates (beta * 2^16), -1 when no bracket
+    always @(posedge clk) if (c.est_done === 1'b1) begin
+        eb[k] = c.est_found ? c.est_beta : -1;
+        $display("  est %0d: gain %.4f -> beta %.6f found %0d ok %0d", k + 1, gains[k],
+                 $itor(c.est_beta) / 65536.0, c.est_found, c.est_ok);
+        k = k + 1;
+        if (k < 5) mdl.gain = gains[k];
+    end
+
+    // The rule applied to the estimates seen: returns the number of estimations and the result.
+    task automatic rule(output integer n, output integer b, output bit err);
+        bit ok_prev, ok;
+        integer d;
+        ok_prev = 0;
+        n = 5; b = 120149; err = 1;
+        for (int i = 0; i < 5; i++) begin
+            ok = (eb[i] >= 111412) && (eb[i] <= 127795);
+            d = (i > 0) ? eb[i] - eb[i-1] : 0;
+            if (d < 0) d = -d;
+            if (i > 0 && ok && ok_prev && d <= 16) begin
+                n = i + 1; b = eb[i]; err = 0;
+                return;
+            end
+            ok_prev = ok;
+        end
+    endtask
+
+    task automatic scenario(input string name, input real g0, input real g1, input real g2,
+                            input integer n_want, input bit err_want, output integer d12);
+        integer t, n_rule, b_rule;
+        bit     err_rule;
+        gains[0] = g0; gains[1] = g1; gains[2] = g2; gains[3] = g2; gains[4] = g2;
+        for (int i = 0; i < 5; i++) eb[i] = -2;
+        k = 0;
+        mdl.gain = g0;
+        $display("%s", name);
+        @(negedge clk) cal = 1'b1;
+        @(negedge clk) cal = 1'b0;
+        t = 0;
+        do begin
+            @(posedge clk);
+            t = t + 1;
+        end while (!(ready === 1'b1 && busy === 1'b0 && t > 20) && t < 20000);
+        rule(n_rule, b_rule, err_rule);
+        d12 = eb[1] - eb[0];
+        $display("  controller: %0d estimations, beta %.6f, cal_err %b; rule: %0d, %.6f, %b",
+                 k, $itor(beta) / 65536.0, cal_err, n_rule, $itor(b_rule) / 65536.0, err_rule);
+        check(k == n_rule && beta == 17'(b_rule) && cal_err === err_rule && ready === 1'b1,
+              $sformatf("%s: controller follows the rule", name));
+        check(k == n_want && cal_err === err_want,
+              $sformatf("%s: %0d estimations, cal_err %0b", name, n_want, err_want));
+    endtask
+
+    integer d12;
+    initial begin
+        repeat (2) @(posedge clk);
+        @(negedge clk) rst_n = 1'b1;
+        // the start-up estimation at 1.81
+        gains[0] = 1.81; gains[1] = 1.81;
+        while (!(ready === 1'b1 && busy === 1'b0)) @(posedge clk);
+        k = 0;
+
+        scenario("1. gains 1.810, 1.812, 1.812", 1.810, 1.812, 1.812, 3, 1'b0, d12);
+        check(d12 > 16, $sformatf("1: second estimate above the first by more than 16 (%0d)", d12));
+        scenario("2. gains 1.812, 1.810, 1.810", 1.812, 1.810, 1.810, 3, 1'b0, d12);
+        check(d12 < -16, $sformatf("2: second estimate below the first by more than 16 (%0d)", d12));
+        scenario("3. gain 1.690", 1.690, 1.690, 1.690, 5, 1'b1, d12);
+        check(beta == 17'd120149, "3: designed beta in use");
+        scenario("4. gain 1.960", 1.960, 1.960, 1.960, 5, 1'b1, d12);
+        check(beta == 17'd120149, "4: designed beta in use");
+        scenario("5. gain 1.705", 1.705, 1.705, 1.705, 2, 1'b0, d12);
+        scenario("6. gain 1.945", 1.945, 1.945, 1.945, 2, 1'b0, d12);
+        finish_bench("tb_accept");
+    end
+endmodule

@@ -1,0 +1,129 @@
+// extra-sources: benches/conv_ctrl.sv
+//
+// Standalone run of benches/conv_ctrl.sv, the top that ngspice's d_cosim runs for the conv deck.
+// This driver plays the deck: it toggles clk at 4 MHz through din[3], holds rst_n (din[2]) low over
+// three rising edges, raises conv (din[1]) once the estimation is done, and feeds q (din[0]) from the
+// residue model (stage 1.81, comparator offset
+// 0.013 Vref), which reads the controls from dout in the documented bit order. After the estimation
+// it converts the eight bench levels of the conv deck scaled to Vref = 0.70 V (0, +0.68, -0.60,
+// -0.36, -0.12, +0.12, +0.36, +0.60 V). Then it reads conv_results.txt back and checks:
+// every line parses in the documented format; the conv and est lines count what the controller did;
+// the est lines count (ok 1) and agree with the beta in use; the cal lines carry calmode 1 and the
+// forced first decision (A then B); each level's line is within 1 LSB of 2048 + 2048 vin / Vref.
+`timescale 1ns / 1ps
+
+module tb_conv_ctrl;
+    `include "selra_tb_util.svh"
+
+    logic clk = 1'b0, rst_n = 1'b0, conv = 1'b0;
+    wire  q;
+    wire [6:0] dout;
+    always #125 clk = ~clk;
+
+    conv_ctrl dut (.din({clk, rst_n, conv, q}), .dout(dout));
+
+    wire run = dout[6], samp = dout[5], step = dout[4], rstc = dout[3], calm = dout[2];
+    wire force_d1 = dout[1], fval = dout[0];
+    // status is not on the d_cosim ports: read inside the controller
+    wire valid = dut.u.valid, ready = dut.u.ready, cal_err = dut.u.cal_err, busy = dut.u.busy;
+
+    real vin = 0.0;
+    selra_resmodel #(.BETA(1.81), .OFFSET(0.013)) mdl (
+        .clk(clk), .run(run), .samp(samp), .step(step), .rstc(rstc), .calm(calm),
+        .force_d1(force_d1), .fval(fval), .vin(vin), .inv_force(1'b0), .q(q));
+
+    // Count what the controller did, through its own outputs.
+    integer n_valid = 0, n_cal_ends = 0;
+    always @(posedge clk) begin
+        if (valid === 1'b1) n_valid = n_valid + 1;
+        if (dut.u.conv_end === 1'b1 && calm === 1'b1) n_cal_ends = n_cal_ends + 1;
+    end
+
+    task automatic next_results(input integer n);
+        integer t;
+        for (int k = 0; k < n; k++) begin
+            t = 0;
+            do begin
+                @(posedge clk);
+                t = t + 1;
+            end while (valid !== 1'b1 && t < 100);
+        end
+    endtask
+
+    real    lv [0:7];
+    integer line_of [0:7];
+    integer fd, r, idx, v, c, o, rd, ce, cm, n_lines, n_conv, n_est, n_bad, n_est_ok, n_cal, cal_bad;
+    integer lvl_bad, last_est_line;
+    real    bt, b_last_est, err, worst;
+    string  kind, bits, line;
+    integer cnt;
+
+    initial begin
+        lv[0] = 0.0;   lv[1] = 0.68;  lv[2] = -0.60; lv[3] = -0.36;
+        lv[4] = -0.12; lv[5] = 0.12;  lv[6] = 0.36;  lv[7] = 0.60;
+        repeat (3) @(posedge clk);
+        @(negedge clk) rst_n = 1'b1;
+        cnt = 0;
+        while (!(ready === 1'b1 && busy === 1'b0) && cnt < 20000) begin
+            @(posedge clk);
+            cnt = cnt + 1;
+        end
+        check(ready === 1'b1 && cal_err === 1'b0, "estimation accepted through the din/dout ports");
+        @(negedge clk) conv = 1'b1;
+        for (int i = 0; i < 8; i++) begin
+            vin = lv[i] / 0.70;
+            next_results(2);
+            line_of[i] = dut.n_conv - 1;         // the line of the conversion just ended
+        end
+        repeat (4) @(posedge clk);
+
+        // read the file back
+        fd = $fopen("conv_results.txt", "r");
+        check(fd != 0, "conv_results.txt exists");
+        n_lines = 0; n_conv = 0; n_est = 0; n_bad = 0; n_est_ok = 0; n_cal = 0; cal_bad = 0;
+        lvl_bad = 0; worst = 0.0; b_last_est = -1.0;
+        while (fd != 0 && !$feof(fd)) begin
+            line = "";
+            r = $fgets(line, fd);
+            if (r == 0) break;
+            n_lines = n_lines + 1;
+            r = $sscanf(line, "%s %d", kind, idx);
+            if (kind == "conv") begin
+                r = $sscanf(line, "conv %d value %d code %d ovr %d beta %f ready %d cal_err %d calmode %d bits %s",
+                            idx, v, c, o, bt, rd, ce, cm, bits);
+                if (r != 9 || idx != n_conv || bits.len() != 15) n_bad = n_bad + 1;
+                if (cm == 1) begin
+                    // A (D_1 = 1) and B (D_1 = 0) alternate
+                    if (bits[0] != ((n_cal % 2 == 0) ? 8'h31 : 8'h30)) cal_bad = cal_bad + 1;
+                    n_cal = n_cal + 1;
+                end
+                for (int i = 0; i < 8; i++) if (idx == line_of[i]) begin
+                    err = $itor(v) - (2048.0 + 2048.0 * lv[i] / 0.70);
+                    $write("level %+.2f V, error %+.2f LSB: %s", lv[i], err, line);
+                    if (absr(err) > worst) worst = absr(err);
+                    if (cm != 0 || rd != 1 || ce != 0 || absr(bt - $itor(dut.beta) / 65536.0) > 1e-6) lvl_bad = lvl_bad + 1;
+                end
+                n_conv = n_conv + 1;
+            end else if (kind == "est") begin
+                r = $sscanf(line, "est %d beta %f ok %d", idx, bt, o);
+                if (r != 3 || idx != n_est) n_bad = n_bad + 1;
+                if (o == 1) n_est_ok = n_est_ok + 1;
+                b_last_est = bt;
+                n_est = n_est + 1;
+            end else begin
+                n_bad = n_bad + 1;
+                $display("unparsed line: %s", line);
+            end
+        end
+        if (fd != 0) $fclose(fd);
+        $display("lines %0d: conv %0d (cal %0d), est %0d (ok %0d), last est beta %.6f, beta in use %.6f",
+                 n_lines, n_conv, n_cal, n_est, n_est_ok, b_last_est, $itor(dut.beta) / 65536.0);
+        check(n_lines > 0 && n_bad == 0, "every line parses in the documented format, indices in order");
+        check(n_conv == dut.n_conv && n_conv == n_valid + n_cal_ends, "one conv line per conversion");
+        check(n_cal == n_cal_ends && n_cal == 4 && cal_bad == 0, "four cal lines, calmode 1, D_1 = 1 then 0");
+        check(n_est == 2 && n_est_ok == 2 && absr(b_last_est - $itor(dut.beta) / 65536.0) < 1e-6,
+              "two est lines, both ok, the last one is the beta in use");
+        check(lvl_bad == 0 && worst <= 1.0, "eight bench levels within 1 LSB, normal mode, ready, beta in use");
+        finish_bench("tb_conv_ctrl");
+    end
+endmodule

@@ -1,0 +1,106 @@
+// Test (b): the paper's known pair (section 4 of "Experimental Implementation of Non-binary Cyclic
+// ADCs with Radix Value Estimation Algorithm") fed in the swapped slots: e(beta) falls through zero,
+// the bracket check e(1.5) < 0 < e(2.0) fails and the engine reports found = 0 with beta_est = 0
+// instead of converging to an edge. Also no codes at all (S = 0) and the S of a stuck comparator
+// ([+1, 0, ...]) must fail. Then through the whole controller, a switch driver that applies the
+// opposite of the forced value (inv_force) must end with cal_err high after five estimations, the
+// designed beta (1.8333) in use and ready high.
+`timescale 1ns / 1ps
+
+module tb_est_swapped;
+    `include "selra_tb_util.svh"
+
+    localparam int SW = 2;
+    logic clk = 1'b0, rst_n = 1'b0, start = 1'b0;
+    logic [15*SW-1:0] s = '0;
+    logic busy, done, found, w_vld, w_done;
+    logic [17:0] beta_est;
+    logic [3:0]  w_idx;
+    logic [16:0] w_val;
+
+    selra_est #(.SW(SW)) dut (
+        .clk(clk), .rst_n(rst_n), .start(start), .s(s), .wstart(1'b0), .wbeta(17'd120149),
+        .busy(busy), .done(done), .found(found), .beta_est(beta_est),
+        .w_vld(w_vld), .w_idx(w_idx), .w_val(w_val), .w_done(w_done));
+
+    // Whole controller with the residue model, forced level inverted in the model.
+    logic run, samp, step, rstc, calm, force_d1, fval, ovr, valid, ready, cal_err, cbusy, q;
+    logic [11:0] value;
+    logic [9:0]  code;
+    logic [16:0] beta;
+    real vin = 0.0;
+
+    selra_ctrl ctrl (
+        .clk(clk), .rst_n(rst_n), .cal(1'b0), .conv(1'b1), .q(q),
+        .run(run), .samp(samp), .step(step), .rstc(rstc), .calm(calm), .force_d1(force_d1),
+        .fval(fval), .value(value), .code(code), .ovr(ovr), .valid(valid), .beta(beta),
+        .ready(ready), .cal_err(cal_err), .busy(cbusy));
+
+    selra_resmodel #(.BETA(1.81), .OFFSET(0.013)) mdl (
+        .clk(clk), .run(run), .samp(samp), .step(step), .rstc(rstc), .calm(calm),
+        .force_d1(force_d1), .fval(fval), .vin(vin), .inv_force(1'b1), .q(q));
+
+    always #125 clk = ~clk;
+
+    integer n_est = 0, n_est_ok = 0;
+    always @(posedge clk) if (ctrl.est_done) begin
+        n_est = n_est + 1;
+        if (ctrl.est_ok) n_est_ok = n_est_ok + 1;
+        $display("est %0d beta %.6f found %0d ok %0d", n_est, $itor(ctrl.est_beta) / 65536.0,
+                 ctrl.est_found, ctrl.est_ok);
+    end
+
+    task automatic search(input logic [119:0] sv, output bit f, output logic [17:0] b);
+        integer c;
+        for (int n = 1; n <= 15; n++) s[n*SW-1 -: SW] = sv[n*8-1 -: 8];
+        @(posedge clk);
+        start <= 1'b1;
+        @(posedge clk);
+        start <= 1'b0;
+        c = 0;
+        while (!done && c < 1000) begin
+            @(posedge clk);
+            c = c + 1;
+        end
+        f = (done !== 1'b1) || (found !== 1'b0);   // 1: something other than a clean failure
+        b = beta_est;
+    endtask
+
+    logic [119:0] sv;
+    logic [17:0]  b;
+    bit f;
+    integer c;
+
+    initial begin
+        repeat (2) @(posedge clk);
+        rst_n = 1'b1;
+
+        sv = s_of_codes(15'b011100000000000, 15'b100010000000000);
+        $display("swapped pair: e(1.5) = %.4f  e(2.0) = %.1f", e_val(sv, 1.5), e_val(sv, 2.0));
+        search(sv, f, b);
+        check(!f, "swapped pair: search ends with found = 0");
+        check(b == 18'd0, "swapped pair: beta_est = 0, no edge returned");
+        check(e_val(sv, 1.5) > 0.0 && e_val(sv, 2.0) < 0.0, "swapped pair: e falls (bench arithmetic)");
+
+        search('0, f, b);
+        check(!f && b == 18'd0, "no codes (S = 0): found = 0");
+
+        sv = s_of_codes(15'b111111111111111, 15'b011111111111111);
+        search(sv, f, b);
+        check(!f && b == 18'd0, "stuck comparator S = [+1, 0, ...]: found = 0");
+
+        // controller run
+        c = 0;
+        while (!(ready === 1'b1 && cbusy === 1'b0) && c < 20000) begin
+            @(posedge clk);
+            c = c + 1;
+        end
+        $display("controller: ready %b busy %b cal_err %b beta %.6f after %0d clocks", ready, cbusy,
+                 cal_err, $itor(beta) / 65536.0, c);
+        check(ready === 1'b1 && cbusy === 1'b0, "controller: sequence ends");
+        check(n_est == 5 && n_est_ok == 0, "controller: five estimations, none counted");
+        check(cal_err === 1'b1, "controller: cal_err high");
+        check(beta === 17'd120149, "controller: designed beta 120149/2^16 in use");
+        finish_bench("tb_est_swapped");
+    end
+endmodule
