@@ -10,7 +10,7 @@
 * references, averaged over the eleven conversions.
 .include ../cells/selra_adc.spice
 
-.param t_conv=84u
+.param t_conv=80u
 .param tc=4u
 * level i (differential volts) is applied from t_conv + (i - 0.5) tc
 .param v0=0 v1=0.68 v2=-0.60 v3=-0.36 v4=-0.12 v5=0.12 v6=0.36 v7=0.60 v8=0.75 v9=-0.75 v10=0
@@ -70,11 +70,14 @@ ad2a [drun dsamp dstep drstc dcalm dforce dfval] [run samp step rstc calm force 
 .control
 set num_threads=1
 save vsrc vcmsrc vrpsrc vrnsrc vsup#branch vcms#branch vrps#branch vrns#branch
-tran 2n 130u 0 4n
+* t_conv and the eleven conversions of 4 us after it (keep in step with .param t_conv and tc)
+let t0 = 80e-6
+let t1 = t0 + 11 * 4e-6
+tran 2n 125u 0 4n
 let psup = -v(vsrc)*vsup#branch
 let pref = -v(vcmsrc)*vcms#branch - v(vrpsrc)*vrps#branch - v(vrnsrc)*vrns#branch
 let ptot = psup + pref
-meas tran pavg avg ptot from=84u to=128u
+meas tran pavg avg ptot from=$&t0 to=$&t1
 let pmw = pavg*1000
 echo "power_mw = $&pmw"
 .endc

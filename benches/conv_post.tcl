@@ -8,7 +8,7 @@
 # It prints no figure and exits 1 when the run cannot stand as a converter: a missing or garbled record, fewer
 # conversions than the schedule, an estimation that failed (cal_err) or never finished (ready low), or a line
 # whose slope is more than 2% from 4096 codes per 1.4 V (a dead or stuck converter gives a flat line on which
-# every level lies).
+# every level lies), or conversions that do not follow each other every 4 us (levels out of step).
 # Usage: tclsh benches/conv_post.tcl ?FILE?   (default: $SIGNOFF_DIR/conv_results.txt)
 
 namespace eval convpost {
@@ -37,13 +37,14 @@ proc convpost::parse_line {line lineno} {
     foreach {k v} [lrange $words 2 end] { dict set rec $k $v }
     if {![string is integer -strict [dict get $rec index]]} { fail "line $lineno: index is not an integer" }
     if {$kind eq "conv"} {
-        foreach k {value code ovr beta ready cal_err calmode} {
+        foreach k {value code ovr beta ready cal_err calmode t_us} {
             if {![dict exists $rec $k]} { fail "line $lineno: field '$k' missing" }
         }
         foreach k {value code ovr ready cal_err calmode} {
             if {![string is integer -strict [dict get $rec $k]]} { fail "line $lineno: '$k' is not an integer" }
         }
         if {![string is double -strict [dict get $rec beta]]} { fail "line $lineno: beta is not a number" }
+        if {![string is double -strict [dict get $rec t_us]]} { fail "line $lineno: t_us is not a number" }
         set v [dict get $rec value]
         if {$v < 0 || $v > 4095} { fail "line $lineno: value $v outside 0..4095" }
     }
@@ -101,6 +102,15 @@ proc convpost::main {path} {
     set need [llength $levels]
     if {[llength $convs] < $need} { fail "[llength $convs] conversions recorded, the schedule has $need" }
     set convs [lrange $convs 0 [expr {$need - 1}]]
+    # the deck applies level i during conversion i: the conversions must follow each other every 4 us
+    set tprev {}
+    foreach r $convs {
+        set t [dict get $r t_us]
+        if {$tprev ne {} && abs($t - $tprev - 4.0) > 0.01} {
+            fail "conversion [dict get $r index] ends [format %.3f [expr {$t - $tprev}]] us after the one before, not 4 us: levels out of step"
+        }
+        set tprev $t
+    }
     foreach r $convs {
         if {[dict get $r cal_err] != 0} { fail "conversion [dict get $r index]: cal_err is set, the estimation failed" }
         if {[dict get $r ready] != 1} { fail "conversion [dict get $r index]: ready is low" }

@@ -19,7 +19,7 @@
 // is used and cal_err is raised. After an estimation the weights are derived once by the engine and
 // loaded into the decoder (selra_dec).
 // Clocks: one estimation 32 M + 88 (forced conversions, 87 of search), then RESUME_CYCLES before the
-// next; weights 37. From reset release to ready with two agreeing estimates (M = 1, defaults): 347.
+// next; weights 37. From reset release to ready with two agreeing estimates (M = 1, defaults): 307.
 //
 // Sequence: after reset, run = 1 with rstc held for WAIT_CYCLES (bias and CMFB settling, R5), then an
 // estimation. After each period with run = 0 the phases run with rstc held for RESUME_CYCLES before the
@@ -40,7 +40,10 @@
 `timescale 1ns / 1ps
 
 module selra_ctrl #(
-    parameter int          WAIT_CYCLES   = 64,          // start-up wait, cycles of clk
+    // Start-up wait (R5): twice the worst settling measured by bias_startup over the five corners with
+    // the 10 ns supply ramp (bias current 0.82 us at ss_hot, output common mode under the CMFB 2.75 us):
+    // 5.5 us, rounded up to 24 cycles of 250 ns.
+    parameter int          WAIT_CYCLES   = 24,          // start-up wait, cycles of clk
     parameter int          RESUME_CYCLES = 4,           // cycles with run, rstc after run = 0 (>= 1)
     parameter int          M             = 1,           // forced pairs per estimation (1..64)
     parameter int          N_EST         = 5,           // estimations before cal_err (first + 4 repeats)

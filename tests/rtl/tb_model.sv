@@ -132,7 +132,7 @@ module tb_model;
         check(err0 === 1'b0 && absr(b0 - root0) <= 1.0 / 4096.0, "stage 1.81: beta within 2^-12 of the codes' root");
         check(err1 === 1'b0 && absr(b1 - root1) <= 1.0 / 4096.0, "stage 1.75: beta within 2^-12 of the codes' root");
         $display("estimation_clocks = %0d (first cal sample edge to the edge ending the first search)", t_est0 - t_cal0 + 1);
-        $display("startup_clocks = %0d (reset release to ready, WAIT_CYCLES = 64, two estimations, weights)", t_rdy0 - t_rel);
+        $display("startup_clocks = %0d (reset release to ready, WAIT_CYCLES = 24, two estimations, weights)", t_rdy0 - t_rel);
 
         worst0 = 0.0;
         worst1 = 0.0;
