@@ -28,3 +28,60 @@ schematic simulations (`signoff sim signoff/selra.toml BENCH --corner C`) unless
   25 ns) and an early-phase lead of 3.45 ns (window 1 to 3 ns). Cause: the RC spread over the corners
   (x 1.6) times the kit gates' threshold shift (about x 1.2). Fix: the three delay resistors rescaled
   (l = 72, 30, 50 um) to centre each delay in its window; Td is 12.3 ns at ff_cold and 23.1 ns at ss_cold.
+
+## Bias (selra_bias)
+
+- **Dead in DC at tt and ss_cold.** The core's cascode gates come from branches that the core itself feeds;
+  with those gates collapsed, the first start-up (injecting from vbp to vbn) moved no current. Fix: the
+  start-up also pulls vbp and vbpc down.
+- **Model error at the slow corners** ("Pclm not positive"): the pfet_01v8 bin for L above 8 um breaks at
+  ss. Fix: long devices are three L = 7 um devices in series.
+- **No start on a 100 us ramp until 1.71 V.** The start-up released as soon as vbn rose, before the
+  cascode gates were valid; at ss_cold it might never have started. Fix: the start-up senses the current of
+  a cascoded NMOS unit against a weak PMOS leaker, NOR-ed with pd; it does not latch, so it re-arms if the
+  core falls back. A PMOS-sense version was tried and dropped: its pull-down drew 2.7 to 4.3 uA, about the
+  current it was meant to sense.
+- **Over budget, left open.** The bias draws 27.1 uA (48.9 uW) at tt against about 25 uA (45 uW) budgeted.
+  Raising R to about 12.8 kohm would meet it at about 6% of OTA bandwidth; the whole converter is at
+  0.23 mW against 0.6 mW, so it is left as it is.
+
+## OTA (selra_ota) and its bench
+
+- **57.3 dB at ss_hot in the first cut.** The bias current there is 1.4 x tt, which pushed the PMOS Vdsat
+  to about 0.16 V inside 0.51 V of headroom. Fix: PMOS source unit widened from W = 8 to 16 um and PMOS
+  cascode unit from 4 to 8 um (L unchanged): 58.8 dB at ss_hot now, the least of the five corners.
+- **ota_dc first read 53.4 dB.** Averaging over whole clock periods picked up the CMFB's switched-capacitor
+  load (about 8 Mohm a side). Fix: the gain is taken from the settled ends of the phases.
+- **Scratch decks read the gain 1.5 to 2 dB high.** signoff runs ngspice with ngbehavior=hsa, which gives
+  multi-finger devices about 3% more current and 10% more gds than the default mode. Any simulation outside
+  signoff uses signoff's .spiceinit.
+
+## Switches (selra_tg)
+
+- **Parameter named ln.** The first selra_tg took its lengths as ln and lp; ngspice read ln as the natural
+  logarithm and the deck failed to parse. Fix: lenn and lenp.
+
+## Controller (rtl/) and the d_cosim top
+
+- **force is a Verilog keyword.** The forced-decision port is force_d1.
+- **Inputs pass through x in d_cosim.** ngspice's Icarus interface (ivlng) sets an input bit to x for an
+  instant when it changes, so 0 -> x -> 1 is two rising edges to `always @(posedge ...)`. Fix: the d_cosim
+  top (benches/conv_ctrl.sv) copies each input into a register that takes only 0 and 1.
+- **Engine size.** Three chained 39 x 18 multipliers (3 multiply-adds a clock, R12) map to about 11,100
+  sky130_fd_sc_hd cells (0.096 mm2 of cells) and take Yosys/ABC about 8 minutes: too large for a column-
+  shared engine of this converter's size. Left open for the flow: a narrower window at the multiplier
+  inputs, or fewer multiply-adds a clock.
+- **The R1 pair is not an ideal stage's codes from vcm.** An ideal 1.80 stage with a zero threshold,
+  started from vcm with the first bit forced, gives 100010011010110 / 011101100101001, not the pair the
+  design review prints (100010100110001 / 011101101100011). The test keeps the review's pair and checks
+  its root (1.8001); it does not claim how the pair was made.
+
+## Whole converter (conv)
+
+- **Run time.** The first whole-converter run at tt (64-cycle start-up wait, conversions from 90 us) took
+  20 min 40 s of one ngspice thread for 136 us of circuit time: about 3.3 s of wall time per clock cycle
+  with the phases running, mostly device evaluation (2,528 equations; 4.5 Newton iterations and 0.25
+  rejected steps per accepted time point). Fixes: the start-up wait sized from the measured settling
+  (24 cycles, not 64), conversions requested from 80 us, and KLU (a 3 us slice: 47 s with the default
+  solver, 40 s with KLU). reltol = 2e-3 was 23% faster on the same slice but was not taken: the residue
+  must hold to about 1e-4 of full scale.
