@@ -9,8 +9,6 @@
 * benches/conv_post.tcl reads it and prints err_lsb and beta. This deck prints power_mw: the supply and the
 * references, averaged over the eleven conversions.
 .include ../cells/selra_adc.spice
-* KLU: about 15% faster than the default sparse solver on this deck (the matrix has about 2500 equations)
-.options klu
 
 .param t_conv=80u
 .param tc=4u
