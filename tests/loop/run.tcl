@@ -7,24 +7,13 @@
 # Run from the project root. Ends with "N passed, M failed"; exits 1 if anything failed or could not run.
 
 set root [pwd]
+source [file join $root tests testlib.tcl]
+namespace import testlib::result
 set cases [file join $root tests cases loop_pm]
 set meas [file join $root benches loop_pm.tcl]
-set tclsh [info nameofexecutable]
-set passed 0
-set failed 0
-proc result {ok name msg} {
-    global passed failed
-    if {$ok} { incr passed; puts "PASS $name $msg" } else { incr failed; puts "FAIL $name $msg" }
-}
 proc run_meas {args} {
-    global tclsh meas
-    set code [catch {exec $tclsh $meas {*}$args 2>@1} out opts]
-    set rc 0
-    if {$code} {
-        set ec [dict get $opts -errorcode]
-        set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
-    }
-    return [list $rc $out]
+    global meas
+    return [testlib::run_tcl $meas {*}$args]
 }
 
 # 1. synthetic cases
@@ -55,9 +44,8 @@ set work [file join $root build tests loop]
 file delete -force $work
 file mkdir $work
 set deck [file join $cases known_loop.sp]
-if {[catch {exec sh -c "cd '$work' && ngspice -b '$deck'" 2>@1} out]} {
-    # ngspice prints warnings on stderr; judge by the files it must write
-}
+# ngspice's exit status and stderr carry warnings too: the run is judged by the files it must write
+catch {exec sh -c "cd '$work' && ngspice -b '$deck'" 2>@1} out
 if {![file exists [file join $work loop_known_dm.txt]]} {
     result 0 "known_loop ngspice" "no record written: $out"
 } else {
@@ -84,5 +72,4 @@ if {![file exists [file join $work loop_known_dm.txt]]} {
         }
     }
 }
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+testlib::finish

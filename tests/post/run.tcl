@@ -5,21 +5,14 @@
 # Ends with "N passed, M failed"; exits 1 if any case failed or could not run.
 
 set root [pwd]
+source [file join $root tests testlib.tcl]
+namespace import testlib::result
 set cases [file join $root tests cases conv_post]
 set post [file join $root benches conv_post.tcl]
-set tclsh [info nameofexecutable]
-set passed 0
-set failed 0
-
-proc result {ok name msg} {
-    global passed failed
-    if {$ok} { incr passed; puts "PASS $name $msg" } else { incr failed; puts "FAIL $name $msg" }
-}
 
 if {![file readable [file join $cases expect.txt]]} {
-    puts "FAIL expect.txt missing"
-    puts "0 passed, 1 failed"
-    exit 1
+    result 0 expect.txt missing
+    testlib::finish
 }
 set fh [open [file join $cases expect.txt] r]
 while {[gets $fh line] >= 0} {
@@ -27,12 +20,7 @@ while {[gets $fh line] >= 0} {
     lassign $line name want_exit want_err
     set path [file join $cases $name.txt]
     if {$name eq "missing"} { set path [file join $cases no_such_file.txt] }
-    set code [catch {exec $tclsh $post $path 2>@1} out opts]
-    set rc 0
-    if {$code} {
-        set ec [dict get $opts -errorcode]
-        if {[lindex $ec 0] eq "CHILDSTATUS"} { set rc [lindex $ec 2] } else { set rc -1 }
-    }
+    lassign [testlib::run_tcl $post $path] rc out
     if {$rc != $want_exit} {
         result 0 $name "exit $rc, expected $want_exit: $out"
         continue
@@ -53,5 +41,4 @@ while {[gets $fh line] >= 0} {
     }
 }
 close $fh
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+testlib::finish

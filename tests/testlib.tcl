@@ -1,0 +1,34 @@
+# tests/testlib.tcl: what the project's Tcl test runners share: the pass/fail count, running a measurement
+# script with its exit code, and the closing line "N passed, M failed" with the exit status.
+
+namespace eval testlib {
+    namespace export result
+    variable passed 0
+    variable failed 0
+}
+
+# Counts one case and prints its line.
+proc testlib::result {ok name msg} {
+    variable passed
+    variable failed
+    if {$ok} { incr passed; puts "PASS $name $msg" } else { incr failed; puts "FAIL $name $msg" }
+}
+
+# Runs a Tcl script in a fresh interpreter; returns {exit-code output}. A crash is exit code -1.
+proc testlib::run_tcl {script args} {
+    set code [catch {exec [info nameofexecutable] $script {*}$args 2>@1} out opts]
+    set rc 0
+    if {$code} {
+        set ec [dict get $opts -errorcode]
+        set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
+    }
+    return [list $rc $out]
+}
+
+# Prints the closing count and exits 1 if any case failed.
+proc testlib::finish {} {
+    variable passed
+    variable failed
+    puts "$passed passed, $failed failed"
+    exit [expr {$failed > 0}]
+}
