@@ -8,7 +8,8 @@
 # It prints no figure and exits 1 when the run cannot stand as a converter: a missing or garbled record, fewer
 # conversions than the schedule, an estimation that failed (cal_err) or never finished (ready low), or a line
 # whose slope is more than 2% from 4096 codes per 1.4 V (a dead or stuck converter gives a flat line on which
-# every level lies), or conversions that do not follow each other every 4 us (levels out of step).
+# every level lies), or conversions that did not sample the levels of the schedule in order or did not follow
+# each other every 4 us (levels out of step).
 # Usage: tclsh benches/conv_post.tcl ?FILE?   (default: $SIGNOFF_DIR/conv_results.txt)
 
 namespace eval convpost {
@@ -37,10 +38,10 @@ proc convpost::parse_line {line lineno} {
     foreach {k v} [lrange $words 2 end] { dict set rec $k $v }
     if {![string is integer -strict [dict get $rec index]]} { fail "line $lineno: index is not an integer" }
     if {$kind eq "conv"} {
-        foreach k {value code ovr beta ready cal_err calmode t_us} {
+        foreach k {value code ovr beta ready cal_err calmode t_us level} {
             if {![dict exists $rec $k]} { fail "line $lineno: field '$k' missing" }
         }
-        foreach k {value code ovr ready cal_err calmode} {
+        foreach k {value code ovr ready cal_err calmode level} {
             if {![string is integer -strict [dict get $rec $k]]} { fail "line $lineno: '$k' is not an integer" }
         }
         if {![string is double -strict [dict get $rec beta]]} { fail "line $lineno: beta is not a number" }
@@ -102,7 +103,15 @@ proc convpost::main {path} {
     set need [llength $levels]
     if {[llength $convs] < $need} { fail "[llength $convs] conversions recorded, the schedule has $need" }
     set convs [lrange $convs 0 [expr {$need - 1}]]
-    # the deck applies level i during conversion i: the conversions must follow each other every 4 us
+    # the deck applies level i during conversion i (the controller's top names the level it applied), and the
+    # conversions follow each other every 4 us
+    set k 0
+    foreach r $convs {
+        if {[dict get $r level] != $k} {
+            fail "conversion [dict get $r index] sampled level [dict get $r level], the schedule's is $k: levels out of step"
+        }
+        incr k
+    }
     set tprev {}
     foreach r $convs {
         set t [dict get $r t_us]

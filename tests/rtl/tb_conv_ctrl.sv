@@ -2,8 +2,8 @@
 //
 // Standalone run of benches/conv_ctrl.sv, the top that ngspice's d_cosim runs for the conv deck.
 // This driver plays the deck: it toggles clk at 4 MHz through din[3], holds rst_n (din[2]) low over
-// three rising edges, raises conv (din[1]) once the estimation is done, and feeds q (din[0]) from the
-// residue model (stage 1.81, comparator offset
+// three rising edges, raises conv (din[1]) once the estimation is done, feeds q (din[0]) from the
+// residue model, and applies the input level that the top's lvl output names (as the conv deck does) (stage 1.81, comparator offset
 // 0.013 Vref), which reads the controls from dout in the documented bit order. After the estimation
 // it converts the eight bench levels of the conv deck scaled to Vref = 0.70 V (0, +0.68, -0.60,
 // -0.36, -0.12, +0.12, +0.36, +0.60 V). Then it reads conv_results.txt back and checks:
@@ -17,17 +17,21 @@ module tb_conv_ctrl;
 
     logic clk = 1'b0, rst_n = 1'b0, conv = 1'b0;
     wire  q;
-    wire [6:0] dout;
+    wire [12:0] dout;
     always #125 clk = ~clk;
 
     conv_ctrl dut (.din({clk, rst_n, conv, q}), .dout(dout));
 
-    wire run = dout[6], samp = dout[5], step = dout[4], rstc = dout[3], calm = dout[2];
-    wire force_d1 = dout[1], fval = dout[0];
+    wire run = dout[12], samp = dout[11], step = dout[10], rstc = dout[9], calm = dout[8];
+    wire force_d1 = dout[7], fval = dout[6];
+    wire [3:0] lvl = dout[5:2];
+    wire win = dout[1], done = dout[0];
     // status is not on the d_cosim ports: read inside the controller
     wire valid = dut.u.valid, ready = dut.u.ready, cal_err = dut.u.cal_err, busy = dut.u.busy;
 
     real vin = 0.0;
+    real lv [0:15];
+    always @(lvl) vin = lv[lvl] / 0.70;
     selra_resmodel #(.BETA(1.81), .OFFSET(0.013)) mdl (
         .clk(clk), .run(run), .samp(samp), .step(step), .rstc(rstc), .calm(calm),
         .force_d1(force_d1), .fval(fval), .vin(vin), .inv_force(1'b0), .q(q));
@@ -50,8 +54,8 @@ module tb_conv_ctrl;
         end
     endtask
 
-    real    lv [0:7];
-    integer line_of [0:7];
+    integer k_norm, lev, ovr_bad, sched_bad;
+    real    tus;
     integer fd, r, idx, v, c, o, rd, ce, cm, n_lines, n_conv, n_est, n_bad, n_est_ok, n_cal, cal_bad;
     integer lvl_bad, last_est_line;
     real    bt, b_last_est, err, worst;
@@ -59,8 +63,11 @@ module tb_conv_ctrl;
     integer cnt;
 
     initial begin
+        // the conv deck's schedule, differential volts (level 11 and above: 0 V)
         lv[0] = 0.0;   lv[1] = 0.68;  lv[2] = -0.60; lv[3] = -0.36;
         lv[4] = -0.12; lv[5] = 0.12;  lv[6] = 0.36;  lv[7] = 0.60;
+        lv[8] = 0.75;  lv[9] = -0.75; lv[10] = 0.0;
+        for (int i = 11; i < 16; i++) lv[i] = 0.0;
         repeat (3) @(posedge clk);
         @(negedge clk) rst_n = 1'b1;
         cnt = 0;
@@ -70,18 +77,19 @@ module tb_conv_ctrl;
         end
         check(ready === 1'b1 && cal_err === 1'b0, "estimation accepted through the din/dout ports");
         @(negedge clk) conv = 1'b1;
-        for (int i = 0; i < 8; i++) begin
-            vin = lv[i] / 0.70;
-            next_results(2);
-            line_of[i] = dut.n_conv - 1;         // the line of the conversion just ended
+        cnt = 0;
+        while (done !== 1'b1 && cnt < 400) begin
+            @(posedge clk);
+            cnt = cnt + 1;
         end
+        check(done === 1'b1 && win === 1'b0, "done rises after the schedule's eleven conversions");
         repeat (4) @(posedge clk);
 
         // read the file back
         fd = $fopen("conv_results.txt", "r");
         check(fd != 0, "conv_results.txt exists");
         n_lines = 0; n_conv = 0; n_est = 0; n_bad = 0; n_est_ok = 0; n_cal = 0; cal_bad = 0;
-        lvl_bad = 0; worst = 0.0; b_last_est = -1.0;
+        lvl_bad = 0; worst = 0.0; b_last_est = -1.0; k_norm = 0; ovr_bad = 0; sched_bad = 0;
         while (fd != 0 && !$feof(fd)) begin
             line = "";
             r = $fgets(line, fd);
@@ -89,20 +97,27 @@ module tb_conv_ctrl;
             n_lines = n_lines + 1;
             r = $sscanf(line, "%s %d", kind, idx);
             if (kind == "conv") begin
-                r = $sscanf(line, "conv %d value %d code %d ovr %d beta %f ready %d cal_err %d calmode %d bits %s",
-                            idx, v, c, o, bt, rd, ce, cm, bits);
-                if (r != 9 || idx != n_conv || bits.len() != 15) n_bad = n_bad + 1;
+                r = $sscanf(line, "conv %d value %d code %d ovr %d beta %f ready %d cal_err %d calmode %d bits %s t_us %f level %d",
+                            idx, v, c, o, bt, rd, ce, cm, bits, tus, lev);
+                if (r != 11 || idx != n_conv || bits.len() != 15) n_bad = n_bad + 1;
                 if (cm == 1) begin
                     // A (D_1 = 1) and B (D_1 = 0) alternate
                     if (bits[0] != ((n_cal % 2 == 0) ? 8'h31 : 8'h30)) cal_bad = cal_bad + 1;
                     n_cal = n_cal + 1;
                 end
-                for (int i = 0; i < 8; i++) if (idx == line_of[i]) begin
-                    err = $itor(v) - (2048.0 + 2048.0 * lv[i] / 0.70);
-                    $write("level %+.2f V, error %+.2f LSB: %s", lv[i], err, line);
-                    if (absr(err) > worst) worst = absr(err);
-                    if (cm != 0 || rd != 1 || ce != 0 || absr(bt - $itor(dut.beta) / 65536.0) > 1e-6) lvl_bad = lvl_bad + 1;
-                end
+                if (cm == 0 && k_norm < 11) begin
+                    // the k-th conversion outside cal mode sampled level k
+                    if (lev != k_norm) sched_bad = sched_bad + 1;
+                    err = $itor(v) - (2048.0 + 2048.0 * lv[k_norm] / 0.70);
+                    $write("level %+.2f V, error %+.2f LSB: %s", lv[k_norm], err, line);
+                    if (k_norm == 8) begin
+                        if (!(v == 4095 && c == 1023 && o == 1)) ovr_bad = ovr_bad + 1;
+                    end else if (k_norm == 9) begin
+                        if (!(v == 0 && c == 0 && o == 1)) ovr_bad = ovr_bad + 1;
+                    end else if (absr(err) > worst) worst = absr(err);
+                    if (rd != 1 || ce != 0 || absr(bt - $itor(dut.beta) / 65536.0) > 1e-6) lvl_bad = lvl_bad + 1;
+                    k_norm = k_norm + 1;
+                end else if (cm == 1 && lev != -1) sched_bad = sched_bad + 1;
                 n_conv = n_conv + 1;
             end else if (kind == "est") begin
                 r = $sscanf(line, "est %d beta %f ok %d", idx, bt, o);
@@ -123,7 +138,9 @@ module tb_conv_ctrl;
         check(n_cal == n_cal_ends && n_cal == 4 && cal_bad == 0, "four cal lines, calmode 1, D_1 = 1 then 0");
         check(n_est == 2 && n_est_ok == 2 && absr(b_last_est - $itor(dut.beta) / 65536.0) < 1e-6,
               "two est lines, both ok, the last one is the beta in use");
-        check(lvl_bad == 0 && worst <= 1.0, "eight bench levels within 1 LSB, normal mode, ready, beta in use");
+        check(k_norm == 11 && sched_bad == 0, "eleven conversions outside cal mode, each on the level its index names");
+        check(lvl_bad == 0 && worst <= 1.0, "nine in-range bench levels within 1 LSB, ready, beta in use");
+        check(ovr_bad == 0, "+0.75 V: 4095, code 1023, ovr; -0.75 V: 0, code 0, ovr");
         finish_bench("tb_conv_ctrl");
     end
 endmodule

@@ -32,15 +32,15 @@ proc write_case {dir name values opts} {
         puts $fh "est 1 beta $beta ok 1"
     }
     # cal-mode conversions come first in a real run and must be ignored
-    puts $fh "conv 0 value 2050 code 513 ovr 0 beta 1.833000 ready 0 cal_err 0 calmode 1 bits 100000000000000 t_us 11.001"
-    puts $fh "conv 1 value 2046 code 512 ovr 0 beta 1.833000 ready 0 cal_err 0 calmode 1 bits 011111111111111 t_us 15.001"
+    puts $fh "conv 0 value 2050 code 513 ovr 0 beta 1.833000 ready 0 cal_err 0 calmode 1 bits 100000000000000 t_us 11.001 level -1"
+    puts $fh "conv 1 value 2046 code 512 ovr 0 beta 1.833000 ready 0 cal_err 0 calmode 1 bits 011111111111111 t_us 15.001 level -1"
     set i 2
     set t 83.751
     foreach v $values {
         set code [expr {($v + 2) >> 2}]
         if {$code > 1023} { set code 1023 }
         set ovr [expr {($v == 4095 || $v == 0) ? 1 : 0}]
-        puts $fh "conv $i value $v code $code ovr $ovr beta $beta ready $ready cal_err $cal_err calmode 0 bits 000000000000000 t_us [format %.3f $t]"
+        puts $fh "conv $i value $v code $code ovr $ovr beta $beta ready $ready cal_err $cal_err calmode 0 bits 000000000000000 t_us [format %.3f $t] level [expr {[dict exists $opts swap] && $i == 6 ? $i - 1 : ([dict exists $opts swap] && $i == 7 ? $i - 3 : $i - 2)}]"
         set t [expr {$t + ([dict exists $opts skip] && $i == 5 ? 8.0 : 4.0)}]
         incr i
     }
@@ -98,6 +98,9 @@ set v [lreplace $base 1 1 [expr {2048 + int(round(1989 * 0.985))}]]
 write_case $dir slope_ok $v {}
 puts $ex "slope_ok 0 -"
 
+# two levels sampled in the wrong order (the record's level field)
+write_case $dir swapped_levels $base {swap 1}
+puts $ex "swapped_levels 1 -"
 # a conversion missing from the schedule puts every later level out of step
 write_case $dir skipped $base {skip 1}
 puts $ex "skipped 1 -"
@@ -105,7 +108,7 @@ write_case $dir short [lrange $base 0 9] {}
 puts $ex "short 1 -"
 write_case $dir no_est $base {noest 1}
 puts $ex "no_est 1 -"
-write_case $dir garbled $base {garble "conv 13 value 20x9 code 512 ovr 0 beta 1.8 ready 1 cal_err 0 calmode 0 bits 0 t_us 127.751"}
+write_case $dir garbled $base {garble "conv 13 value 20x9 code 512 ovr 0 beta 1.8 ready 1 cal_err 0 calmode 0 bits 0 t_us 127.751 level 11"}
 puts $ex "garbled 1 -"
 puts $ex "missing 1 -"
 close $ex

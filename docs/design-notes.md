@@ -73,8 +73,8 @@ schematic simulations (`signoff sim signoff/selra.toml BENCH --corner C`) unless
   inputs, or fewer multiply-adds a clock.
 - **The R1 pair is not an ideal stage's codes from vcm.** An ideal 1.80 stage with a zero threshold,
   started from vcm with the first bit forced, gives 100010011010110 / 011101100101001, not the pair the
-  design review prints (100010100110001 / 011101101100011). The test keeps the review's pair and checks
-  its root (1.8001); it does not claim how the pair was made.
+  design review prints (100010100110001 / 011101101100011). tb_est_r1pair checks the roots of both pairs
+  (1.8001 for the review's); it does not claim how the review's pair was made.
 
 ## Whole converter (conv)
 
@@ -85,3 +85,20 @@ schematic simulations (`signoff sim signoff/selra.toml BENCH --corner C`) unless
   (24 cycles, not 64), conversions requested from 80 us, and KLU (a 3 us slice: 47 s with the default
   solver, 40 s with KLU). reltol = 2e-3 was 23% faster on the same slice but was not taken: the residue
   must hold to about 1e-4 of full scale.
+- **ff_cold, attempt 1: a latch state jump with KLU.** In the first whole sign-off run (KLU on) the first
+  forced conversion at ff_cold lost its residue at the seventh step: the comparator decided a -0.42 V
+  residue right at the strobe, then 7.5 ns later, with no change at its inputs, its StrongARM outputs
+  swapped within one 0.6 ns time step (oa 1.89 -> 0.41 V, ob 0 -> 1.69 V) and the SR latch followed. The
+  same interval without KLU decides right. Cause: a numerical solution of the bistable latch, not the
+  circuit. Fix: the conv deck no longer uses KLU.
+- **ff_cold, attempt 2: the estimation repeated and the levels fell out of step.** Without KLU the first two
+  estimations at ff_cold disagreed: 1.833160 and 1.834671 (0.08%, more than 2^-12). The forced A
+  conversions were equal; the B conversions differed in their last four decisions (011101110100111 against
+  011101110101010): the first pair follows the start-up wait, the second the search with the phases
+  stopped, and a single pair (M = 1) moves beta by about 6e-4 for a flip at the twelfth decision. The
+  controller repeated, as designed, and the third estimation agreed with the second; but the deck applied
+  its levels on a fixed time schedule from 80 us, so the later conversions sampled the wrong levels and the
+  measurement refused the run. Fix, in the bench: the controller's top names the index of the level to
+  apply (lvl), the deck applies that level through 1 kohm, the record carries the level each conversion
+  sampled, and the deck stops when the eleventh conversion is done. Left open: why the pair right after
+  power-up differs at ff_cold (the other four corners agree at once).
