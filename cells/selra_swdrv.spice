@@ -21,6 +21,9 @@
 *   rp   = phi2 & step2 & d2                  rn = phi2 & step2 & !d2;  d = force ? fval : q
 * Early phases (phi1e, phi2e) drive the X-side switches so that they open before the driven-plate ones.
 * Each enb comes from the gate, each en from an inverter after it (about 50 ps of skew).
+* Drive: every cell is the kit's smallest (_1). The heaviest net, bin, drives four switch gates of W = 2 um
+* (NMOS) or 4 um (PMOS) plus about 8 fF of wire, some 25 fF, which a _1 output slews in a few hundred ps,
+* well inside the 1.5 ns between early and late phases; larger cells would only add load to the phases.
 .subckt selra_swdrv vdd vss phi1 phi1e phi2 phi2b phi2e samp step rstc calm force fval q
 + xcm xcmb bin binb bcm bcmb cfo cfob cso csob cstx cstxb cstc cstcb rp rpb rn rnb
 
