@@ -102,3 +102,14 @@ schematic simulations (`signoff sim signoff/selra.toml BENCH --corner C`) unless
   apply (lvl), the deck applies that level through 1 kohm, the record carries the level each conversion
   sampled, and the deck stops when the eleventh conversion is done. Left open: why the pair right after
   power-up differs at ff_cold (the other four corners agree at once).
+- **ff_cold, attempt 3: one first decision wrong.** With the levels named by the controller, the two
+  estimations at ff_cold agreed (1.833588, 1.833374) and ten of the eleven conversions were right, but the
+  +0.12 V conversion recorded its first decision as -1 (bits 011111111111111): the residue left the range and
+  the conversion read 2234 in place of about 2399, 41.3 LSB from the line. The input is 120 mV, far outside
+  any offset, so the decision was not a close one; the symptom is that of attempt 1, a held comparator state
+  that changes with no input change. The first cut stops here, with the row open after three attempts.
+  Evidence for the next attempt: in the 9 us window that reproduced attempt 1, gear integration, or 2 fF in
+  place of 0.5 fF of wire on the StrongARM outputs, each kept the right state (one window, not a proof).
+- **Run time of conv.** At tt the final deck took 24 min 13 s of one ngspice thread while nine other
+  ngspice runs shared the machine's eight cores; an earlier deck, 11 us of circuit time longer, took
+  20 min 40 s with the machine nearly idle. Both miss the 15 min budget of architecture.md; left open.
