@@ -38,11 +38,11 @@ corner; the whole sign-off (`signoff run signoff/selra.toml`) makes all of them.
 
 | figure | limit | result | corner | run | from |
 |---|---|---|---|---|---|
-| Whole converter: six levels from the two-point line (conv_tt) | at most 2 LSB | 0.26 LSB | tt | conv | schematic |
-| Whole converter at every corner (conv_all) | at most 2 LSB | 0.09 (ss_cold), 0.16 (ss_hot), 0.63 (ff_hot) LSB; ff_cold not met (see signoff/pending) | all | conv | schematic |
+| Whole converter: six levels from the two-point line (conv_tt) | at most 2 LSB | 0.44 LSB | tt | conv | schematic |
+| Whole converter at every corner (conv_all) | at most 2 LSB | 0.16 (ss_cold), 0.16 (ss_hot) LSB; not met at ff_cold (41.3 LSB) and ff_hot (estimation failed), see signoff/pending | all | conv | schematic |
 | Power, supply and references over whole conversions | at most 0.6 mW | 0.222 mW | tt | conv | schematic |
-| beta estimated on transistors | reported | 1.8338 (tt), 1.8324 (ss_cold), 1.8332 (ss_hot), 1.8348 (ff_hot) | | conv | schematic |
-| Overload: +0.75 V / -0.75 V codes, over-range flag, 0 V after | R4 | 1023 / 0, flag at both ends, within 0.25 LSB of the first 0 V code | all but ff_cold | conv | schematic |
+| beta estimated on transistors | reported | 1.8338 (tt), 1.8321 (ss_cold), 1.8332 (ss_hot), 1.8334 (ff_cold) | | conv | schematic |
+| Overload: +0.75 V / -0.75 V codes, over-range flag, 0 V after | R4 | 1023 / 0, flag at both ends, 0 V after within 0.25 LSB of the first 0 V code | tt, ss_cold, ss_hot, ff_cold | conv | schematic |
 | OTA DC gain, least over +-0.35 V a side | at least 55 dB | 58.8 dB (63.1 at tt) | ss_hot | ota_dc | schematic |
 | MDAC loop phase margin, worst state | at least 60 deg | 76.7 deg | ss_cold | mdac_loop | schematic |
 | CMFB loop phase margin, worst state | at least 45 deg | 79.3 deg | ss_cold | mdac_loop | schematic |
@@ -56,7 +56,9 @@ corner; the whole sign-off (`signoff run signoff/selra.toml`) makes all of them.
 | Controller bench, reset test, flow | 0 failures, 0 unknown, slack >= 0, 0 violations | not built as sign-off benches; the controller's own Icarus tests pass | | ctrl_tb, ctrl_flow | RTL |
 
 Not yet met or not yet built: see signoff/pending, which CI prints. The whole-converter bench (conv) takes
-CONV_TIME of one ngspice thread at tt on this machine (budget: 15 min a corner).
+24 min 13 s of one ngspice thread at tt, measured while nine other ngspice runs shared the eight cores (an
+earlier deck, 11 us of circuit time longer, took 20 min 40 s on a nearly idle machine); the budget of
+architecture.md is 15 min a corner, and is missed.
 
 ## Tools
 
@@ -71,7 +73,7 @@ fails if any of the others is missing.
 ```
 make            # the controller's d_cosim image for the conv bench (build/conv_ctrl.vvp)
 make test       # the project's own tests: the test command (controller in Icarus, the bench measurements)
-make signoff    # the whole sign-off, every bench at every corner (about SIGNOFF_TIME on 8 cores)
+make signoff    # the whole sign-off, every bench at every corner (33 min on 8 cores, most of it the conv bench)
 make conv-tt    # the whole-converter bench at tt alone, timed
 signoff sim signoff/selra.toml BENCH --corner tt   # one bench at one corner while designing
 ```

@@ -38,9 +38,9 @@ vdd vss vinp vinn vcm vrefp vrefn clk pd run samp step rstc calm force fval q qb
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| six levels from the two-point line, LSB (limit 2) | 0.26 | 0.09 | 0.16 | not met | 0.63 | conv |
-| beta estimated | 1.8338 | 1.8324 | 1.8332 | - | 1.8348 | conv |
-| power, mW (limit 0.6 at tt) | 0.222 | 0.170 | 0.278 | 0.245 | 0.302 | conv |
+| six levels from the two-point line, LSB (limit 2) | 0.44 | 0.16 | 0.16 | 41.3 (not met) | not met (estimation failed) | conv |
+| beta estimated | 1.8338 | 1.8321 | 1.8332 | 1.8334 | - | conv |
+| power, mW (limit 0.6 at tt) | 0.222 | 0.170 | 0.278 | 0.250 | 0.302 (fixed-time deck) | conv |
 | OTA DC gain, least over +-0.35 V, dB (limit 55) | 63.1 | 62.8 | 58.8 | 64.1 | 61.6 | ota_dc |
 | MDAC loop phase margin, worst state, deg (limit 60) | 78.0 | 76.7 | 77.4 | 77.7 | 78.3 | mdac_loop |
 | CMFB loop phase margin, worst state, deg (limit 45) | 81.9 | 79.3 | 83.8 | 83.5 | 83.8 | mdac_loop |

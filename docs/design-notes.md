@@ -113,3 +113,11 @@ schematic simulations (`signoff sim signoff/selra.toml BENCH --corner C`) unless
 - **Run time of conv.** At tt the final deck took 24 min 13 s of one ngspice thread while nine other
   ngspice runs shared the machine's eight cores; an earlier deck, 11 us of circuit time longer, took
   20 min 40 s with the machine nearly idle. Both miss the 15 min budget of architecture.md; left open.
+- **ff_hot and ss_hot with the final deck: the estimations disagreed.** In the CI run of the final deck,
+  ss_hot needed a third estimation and ff_hot none of five agreed within 2^-12, so cal_err rose, 1.8333 was
+  kept, and the run passed signoff's 30 minutes. With the fixed-time deck both had agreed at once. The
+  cause is in the plan's numbers: a single pair (M = 1) quantises beta to about 0.025% (design review R10),
+  and one late decision that flips moves beta by about 6e-4, while two estimations must agree within 2^-12
+  (0.013%). Which late decisions fall near the threshold changes with the time steps, so the same circuit
+  passes with one deck and repeats with another. Left open with conv_all: the next attempt needs either
+  more pairs on transistors or a review of the agreement rule against the single-pair quantisation.

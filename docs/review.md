@@ -12,7 +12,7 @@ signoff/pending key under which the missing part is listed.
 | R2 | the least stable MDAC state is the sample transfer | mdac_loop measures transfer, hold, amplify and reset, differential and common mode, and prints the worst | mdac_loop (rows mdac_pm, cmfb_pm): worst 76.7 deg differential and 79.3 deg common mode, both at ss_cold |
 | R3 | mid-rail switches nearly off at ss_cold, 1.71 V | vcm 0.85, vrefp 1.20, vrefn 0.50 V; every switch a low-Vt transmission gate (selra_tg), the CMFB's low-Vt; switch resistance kept in the loop bench | tg_ron, project rows tg_ron_x_ss_cold and tg_ron_x_ss_hot (Cs to X at most 9 kohm): 4.14 and 3.00 kohm |
 | R4 | decoder wraps at full scale | value clipped to 0..4095; code saturates at 1023; ovr on clipping or when all 15 decisions are equal | tests/rtl tb_dec_ends (all +1: 4095/1023/ovr; all -1: 0/0/ovr; 4094: 1023); conv converts +0.75, -0.75 and 0 V (clip_hi_code, clip_lo_code, ovr_hi, ovr_lo, recover_lsb) |
-| R5 | estimation at power-up not held off; no repeat | CMFB refreshed in both phases (two sets of caps); counted start-up wait of 24 cycles = 2 x the worst measured settling (bias 0.82 us, output common mode 2.75 us, bias_startup at five corners); two agreeing estimations within 2^-12, up to five, then cal_err and 1.8333; conv starts from a 10 ns ramp | bias_startup (bias_start row, cm_settle_us); tests/rtl tb_accept, tb_stuck; conv. The 100 us ramp into estimation: not built (pending ramp100u) |
+| R5 | estimation at power-up not held off; no repeat | CMFB refreshed in both phases (two sets of caps); counted start-up wait of 24 cycles = 2 x the worst measured settling (bias 0.82 us, output common mode 2.75 us, bias_startup at five corners); two agreeing estimations within 2^-12, up to five, then cal_err and 1.8333; conv starts from a 10 ns ramp. Open: at M = 1 on transistors the estimations disagreed at ff_hot (design notes) | bias_startup (bias_start row, cm_settle_us); tests/rtl tb_accept, tb_stuck; conv. The 100 us ramp into estimation: not built (pending ramp100u) |
 | R6 | noise budget; per-step noise | not built: the model carries the noise estimate | pending model |
 | R7 | corners missed worst cases | the five locked corners are the corners of every bench | signoff run; the crossings outside CI are not run yet (pending crossings) |
 | R8 | comparator decision window | the comparator evaluates on the clock's rising edge, which falls Td before phi2 ends (an RC delay of kit passives in selra_clkgen); its SR latch holds q to the next strobe; the controller samples q on the falling clock edge | clk_timing, project row clk_strobe_lead (at least 10 ns before phi2e falls: 10.5 ns at ff_cold); comp_offset tdec_ns (0.97 ns at ss_cold for 2 mV) |
