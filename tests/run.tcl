@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # tests/run.tcl: the project's own tests, every suite in turn; the README's test command (make test) runs it.
-# Suites: tests/rtl/run.tcl (the controller in Icarus), tests/post/run.tcl (the conv measurement), tests/loop/run.tcl (the loop-margin measurement).
+# Suites: tests/rtl/run.tcl (the controller in Icarus), tests/post/run.tcl (the conv measurement),
+# tests/loop/run.tcl (the loop-margin measurement).
 # Each suite ends with "N passed, M failed"; this adds them up, prints the total in the same form, and
 # exits 1 if any case failed or a suite could not run (a suite that prints no count counts as one failure).
 
