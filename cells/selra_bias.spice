@@ -1,5 +1,5 @@
 * selra_bias: constant-gm (beta multiplier) bias of Selra with start-up, cascoded mirrors and power-down.
-* Ports: vdd vss pd vbn vbnc vbp vbpc vbref vbcmp (order fixed by the interface contract).
+* Ports: vdd vss pd vbn vbnc vbp vbpc vbref vbcmp (order of architecture.md).
 * pd high: every current off, vbn vbnc vbref vbcmp at vss, vbp vbpc at vdd. pd low: the start-up restarts the core.
 *
 * Units (every mirror shares them, so the OTA and the comparator mirror these devices):

@@ -1,5 +1,5 @@
 * selra_cmfb: switched-capacitor common-mode feedback of the Selra OTA, refreshed in every phase.
-* Ports: vdd vss outp outn vcm vbref cmfb phi1 phi1b phi2 phi2b (order fixed by the interface contract).
+* Ports: vdd vss outp outn vcm vbref cmfb phi1 phi1b phi2 phi2b (order of architecture.md).
 *
 * Sensing caps C1 (outp-cmfb, outn-cmfb) hold vcm - vbref, so cmfb = vbref + (output common mode - vcm).
 * Two refresh sets of C2 swap roles each phase: set A charges to vcm - vbref in phi1 and lies across C1 in

@@ -1,5 +1,5 @@
 * selra_ota: fully differential NMOS-input folded-cascode OTA of the Selra MDAC.
-* Ports: vdd vss inp inn outp outn cmfb vbn vbnc vbp vbpc (order fixed by the interface contract).
+* Ports: vdd vss inp inn outp outn cmfb vbn vbnc vbp vbpc (order of architecture.md).
 * outp follows inp (inp drives the folding node of outn). Input common mode vcm = 0.85 V.
 * cmfb drives the gates of the bottom NMOS sources (nominally vbref from selra_bias, set by selra_cmfb).
 *

@@ -121,3 +121,9 @@ schematic simulations (`signoff sim signoff/selra.toml BENCH --corner C`) unless
   (0.013%). Which late decisions fall near the threshold changes with the time steps, so the same circuit
   passes with one deck and repeats with another. Left open with conv_all: the next attempt needs either
   more pairs on transistors or a review of the agreement rule against the single-pair quantisation.
+- **The first estimation after power-up is often the odd one.** In the final deck's CI runs the first
+  estimation gave 1.844772 at ss_hot against 1.833160 for the next two, and at ff_hot the five estimations
+  spread over 1.832993 to 1.834824; at ff_cold (attempt 2) the first pair was also the one that differed.
+  The start-up wait is twice the settling that bias_startup measures (bias current within 5%, output common
+  mode); whatever else is still moving when the first forced pair runs is not measured yet. Left open with
+  conv_all and the model's settling inputs.
