@@ -73,7 +73,7 @@ fails if any of the others is missing.
 ```
 make            # the controller's d_cosim image for the conv bench (build/conv_ctrl.vvp)
 make test       # the project's own tests: the test command (controller in Icarus, the bench measurements)
-make signoff    # the whole sign-off, every bench at every corner (33 min on 8 cores, most of it the conv bench)
+make signoff    # the whole sign-off, every bench at every corner (30 min on 8 cores, most of it the conv bench)
 make conv-tt    # the whole-converter bench at tt alone, timed
 signoff sim signoff/selra.toml BENCH --corner tt   # one bench at one corner while designing
 ```
