@@ -17,11 +17,13 @@
 
 .subckt selra_cmfb vdd vss outp outn vcm vbref cmfb phi1 phi1b phi2 phi2b
 
-* ---- sensing caps C1 = 30 fF (3.9 x 3.9 um) ----
+* ---- sensing caps C1 = 30 fF (3.9 x 3.9 um): about twice the cmfb node's own gate and wire capacitance,
+* so most of an output common-mode step reaches cmfb, yet small beside Cf (300 fF) on the OTA outputs ----
 xc1p cmfb outp sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 xc1n cmfb outn sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 
-* ---- refresh set A: C2 = 15 fF (2.75 x 2.75 um); charge in phi1, share in phi2 ----
+* ---- refresh set A: C2 = 15 fF (2.75 x 2.75 um), half of C1: a refresh step of C1/(C1 + C2) = 2/3 a phase,
+* settled in about 17 phases, without loading the outputs by more than C1 + C2; charge in phi1, share in phi2 ----
 xc2ap tap bap sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xc2an tan ban sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 * phi1: top plates to vbref, bottom plates to vcm
