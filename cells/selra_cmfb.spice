@@ -17,8 +17,9 @@
 
 .subckt selra_cmfb vdd vss outp outn vcm vbref cmfb phi1 phi1b phi2 phi2b
 
-* ---- sensing caps C1 = 30 fF (3.9 x 3.9 um): about twice the cmfb node's own gate and wire capacitance,
-* so most of an output common-mode step reaches cmfb, yet small beside Cf (300 fF) on the OTA outputs ----
+* ---- sensing caps C1 = 30 fF (3.9 x 3.9 um): small beside Cf (300 fF) on the OTA outputs. Against the
+* 0.6 pF of gates on cmfb they pass about a tenth of an output common-mode step; the OTA's common-mode gain
+* makes up the loop (cmfb_pm 79 deg worst, mdac_loop) ----
 xc1p cmfb outp sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 xc1n cmfb outn sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 
