@@ -89,4 +89,4 @@ signoff sim signoff/selra.toml BENCH --corner tt   # one bench at one corner whi
 | benches/ | ngspice decks (ota_dc, mdac_loop, bias_startup, comp_offset, tg_ron, clk_timing, conv), the d_cosim top conv_ctrl.sv, and the Tcl measurements conv_post.tcl and loop_pm.tcl |
 | signoff/ | selra.toml (cells, benches, project rows, faults), selra.limits.toml (the locked rows, copied unchanged), pending |
 | tests/ | rtl/ (controller benches in Icarus), post/ and loop/ (known-answer tests of the measurements), cases/ (inputs the project writes), faults/ (planted faults), fixtures/ (files from elsewhere: none yet) |
-| docs/ | design-notes.md (each design failure, its cause and fix), review.md (the review findings and their tests) |
+| doc/ | datasheet.md, design-notes.md (each design failure, its cause and fix), the review table |
