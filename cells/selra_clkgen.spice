@@ -19,7 +19,10 @@
 .subckt selra_clkgen vdd vss clk run phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb strobe strobeb
 
 * ---- phase request a: clk with its rising edge delayed by Td ----
-x1 clk vss vss vdd vdd ckb sky130_fd_sc_hd__inv_1
+* clk enters the delay only while a run latch is high (en = run1 | run2): with run low the RC, the phase
+* gates and the strobe stay still, which saves power and simulation time while the phases are stopped
+xen r1b r2b vss vss vdd vdd en sky130_fd_sc_hd__nand2_1
+x1 clk en vss vss vdd vdd ckb sky130_fd_sc_hd__nand2_1
 * Td: about 71 kohm (0.35 um wide, 222 squares) into about 208 fF (10 x 10 um MIM): RC about 15 ns, read
 * by the NOR2's series PMOS well below vdd/2, so phi2e falls about 14.6 ns after clk rises at tt (11 ns
 * at ff, cold); fully recharged within the 125 ns clk-low phase
