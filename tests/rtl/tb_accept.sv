@@ -1,14 +1,7 @@
-// Acceptance of an estimate by the controller: beta counts only with a bracket and 1.70 <= beta <= 1.95,
-// and is accepted when two successive estimates count and agree within 2^-12 (16 / 2^16); otherwise
-// the estimation repeats, and after five cal_err rises with the designed beta. The residue model's
-// gain is changed between estimations; each scenario starts with a cal request:
-//   1. gains 1.810, 1.812, 1.812: the second estimate is higher than the first by more than 2^-12,
-//      so it is not accepted; the third agrees with the second and is accepted (3 estimations)
-//   2. gains 1.812, 1.810, 1.810: the same with the second estimate lower (3 estimations)
-//   3. gain 1.690 (below 1.70): five estimations, cal_err, designed beta
-//   4. gain 1.960 (above 1.95): five estimations, cal_err, designed beta
-//   5. gain 1.705 and 6. gain 1.945 (inside): accepted after 2 estimations, cal_err low again
-// For every scenario the bench also applies the rule itself to the estimates it saw and compares.
+// ----------------------------------------------------------------------
+// tb_accept.sv    Estimates counted by the window, on the model
+// ----------------------------------------------------------------------
+
 `timescale 1ns / 1ps
 
 module tb_accept;
@@ -32,7 +25,7 @@ module tb_accept;
         .clk(clk), .run(run), .samp(samp), .step(step), .rstc(rstc), .calm(calm),
         .force_d1(frc), .fval(fval), .vin(vin), .inv_force(1'b0), .q(q));
 
-    // gains of the estimations of the scenario under way
+    // stage gain of each estimation, changed when one ends
     real    gains [0:4];
     integer k = 0;                     // estimations seen in this scenario
     integer eb [0:4];                  // estimates (beta * 2^16), -1 when no bracket
@@ -44,7 +37,7 @@ module tb_accept;
         if (k < 5) mdl.gain = gains[k];
     end
 
-    // The rule applied to the estimates seen: returns the number of estimations and the result.
+    // the rule on the estimates seen: estimations made, beta in use, cal_err
     task automatic rule(output integer n, output integer b, output bit err);
         bit ok_prev, ok;
         integer d;
@@ -54,8 +47,8 @@ module tb_accept;
             ok = (eb[i] >= 111412) && (eb[i] <= 127795);
             d = (i > 0) ? eb[i] - eb[i-1] : 0;
             if (d < 0) d = -d;
-            if (i > 0 && ok && ok_prev && d <= 16) begin
-                n = i + 1; b = eb[i]; err = 0;
+            if (i > 0 && ok && ok_prev && d <= 64) begin
+                n = i + 1; b = (eb[i] + eb[i-1] + 1) / 2; err = 0;
                 return;
             end
             ok_prev = ok;
@@ -92,19 +85,24 @@ module tb_accept;
     initial begin
         repeat (2) @(posedge clk);
         @(negedge clk) rst_n = 1'b1;
-        // the start-up estimation at 1.81
+        // start-up at 1.81, then one cal request a scenario
         gains[0] = 1.81; gains[1] = 1.81;
         while (!(ready === 1'b1 && busy === 1'b0)) @(posedge clk);
         k = 0;
 
+        // second estimate 2e-3 off: repeated, the third agrees with the second
         scenario("1. gains 1.810, 1.812, 1.812", 1.810, 1.812, 1.812, 3, 1'b0, d12);
-        check(d12 > 16, $sformatf("1: second estimate above the first by more than 16 (%0d)", d12));
+        check(d12 > 64, $sformatf("1: second estimate above the first by more than 2^-10 (%0d)", d12));
         scenario("2. gains 1.812, 1.810, 1.810", 1.812, 1.810, 1.810, 3, 1'b0, d12);
-        check(d12 < -16, $sformatf("2: second estimate below the first by more than 16 (%0d)", d12));
+        check(d12 < -64, $sformatf("2: second estimate below the first by more than 2^-10 (%0d)", d12));
+
+        // outside 1.70 .. 1.95: five estimations, cal_err, 11/6
         scenario("3. gain 1.690", 1.690, 1.690, 1.690, 5, 1'b1, d12);
         check(beta == 17'd120149, "3: designed beta in use");
         scenario("4. gain 1.960", 1.960, 1.960, 1.960, 5, 1'b1, d12);
         check(beta == 17'd120149, "4: designed beta in use");
+
+        // just inside the window: accepted, cal_err low again
         scenario("5. gain 1.705", 1.705, 1.705, 1.705, 2, 1'b0, d12);
         scenario("6. gain 1.945", 1.945, 1.945, 1.945, 2, 1'b0, d12);
         finish_bench("tb_accept");

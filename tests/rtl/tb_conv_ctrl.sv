@@ -1,15 +1,8 @@
 // extra-sources: benches/conv_ctrl.sv
-//
-// Standalone run of benches/conv_ctrl.sv, the top that ngspice's d_cosim runs for the conv deck.
-// This driver plays the deck: it toggles clk at 4 MHz through din[3], holds rst_n (din[2]) low over
-// three rising edges, raises conv (din[1]) once the estimation is done, feeds q (din[0]) from the
-// residue model, and applies the input level that the top's lvl output names (as the conv deck does) (stage 1.81, comparator offset
-// 0.013 Vref), which reads the controls from dout in the documented bit order. After the estimation
-// it converts the eight bench levels of the conv deck scaled to Vref = 0.70 V (0, +0.68, -0.60,
-// -0.36, -0.12, +0.12, +0.36, +0.60 V). Then it reads conv_results.txt back and checks:
-// every line parses in the documented format; the conv and est lines count what the controller did;
-// the est lines count (ok 1) and agree with the beta in use; the cal lines carry calmode 1 and the
-// forced first decision (A then B); each level's line is within 1 LSB of 2048 + 2048 vin / Vref.
+// ----------------------------------------------------------------------
+// tb_conv_ctrl.sv    The conv bench's d_cosim top, run standalone
+// ----------------------------------------------------------------------
+
 `timescale 1ns / 1ps
 
 module tb_conv_ctrl;
@@ -20,13 +13,14 @@ module tb_conv_ctrl;
     wire [12:0] dout;
     always #125 clk = ~clk;
 
+    // the deck's part: clock, reset over three edges, conv after the estimation, q from the model
     conv_ctrl dut (.din({clk, rst_n, conv, q}), .dout(dout));
 
     wire run = dout[12], samp = dout[11], step = dout[10], rstc = dout[9], calm = dout[8];
     wire force_d1 = dout[7], fval = dout[6];
     wire [3:0] lvl = dout[5:2];
     wire win = dout[1], done = dout[0];
-    // status is not on the d_cosim ports: read inside the controller
+    // status read inside the controller
     wire valid = dut.u.valid, ready = dut.u.ready, cal_err = dut.u.cal_err, busy = dut.u.busy;
 
     real vin = 0.0;
@@ -36,7 +30,7 @@ module tb_conv_ctrl;
         .clk(clk), .run(run), .samp(samp), .step(step), .rstc(rstc), .calm(calm),
         .force_d1(force_d1), .fval(fval), .vin(vin), .inv_force(1'b0), .q(q));
 
-    // Count what the controller did, through its own outputs.
+    // what the controller did
     integer n_valid = 0, n_cal_ends = 0;
     always @(posedge clk) begin
         if (valid === 1'b1) n_valid = n_valid + 1;
@@ -54,11 +48,12 @@ module tb_conv_ctrl;
         end
     endtask
 
-    integer k_norm, lev, ovr_bad, sched_bad;
+    integer k_norm, lev, ovr_bad, sched_bad, wm;
     real    tus;
     integer fd, r, idx, v, c, o, rd, ce, cm, n_lines, n_conv, n_est, n_bad, n_est_ok, n_cal, cal_bad;
     integer lvl_bad, last_est_line;
-    real    bt, b_last_est, err, worst;
+    real    bt, b_last_est, b_prev_est, err, worst;
+    integer t_rel, t_first, t_done;
     string  kind, bits, line;
     integer cnt;
 
@@ -68,28 +63,36 @@ module tb_conv_ctrl;
         lv[4] = -0.12; lv[5] = 0.12;  lv[6] = 0.36;  lv[7] = 0.60;
         lv[8] = 0.75;  lv[9] = -0.75; lv[10] = 0.0;
         for (int i = 11; i < 16; i++) lv[i] = 0.0;
+        // reset released and conv raised together, as in the deck
         repeat (3) @(posedge clk);
-        @(negedge clk) rst_n = 1'b1;
-        cnt = 0;
-        while (!(ready === 1'b1 && busy === 1'b0) && cnt < 20000) begin
-            @(posedge clk);
-            cnt = cnt + 1;
+        @(negedge clk) begin
+            rst_n = 1'b1;
+            conv  = 1'b1;
         end
+        cnt = 0;
+        t_first = -1;
+        while (done !== 1'b1 && cnt < 3000) begin
+            @(posedge clk);
+            #1;
+            cnt = cnt + 1;
+            if (t_first < 0 && samp === 1'b1 && calm === 1'b0) t_first = cnt;
+        end
+        t_done = cnt;
         check(ready === 1'b1 && cal_err === 1'b0, "estimation accepted through the din/dout ports");
-        @(negedge clk) conv = 1'b1;
-        cnt = 0;
-        while (done !== 1'b1 && cnt < 400) begin
-            @(posedge clk);
-            cnt = cnt + 1;
-        end
         check(done === 1'b1 && win === 1'b0, "done rises after the schedule's eleven conversions");
+        // clock periods from the first edge after reset release
+        $display("clocks from reset release: first conversion's sample %0d, done %0d (%.2f us)",
+                 t_first - 1, t_done - 1, (t_done - 1) * 0.25);
+        check(t_first - 1 == 24 + 2 * 48 + 88 + 4 + 125 + 4 && t_done == t_first + 11 * 16 + 1,
+              "first sample after 24 + 2 x 48 + 88 + 4 + 125 + 4 clocks, done 177 clocks later");
         repeat (4) @(posedge clk);
 
         // read the file back
         fd = $fopen("conv_results.txt", "r");
         check(fd != 0, "conv_results.txt exists");
         n_lines = 0; n_conv = 0; n_est = 0; n_bad = 0; n_est_ok = 0; n_cal = 0; cal_bad = 0;
-        lvl_bad = 0; worst = 0.0; b_last_est = -1.0; k_norm = 0; ovr_bad = 0; sched_bad = 0;
+        lvl_bad = 0; worst = 0.0; b_last_est = -1.0; b_prev_est = -1.0; k_norm = 0; ovr_bad = 0;
+        sched_bad = 0;
         while (fd != 0 && !$feof(fd)) begin
             line = "";
             r = $fgets(line, fd);
@@ -97,14 +100,15 @@ module tb_conv_ctrl;
             n_lines = n_lines + 1;
             r = $sscanf(line, "%s %d", kind, idx);
             if (kind == "conv") begin
-                r = $sscanf(line, "conv %d value %d code %d ovr %d beta %f ready %d cal_err %d calmode %d bits %s t_us %f level %d",
-                            idx, v, c, o, bt, rd, ce, cm, bits, tus, lev);
-                if (r != 11 || idx != n_conv || bits.len() != 15) n_bad = n_bad + 1;
+                r = $sscanf(line, "conv %d value %d code %d ovr %d beta %f ready %d cal_err %d calmode %d bits %s t_us %f level %d warm %d",
+                            idx, v, c, o, bt, rd, ce, cm, bits, tus, lev, wm);
+                if (r != 12 || idx != n_conv || bits.len() != 15) n_bad = n_bad + 1;
                 if (cm == 1) begin
-                    // A (D_1 = 1) and B (D_1 = 0) alternate
-                    if (bits[0] != ((n_cal % 2 == 0) ? 8'h31 : 8'h30)) cal_bad = cal_bad + 1;
+                    // one WARM B, then A and B
+                    if (bits[0] != ((n_cal % 3 == 1) ? 8'h31 : 8'h30)) cal_bad = cal_bad + 1;
+                    if (wm != ((n_cal % 3 == 0) ? 1 : 0)) cal_bad = cal_bad + 1;
                     n_cal = n_cal + 1;
-                end
+                end else if (wm != 0) cal_bad = cal_bad + 1;
                 if (cm == 0 && k_norm < 11) begin
                     // the k-th conversion outside cal mode sampled level k
                     if (lev != k_norm) sched_bad = sched_bad + 1;
@@ -123,6 +127,7 @@ module tb_conv_ctrl;
                 r = $sscanf(line, "est %d beta %f ok %d", idx, bt, o);
                 if (r != 3 || idx != n_est) n_bad = n_bad + 1;
                 if (o == 1) n_est_ok = n_est_ok + 1;
+                b_prev_est = b_last_est;
                 b_last_est = bt;
                 n_est = n_est + 1;
             end else begin
@@ -135,9 +140,11 @@ module tb_conv_ctrl;
                  n_lines, n_conv, n_cal, n_est, n_est_ok, b_last_est, $itor(dut.beta) / 65536.0);
         check(n_lines > 0 && n_bad == 0, "every line parses in the documented format, indices in order");
         check(n_conv == dut.n_conv && n_conv == n_valid + n_cal_ends, "one conv line per conversion");
-        check(n_cal == n_cal_ends && n_cal == 4 && cal_bad == 0, "four cal lines, calmode 1, D_1 = 1 then 0");
-        check(n_est == 2 && n_est_ok == 2 && absr(b_last_est - $itor(dut.beta) / 65536.0) < 1e-6,
-              "two est lines, both ok, the last one is the beta in use");
+        check(n_cal == n_cal_ends && n_cal == 6 && cal_bad == 0,
+              "six cal lines, calmode 1: WARM B (warm 1), then A and B, twice");
+        check(n_est == 2 && n_est_ok == 2 &&
+              absr(0.5 * (b_prev_est + b_last_est) - $itor(dut.beta) / 65536.0) < 1e-6 + 1.0 / 131072.0,
+              "two est lines, both ok, their mean is the beta in use");
         check(k_norm == 11 && sched_bad == 0, "eleven conversions outside cal mode, each on the level its index names");
         check(lvl_bad == 0 && worst <= 1.0, "nine in-range bench levels within 1 LSB, ready, beta in use");
         check(ovr_bad == 0, "+0.75 V: 4095, code 1023, ovr; -0.75 V: 0, code 0, ovr");

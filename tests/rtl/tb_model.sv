@@ -1,13 +1,7 @@
-// Test (f): the whole controller driven by the behavioural residue model (selra_resmodel: ideal stage,
-// comparator offset 0.013 Vref), stage gain 1.81 in one converter and 1.75 in another. Each must
-// (1) record the forced first decision (A: 1, B: 0) in its cal conversions,
-// (2) accept a beta within 2^-12 of the root that the same model's codes give (computed here in real
-//     arithmetic from the codes the controller recorded), with cal_err low,
-// (3) decode nine input levels within 1 LSB (12-bit) of the ideal transfer 2048 + 2048 vin/Vref.
-// A third converter (stage 1.81) runs with M = 64 pairs: S_n is 64 times that of one pair, so its
-// beta must equal the M = 1 converter's and its eight-bit S_n must not wrap.
-// It also prints the clocks of one estimation (first cal sample to the end of its search) and of the
-// whole start-up sequence (reset release to ready).
+// ----------------------------------------------------------------------
+// tb_model.sv    Whole controller on the residue model
+// ----------------------------------------------------------------------
+
 `timescale 1ns / 1ps
 
 module tb_model;
@@ -24,7 +18,8 @@ module tb_model;
     wire [9:0]  code0, code1;
     wire [16:0] beta0, beta1;
 
-    selra_ctrl c0 (
+    // one pair: stages 1.81 and 1.75
+    selra_ctrl #(.M(1)) c0 (
         .clk(clk), .rst_n(rst_n), .cal(1'b0), .conv(1'b1), .q(q0),
         .run(run0), .samp(samp0), .step(step0), .rstc(rstc0), .calm(calm0), .force_d1(frc0),
         .fval(fval0), .value(value0), .code(code0), .ovr(ovr0), .valid(valid0), .beta(beta0),
@@ -33,7 +28,7 @@ module tb_model;
         .clk(clk), .run(run0), .samp(samp0), .step(step0), .rstc(rstc0), .calm(calm0),
         .force_d1(frc0), .fval(fval0), .vin(vin0), .inv_force(1'b0), .q(q0));
 
-    selra_ctrl c1 (
+    selra_ctrl #(.M(1)) c1 (
         .clk(clk), .rst_n(rst_n), .cal(1'b0), .conv(1'b1), .q(q1),
         .run(run1), .samp(samp1), .step(step1), .rstc(rstc1), .calm(calm1), .force_d1(frc1),
         .fval(fval1), .value(value1), .code(code1), .ovr(ovr1), .valid(valid1), .beta(beta1),
@@ -46,6 +41,7 @@ module tb_model;
     wire [11:0] value2;
     wire [9:0]  code2;
     wire [16:0] beta2;
+    // 64 pairs of the same stage: 64 times the S_n, the same beta
     selra_ctrl #(.M(64)) c2 (
         .clk(clk), .rst_n(rst_n), .cal(1'b0), .conv(1'b1), .q(q2),
         .run(run2), .samp(samp2), .step(step2), .rstc(rstc2), .calm(calm2), .force_d1(frc2),
@@ -55,7 +51,7 @@ module tb_model;
         .clk(clk), .run(run2), .samp(samp2), .step(step2), .rstc(rstc2), .calm(calm2),
         .force_d1(frc2), .fval(fval2), .vin(vin0), .inv_force(1'b0), .q(q2));
 
-    // Codes of the cal conversions, as the controllers recorded them.
+    // codes of the cal conversions, as recorded; D_1 must be the forced value
     logic [14:0] ca0, cb0, ca1, cb1;
     bit          d1_ok0 = 1, d1_ok1 = 1;
     integer      clk_n = 0, t_cal0 = -1, t_est0 = -1, t_rdy0 = -1, n_est0 = 0, n_est1 = 0;
@@ -79,10 +75,10 @@ module tb_model;
             n_est1 = n_est1 + 1;
             $display("1.75: est %0d beta %.6f ok %0d", n_est1, $itor(c1.est_beta) / 65536.0, c1.est_ok);
         end
-        if (ready0 && t_rdy0 < 0) t_rdy0 = clk_n;
+        if (ready0 && t_rdy0 < 0) t_rdy0 = clk_n - 1;      // the edge that raised it
     end
 
-    // Wait for edges that sample valid high; the second is a conversion of the level set now.
+    // the second valid result is a conversion of the level set now
     task automatic next_result(input integer which);
         integer t;
         for (int k = 0; k < 2; k++) begin
@@ -132,8 +128,10 @@ module tb_model;
         check(err0 === 1'b0 && absr(b0 - root0) <= 1.0 / 4096.0, "stage 1.81: beta within 2^-12 of the codes' root");
         check(err1 === 1'b0 && absr(b1 - root1) <= 1.0 / 4096.0, "stage 1.75: beta within 2^-12 of the codes' root");
         $display("estimation_clocks = %0d (first cal sample edge to the edge ending the first search)", t_est0 - t_cal0 + 1);
-        $display("startup_clocks = %0d (reset release to ready, WAIT_CYCLES = 24, two estimations, weights)", t_rdy0 - t_rel);
+        $display("startup_clocks = %0d (first edge after reset release to the edge raising ready; WAIT 24, WARM 2, M 1, two estimations, weights)",
+                 t_rdy0 - (t_rel + 1));
 
+        // nine levels within 1 LSB of 2048 + 2048 vin
         worst0 = 0.0;
         worst1 = 0.0;
         for (int i = 0; i < 9; i++) begin

@@ -1,11 +1,7 @@
-// Test (g): reset. Every input is driven from time 0 (clk, rst_n, cal, conv, q). After reset is
-// released, every output bit of the controller must be 0 or 1 at every rising and falling clock edge
-// for 3000 cycles: through the start-up wait, the estimation, conversions, a cal request, conv
-// going low and high, and a second reset asserted in the middle of a search. Two controllers are
-// judged: one whose q comes from the residue model and one whose q is a pseudo-random bit. During
-// the second reset the outputs must hold their reset values (run 1, rstc 1, samp/step 0, ready 0,
-// busy 0, cal_err 0, valid 0, beta 1.8333). The figure is unknown_outputs, the number of output bits
-// seen unknown. A third controller, never reset, shows that the count does see unknown outputs.
+// ----------------------------------------------------------------------
+// tb_reset.sv    No unknown output after reset
+// ----------------------------------------------------------------------
+
 `timescale 1ns / 1ps
 
 module tb_reset;
@@ -18,9 +14,11 @@ module tb_reset;
 
     real vin = 0.37;
     wire q_m;
-    // All output bits of each controller: run samp step rstc calm force_d1 fval (0..6), value (7..18),
-    // code (19..28), ovr (29), valid (30), beta (31..47), ready (48), cal_err (49), busy (50).
-    wire [50:0] o0, o1, o2;
+    // output bits: run samp step rstc calm force_d1 fval (0..6), value (7..18), code (19..28),
+    // ovr (29), valid (30), beta (31..47), ready (48), cal_err (49), busy (50)
+    wire [50:0] o0, o1, o2, o3;
+
+    // product defaults, q from the residue model
 
     selra_ctrl c0 (
         .clk(clk), .rst_n(rst_n), .cal(cal), .conv(conv), .q(q_m),
@@ -31,12 +29,21 @@ module tb_reset;
         .clk(clk), .run(o0[0]), .samp(o0[1]), .step(o0[2]), .rstc(o0[3]), .calm(o0[4]),
         .force_d1(o0[5]), .fval(o0[6]), .vin(vin), .inv_force(1'b0), .q(q_m));
 
+    // q pseudo-random
     selra_ctrl c1 (
         .clk(clk), .rst_n(rst_n), .cal(cal), .conv(conv), .q(lfsr[0]),
         .run(o1[0]), .samp(o1[1]), .step(o1[2]), .rstc(o1[3]), .calm(o1[4]), .force_d1(o1[5]),
         .fval(o1[6]), .value(o1[18:7]), .code(o1[28:19]), .ovr(o1[29]), .valid(o1[30]),
         .beta(o1[47:31]), .ready(o1[48]), .cal_err(o1[49]), .busy(o1[50]));
 
+    // the given beta at start-up (CAL_AT_RESET = 0), q pseudo-random
+    selra_ctrl #(.CAL_AT_RESET(1'b0)) c3 (
+        .clk(clk), .rst_n(rst_n), .cal(cal), .conv(conv), .q(lfsr[2]),
+        .run(o3[0]), .samp(o3[1]), .step(o3[2]), .rstc(o3[3]), .calm(o3[4]), .force_d1(o3[5]),
+        .fval(o3[6]), .value(o3[18:7]), .code(o3[28:19]), .ovr(o3[29]), .valid(o3[30]),
+        .beta(o3[47:31]), .ready(o3[48]), .cal_err(o3[49]), .busy(o3[50]));
+
+    // never reset: shows that the count sees unknown outputs
     logic never = 1'b1;
     selra_ctrl c2 (
         .clk(clk), .rst_n(never), .cal(cal), .conv(conv), .q(lfsr[1]),
@@ -54,52 +61,67 @@ module tb_reset;
     bit     judging = 0;
     integer unknown = 0, unknown_never = 0, samples = 0;
     always @(posedge clk or negedge clk) if (judging) begin
-        unknown       = unknown + n_unknown(o0) + n_unknown(o1);
+        unknown       = unknown + n_unknown(o0) + n_unknown(o1) + n_unknown(o3);
         unknown_never = unknown_never + n_unknown(o2);
         samples       = samples + 1;
     end
 
+    // Start-up estimation, conversions, an estimation on request, conv low and high again, a second
+    // request and reset asserted in its search, then start-up again; each step follows c0.
     bit     in_reset_ok = 1, saw_search = 0, saw_conv = 0, saw_cal_again = 0, did_reset = 0;
-    integer cyc;
+    integer cyc, step_n = 0, t_step = 0;
     initial begin
         #10 rst_n = 1'b0;
         repeat (3) @(posedge clk);
         @(negedge clk) rst_n = 1'b1;
         judging = 1;
-        for (cyc = 0; cyc < 3000; cyc++) begin
+        for (cyc = 0; cyc < 6000 && step_n < 8; cyc++) begin
             @(posedge clk);
-            if (c0.st == 3'd2) saw_search = 1;
+            if (c0.st == c0.S_SRCH) saw_search = 1;
             if (o0[30] === 1'b1) saw_conv = 1;
-            if (cyc == 700)  cal = 1'b1;                 // estimation on request
-            if (cyc == 702)  cal = 1'b0;
-            if (cyc == 1300) conv = 1'b0;                // pause
-            if (cyc == 1400) conv = 1'b1;
-            if (cyc >= 700 && cyc < 1000 && o0[50] === 1'b1) saw_cal_again = 1;
-            if (cyc == 1520) begin                       // reset in the middle of a search
-                cal = 1'b1;
-            end
-            if (cyc == 1522) cal = 1'b0;
-            if (cyc > 1522 && c0.st == 3'd2 && !did_reset) begin
-                did_reset = 1;
-                $display("reset asserted in the search at cycle %0d", cyc);
-                @(negedge clk) rst_n = 1'b0;
-                #30;
-                if (!(o0[0] === 1'b1 && o0[3] === 1'b1 && o0[1] === 1'b0 && o0[2] === 1'b0 &&
-                      o0[30] === 1'b0 && o0[47:31] === 17'd120149 && o0[48] === 1'b0 &&
-                      o0[50] === 1'b0 && o0[49] === 1'b0)) in_reset_ok = 0;
-                repeat (3) @(posedge clk);
-                @(negedge clk) rst_n = 1'b1;
-            end
+            case (step_n)
+                0: if (o0[48] === 1'b1) begin step_n = 1; t_step = cyc; end
+                1: if (cyc == t_step + 100) begin cal = 1'b1; step_n = 2; end
+                2: begin
+                    cal = 1'b0;
+                    if (o0[50] === 1'b1) begin saw_cal_again = 1; step_n = 3; end
+                end
+                3: if (o0[48] === 1'b1 && o0[50] === 1'b0) begin step_n = 4; t_step = cyc; end
+                4: begin
+                    if (cyc == t_step + 100) conv = 1'b0;
+                    if (cyc == t_step + 200) begin conv = 1'b1; cal = 1'b1; step_n = 5; end
+                end
+                5: begin
+                    cal = 1'b0;
+                    if (c0.st == c0.S_SRCH) begin
+                        did_reset = 1;
+                        $display("reset asserted in the search at cycle %0d", cyc);
+                        @(negedge clk) rst_n = 1'b0;
+                        #30;
+                        if (!(o0[0] === 1'b1 && o0[3] === 1'b1 && o0[1] === 1'b0 && o0[2] === 1'b0 &&
+                              o0[30] === 1'b0 && o0[47:31] === 17'd120149 && o0[48] === 1'b0 &&
+                              o0[50] === 1'b0 && o0[49] === 1'b0)) in_reset_ok = 0;
+                        repeat (3) @(posedge clk);
+                        @(negedge clk) rst_n = 1'b1;
+                        step_n = 6;
+                    end
+                end
+                6: if (o0[48] === 1'b1) begin step_n = 7; t_step = cyc; end
+                7: if (cyc == t_step + 200) step_n = 8;
+                default: ;
+            endcase
         end
         judging = 0;
         $display("unknown_outputs = %0d", unknown);
-        $display("samples = %0d (rising and falling edges, 2 controllers x 51 output bits)", samples);
+        $display("samples = %0d (rising and falling edges over %0d cycles, 3 controllers x 51 output bits)",
+                 samples, cyc);
         $display("unknown outputs of the controller that was never reset = %0d", unknown_never);
         check(unknown == 0, "no unknown output after reset");
         check(unknown_never > 0, "the count sees the unknown outputs of a controller never reset");
-        check(saw_search && saw_conv && saw_cal_again, "the run went through a search, conversions and a requested estimation");
+        check(step_n == 8 && saw_search && saw_conv && saw_cal_again,
+              "the run went through a search, conversions, a requested estimation and a second start-up");
         check(did_reset && in_reset_ok, "reset in a search: reset values while reset is asserted");
-        check(samples >= 6000, "every clock edge sampled");
+        check(samples >= 2 * cyc, "every clock edge sampled");
         finish_bench("tb_reset");
     end
 endmodule
