@@ -1,9 +1,8 @@
-// Shared helpers of the controller's Icarus benches (bench code, not product RTL).
-//
-// Check counting: each bench calls check() for every check, then finish_bench(), which prints
-// "<bench>: N checks, M failed" and "PASS <bench>" only when every check passed.
-// Radix helpers work on S packed as 15 signed bytes, S_n at sv[n*8-1 -: 8].
+// ----------------------------------------------------------------------
+// selra_tb_util.svh    Check counting and radix helpers of the tests
+// ----------------------------------------------------------------------
 
+// check counting: PASS <bench> only when every check passed
 integer n_checks = 0;
 integer n_failed = 0;
 
@@ -22,6 +21,8 @@ task automatic finish_bench(input string name);
     else                               $display("FAIL %s", name);
     $finish;
 endtask
+
+// S packed as 15 signed bytes, S_n at sv[n*8-1 -: 8]
 
 // e(beta) = sum_n S_n beta^(15-n)
 function automatic real e_val(input logic [119:0] sv, input real b);
@@ -54,4 +55,16 @@ endfunction
 
 function automatic real absr(input real x);
     return (x < 0.0) ? -x : x;
+endfunction
+
+// Code of an ideal stage of gain g from vcm, D_1 forced to first, comparator offset off (Vref units)
+function automatic logic [14:0] stage_code(input real g, input bit first, input real off);
+    real y;
+    logic [14:0] c;
+    y = 0.0;
+    for (int k = 1; k <= 15; k++) begin
+        c[15-k] = (k == 1) ? first : (y + off > 0.0);
+        y = g * y - (g - 1.0) * (c[15-k] ? 1.0 : -1.0);
+    end
+    return c;
 endfunction
