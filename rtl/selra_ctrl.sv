@@ -8,7 +8,7 @@ module selra_ctrl #(
     // Twice the worst bias and CMFB settling of bias_startup (2.75 us at ss_hot), rounded up
     parameter int          WAIT_CYCLES   = 24,
     parameter int          RESUME_CYCLES = 4,           // after each stop, at least 1
-    parameter int          WARM          = 2,           // forced conversions before the pairs
+    parameter int          WARM          = 1,           // forced conversions before the pairs
     parameter int          M             = 8,           // forced pairs, 1 .. 64
     parameter int          N_EST         = 5,           // estimations before cal_err
     parameter logic [16:0] BETA_DEF      = 17'd120149,  // 11/6

@@ -20,7 +20,7 @@ module noncal_case #(
     wire [9:0]  code;
     wire [16:0] beta;
 
-    selra_ctrl #(.M(1), .CAL_AT_RESET(1'b0), .BETA_DEF(BETA_DEF)) c (
+    selra_ctrl #(.M(1), .WARM(2), .CAL_AT_RESET(1'b0), .BETA_DEF(BETA_DEF)) c (
         .clk(clk), .rst_n(rst_n), .cal(cal), .conv(1'b1), .q(q),
         .run(run), .samp(samp), .step(step), .rstc(rstc), .calm(calm), .force_d1(frc),
         .fval(fval), .value(value), .code(code), .ovr(ovr), .valid(valid), .beta(beta),
