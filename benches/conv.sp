@@ -27,10 +27,12 @@ rclks  clksrc  clk    50
 *-----------------------------------------------------------------------
 * The controller's top names the level of the next conversion (lvl, 4 bits) half a conversion before it
 * samples; it reaches the input through 1 kohm a side with the bridges' 0.5 ns edges.
-.param v0=0 v1=0.68 v2=-0.60 v3=-0.36 v4=-0.12 v5=0.12 v6=0.36 v7=0.60 v8=0.75 v9=-0.75 v10=0
+* line points 0 V and +0.68 V; each overload (+-0.75 V) is followed by the opposite extreme level, which
+* must land on the line after the reset cycle; then the other four levels
+.param v0=0 v1=0.68 v2=0.75 v3=-0.60 v4=-0.75 v5=0.60 v6=-0.36 v7=-0.12 v8=0.12 v9=0.36
 .func lvlv(a, b, c, d) {sel(8 * (a > 0.5*vdd) + 4 * (b > 0.5*vdd) + 2 * (c > 0.5*vdd) + (d > 0.5*vdd))}
 .func sel(i) {i < 0.5 ? v0 : i < 1.5 ? v1 : i < 2.5 ? v2 : i < 3.5 ? v3 : i < 4.5 ? v4 : i < 5.5 ? v5 :
-+ i < 6.5 ? v6 : i < 7.5 ? v7 : i < 8.5 ? v8 : i < 9.5 ? v9 : v10}
++ i < 6.5 ? v6 : i < 7.5 ? v7 : i < 8.5 ? v8 : v9}
 bvinps vinpsrc 0  v = 0.85 + 0.5 * lvlv(v(l3), v(l2), v(l1), v(l0))
 bvinns vinnsrc 0  v = 0.85 - 0.5 * lvlv(v(l3), v(l2), v(l1), v(l0))
 rinps  vinpsrc vinp   1k
@@ -84,7 +86,7 @@ option method=gear
 *   reset 1.6, start-up wait 24
 *   two estimations of one WARM conversion and one pair: 2 x 48 active, 2 x 88 stopped
 *   resume 4, weights 37 stopped, resume 4
-*   eleven conversions: 176
+*   ten conversions: 160
 stop when v(done) > 0.9
 tran 2n 150u 0 4n
 

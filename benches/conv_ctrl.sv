@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module conv_ctrl #(
-    parameter int NCONV        = 11,    // conversions of the deck's schedule
+    parameter int NCONV        = 10,    // conversions of the deck's schedule
     parameter bit CAL_AT_RESET = 1'b1
 ) (
     // d_cosim maps a vector MSB first: the deck lists [clk rst_n conv q]

@@ -1,8 +1,7 @@
 #!/usr/bin/env tclsh
-# tests/post/run.tcl: known-answer tests of the conv bench's measurement (benches/conv_post.tcl).
-# Each case in tests/cases/conv_post/ (written by make_cases.tcl) is run through the measurement as the bench
-# runs it, and its exit code and err_lsb are compared with expect.txt. Run from the project root.
-# Ends with "N passed, M failed"; exits 1 if any case failed or could not run.
+# ----------------------------------------------------------------------
+# run.tcl    Known-answer tests of conv_post.tcl
+# ----------------------------------------------------------------------
 
 set root [pwd]
 source [file join $root tests testlib.tcl]
@@ -17,7 +16,7 @@ if {![file readable [file join $cases expect.txt]]} {
 set fh [open [file join $cases expect.txt] r]
 while {[gets $fh line] >= 0} {
     if {[string match "#*" $line] || [string trim $line] eq ""} continue
-    lassign $line name want_exit want_err
+    set extra [lassign $line name want_exit want_err]
     set path [file join $cases $name.txt]
     if {$name eq "missing"} { set path [file join $cases no_such_file.txt] }
     lassign [testlib::run_tcl $post $path] rc out
@@ -38,6 +37,15 @@ while {[gets $fh line] >= 0} {
         result 1 $name "passes, err_lsb $got"
     } else {
         result [expr {abs($got - $want_err) < 1e-3}] $name "err_lsb $got, expected $want_err"
+    }
+    # further figures, name=value
+    foreach pair $extra {
+        lassign [split $pair =] fname fwant
+        if {![regexp "$fname = (\\S+)" $out -> fgot]} {
+            result 0 "$name $fname" "not printed"
+        } else {
+            result [expr {abs($fgot - $fwant) < 1e-3}] "$name $fname" "$fgot, expected $fwant"
+        }
     }
 }
 close $fh

@@ -58,11 +58,11 @@ module tb_conv_ctrl;
     integer cnt;
 
     initial begin
-        // the conv deck's schedule, differential volts (level 11 and above: 0 V)
-        lv[0] = 0.0;   lv[1] = 0.68;  lv[2] = -0.60; lv[3] = -0.36;
-        lv[4] = -0.12; lv[5] = 0.12;  lv[6] = 0.36;  lv[7] = 0.60;
-        lv[8] = 0.75;  lv[9] = -0.75; lv[10] = 0.0;
-        for (int i = 11; i < 16; i++) lv[i] = 0.0;
+        // the conv deck's schedule, differential volts (level 10 and above: 0 V)
+        lv[0] = 0.0;   lv[1] = 0.68;  lv[2] = 0.75;  lv[3] = -0.60;
+        lv[4] = -0.75; lv[5] = 0.60;  lv[6] = -0.36; lv[7] = -0.12;
+        lv[8] = 0.12;  lv[9] = 0.36;
+        for (int i = 10; i < 16; i++) lv[i] = 0.0;
         // reset released and conv raised together, as in the deck
         repeat (3) @(posedge clk);
         @(negedge clk) begin
@@ -79,12 +79,12 @@ module tb_conv_ctrl;
         end
         t_done = cnt;
         check(ready === 1'b1 && cal_err === 1'b0, "estimation accepted through the din/dout ports");
-        check(done === 1'b1 && win === 1'b0, "done rises after the schedule's eleven conversions");
+        check(done === 1'b1 && win === 1'b0, "done rises after the schedule's ten conversions");
         // clock periods from the first edge after reset release
         $display("clocks from reset release: first conversion's sample %0d, done %0d (%.2f us)",
                  t_first - 1, t_done - 1, (t_done - 1) * 0.25);
-        check(t_first - 1 == 24 + 2 * 48 + 88 + 4 + 125 + 4 && t_done == t_first + 11 * 16 + 1,
-              "first sample after 24 + 2 x 48 + 88 + 4 + 125 + 4 clocks, done 177 clocks later");
+        check(t_first - 1 == 24 + 2 * 48 + 88 + 4 + 125 + 4 && t_done == t_first + 10 * 16 + 1,
+              "first sample after 24 + 2 x 48 + 88 + 4 + 125 + 4 clocks, done 161 clocks later");
         repeat (4) @(posedge clk);
 
         // read the file back
@@ -109,14 +109,14 @@ module tb_conv_ctrl;
                     if (wm != ((n_cal % 3 == 0) ? 1 : 0)) cal_bad = cal_bad + 1;
                     n_cal = n_cal + 1;
                 end else if (wm != 0) cal_bad = cal_bad + 1;
-                if (cm == 0 && k_norm < 11) begin
+                if (cm == 0 && k_norm < 10) begin
                     // the k-th conversion outside cal mode sampled level k
                     if (lev != k_norm) sched_bad = sched_bad + 1;
                     err = $itor(v) - (2048.0 + 2048.0 * lv[k_norm] / 0.70);
                     $write("level %+.2f V, error %+.2f LSB: %s", lv[k_norm], err, line);
-                    if (k_norm == 8) begin
+                    if (k_norm == 2) begin
                         if (!(v == 4095 && c == 1023 && o == 1)) ovr_bad = ovr_bad + 1;
-                    end else if (k_norm == 9) begin
+                    end else if (k_norm == 4) begin
                         if (!(v == 0 && c == 0 && o == 1)) ovr_bad = ovr_bad + 1;
                     end else if (absr(err) > worst) worst = absr(err);
                     if (rd != 1 || ce != 0 || absr(bt - $itor(dut.beta) / 65536.0) > 1e-6) lvl_bad = lvl_bad + 1;
@@ -145,8 +145,8 @@ module tb_conv_ctrl;
         check(n_est == 2 && n_est_ok == 2 &&
               absr(0.5 * (b_prev_est + b_last_est) - $itor(dut.beta) / 65536.0) < 1e-6 + 1.0 / 131072.0,
               "two est lines, both ok, their mean is the beta in use");
-        check(k_norm == 11 && sched_bad == 0, "eleven conversions outside cal mode, each on the level its index names");
-        check(lvl_bad == 0 && worst <= 1.0, "nine in-range bench levels within 1 LSB, ready, beta in use");
+        check(k_norm == 10 && sched_bad == 0, "ten conversions outside cal mode, each on the level its index names");
+        check(lvl_bad == 0 && worst <= 1.0, "eight in-range bench levels within 1 LSB, ready, beta in use");
         check(ovr_bad == 0, "+0.75 V: 4095, code 1023, ovr; -0.75 V: 0, code 0, ovr");
         finish_bench("tb_conv_ctrl");
     end
