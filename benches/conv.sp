@@ -6,8 +6,9 @@
 *-----------------------------------------------------------------------
 * Supply, references, clock
 *-----------------------------------------------------------------------
-* one rail for analog and kit cells: 10 ns ramp through 1 ohm of wiring
-vsup   vsrc    0  pwl(0 0 10n {vdd})
+* one rail for analog and kit cells, ramped in tramp through 1 ohm of wiring
+.param tramp=10n
+vsup   vsrc    0  pwl(0 0 {tramp} {vdd})
 rsup   vsrc    vdd    1
 
 * bench references through 50 ohm, decoupled inside the IP
@@ -53,9 +54,11 @@ xadc vdd 0 vinp vinn vcm vrefp vrefn clk pd run samp step rstc calm force fval q
 *-----------------------------------------------------------------------
 * Controller (d_cosim, Icarus)
 *-----------------------------------------------------------------------
-* reset and the conversion request rise mid clock-low, so that no clock edge races them
-vrst   rstsrc  0  pwl(0 0 0.4u 0 0.401u {vdd})
-vconv  convsrc 0  pwl(0 0 0.4u 0 0.401u {vdd})
+* reset and the conversion request rise after the supply passes 90%, mid clock-low so that no clock
+* edge races them (whole microseconds are clock rises)
+.param trst={0.4u + 0.9*tramp}
+vrst   rstsrc  0  pwl(0 0 {trst} 0 {trst+1n} {vdd})
+vconv  convsrc 0  pwl(0 0 {trst} 0 {trst+1n} {vdd})
 
 * levels at the corner's supply: thresholds a third and two thirds of vdd, outputs to vdd
 aa2d [clk rstsrc convsrc q] [dclk drst dconv dq] a2d
@@ -88,7 +91,7 @@ option method=gear
 *   resume 4, weights 37 stopped, resume 4
 *   ten conversions: 160
 stop when v(done) > 0.9
-tran 2n 150u 0 4n
+tran 2n 250u 0 4n
 
 * power over the conversions
 meas tran t0 when v(win) = 0.9 rise = 1
