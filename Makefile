@@ -3,6 +3,7 @@
 #   make test       the project's own tests (controller in Icarus, the conv measurement); the README's test command
 #   make signoff    the whole sign-off run (signoff run signoff/selra.toml), minutes to tens of minutes
 #   make conv-tt    the whole-converter bench at the typical corner alone, timed
+#   make layout     the drawn MDAC core and OTA (build/layout/*.mag), from layout/*.tcl in Magic
 
 IVERILOG ?= iverilog
 TCLSH ?= tclsh
@@ -11,9 +12,13 @@ BUILD := build
 RTL := rtl/selra_est.sv rtl/selra_ctrl.sv
 RTL_ALL := $(wildcard rtl/*.sv)
 
-.PHONY: all conv test signoff conv-tt clean
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := $(BUILD)/layout
 
-all: conv
+.PHONY: all conv layout test signoff conv-tt clean
+
+all: conv layout
 
 conv: $(BUILD)/conv_ctrl.vvp
 
@@ -22,10 +27,18 @@ $(BUILD)/conv_ctrl.vvp: benches/conv_ctrl.sv $(RTL_ALL)
 	@mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ -s conv_ctrl benches/conv_ctrl.sv $(RTL_ALL)
 
+# ---- layout: Magic in batch, run inside the build folder so every cell is written there ----
+layout: $(LAYOUT)/selra_ota.mag
+
+$(LAYOUT)/selra_ota.mag: layout/selra_ota.tcl
+	rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/selra_ota.tcl > magic.log 2>&1
+	@grep -h "DRC_COUNT" $(LAYOUT)/magic.log
+
 test: conv
 	$(TCLSH) tests/run.tcl
 
-signoff: conv
+signoff: conv layout
 	signoff run signoff/selra.toml
 
 conv-tt: conv
