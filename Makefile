@@ -28,11 +28,11 @@ $(BUILD)/conv_ctrl.vvp: benches/conv_ctrl.sv $(RTL_ALL)
 	$(IVERILOG) -g2012 -Wall -o $@ -s conv_ctrl benches/conv_ctrl.sv $(RTL_ALL)
 
 # ---- layout: Magic in batch, run inside the build folder so every cell is written there ----
-layout: $(LAYOUT)/selra_ota.mag
+layout: $(LAYOUT)/selra_mdac.mag
 
-$(LAYOUT)/selra_ota.mag: layout/selra_ota.tcl
+$(LAYOUT)/selra_mdac.mag: layout/selra_mdac.tcl layout/selra_ota.tcl
 	rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
-	cd $(LAYOUT) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/selra_ota.tcl > magic.log 2>&1
+	cd $(LAYOUT) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/selra_mdac.tcl > magic.log 2>&1
 	@grep -h "DRC_COUNT" $(LAYOUT)/magic.log
 
 test: conv

@@ -1,21 +1,16 @@
-* selra_cmfb: switched-capacitor common-mode feedback of the Selra OTA, refreshed in every phase.
-* Ports: vdd vss outp outn vcm vbref cmfb phi1 phi1b phi2 phi2b (order of architecture.md).
-*
-* Sensing caps C1 (outp-cmfb, outn-cmfb) hold vcm - vbref, so cmfb = vbref + (output common mode - vcm).
-* Two refresh sets of C2 swap roles each phase: set A charges to vcm - vbref in phi1 and lies across C1 in
-* phi2; set B charges in phi2 and lies across C1 in phi1. C1 is thus refreshed in both phases, and a
-* start-up error shrinks by C1/(C1 + C2) = 2/3 each phase (about 17 phases from 0.5 V to 0.5 mV).
-* Load on each OTA output: C1 + one C2 + switch junctions, about 50 fF.
-* Caps: sky130_fd_pr__cap_mim_m3_1, top plate (c0) on the cmfb / vbref side, so that the bottom plate's
-* substrate capacitance hangs on the driven nodes (outputs, vcm).
-* Switches (all mid-rail, low-Vt):
-*   output / vcm side (0.5 to 1.2 V): transmission gates of nfet_01v8_lvt W=0.42 L=0.15 and
-*     pfet_01v8_lvt W=0.84 L=0.35; at 1.71 V one device stays on over the whole range.
-*   cmfb / vbref side (0.55 to 0.8 V): nfet_01v8_lvt W=0.42 L=0.15 alone, Vgs >= 0.9 V at ss_cold; the
-*     injection of its 0.5 fF channel is about 0.4 mV on the 0.6 pF of cmfb and cancels between edges.
-* The enable pairs of each phase are (phi1, phi1b) and (phi2, phi2b) from selra_clkgen.
+*-----------------------------------------------------------------------
+* selra_cmfb.spice    Switched-capacitor CMFB of the OTA
+*-----------------------------------------------------------------------
 
 .subckt selra_cmfb vdd vss outp outn vcm vbref cmfb phi1 phi1b phi2 phi2b
+
+* C1 holds vcm - vbref, so cmfb = vbref + (output common mode - vcm). Two C2 sets swap roles each phase
+* (one charges to vcm - vbref while the other lies across C1), so C1 is refreshed in every phase.
+* MIM top plate (c0) on the cmfb / vbref side: the bottom plate's substrate capacitance hangs on the
+* driven nodes. Switches are mid-rail, low-Vt: transmission gates (nfet W=0.42 L=0.15, pfet W=0.84
+* L=0.35, one device on over 0.5 to 1.2 V at 1.71 V) on the output / vcm side, a lone nfet (Vgs >= 0.9 V
+* at ss_cold, 0.5 fF channel, about 0.4 mV of injection on 0.6 pF, cancelling between edges) on the
+* cmfb / vbref side. Drawn inside layout/selra_mdac.tcl; the extraction carries the wiring.
 
 * ---- sensing caps C1 = 30 fF (3.9 x 3.9 um): small beside Cf (300 fF) on the OTA outputs. Against the
 * 0.6 pF of gates on cmfb they pass about a tenth of an output common-mode step; the OTA's common-mode gain
@@ -60,14 +55,4 @@ xsb7p bbp phi1b outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0
 xsb8n bbn phi1 outn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsb8p bbn phi1b outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* ---- estimated wire loads ----
-cwcm cmfb vss 10f
-cwa1 tap vss 1f
-cwa2 tan vss 1f
-cwa3 bap vss 1f
-cwa4 ban vss 1f
-cwb1 tbp vss 1f
-cwb2 tbn vss 1f
-cwb3 bbp vss 1f
-cwb4 bbn vss 1f
 .ends selra_cmfb

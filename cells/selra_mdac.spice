@@ -1,22 +1,7 @@
-* selra_mdac: the fully differential flip-around multiply-by-beta stage (beta = 1 + Cs/Cf = 1.833) with its
-* OTA, switched-capacitor CMFB, transmission-gate switches and the 22-unit MIM array.
-* Conversion (architecture.md, 16 cycles of 250 ns):
-*   cycle 0 phi1  X to vcm (early); Cs and Cf bottom plates to vin (or vcm in cal mode) (late); outputs reset
-*   cycle 0 phi2  transfer: Cs and Cf bottom plates to the outputs, Cs top to X: Y = Vin (feedback factor 0.85)
-*   step phi1     Cs top to vcm (early), Cs bottom tracks the output; Cf alone holds Y (hold, F = 0.75)
-*   step phi2     Cs top to X (early), Cs bottom to vrefp or vrefn by Dk: Y' = beta Y - (beta - 1) Dk Vref
-*   cycle 15      X, outputs, Cs and Cf cleared to vcm (both phases)
-* OTA polarity: selra_ota's outp follows its inp; Cf of side p feeds outp back to X of side p, so X of side p
-* drives the OTA's inverting input (inn) and X of side n its inp.
-* Ports: supplies, signal and references, outputs, biases, then the switch gates (each en and enb) and the
-* CMFB phases:
-*   xcm  X to vcm and outputs to vcm (reset)        bin  bottom plates to vin       bcm  bottom plates to vcm (cal)
-*   cfo  Cf bottom to the output                    cso  Cs bottom to the output
-*   cstx Cs top to X                                cstc Cs top to vcm
-*   rp   Cs bottom to the reference of D = +1        rn   Cs bottom to the reference of D = -1
-* fbp, fbn: the feedback side of the output nets (switches, CMFB sense). selra_adc joins them to outp/outn;
-* they are apart so that the loop bench (mdac_loop) can open the differential and common-mode loops at the
-* OTA output, where both loops pass, with the comparator's load left on the OTA side.
+*-----------------------------------------------------------------------
+* selra_mdac.spice    Flip-around MDAC core
+*-----------------------------------------------------------------------
+
 .subckt selra_mdac vdd vss vinp vinn vcm vrefp vrefn outp outn vbn vbnc vbp vbpc vbref
 + xcm xcmb bin binb bcm bcmb cfo cfob cso csob cstx cstxb cstc cstcb rp rpb rn rnb
 + phi1 phi1b phi2 phi2b fbp fbn
@@ -25,13 +10,19 @@
 .include selra_tg.spice
 .include selra_caps.spice
 
-* Amplifier and its common-mode loop
+* Beta = 1 + Cs/Cf = 1.833 flip-around stage. Drawn in layout/selra_mdac.tcl, which places the OTA's
+* cell; the extraction carries the wiring. fbp and fbn are the feedback side of the outputs (switches,
+* CMFB sense): selra_adc joins them to outp and outn, and the loop bench opens both loops there.
+
+* ---- amplifier and its common-mode loop ----
+* outp follows the OTA's inp, and Cf of side p feeds outp back to xp: xp drives inn
 xota vdd vss xn xp outp outn cmfb vbn vbnc vbp vbpc selra_ota
 xcmfb vdd vss fbp fbn vcm vbref cmfb phi1 phi1b phi2 phi2b selra_cmfb
 
-* Capacitor array: Cf between X and cfb, Cs between cst and csb, per side
+* ---- capacitor array: Cf between X and cfb, Cs between cst and csb ----
 xcap xp cfbp cstp csbp xn cfbn cstn csbn selra_caps
 
+* ---- switches ----
 * X to vcm: mid-rail, on the virtual ground; small (wn = 1) so its junction adds little to X (feedback factor)
 xsxcmp xp vcm xcm xcmb vdd vss selra_tg wn=1 wp=2
 xsxcmn xn vcm xcm xcmb vdd vss selra_tg wn=1 wp=2
@@ -70,16 +61,4 @@ xsrpn csbn vrefn rp rpb vdd vss selra_tg wn=2 wp=4
 xsrnp csbp vrefn rn rnb vdd vss selra_tg wn=2 wp=4
 xsrnn csbn vrefp rn rnb vdd vss selra_tg wn=2 wp=4
 
-* Estimated wire loads (before layout): X nets short over the array, 3 fF; outputs run to the comparator and
-* the CMFB, 10 fF; bottom-plate nets 4 fF
-cwxp xp vss 3f
-cwxn xn vss 3f
-cwop outp vss 5f
-cwon outn vss 5f
-cwfbp fbp vss 5f
-cwfbn fbn vss 5f
-cwcsbp csbp vss 4f
-cwcsbn csbn vss 4f
-cwcfbp cfbp vss 4f
-cwcfbn cfbn vss 4f
 .ends selra_mdac

@@ -52,7 +52,8 @@ proc pin {name layer x y} {
 # Channels: horizontal metal2 tracks between device rows
 # ======================================================================
 
-# tracks at 0.6 um pitch, 0.3 um wide, listed bottom to top
+# tracks at 0.6 um pitch, 0.3 um wide, listed bottom to top; "a,b" puts
+# two nets that never overlap on one track
 set tpitch 0.6
 set twidth 0.3
 
@@ -60,7 +61,9 @@ proc channel {chan y0 nets} {
     global track tpitch
     set k 0
     foreach n $nets {
-        set track($chan,$n) [expr {$y0 + 0.6 + $tpitch * $k}]
+        foreach m [split $n ,] {
+            set track($chan,$m) [expr {$y0 + 0.6 + $tpitch * $k}]
+        }
         incr k
     }
     return [expr {$y0 + 0.6 + $tpitch * [llength $nets] + 0.3}]
@@ -117,21 +120,25 @@ proc paint_tracks {} {
 
 # Ring centre line of the generator: nf (l + 0.29) / 2 + 0.57 wide-half,
 # w / 2 + 0.63 (nfet) or 0.655 (pfet) high-half; the diffusion sits
-# 0.155 (nfet) or 0.18 (pfet) below the ring centre.
+# 0.155 (nfet) or 0.18 (pfet) off the ring centre, away from the gate
+# contacts, which are on top (flip 0) or at the bottom (flip 1).
 
-proc mos {name type w l nf cx cy} {
+proc mos {name type w l nf cx cy {flip 0}} {
     global dev
     set p [string match *pfet* $type]
     set rx [expr {$nf * ($l + 0.29) / 2.0 + 0.57}]
     set ry [expr {$w / 2.0 + ($p ? 0.655 : 0.63)}]
-    set dy [expr {$p ? -0.18 : -0.155}]
+    set s [expr {$flip ? -1 : 1}]
+    set dy [expr {-$s * ($p ? 0.18 : 0.155)}]
     set padlo [expr {$p ? 0.205 : 0.16}]
     box [snap5 [expr {$cx - $rx}]]um [snap5 [expr {$cy - $ry}]]um \
         [snap5 [expr {$cx - $rx}]]um [snap5 [expr {$cy - $ry}]]um
-    magic::gencell sky130::$type $name w $w l $l nf $nf topc 1 botc 0 \
-        guard 1 viagl 100 viagr 100 viagt 0 viagb 0
-    set dev($name) [list $cx $cy $w $l $nf $rx $ry \
-        [expr {$cy + $dy - $w / 2.0}] [expr {$cy + $dy + $w / 2.0 + $padlo}]]
+    magic::gencell sky130::$type $name w $w l $l nf $nf topc [expr {1 - $flip}] \
+        botc $flip guard 1 viagl 100 viagr 100 viagt 0 viagb 0
+    set ylo [expr {$cy + $dy - $w / 2.0}]
+    set yhi [expr {$cy + $dy + $w / 2.0}]
+    set ypad [expr {$flip ? $ylo - $padlo - 0.23 : $yhi + $padlo}]
+    set dev($name) [list $cx $cy $w $l $nf $rx $ry $ylo $yhi $ypad]
 }
 
 # stripe k (0 .. nf) x position
@@ -144,29 +151,34 @@ proc sdx {name k} {
 # gate bar over the finger pads, then one drop to the gate track
 proc gate {name chan net {xo 0}} {
     global dev
-    lassign $dev($name) cx cy w l nf rx ry ybot ypad
+    lassign $dev($name) cx cy w l nf rx ry ylo yhi ypad
     set g0 [expr {[sdx $name 0] + ($l + 0.29) / 2.0}]
     set g1 [expr {[sdx $name $nf] - ($l + 0.29) / 2.0}]
     set hp [expr {max(0.145, $l / 2.0 - 0.02)}]
     rect metal1 [expr {$g0 - $hp}] $ypad [expr {$g1 + $hp}] [expr {$ypad + 0.23}]
-    drop [expr {$cx + $xo}] [expr {$ypad + 0.1}] $chan $net
+    drop [expr {$cx + $xo}] [expr {$ypad + 0.115}] $chan $net
 }
 
-# source stripes (even) and drain stripes (odd) down to their tracks
+# source stripes (even) and drain stripes (odd) to their tracks, from the
+# diffusion edge that faces the channel
 proc stripes {name chan snet dnet} {
-    global dev
-    lassign $dev($name) cx cy w l nf rx ry ybot
+    global dev track
+    lassign $dev($name) cx cy w l nf rx ry ylo yhi
     for {set k 0} {$k <= $nf} {incr k} {
-        drop [sdx $name $k] [expr {$ybot + 0.1}] $chan [expr {$k % 2 ? $dnet : $snet}]
+        set n [expr {$k % 2 ? $dnet : $snet}]
+        if {$n eq "-"} continue
+        set y0 [expr {$track($chan,$n) < $cy ? $ylo + 0.1 : $yhi - 0.1}]
+        drop [sdx $name $k] $y0 $chan $n
     }
 }
 
-# guard ring sides down to the body track
+# guard ring sides to the body track
 proc ties {name chan net} {
-    global dev
+    global dev track
     lassign $dev($name) cx cy w l nf rx ry
+    set y0 [expr {$track($chan,$net) < $cy ? $cy - $ry + 0.3 : $cy + $ry - 0.3}]
     foreach x [list [expr {$cx - $rx}] [expr {$cx + $rx}]] {
-        drop $x [expr {$cy - $ry + 0.3}] $chan $net
+        drop $x $y0 $chan $net
     }
 }
 
@@ -301,8 +313,8 @@ set bb [box values]
 # its guard ring's upper side to the body track
 drop 0 [expr {$yr + 1.27}] ch6 vss
 
-# gate tracks run the whole width, as ports on both sides
-foreach {c n} {ch5 vbn ch4 inp ch4 inn ch3 cmfb ch2 vbnc ch1 vbpc ch0 vbp} {
+# gate tracks and one track of each rail run the whole width, reached from either side
+foreach {c n} {ch5 vbn ch4 inp ch4 inn ch3 cmfb ch2 vbnc ch1 vbpc ch0 vbp ch6 vss ch1 vdd} {
     reach $c $n [expr {$xmin + 0.3}]
     reach $c $n [expr {$xmax - 0.3}]
 }
@@ -317,15 +329,15 @@ foreach n {vss vdd outp outn} {
     pin $n metal3 $xj($n) $track($c,$n)
 }
 
-puts "OTA_BBOX $bb xmin $xmin xmax $xmax ytop $ytop"
+# ---- check and write ----
 select top cell
 box -40um -10um 40um 80um
 drc on
 drc style drc(full)
 drc check
 drc catchup
-drc count total
-puts "DRC_COUNT [drc list count total]"
+puts "DRC_COUNT selra_ota [drc list count total]"
 writeall force
-plot pnm selra_ota.pnm
-quit -noprompt
+
+# the MDAC script goes on from here with the same helpers
+if {![info exists selra_mdac]} { quit -noprompt }
