@@ -313,17 +313,21 @@ set bb [box values]
 # its guard ring's upper side to the body track
 drop 0 [expr {$yr + 1.27}] ch6 vss
 
-# gate tracks and one track of each rail run the whole width, reached from either side
-foreach {c n} {ch5 vbn ch4 inp ch4 inn ch3 cmfb ch2 vbnc ch1 vbpc ch0 vbp ch6 vss ch1 vdd} {
+# gate tracks and one track of each rail run the whole width, reached from
+# either side; the inputs only to their own side, to keep X short
+foreach {c n} {ch5 vbn ch3 cmfb ch2 vbnc ch1 vbpc ch0 vbp ch6 vss ch1 vdd} {
     reach $c $n [expr {$xmin + 0.3}]
     reach $c $n [expr {$xmax - 0.3}]
 }
+reach ch4 inn [expr {$xmin + 0.3}]
+reach ch4 inp [expr {$xmax - 0.3}]
 paint_tracks
 
 # ---- ports ----
-foreach {n c} {vbn ch5 inp ch4 inn ch4 cmfb ch3 vbnc ch2 vbpc ch1 vbp ch0} {
+foreach {n c} {vbn ch5 inn ch4 cmfb ch3 vbnc ch2 vbpc ch1 vbp ch0} {
     pin $n metal2 [expr {$xmin + 0.35}] $track($c,$n)
 }
+pin inp metal2 [expr {$xmax - 0.35}] $track(ch4,inp)
 foreach n {vss vdd outp outn} {
     set c [expr {$n eq "vss" ? "ch4" : "ch2"}]
     pin $n metal3 $xj($n) $track($c,$n)
