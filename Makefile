@@ -16,7 +16,7 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := $(BUILD)/layout
 
-.PHONY: all conv layout test signoff conv-tt clean
+.PHONY: all conv layout plot test signoff conv-tt clean
 
 all: conv layout
 
@@ -34,6 +34,11 @@ $(LAYOUT)/selra_mdac.mag: layout/selra_mdac.tcl layout/selra_ota.tcl
 	rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
 	cd $(LAYOUT) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/selra_mdac.tcl > magic.log 2>&1
 	@grep -h "DRC_COUNT" $(LAYOUT)/magic.log
+
+# the committed layout picture (doc/selra_mdac_layout.png)
+plot: layout
+	cd $(LAYOUT) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/selra_plot.tcl > plot.log 2>&1
+	cp $(LAYOUT)/selra_mdac_layout.png doc/selra_mdac_layout.png
 
 test: conv
 	$(TCLSH) tests/run.tcl
