@@ -1,9 +1,6 @@
-# Selra: build, test and sign-off entry points. Run from the project root.
-#   make            build what the benches need (the controller's d_cosim image)
-#   make test       the project's own tests (controller in Icarus, the conv measurement); the README's test command
-#   make signoff    the whole sign-off run (signoff run signoff/selra.toml), minutes to tens of minutes
-#   make conv-tt    the whole-converter bench at the typical corner alone, timed
-#   make layout     the drawn MDAC core and OTA (build/layout/*.mag), from layout/*.tcl in Magic
+# ----------------------------------------------------------------------
+# Makefile    Build, test and sign-off entry points
+# ----------------------------------------------------------------------
 
 IVERILOG ?= iverilog
 TCLSH ?= tclsh
@@ -18,6 +15,7 @@ LAYOUT := $(BUILD)/layout
 
 .PHONY: all conv layout plot test signoff conv-tt clean
 
+# what the benches need: the controller's d_cosim image and the drawn core
 all: conv layout
 
 conv: $(BUILD)/conv_ctrl.vvp
@@ -34,19 +32,24 @@ $(LAYOUT)/selra_mdac.mag: layout/selra_mdac.tcl layout/selra_ota.tcl
 	rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
 	cd $(LAYOUT) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/selra_mdac.tcl > magic.log 2>&1
 	@grep -h "DRC_COUNT" $(LAYOUT)/magic.log
+	@grep -q "DRC_COUNT selra_mdac" $(LAYOUT)/magic.log || { tail -20 $(LAYOUT)/magic.log; rm -f $@; exit 1; }
 
 # the committed layout picture (doc/selra_mdac_layout.png)
 plot: layout
 	cd $(LAYOUT) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/selra_plot.tcl > plot.log 2>&1
+	@grep -q "^PLOT" $(LAYOUT)/plot.log || { tail -20 $(LAYOUT)/plot.log; exit 1; }
 	cp $(LAYOUT)/selra_mdac_layout.png doc/selra_mdac_layout.png
 
+# the project's own tests (controller in Icarus, the bench measurements)
 test: conv
 	$(TCLSH) tests/run.tcl
 
+# the whole sign-off, minutes to tens of minutes
 signoff: conv layout
 	signoff run signoff/selra.toml
 
-conv-tt: conv
+# the whole-converter bench at tt alone, timed
+conv-tt: conv layout
 	/usr/bin/time -f "conv tt: %e s" signoff sim signoff/selra.toml conv --corner tt
 
 clean:

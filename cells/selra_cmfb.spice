@@ -12,14 +12,15 @@
 * at ss_cold, 0.5 fF channel, about 0.4 mV of injection on 0.6 pF, cancelling between edges) on the
 * cmfb / vbref side. Drawn inside layout/selra_mdac.tcl; the extraction carries the wiring.
 
-* ---- sensing caps C1 = 30 fF (3.9 x 3.9 um): small beside Cf (300 fF) on the OTA outputs. Against the
-* 0.6 pF of gates on cmfb they pass about a tenth of an output common-mode step; the OTA's common-mode gain
-* makes up the loop (cmfb_pm 79 deg worst, mdac_loop) ----
+* ---- sensing caps ----
+* C1 = 30 fF: small beside Cf (300 fF) on the outputs; against 0.6 pF of gates on cmfb they pass about a
+* tenth of an output common-mode step, and the OTA's common-mode gain makes up the loop
 xc1p cmfb outp sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 xc1n cmfb outn sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 
-* ---- refresh set A: C2 = 15 fF (2.75 x 2.75 um), half of C1: a refresh step of C1/(C1 + C2) = 2/3 a phase,
-* settled in about 17 phases, without loading the outputs by more than C1 + C2; charge in phi1, share in phi2 ----
+* ---- refresh set A: charge in phi1, share in phi2 ----
+* C2 = 15 fF, half of C1: a step of C1/(C1 + C2) = 2/3 a phase, settled in about 17 phases, and no more
+* than C1 + C2 on each output
 xc2ap tap bap sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xc2an tan ban sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 * phi1: top plates to vbref, bottom plates to vcm
@@ -37,7 +38,7 @@ xsa7p bap phi2b outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0
 xsa8n ban phi2 outn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsa8p ban phi2b outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* ---- refresh set B: C2 = 15 fF; charge in phi2, share in phi1 ----
+* ---- refresh set B: charge in phi2, share in phi1 ----
 xc2bp tbp bbp sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xc2bn tbn bbn sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 * phi2: top plates to vbref, bottom plates to vcm
@@ -54,5 +55,4 @@ xsb7n bbp phi1 outp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.
 xsb7p bbp phi1b outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsb8n bbn phi1 outn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsb8p bbn phi1b outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-
 .ends selra_cmfb

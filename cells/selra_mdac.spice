@@ -47,8 +47,8 @@ xscfon cfbn fbn cfo cfob vdd vss selra_tg wn=2 wp=4
 * Cs bottom to the output (transfer, tracking): same size and reason
 xscsop csbp fbp cso csob vdd vss selra_tg wn=2 wp=4
 xscson csbn fbn cso csob vdd vss selra_tg wn=2 wp=4
-* Cs top to X: in the loop in the amplify state; design review R3 limits it to 9 kohm at ss_cold. 2/4 um of
-* low-Vt devices gives 4.1 kohm there (tg_ron, 0.70..1.00 V); larger would add junction capacitance to X
+* Cs top to X: in the loop in the amplify state, at most 9 kohm at ss_cold; 2/4 um of low-Vt devices gives
+* 4.1 kohm there (tg_ron, 0.70..1.00 V), and larger would add junction capacitance to X
 xscstxp cstp xp cstx cstxb vdd vss selra_tg wn=2 wp=4
 xscstxn cstn xn cstx cstxb vdd vss selra_tg wn=2 wp=4
 * Cs top to vcm while Cs tracks the output
@@ -60,5 +60,4 @@ xsrpp csbp vrefp rp rpb vdd vss selra_tg wn=2 wp=4
 xsrpn csbn vrefn rp rpb vdd vss selra_tg wn=2 wp=4
 xsrnp csbp vrefn rn rnb vdd vss selra_tg wn=2 wp=4
 xsrnn csbn vrefp rn rnb vdd vss selra_tg wn=2 wp=4
-
 .ends selra_mdac
