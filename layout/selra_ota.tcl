@@ -309,7 +309,6 @@ box [snap5 [expr {-$rl / 2.0 - 2.645}]]um [snap5 [expr {$yr - 1.27}]]um \
 magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 rs w 1.41 l $rl \
     guard 1 viagl 100 viagr 100 viagt 0 viagb 0
 rotate 90
-set bb [box values]
 # its guard ring's upper side to the body track
 drop 0 [expr {$yr + 1.27}] ch6 vss
 
