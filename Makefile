@@ -1,8 +1,6 @@
-# Selra: build, test and sign-off entry points. Run from the project root.
-#   make            build what the benches need (the controller's d_cosim image)
-#   make test       the project's own tests (controller in Icarus, the conv measurement); the README's test command
-#   make signoff    the whole sign-off run (signoff run signoff/selra.toml), minutes to tens of minutes
-#   make conv-tt    the whole-converter bench at the typical corner alone, timed
+# ----------------------------------------------------------------------
+# Makefile    Build, test and sign-off entry points
+# ----------------------------------------------------------------------
 
 IVERILOG ?= iverilog
 TCLSH ?= tclsh
@@ -11,9 +9,14 @@ BUILD := build
 RTL := rtl/selra_est.sv rtl/selra_ctrl.sv
 RTL_ALL := $(wildcard rtl/*.sv)
 
-.PHONY: all conv test signoff conv-tt clean
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := $(BUILD)/layout
 
-all: conv
+.PHONY: all conv layout plot test signoff conv-tt clean
+
+# what the benches need: the controller's d_cosim image and the drawn core
+all: conv layout
 
 conv: $(BUILD)/conv_ctrl.vvp
 
@@ -22,13 +25,31 @@ $(BUILD)/conv_ctrl.vvp: benches/conv_ctrl.sv $(RTL_ALL)
 	@mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ -s conv_ctrl benches/conv_ctrl.sv $(RTL_ALL)
 
+# ---- layout: Magic in batch, run inside the build folder so every cell is written there ----
+layout: $(LAYOUT)/selra_mdac.mag
+
+$(LAYOUT)/selra_mdac.mag: layout/selra_mdac.tcl layout/selra_ota.tcl
+	rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/selra_mdac.tcl > magic.log 2>&1
+	@grep -h "DRC_COUNT" $(LAYOUT)/magic.log
+	@grep -q "DRC_COUNT selra_mdac" $(LAYOUT)/magic.log || { tail -20 $(LAYOUT)/magic.log; rm -f $@; exit 1; }
+
+# the committed layout picture (doc/selra_mdac_layout.png)
+plot: layout
+	cd $(LAYOUT) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/selra_plot.tcl > plot.log 2>&1
+	@grep -q "^PLOT" $(LAYOUT)/plot.log || { tail -20 $(LAYOUT)/plot.log; exit 1; }
+	cp $(LAYOUT)/selra_mdac_layout.png doc/selra_mdac_layout.png
+
+# the project's own tests (controller in Icarus, the bench measurements)
 test: conv
 	$(TCLSH) tests/run.tcl
 
-signoff: conv
+# the whole sign-off, minutes to tens of minutes
+signoff: conv layout
 	signoff run signoff/selra.toml
 
-conv-tt: conv
+# the whole-converter bench at tt alone, timed
+conv-tt: conv layout
 	/usr/bin/time -f "conv tt: %e s" signoff sim signoff/selra.toml conv --corner tt
 
 clean:
