@@ -87,11 +87,13 @@ option method=gear
 
 * schedule, cycles of 250 ns (the run stops when done rises)
 *   reset 1.6, start-up wait 24
-*   two estimations of one WARM conversion and one pair: 2 x 48 active, 2 x 88 stopped
+*   two estimations of one pair each: 2 x 32 active, 2 x 88 stopped
 *   resume 4, weights 37 stopped, resume 4
 *   ten conversions: 160
+* 258 active and 213 stopped cycles: 118 us. The maximum step of 20 ns serves the stopped cycles; in the
+* active ones the time step follows the switching edges.
 stop when v(done) > 0.9
-tran 2n 250u 0 4n
+tran 2n 250u 0 20n
 
 * power over the conversions
 meas tran t0 when v(win) = 0.9 rise = 1

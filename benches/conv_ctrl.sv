@@ -37,11 +37,12 @@ module conv_ctrl #(
     wire [9:0]  code;
     wire [16:0] beta;
 
-    // Bench sequence, one pair an estimation and at most two estimations, to bound the run time
+    // Bench sequence: one pair an estimation and at most two estimations, to bound the run time. No WARM
+    // conversion: with and without one the pairs decided the same codes at tt and ff_hot.
     selra_ctrl #(
         .WAIT_CYCLES   (24),
         .RESUME_CYCLES (4),
-        .WARM          (1),
+        .WARM          (0),
         .M             (1),
         .N_EST         (2),
         .CAL_AT_RESET  (CAL_AT_RESET)

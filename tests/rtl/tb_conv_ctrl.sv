@@ -83,8 +83,8 @@ module tb_conv_ctrl;
         // clock periods from the first edge after reset release
         $display("clocks from reset release: first conversion's sample %0d, done %0d (%.2f us)",
                  t_first - 1, t_done - 1, (t_done - 1) * 0.25);
-        check(t_first - 1 == 24 + 2 * 48 + 88 + 4 + 125 + 4 && t_done == t_first + 10 * 16 + 1,
-              "first sample after 24 + 2 x 48 + 88 + 4 + 125 + 4 clocks, done 161 clocks later");
+        check(t_first - 1 == 24 + 2 * 32 + 88 + 4 + 125 + 4 && t_done == t_first + 10 * 16 + 1,
+              "first sample after 24 + 2 x 32 + 88 + 4 + 125 + 4 clocks, done 161 clocks later");
         repeat (4) @(posedge clk);
 
         // read the file back
@@ -104,9 +104,9 @@ module tb_conv_ctrl;
                             idx, v, c, o, bt, rd, ce, cm, bits, tus, lev, wm);
                 if (r != 12 || idx != n_conv || bits.len() != 15) n_bad = n_bad + 1;
                 if (cm == 1) begin
-                    // one WARM B, then A and B
-                    if (bits[0] != ((n_cal % 3 == 1) ? 8'h31 : 8'h30)) cal_bad = cal_bad + 1;
-                    if (wm != ((n_cal % 3 == 0) ? 1 : 0)) cal_bad = cal_bad + 1;
+                    // no WARM conversion: A, then B
+                    if (bits[0] != ((n_cal % 2 == 0) ? 8'h31 : 8'h30)) cal_bad = cal_bad + 1;
+                    if (wm != 0) cal_bad = cal_bad + 1;
                     n_cal = n_cal + 1;
                 end else if (wm != 0) cal_bad = cal_bad + 1;
                 if (cm == 0 && k_norm < 10) begin
@@ -140,8 +140,8 @@ module tb_conv_ctrl;
                  n_lines, n_conv, n_cal, n_est, n_est_ok, b_last_est, $itor(dut.beta) / 65536.0);
         check(n_lines > 0 && n_bad == 0, "every line parses in the documented format, indices in order");
         check(n_conv == dut.n_conv && n_conv == n_valid + n_cal_ends, "one conv line per conversion");
-        check(n_cal == n_cal_ends && n_cal == 6 && cal_bad == 0,
-              "six cal lines, calmode 1: WARM B (warm 1), then A and B, twice");
+        check(n_cal == n_cal_ends && n_cal == 4 && cal_bad == 0,
+              "four cal lines, calmode 1, no WARM: A and B, twice");
         check(n_est == 2 && n_est_ok == 2 &&
               absr(0.5 * (b_prev_est + b_last_est) - $itor(dut.beta) / 65536.0) < 1e-6 + 1.0 / 131072.0,
               "two est lines, both ok, their mean is the beta in use");
