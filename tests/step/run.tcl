@@ -1,0 +1,58 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------
+# run.tcl    Known-answer tests of the mdac_step measurement
+# ----------------------------------------------------------------------
+# Run from the project root; ends with "N passed, M failed".
+
+set root [pwd]
+source [file join $root tests testlib.tcl]
+namespace import testlib::result
+set cases [file join $root tests cases step_post]
+set post [file join $root benches step_post.tcl]
+
+# ----------------------------------------------------------------------
+# Expected answers
+# ----------------------------------------------------------------------
+
+set expect_path [file join $cases expect.txt]
+if {![file readable $expect_path]} {
+    result 0 expect.txt "missing"
+    testlib::finish
+}
+set expect [dict create]
+set order {}
+set fh [open $expect_path r]
+while {[gets $fh line] >= 0} {
+    if {[string match "#*" $line] || [string trim $line] eq ""} continue
+    set c [lindex $line 0]
+    if {$c ni $order} { lappend order $c }
+    dict lappend expect $c [lrange $line 1 end]
+}
+close $fh
+
+# ----------------------------------------------------------------------
+# Each case through the measurement
+# ----------------------------------------------------------------------
+
+foreach c $order {
+    lassign [testlib::run_tcl $post [file join $cases $c]] rc out
+    foreach item [dict get $expect $c] {
+        lassign $item fig val tol
+        if {$fig eq "exit"} {
+            # a refused record prints no figure at all
+            set clean [expr {![regexp -line {^\w+ = } $out]}]
+            result [expr {$rc == $val && $clean}] "$c exit" "exit $rc, expected $val with no figure"
+            continue
+        }
+        if {$rc != 0} {
+            result 0 "$c $fig" "measurement failed: $out"
+            continue
+        }
+        if {![regexp -line "^$fig = (\\S+)$" $out -> got]} {
+            result 0 "$c $fig" "not printed"
+            continue
+        }
+        result [expr {abs($got - $val) <= $tol}] "$c $fig" "$got, known $val +- $tol"
+    }
+}
+testlib::finish
