@@ -15,9 +15,9 @@
 *   k0..k6    sample cycles at +0.34 V: bias and common mode settle
 *   k7..k12   +0.02 V: sample, stretched step (D +1), steps D -1, -1, -1
 *   k13..k18  -0.02 V: sample, stretched step (D -1), steps D +1, +1, +1
-*   k19..k20  +0.68 V: sample, step D +1
-*   k21..k22  -0.68 V: sample, step D -1
-*   k23       reset
+*   k19..k21  +0.68 V: sample, steps D +1, +1
+*   k22..k24  -0.68 V: sample, steps D -1, -1
+*   k25       reset
 * A stretched step masks the next clock rise (k9, k15), so its phi2
 * lasts a period longer. The output common mode needs about 2.5 us of
 * running phases after power-up to come within 5 mV; reset cycles pin
@@ -60,7 +60,7 @@ vvin vin 0 pwl(0 0.34
 + {tk+6*tc+dc} 0.34 {tk+6*tc+dc+1n} 0.02
 + {tk+12*tc+dc} 0.02 {tk+12*tc+dc+1n} -0.02
 + {tk+18*tc+dc} -0.02 {tk+18*tc+dc+1n} 0.68
-+ {tk+20*tc+dc} 0.68 {tk+20*tc+dc+1n} -0.68)
++ {tk+21*tc+dc} 0.68 {tk+21*tc+dc+1n} -0.68)
 bvinp vinpsrc 0 v = 0.85 + 0.5 * v(vin)
 bvinn vinnsrc 0 v = 0.85 - 0.5 * v(vin)
 rinp vinpsrc vinp 1k
@@ -76,19 +76,19 @@ vsamp sampsrc 0 pwl(0 0
 + {tk+dc} 0 {tk+dc+te} {vdd} {tk+8*tc+dc} {vdd} {tk+8*tc+dc+te} 0
 + {tk+13*tc+dc} 0 {tk+13*tc+dc+te} {vdd} {tk+14*tc+dc} {vdd} {tk+14*tc+dc+te} 0
 + {tk+19*tc+dc} 0 {tk+19*tc+dc+te} {vdd} {tk+20*tc+dc} {vdd} {tk+20*tc+dc+te} 0
-+ {tk+21*tc+dc} 0 {tk+21*tc+dc+te} {vdd} {tk+22*tc+dc} {vdd} {tk+22*tc+dc+te} 0)
++ {tk+22*tc+dc} 0 {tk+22*tc+dc+te} {vdd} {tk+23*tc+dc} {vdd} {tk+23*tc+dc+te} 0)
 vstep stepsrc 0 pwl(0 0
 + {tk+8*tc+dc} 0 {tk+8*tc+dc+te} {vdd} {tk+13*tc+dc} {vdd} {tk+13*tc+dc+te} 0
 + {tk+14*tc+dc} 0 {tk+14*tc+dc+te} {vdd} {tk+19*tc+dc} {vdd} {tk+19*tc+dc+te} 0
-+ {tk+20*tc+dc} 0 {tk+20*tc+dc+te} {vdd} {tk+21*tc+dc} {vdd} {tk+21*tc+dc+te} 0
-+ {tk+22*tc+dc} 0 {tk+22*tc+dc+te} {vdd} {tk+23*tc+dc} {vdd} {tk+23*tc+dc+te} 0)
++ {tk+20*tc+dc} 0 {tk+20*tc+dc+te} {vdd} {tk+22*tc+dc} {vdd} {tk+22*tc+dc+te} 0
++ {tk+23*tc+dc} 0 {tk+23*tc+dc+te} {vdd} {tk+25*tc+dc} {vdd} {tk+25*tc+dc+te} 0)
 vrstc rstcsrc 0 pwl(0 {vdd}
-+ {tk+dc} {vdd} {tk+dc+te} 0 {tk+23*tc+dc} 0 {tk+23*tc+dc+te} {vdd})
++ {tk+dc} {vdd} {tk+dc+te} 0 {tk+25*tc+dc} 0 {tk+25*tc+dc+te} {vdd})
 * forced decision of each step
 vfval fvalsrc 0 pwl(0 {vdd}
 + {tk+10*tc+dc} {vdd} {tk+10*tc+dc+te} 0
 + {tk+16*tc+dc} 0 {tk+16*tc+dc+te} {vdd}
-+ {tk+22*tc+dc} {vdd} {tk+22*tc+dc+te} 0)
++ {tk+23*tc+dc} {vdd} {tk+23*tc+dc+te} 0)
 vrun runsrc 0 {vdd}
 rrun runsrc run 100
 rsamp sampsrc samp 100
@@ -112,9 +112,9 @@ xadc vdd 0 vinp vinn vcm vrefp vrefn clk pd run samp step rstc calm force fval q
 .control
 set num_threads=1
 save xadc.outp xadc.outn xadc.phi2 xadc.phi2e xadc.phi1e samp xadc.rp xadc.rn
-* To 60 ns past k23. A 5 ns maximum step bent the settling tail by
+* To 60 ns past k25. A 5 ns maximum step bent the settling tail by
 * 0.3 mV; 1 ns follows it
-tran 0.1n 6.06u 0 1n
+tran 0.1n 6.56u 0 1n
 let vres = v(xadc.outp) - v(xadc.outn)
 let vocm = (v(xadc.outp) + v(xadc.outn)) / 2
 let p2 = v(xadc.phi2)

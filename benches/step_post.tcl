@@ -346,15 +346,17 @@ proc steppost::settling {data tr te tn} {
 # Main
 # ----------------------------------------------------------------------
 # Figures, residues differential:
-#   beta_eff       b of y' = b y + c + g D over the normal steps, y the
-#                  residue held at the end of the phi1 before the step, y'
-#                  the residue at the end of its phi2
+#   beta_eff       b of y' = b y + c + g D over the normal steps that another
+#                  step follows: y the residue held at the end of the phi1
+#                  before the step (what Cs samples), y' the residue held at
+#                  the end of the next phi1. Held to held, as the converter
+#                  carries a residue from step to step
 #   offset_mv      c / (1 - b): the residue error that a step reproduces,
 #                  against which the comparator's threshold is judged
 #   dac_gain       -g / ((b - 1) vref): the reference term against its ideal
 #   fit_rms_mv, fit_max_mv   residuals of that fit
-#   hold_shift_mv  largest move of the residue from the end of a phi2 to the
-#                  end of the next phi1
+#   hold_shift_mv  largest move of the residue from the end of a step's phi2
+#                  to the end of the next phi1
 #   settle_err_mv, slew_ns, tau_ns   worst over the stretched steps, as
 #                  settling defines them; _sN_ gives each step
 
@@ -370,6 +372,7 @@ proc steppost::main {path} {
     # input is the residue held at the end of the phi1 between them
     set steps {}
     set prev {}
+    set index 0
     foreach p $ps {
         lassign $p tr te kind d th
         if {$kind eq "amplify"} {
@@ -379,28 +382,34 @@ proc steppost::main {path} {
             if {$th eq {} || $th < [lindex $prev 1]} {
                 fail "no hold phase before the step at [format %.4g $tr] s"
             }
-            set yend [value_at $t $v [expr {[lindex $prev 1] - $read_lead}]]
+            set yprev [value_at $t $v [expr {[lindex $prev 1] - $read_lead}]]
             set y [value_at $t $v [expr {$th - $read_lead}]]
-            set y1 [value_at $t $v [expr {$te - $read_lead}]]
+            set yend [value_at $t $v [expr {$te - $read_lead}]]
             set cm [value_at $t [dict get $data vocm] $te]
-            lappend steps [list $tr $te $d $y $y1 [expr {$y - $yend}] $cm]
+            set shift [expr {[lindex $prev 2] eq "amplify" ? $y - $yprev : ""}]
+            lappend steps [dict create index $index tr $tr te $te d $d y $y yend $yend shift $shift cm $cm]
         }
         set prev $p
+        incr index
     }
+    # a step's output, held: the input of the step in the very next phase
+    set held {}
+    foreach s $steps { dict set held [dict get $s index] [dict get $s y] }
     if {[llength $steps] == 0} { fail "no step in the record" }
     set durs {}
-    foreach s $steps { lappend durs [expr {[lindex $s 1] - [lindex $s 0]}] }
+    foreach s $steps { lappend durs [expr {[dict get $s te] - [dict get $s tr]}] }
     set tn [median $durs]
     set normal {}
     set stretched {}
     set shift 0.0
     foreach s $steps {
-        lassign $s tr te d y y1 sh cm
-        if {abs($sh) > $shift} { set shift [expr {abs($sh)}] }
-        if {$te - $tr > 1.5 * $tn} {
+        set sh [dict get $s shift]
+        if {$sh ne {} && abs($sh) > $shift} { set shift [expr {abs($sh)}] }
+        if {[dict get $s te] - [dict get $s tr] > 1.5 * $tn} {
             lappend stretched $s
-        } else {
-            lappend normal [list $y $y1 $d $sh $cm]
+        } elseif {[dict exists $held [expr {[dict get $s index] + 1}]]} {
+            set y1 [dict get $held [expr {[dict get $s index] + 1}]]
+            lappend normal [list [dict get $s y] $y1 [dict get $s d] [dict get $s yend] [dict get $s cm]]
         }
     }
     if {[llength $stretched] == 0} { fail "no stretched step in the record" }
@@ -412,9 +421,9 @@ proc steppost::main {path} {
 
     set out {}
     foreach p $normal {
-        lassign $p y y1 d sh cm
-        lappend out [format "note: step y %+.6f V  y' %+.6f V  D %+d  hold shift %+.3f mV  common mode %.4f V" \
-            $y $y1 $d [expr {1000 * $sh}] $cm]
+        lassign $p y y1 d yend cm
+        lappend out [format "note: step y %+.6f V  y' %+.6f V  D %+d  end of phi2 %+.6f V  common mode %.4f V" \
+            $y $y1 $d $yend $cm]
     }
     lappend out [format "beta_eff = %.6f" $b]
     lappend out [format "offset_mv = %.4f" [expr {1000 * $offset}]]
@@ -428,8 +437,7 @@ proc steppost::main {path} {
     set w_err {}; set w_slew {}; set w_tau {}
     foreach s $stretched {
         incr k
-        lassign $s tr te
-        lassign [settling $data $tr $te $tn] err slew tau step
+        lassign [settling $data [dict get $s tr] [dict get $s te] $tn] err slew tau step
         set dir [expr {$step > 0 ? "up" : "down"}]
         lappend out [format "note: stretched step %d moves %s by %.4f V" $k $dir $step]
         lappend out [format "settle_err_s%d_mv = %.5f" $k [expr {1000 * $err}]]

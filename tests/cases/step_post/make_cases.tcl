@@ -102,8 +102,12 @@ proc make_record {path schedule args} {
     set nstep 0
     set shift 0.0
     set t0 $tk
-    foreach cyc $schedule {
+    set prev_kind reset
+    lassign [dict get $opts kick] kick_n kick_v
+    for {set ci 0} {$ci < [llength $schedule]} {incr ci} {
+        set cyc [lindex $schedule $ci]
         set kind [lindex $cyc 0]
+        set next_kind [lindex $schedule [expr {$ci + 1}] 0]
         set span $tc
         if {$kind eq "stretch"} { set span [expr {$tc + [lindex $cyc 4]}] }
         set t1 [expr {$t0 + $span}]
@@ -119,10 +123,9 @@ proc make_record {path schedule args} {
         }
         # hold phase: the residue moves to its held value
         set yh [expr {$yend + $hold_share * $yend}]
-        lassign [dict get $opts kick] kick_n kick_v
         if {$kind in {step stretch} && $nstep == $kick_n} { set yh [expr {$yh + $kick_v}] }
         if {$kind in {step stretch}} {
-            set shift [expr {max($shift, abs($yh - $yend))}]
+            if {$prev_kind in {step stretch}} { set shift [expr {max($shift, abs($yh - $yend))}] }
             lappend segs [list $p1s exp $yend $yh 2e-9]
         } else {
             lappend segs [list $p1s exp $yend 0.0 2e-9]
@@ -139,8 +142,11 @@ proc make_record {path schedule args} {
                 lappend segs [list $tr exp 0.0 [lindex $cyc 1] 3e-9]
             }
             step - stretch {
+                # the stage is y' = b y + c + g d from held residue to held
+                # residue: the phase ends where the next hold lands on it
                 set d [lindex $cyc 1]
-                set y1 [expr {$b * $yh + $c + $g * $d}]
+                set kick_next [expr {$next_kind in {step stretch} && $nstep + 1 == $kick_n ? $kick_v : 0.0}]
+                set y1 [expr {($b * $yh + $c + $g * $d - $kick_next) / (1 + $hold_share)}]
                 set on [expr {($d > 0) != [dict get $opts swap] ? "rp_g" : "rn_g"}]
                 lappend edges [list $on [expr {$tr + 0.3e-9}] 1]
                 if {$nstep == [dict get $opts both]} {
@@ -165,6 +171,7 @@ proc make_record {path schedule args} {
         }
         set tend [expr {$t1 + 60e-9}]
         set t0 $t1
+        set prev_kind $kind
     }
     # close the last phi2
     set tlast [expr {$tend - 60e-9}]
@@ -241,7 +248,7 @@ proc known_settling {item tn} {
 set warm {{sample 0.34} {sample 0.34} {sample 0.34}}
 proc conv_a {sr tau} { list {sample 0.02} [list stretch 1 $sr $tau 250e-9] {step -1} {step -1} {step -1} }
 proc conv_b {sr tau} { list {sample -0.02} [list stretch -1 $sr $tau 250e-9] {step 1} {step 1} {step 1} }
-set tail {{sample 0.68} {step 1} {sample -0.68} {step -1} reset}
+set tail {{sample 0.68} {step 1} {step 1} {sample -0.68} {step -1} {step -1} reset}
 
 # slow: first-order, 20 ns, no slewing; fast: slews at 15 mV/ns, 8 ns tail
 set slow {30e6 20e-9}
@@ -328,7 +335,7 @@ puts $ex "fail_both_refs exit 1"
 
 file mkdir [file join $dir fail_one_side]
 make_record [file join $dir fail_one_side step_wave.txt] \
-    [concat $warm {{sample 0.02} {stretch 1 15e6 8e-9 250e-9} {step -1} {sample 0.34} {step 1} {sample 0.68} {step 1} reset}] \
+    [concat $warm {{sample 0.02} {stretch 1 15e6 8e-9 250e-9} {step -1} {sample 0.34} {step 1} {step 1} {sample 0.68} {step 1} {step 1} reset}] \
     fine 2e-9 coarse 20e-9
 puts $ex "fail_one_side exit 1"
 
