@@ -1,8 +1,6 @@
-# Selra: build, test and sign-off entry points. Run from the project root.
-#   make            build what the benches need (the controller's d_cosim image)
-#   make test       the project's own tests (controller in Icarus, the conv measurement); the README's test command
-#   make signoff    the whole sign-off run (signoff run signoff/selra.toml), minutes to tens of minutes
-#   make conv-tt    the whole-converter bench at the typical corner alone, timed
+# ----------------------------------------------------------------------
+# Makefile    Build, test and sign-off entry points
+# ----------------------------------------------------------------------
 
 IVERILOG ?= iverilog
 TCLSH ?= tclsh
@@ -11,7 +9,7 @@ BUILD := build
 RTL := rtl/selra_est.sv rtl/selra_ctrl.sv
 RTL_ALL := $(wildcard rtl/*.sv)
 
-.PHONY: all conv test signoff conv-tt clean
+.PHONY: all conv test signoff conv-tt crossings clean
 
 all: conv
 
@@ -22,14 +20,21 @@ $(BUILD)/conv_ctrl.vvp: benches/conv_ctrl.sv $(RTL_ALL)
 	@mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ -s conv_ctrl benches/conv_ctrl.sv $(RTL_ALL)
 
+# project tests, closing with "N passed, M failed"
 test: conv
 	$(TCLSH) tests/run.tcl
 
+# whole sign-off, tens of minutes
 signoff: conv
 	signoff run signoff/selra.toml
 
+# whole converter at tt, timed
 conv-tt: conv
 	/usr/bin/time -f "conv tt: %e s" signoff sim signoff/selra.toml conv --corner tt
+
+# each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.md
+crossings:
+	$(TCLSH) crossings/run.tcl
 
 clean:
 	rm -rf $(BUILD)
