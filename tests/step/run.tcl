@@ -2,8 +2,8 @@
 # ----------------------------------------------------------------------
 # run.tcl    Known-answer tests of the mdac_step measurement
 # ----------------------------------------------------------------------
-# Run from the project root; ends with "N passed, M failed".
 
+# run from the project root, as tests/run.tcl does
 set root [pwd]
 source [file join $root tests testlib.tcl]
 namespace import testlib::result

@@ -2,8 +2,8 @@
 # ----------------------------------------------------------------------
 # make_cases.tcl    Synthetic records for the mdac_step measurement
 # ----------------------------------------------------------------------
-# Run from the project root: tclsh tests/cases/step_post/make_cases.tcl
 
+# cases beside this script, from wherever it runs
 set dir [file dirname [info script]]
 
 # ----------------------------------------------------------------------
