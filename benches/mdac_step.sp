@@ -112,8 +112,8 @@ xadc vdd 0 vinp vinn vcm vrefp vrefn clk pd run samp step rstc calm force fval q
 .control
 set num_threads=1
 save xadc.outp xadc.outn xadc.phi2 xadc.phi2e xadc.phi1e samp xadc.rp xadc.rn
-* To 60 ns past k25. A 5 ns maximum step bent the settling tail by
-* 0.3 mV; 1 ns follows it
+* To 60 ns past k25. A 5 ns maximum step moved the settling tail by
+* half a millivolt 50 ns into the step; 1 ns follows it
 tran 0.1n 6.56u 0 1n
 let vres = v(xadc.outp) - v(xadc.outn)
 let vocm = (v(xadc.outp) + v(xadc.outn)) / 2
