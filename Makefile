@@ -13,7 +13,7 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := $(BUILD)/layout
 
-.PHONY: all conv layout plot test signoff conv-tt clean
+.PHONY: all conv layout plot test signoff conv-tt crossings clean
 
 # what the benches need: the controller's d_cosim image and the drawn core
 all: conv layout
@@ -51,6 +51,10 @@ signoff: conv layout
 # the whole-converter bench at tt alone, timed
 conv-tt: conv layout
 	/usr/bin/time -f "conv tt: %e s" signoff sim signoff/selra.toml conv --corner tt
+
+# each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.md
+crossings: conv layout
+	$(TCLSH) crossings/run.tcl
 
 clean:
 	rm -rf $(BUILD)
