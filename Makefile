@@ -13,7 +13,7 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := $(BUILD)/layout
 
-.PHONY: all conv layout plot test signoff conv-tt crossings clean
+.PHONY: all conv layout plot test signoff conv-tt crossings ramp100u conv-mc clean
 
 # what the benches need: the controller's d_cosim image and the drawn core
 all: conv layout
@@ -54,7 +54,15 @@ conv-tt: conv layout
 
 # each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.md
 crossings: conv layout
-	$(TCLSH) crossings/run.tcl
+	$(TCLSH) runs/crossings.tcl
+
+# the whole converter on a 100 us supply ramp, outside CI; writes doc/ramp100u.md
+ramp100u: conv layout
+	$(TCLSH) runs/long.tcl ramp100u
+
+# the whole converter under mismatch at tt, three fixed seeds, outside CI; writes doc/conv_mc.md
+conv-mc: conv layout
+	$(TCLSH) runs/long.tcl conv_mc
 
 clean:
 	rm -rf $(BUILD)

@@ -80,9 +80,9 @@ ad2s [dl3 dl2 dl1 dl0 dwin ddone] [l3 l2 l1 l0 win done] d2a
 set num_threads=1
 save vsrc vcmsrc vrpsrc vrnsrc vsup#branch vcms#branch vrps#branch vrns#branch win done
 
-* Gear integration, chosen by measurement: with the trapezoidal rule a kit latch's held state flipped in
-* one time step and rang from point to point; gear and the damped trapezoidal rule (xmu 0.4) give the
-* same codes on that window and at ff_cold, and gear stays right over whole runs.
+* Gear integration with a 4 ns maximum step, chosen by measurement. With the trapezoidal rule, and with
+* gear at a 20 ns maximum step, a held kit latch flipped in one time step with its gate low; gear at 4 ns
+* and at 2 ns decide the same codes on those windows and over whole runs (design notes).
 option method=gear
 
 * schedule, cycles of 250 ns (the run stops when done rises)
@@ -90,10 +90,9 @@ option method=gear
 *   two estimations of one pair each: 2 x 32 active, 2 x 88 stopped
 *   resume 4, weights 37 stopped, resume 4
 *   ten conversions: 160
-* 258 active and 213 stopped cycles: 118 us. The maximum step of 20 ns serves the stopped cycles; in the
-* active ones the time step follows the switching edges.
+* 258 active and 213 stopped cycles, 118 us
 stop when v(done) > 0.9
-tran 2n 250u 0 20n
+tran 2n 250u 0 4n
 
 * power over the conversions
 meas tran t0 when v(win) = 0.9 rise = 1
