@@ -1,25 +1,12 @@
 #!/usr/bin/env tclsh
-# loop_pm.tcl: the mdac_loop bench's measurement. Combines the two injections of Middlebrook's method into
-# the loop gain of each closed-loop state and prints each state's phase margin and the worst of them.
-#
-# Input: files loop_<state>_<mode>.txt in the folder given (default $SIGNOFF_DIR), as ngspice's wrdata
-# writes two complex vectors: columns  f re(Tv) im(Tv)  f re(Ti) im(Ti), where
-#   Tv = -v(return) / v(forward)  with a series voltage injected at the break (return: the driving side),
-#   Ti =  i(return) / i(forward)  with a shunt current injected at the break (currents leaving the node).
-# Loop gain (return ratio, positive at low frequency for negative feedback):
-#   T = (Tv Ti - 1) / (Tv + Ti + 2)        (Middlebrook's double injection)
-# Phase margin: 180 + phase(T) at the first frequency where |T| falls through 1 (log-interpolated), the
-# phase unwrapped from the lowest frequency.
-# A state whose |T| is below 1 at the lowest frequency closes no loop there and is reported, not judged.
-# Output: pm_<state>_<mode>_deg and ugf_<state>_<mode>_mhz for each state, then
-#   pm_deg     worst differential-mode margin over the states that close a loop
-#   cm_pm_deg  worst common-mode margin over the states that close a loop
-# Exits 1 without figures on a missing or garbled file, a loop that does not cross 1 inside the sweep, a
-# low-frequency phase more than 45 degrees from 0 (positive feedback or a swapped sign), or no closed loop.
-# Usage: tclsh benches/loop_pm.tcl ?FOLDER? ?STATE ...?
+# ----------------------------------------------------------------------
+# loop_pm.tcl    Loop margins of the MDAC from double injection
+# ----------------------------------------------------------------------
 
 namespace eval looppm {
     variable states {transfer hold amplify reset}
+    # the reset state shorts the outputs to vcm and may close no loop; every other state must
+    variable may_open {reset}
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -34,7 +21,9 @@ proc looppm::cdiv {ar ai br bi} {
     return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
 }
 
-# Reads one wrdata file; returns a list of {f Tre Tim}
+# Reads one wrdata file (f re(Tv) im(Tv) f re(Ti) im(Ti)); returns a list of {f Tre Tim}.
+# Tv = -v(return) / v(forward) with a series voltage at the break, Ti = i(return) / i(forward) with a
+# shunt current; Middlebrook's double injection gives T = (Tv Ti - 1) / (Tv + Ti + 2).
 proc looppm::read_loop {path} {
     if {![file readable $path]} { fail "missing $path" }
     set fh [open $path r]
@@ -63,7 +52,8 @@ proc looppm::read_loop {path} {
     return $rows
 }
 
-# Returns {pm_deg ugf_hz} or {} for a state with no loop (|T| < 1 at the lowest frequency)
+# Phase margin 180 + phase(T) where |T| first falls through 1 (log-interpolated), phase unwrapped from the
+# lowest frequency. Returns {pm_deg ugf_hz}, or {} for a state with no loop (|T| < 1 at the lowest frequency).
 proc looppm::margin {rows name} {
     variable pi
     set prev_ph {}
@@ -114,6 +104,9 @@ proc looppm::main {dir states} {
             set rows [read_loop [file join $dir loop_${s}_${mode}.txt]]
             set m [margin $rows "$s $mode"]
             if {$m eq {}} {
+                if {$s ni $looppm::may_open} {
+                    fail "$s $mode closes no loop (|T| < 1 at the lowest frequency): a failed operating point"
+                }
                 lappend out "note: $s $mode closes no loop (|T| < 1 at the lowest frequency)"
                 continue
             }

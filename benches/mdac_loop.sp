@@ -75,6 +75,9 @@ rdcp fbp xmdac.xp 10g
 rdcn fbn xmdac.xn 10g
 vcmfb vcmfbsrc 0 0.6
 rdccm vcmfbsrc xmdac.cmfb 10g
+* 1 Tohm from every node to ground for the operating point: without it the transfer state's point failed
+* at ss_cold (outputs at 0.05 V, no loop); at 1 kHz it is over a thousand times the X node's impedance
+.option rshunt=1e12
 
 .control
 set num_threads=1

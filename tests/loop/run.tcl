@@ -1,10 +1,7 @@
 #!/usr/bin/env tclsh
-# tests/loop/run.tcl: known-answer tests of the mdac_loop measurement (benches/loop_pm.tcl).
-#  1. Synthetic records (tests/cases/loop_pm/case_*, from make_cases.tcl): the margins of two-pole loops, the
-#     worst state in both orders, a swapped sign, a garbled line and a missing file.
-#  2. End to end through ngspice: tests/cases/loop_pm/known_loop.sp probes a loop of known gain as the
-#     mdac_loop deck probes the MDAC; the margin must match the closed form within 0.3 degree.
-# Run from the project root. Ends with "N passed, M failed"; exits 1 if anything failed or could not run.
+# ----------------------------------------------------------------------
+# run.tcl    Known-answer tests of loop_pm.tcl
+# ----------------------------------------------------------------------
 
 set root [pwd]
 source [file join $root tests testlib.tcl]

@@ -1,12 +1,7 @@
 #!/usr/bin/env tclsh
-# make_cases.tcl: writes synthetic loop-gain records for tests/loop/run.tcl, in the form the mdac_loop deck
-# writes them (wrdata: f re(Tv) im(Tv) f re(Ti) im(Ti)), and expect.txt with each case's known margin.
-# The loop gain of every case is two-pole, T = A0 / ((1 + j f/f1)(1 + j f/f2)); Ti is a finite current
-# ratio, and Tv is solved from Middlebrook's T = (Tv Ti - 1)/(Tv + Ti + 2), so the measurement must combine
-# both injections to recover T. The known margin is found here by bisection on |T| = 1 and the closed form
-# of the phase, independently of benches/loop_pm.tcl. expect.txt says that it is generated; the data files
-# (numbers only, as ngspice writes them) are the case_* folders that expect.txt names.
-# Run from the project root: tclsh tests/cases/loop_pm/make_cases.tcl
+# ----------------------------------------------------------------------
+# make_cases.tcl    Synthetic loop-gain records for loop_pm.tcl
+# ----------------------------------------------------------------------
 
 set dir [file dirname [info script]]
 set pi [expr {acos(-1.0)}]
@@ -119,4 +114,14 @@ foreach {k v} $spec_a {
     write_loop [file join $e loop_$k.txt] $a0 $f1 $f2
 }
 puts $ex "case_e exit 1"
+# case f: the transfer state's differential loop falls below 1 at the lowest frequency (a failed operating
+# point): only the reset state may close no loop, so this must fail
+set g [file join $dir case_f]
+file mkdir $g
+foreach {k v} $spec_a {
+    lassign $v a0 f1 f2
+    if {$k eq "transfer_dm"} { set a0 0.5 }
+    write_loop [file join $g loop_$k.txt] $a0 $f1 $f2
+}
+puts $ex "case_f exit 1"
 close $ex
