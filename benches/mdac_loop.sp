@@ -1,17 +1,8 @@
-* mdac_loop: loop gain of selra_mdac in every closed-loop state, differential and common mode (design
-* review R2): transfer (cycle 0 phi2, Cs and Cf in feedback, F = 0.85), hold (step phi1, Cf alone, Cs tracking
-* on the output), amplify (step phi2, Cs on a reference) and reset (cycle 15: X and outputs to vcm).
-* The switches are held in each state by DC gate levels (kit-cell drivers leave them at the rails); the CMFB's
-* switches are held in the phase of that state. The loops are opened at the OTA output, between the MDAC's
-* outp/outn (OTA side, loaded by the real comparator) and fbp/fbn (feedback side: switches, Cf, Cs, CMFB
-* sense), where both the differential and the common-mode loop pass. Middlebrook's double injection: a series
-* voltage (vpp, vpn) and a shunt current (ipp, ipn) at the break, both sides in anti-phase (dm) or in phase
-* (cm); benches/loop_pm.tcl (post) combines them and prints each state's margin, pm_deg and cm_pm_deg.
-* Operating point: in a held state X and the CMFB node have only capacitors to them. For the operating point
-* alone, 10 Gohm from each feedback net to its X (a DC copy of Cf; its impedance is 20x that of Cf at 1 kHz)
-* and from the CMFB node to a bench source, which a bisection sets so that the output common mode is vcm
-* (what the switched CMFB does over many phases). Bias from selra_bias; references through 50 ohm.
+*-----------------------------------------------------------------------
+* mdac_loop.sp    Loop gain of the MDAC in every closed-loop state
+*-----------------------------------------------------------------------
 
+* switch gates held by DC levels, one state at a time (transfer, hold, amplify, reset)
 .param on_xcm=0
 .param on_bin=0
 .param on_bcm=0
@@ -65,12 +56,16 @@ xmdac vdd 0 vinp vinn vcm vrefp vrefn outp outn vbn vbnc vbp vbpc vbref
 * the comparator loads the OTA outputs (held in reset: strobe low through its driver's resistance)
 rstb strb 0 1k
 xcomp vdd 0 outp outn strb vbcmp q qb selra_comp
-* break and injection
+* Loops opened at the OTA output, between outp/outn (OTA side, loaded by the comparator) and fbp/fbn
+* (switches, Cf, Cs, CMFB sense), where the differential and the common-mode loop both pass. Middlebrook's
+* double injection: a series voltage and a shunt current, the sides in anti-phase (dm) or in phase (cm).
 vpp fbp outp dc 0 ac 0
 vpn fbn outn dc 0 ac 0
 ipp 0 outp dc 0 ac 0
 ipn 0 outn dc 0 ac 0
-* operating-point aids (see the header)
+* Operating point only: in a held state X and the CMFB node see only capacitors. 10 Gohm from each
+* feedback net to its X (a DC copy of Cf, 20 times its impedance at 1 kHz), and from the CMFB node to a
+* source that a bisection sets for an output common mode of vcm, as the switched CMFB does over many phases.
 rdcp fbp xmdac.xp 10g
 rdcn fbn xmdac.xn 10g
 vcmfb vcmfbsrc 0 0.6

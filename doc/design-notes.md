@@ -1,129 +1,156 @@
 # Selra design notes
 
-Each design failure met while building Selra, with its cause and its fix, newest last. Figures are from
-schematic simulations (`signoff sim signoff/selra.toml BENCH --corner C`) unless a note says otherwise.
+Each design failure met while building Selra is recorded here with its cause and its fix, newest last
+within each block. Figures come from `signoff sim signoff/selra.toml BENCH --corner C` unless a note says
+otherwise. Since the MDAC core was drawn, every bench that holds selra_ota or selra_mdac simulates their
+extracted netlists (capacitance only).
 
-## Comparator (selra_comp)
+## 1. Comparator (selra_comp)
 
-- **Hysteresis from the output latch.** A NAND set-reset latch placed directly on the StrongARM outputs gave
-  about 1 mV of state-dependent offset, and a -2 mV decision failed. Cause: the NAND inputs load the two
-  StrongARM outputs unequally, depending on the state held. Fix: a kit inverter on each output, then a NOR
-  latch; the nominal offset is now 0.036 mV.
-- **Decisions followed the time step.** At ngspice's default reltol of 1e-3, with a maximum step of 0.2 to
-  1 ns, decisions within a few mV went wrong (a false -2.5 mV nominal offset at ss_cold, wrong decisions at
-  0.3 mV). This was the simulator, not the circuit. Fix: comp_offset runs at reltol = 1e-4, where decisions
-  hold to 0.1 mV. The conv bench runs at the default tolerance; redundancy absorbs a wrong decision within
-  a few mV of the threshold.
-- **Offset too high.** Sigma was 5.9 mV with a low-Vt W = 3 L = 0.5 preamp pair and an L = 0.15 StrongARM
-  pair: the low-Vt device matches worse and the preamp gain was only 5.6. Fix: W = 6 L = 0.6 pair with
-  cascodes (so the larger pair still costs only about 22 fF of input capacitance), L = 0.3 StrongARM pair,
-  preamp gain 7.7 to 9. Sigma is now 4.2 mV over 20 samples at tt.
-- **Preamp tail short of headroom.** The tail node sat at 0.22 V at tt and 0.18 V at ss_cold against 0.71 V
-  on the bias reference; the wider pair lifted it to about 0.26 V. The tail carries 17 uA with a plain
-  resistor-fed reference and 20.9 uA with selra_bias, which now biases the comp_offset bench.
+1. **Hysteresis from the output latch.** A NAND set-reset latch placed directly on the StrongARM outputs
+   gave about 1 mV of state-dependent offset, and a -2 mV decision failed. The NAND inputs load the two
+   outputs unequally, depending on the state held. A kit inverter now sits on each output, followed by a NOR
+   latch; the nominal offset is 0.036 mV.
+2. **Decisions followed the time step.** At ngspice's default reltol of 1e-3, with a maximum step of 0.2 to
+   1 ns, decisions within a few mV went wrong (a false -2.5 mV offset at ss_cold). comp_offset runs at
+   reltol 1e-4, where decisions hold to 0.1 mV.
+3. **Offset too high.** Sigma was 5.9 mV with a low-Vt W = 3 L = 0.5 preamp pair and an L = 0.15 StrongARM
+   pair. The pair is now W = 6 L = 0.6 with cascodes and the StrongARM pair L = 0.3 (preamp gain 7.7 to 9):
+   4.19 mV over 20 samples at tt.
+4. **Preamp tail short of headroom.** The tail sat at 0.22 V at tt and 0.18 V at ss_cold; the wider pair
+   lifted it to about 0.26 V.
 
-## Clock generator (selra_clkgen)
+## 2. Clock generator (selra_clkgen)
 
-- **Delays out of their window.** The first RC values gave Td = 27.7 ns at ss_cold (window 10 to about
-  25 ns) and an early-phase lead of 3.45 ns (window 1 to 3 ns). Cause: the RC spread over the corners
-  (x 1.6) times the kit gates' threshold shift (about x 1.2). Fix: the three delay resistors rescaled
-  (l = 72, 30, 50 um) to centre each delay in its window; Td is 12.3 ns at ff_cold and 23.1 ns at ss_cold.
+1. **Delays out of their window.** The first RC values gave Td = 27.7 ns at ss_cold and an early-phase lead
+   of 3.45 ns, because the RC spread (x 1.6) adds to the gate threshold shift (x 1.2). The three delay
+   resistors were rescaled (l = 72, 30, 50 um); Td is 12.5 ns at ff_cold and 23.1 ns at ss_cold.
+2. **Clock generator busy while the phases were stopped.** With run low the clock still drove the delay RC,
+   the phase gates and the latches, about 106 time points a stopped cycle in conv. The clock now enters the
+   delay only while a run latch is high (a NAND2 on run1 or run2); the phases, the strobe and the RC stay
+   still with run low, which also saves the generator's power between conversions.
 
-## Bias (selra_bias)
+## 3. Bias (selra_bias)
 
-- **Dead in DC at tt and ss_cold.** The core's cascode gates come from branches that the core itself feeds;
-  with those gates collapsed, the first start-up (injecting from vbp to vbn) moved no current. Fix: the
-  start-up also pulls vbp and vbpc down.
-- **Model error at the slow corners** ("Pclm not positive"): the pfet_01v8 bin for L above 8 um breaks at
-  ss. Fix: long devices are three L = 7 um devices in series.
-- **No start on a 100 us ramp until 1.71 V.** The start-up released as soon as vbn rose, before the
-  cascode gates were valid; at ss_cold it might never have started. Fix: the start-up senses the current of
-  a cascoded NMOS unit against a weak PMOS leaker, NOR-ed with pd; it does not latch, so it re-arms if the
-  core falls back. A PMOS-sense version was tried and dropped: its pull-down drew 2.7 to 4.3 uA, about the
-  current it was meant to sense.
-- **Over budget, left open.** The bias draws 27.1 uA (48.9 uW) at tt against about 25 uA (45 uW) budgeted.
-  Raising R to about 12.8 kohm would meet it at about 6% of OTA bandwidth; the whole converter is at
-  0.23 mW against 0.6 mW, so it is left as it is.
+1. **Dead in DC at tt and ss_cold.** The start-up injected from vbp to vbn while the cascode gates, fed by
+   the core itself, were collapsed. It now also pulls vbp and vbpc down.
+2. **Model error at the slow corners** ("Pclm not positive") from the pfet_01v8 bin above L = 8 um. Long
+   devices are three L = 7 um devices in series.
+3. **No start on a 100 us ramp until 1.71 V.** The start-up released as soon as vbn rose. It now senses the
+   current of a cascoded NMOS unit against a weak PMOS leaker, NOR-ed with pd, and re-arms if the core falls.
+4. **Over budget, left open.** The bias draws 27.1 uA (48.9 uW) at tt against about 25 uA budgeted; the whole
+   converter is at 0.22 mW against 0.6 mW, so it is left as it is.
 
-## OTA (selra_ota) and its bench
+## 4. OTA (selra_ota) and its benches
 
-- **57.3 dB at ss_hot in the first cut.** The bias current there is 1.4 x tt, which pushed the PMOS Vdsat
-  to about 0.16 V inside 0.51 V of headroom. Fix: PMOS source unit widened from W = 8 to 16 um and PMOS
-  cascode unit from 4 to 8 um (L unchanged): 58.8 dB at ss_hot now, the least of the five corners.
-- **ota_dc first read 53.4 dB.** Averaging over whole clock periods picked up the CMFB's switched-capacitor
-  load (about 8 Mohm a side). Fix: the gain is taken from the settled ends of the phases.
-- **Scratch decks read the gain 1.5 to 2 dB high.** signoff runs ngspice with ngbehavior=hsa, which gives
-  multi-finger devices about 3% more current and 10% more gds than the default mode. Any simulation outside
-  signoff uses signoff's .spiceinit.
+1. **57.3 dB at ss_hot in the first cut.** The bias current there is 1.4 x tt and the PMOS Vdsat reached
+   0.16 V inside 0.51 V of headroom. The PMOS source unit was widened from 8 to 16 um and the PMOS cascode
+   unit from 4 to 8 um: 58.7 dB at ss_hot, extracted.
+2. **ota_dc first read 53.4 dB.** Averaging over whole clock periods picked up the CMFB's switched-capacitor
+   load. The gain is taken from the settled ends of the phases.
+3. **Scratch decks read the gain 1.5 to 2 dB high.** signoff runs ngspice with ngbehavior=hsa, which gives
+   multi-finger devices about 3% more current and 10% more gds. Simulations outside signoff use signoff's
+   .spiceinit.
+4. **Degeneration resistor at an undrawable width.** res_high_po w = 1 um is not one of the kit's drawn
+   widths. It is now w = 1.41 l = 28.65 um: 221 ohm of heads and 6,665 ohm of body keep 6.9 kohm.
 
-## Switches (selra_tg)
+## 5. Switches (selra_tg)
 
-- **Parameter named ln.** The first selra_tg took its lengths as ln and lp; ngspice read ln as the natural
-  logarithm and the deck failed to parse. Fix: lenn and lenp.
+1. **Parameter named ln.** ngspice read ln as the natural logarithm; the lengths are lenn and lenp.
 
-## Controller (rtl/) and the d_cosim top
+## 6. MDAC core layout (layout/)
 
-- **force is a Verilog keyword.** The forced-decision port is force_d1.
-- **Inputs pass through x in d_cosim.** ngspice's Icarus interface (ivlng) sets an input bit to x for an
-  instant when it changes, so 0 -> x -> 1 is two rising edges to `always @(posedge ...)`. Fix: the d_cosim
-  top (benches/conv_ctrl.sv) copies each input into a register that takes only 0 and 1.
-- **Engine size.** Three chained 39 x 18 multipliers (3 multiply-adds a clock, R12) map to about 11,100
-  sky130_fd_sc_hd cells (0.096 mm2 of cells) and take Yosys/ABC about 8 minutes: too large for a column-
-  shared engine of this converter's size. Left open for the flow: a narrower window at the multiplier
-  inputs, or fewer multiply-adds a clock.
-- **The R1 pair is not an ideal stage's codes from vcm.** An ideal 1.80 stage with a zero threshold,
-  started from vcm with the first bit forced, gives 100010011010110 / 011101100101001, not the pair the
-  design review prints (100010100110001 / 011101101100011). tb_est_r1pair checks the roots of both pairs
-  (1.8001 for the review's); it does not claim how the review's pair was made.
+1. **MIM pitch.** The kit's MIM generator always adds a bottom-plate via3 and a metal4 strip on one side,
+   with metal3 extended 1.66 um; the 1.34 um capm-to-metal3 rule then sets a 7.85 um column pitch, and rows
+   6.84 um apart leave room for two metal4 tracks. Each row reaches only two top-plate nets without
+   crossings, which set the row pattern Cf, Cs, Cs, Cf.
+2. **Metal3 minimum area.** The first build had 36 DRC errors at 0.4 um via landings under the CMFB's
+   capacitors (0.16 um2); the pads are now 0.5 um.
+3. **Wiring far above the estimates.** X carries about 61 fF a side against the 3 fF estimated (17 fF of it
+   the Cf units' own plate-edge coupling), the folding nodes 42 fF and the feedback outputs 41 fF. The
+   loop's crossover fell by about 2 (amplify 18.7 MHz at tt, 16.3 MHz at ss_cold, tau 9.5 ns) and the
+   margins rose to 82 deg. The plate-edge couplings raise beta from 1.834 (schematic) to 1.843 (extracted,
+   tt), which the estimation absorbs.
+4. **Blocks of a bench in a kind-analog configuration.** A bench block listed there without a layout fails
+   the row ("no layout yet"); the bias, the comparator and the kit inverters enter those configurations by
+   spice.include.
 
-## Whole converter (conv)
+## 7. MDAC benches (mdac_loop, mdac_step)
 
-- **Run time.** The first whole-converter run at tt (64-cycle start-up wait, conversions from 90 us) took
-  20 min 40 s of one ngspice thread for 136 us of circuit time: about 3.3 s of wall time per clock cycle
-  with the phases running, mostly device evaluation (2,528 equations; 4.5 Newton iterations and 0.25
-  rejected steps per accepted time point). Fixes: the start-up wait sized from the measured settling
-  (24 cycles, not 64), conversions requested from 80 us, and KLU (a 3 us slice: 47 s with the default
-  solver, 40 s with KLU). reltol = 2e-3 was 23% faster on the same slice but was not taken: the residue
-  must hold to about 1e-4 of full scale.
-- **ff_cold, attempt 1: a latch state jump with KLU.** In the first whole sign-off run (KLU on) the first
-  forced conversion at ff_cold lost its residue at the seventh step: the comparator decided a -0.42 V
-  residue right at the strobe, then 7.5 ns later, with no change at its inputs, its StrongARM outputs
-  swapped within one 0.6 ns time step (oa 1.89 -> 0.41 V, ob 0 -> 1.69 V) and the SR latch followed. The
-  same interval without KLU decides right. Cause: a numerical solution of the bistable latch, not the
-  circuit. Fix: the conv deck no longer uses KLU.
-- **ff_cold, attempt 2: the estimation repeated and the levels fell out of step.** Without KLU the first two
-  estimations at ff_cold disagreed: 1.833160 and 1.834671 (0.08%, more than 2^-12). The forced A
-  conversions were equal; the B conversions differed in their last four decisions (011101110100111 against
-  011101110101010): the first pair follows the start-up wait, the second the search with the phases
-  stopped, and a single pair (M = 1) moves beta by about 6e-4 for a flip at the twelfth decision. The
-  controller repeated, as designed, and the third estimation agreed with the second; but the deck applied
-  its levels on a fixed time schedule from 80 us, so the later conversions sampled the wrong levels and the
-  measurement refused the run. Fix, in the bench: the controller's top names the index of the level to
-  apply (lvl), the deck applies that level through 1 kohm, the record carries the level each conversion
-  sampled, and the deck stops when the eleventh conversion is done. Left open: why the pair right after
-  power-up differs at ff_cold (the other four corners agree at once).
-- **ff_cold, attempt 3: one first decision wrong.** With the levels named by the controller, the two
-  estimations at ff_cold agreed (1.833588, 1.833374) and ten of the eleven conversions were right, but the
-  +0.12 V conversion recorded its first decision as -1 (bits 011111111111111): the residue left the range and
-  the conversion read 2234 in place of about 2399, 41.3 LSB from the line. The input is 120 mV, far outside
-  any offset, so the decision was not a close one; the symptom is that of attempt 1, a held comparator state
-  that changes with no input change. The first cut stops here, with the row open after three attempts.
-  Evidence for the next attempt: in the 9 us window that reproduced attempt 1, gear integration, or 2 fF in
-  place of 0.5 fF of wire on the StrongARM outputs, each kept the right state (one window, not a proof).
-- **Run time of conv.** At tt the final deck took 24 min 13 s of one ngspice thread while nine other
-  ngspice runs shared the machine's eight cores; an earlier deck, 11 us of circuit time longer, took
-  20 min 40 s with the machine nearly idle. Both miss the 15 min budget of architecture.md; left open.
-- **ff_hot and ss_hot with the final deck: the estimations disagreed.** In the CI run of the final deck,
-  ss_hot needed a third estimation and ff_hot none of five agreed within 2^-12, so cal_err rose, 1.8333 was
-  kept, and the run passed signoff's 30 minutes. With the fixed-time deck both had agreed at once. The
-  cause is in the plan's numbers: a single pair (M = 1) quantises beta to about 0.025% (design review R10),
-  and one late decision that flips moves beta by about 6e-4, while two estimations must agree within 2^-12
-  (0.013%). Which late decisions fall near the threshold changes with the time steps, so the same circuit
-  passes with one deck and repeats with another. Left open with conv_all: the next attempt needs either
-  more pairs on transistors or a review of the agreement rule against the single-pair quantisation.
-- **The first estimation after power-up is often the odd one.** In the final deck's CI runs the first
-  estimation gave 1.844772 at ss_hot against 1.833160 for the next two, and at ff_hot the five estimations
-  spread over 1.832993 to 1.834824; at ff_cold (attempt 2) the first pair was also the one that differed.
-  The start-up wait is twice the settling that bias_startup measures (bias current within 5%, output common
-  mode); whatever else is still moving when the first forced pair runs is not measured yet. Left open with
-  conv_all and the model's settling inputs.
+1. **mdac_loop judged the transfer state only where its operating point held.** At ss_cold every operating
+   point of the held states failed over to ngspice's transient start and the transfer state's landed with
+   the outputs at 0.05 V: no loop, and the measurement left the state out, although it is the least stable
+   one (design review R2). The measurement now fails when any state but reset closes no loop, and 1 Tohm
+   from every node to ground gives the operating points a path: transfer 81.5 deg at ss_cold, extracted
+   (80.8 deg at a point found by hand).
+2. **A step that did not multiply.** In mdac_step at reltol 1e-3 with gear, one forced step left the
+   residue unchanged; at 1e-4 every step was right. The bench runs at 1e-4 with a 1 ns maximum step (a 5 ns
+   step bent the settling tail by about 0.5 mV).
+3. **Output common mode after power-up.** Reset cycles pin the outputs, so the common mode settles only
+   with the phases running: 2.5 us to within 5 mV. mdac_step runs seven sample cycles before measuring.
+4. **The residue moves between phi2 and the next hold** by up to 1.3 mV at tt (2.4 mV at ff, 85 C, 1.71 V),
+   depending on the previous decision. beta_eff is therefore taken from held residue to held residue, as
+   the converter carries it (0.05 mV residuals against 1.3 mV for the end-of-phi2 fit).
+5. **Power-up phase counted as a step.** In 4 of 10 mismatch samples the drivers woke with a reference gate
+   high before the first clock; phases before the first sample are skipped.
+
+## 8. Controller (rtl/) and the d_cosim top
+
+1. **force is a Verilog keyword.** The forced-decision port is force_d1.
+2. **Inputs pass through x in d_cosim.** ngspice's Icarus interface sets a changing input to x for an
+   instant, so 0 -> x -> 1 is two rising edges. The d_cosim top copies each input into a register that
+   takes only 0 and 1.
+3. **Engine size, left open.** Three chained 39 x 18 multipliers map to about 11,100 sky130_fd_sc_hd cells;
+   the narrowing of the design review (G2) belongs to the controller's flow.
+4. **A test passed for the wrong reason.** tb_reset requested an estimation at a fixed cycle that, with
+   M = 8, fell inside the start-up estimation; its checks passed on that one's busy signal. Each step now
+   waits for the controller's status.
+5. **Reset raced the clock.** The deck released reset at 1.000 us, when the clock also rises. At ff_cold
+   the clock crossed the bridge's threshold first and the controller started a cycle later than at the other
+   corners. Reset and the conversion request now rise mid clock-low (0.4 us after the supply passes 90%).
+
+## 9. Whole converter (conv)
+
+1. **A held latch flipped in one time step (trapezoidal rule).** In the ss_hot run the phi2-side decision
+   latch of selra_swdrv (a kit dlxbp_1, gate low) fell from 1.71 to 0.06 V in one 0.45 ns step and rang
+   from point to point; the reference switches flipped in mid-phase and the estimate read 1.844772. At
+   ff_cold the StrongARM's held state swapped the same way. With gear, the same window (to the end of the
+   first pair) decided 011101110100111 as the damped trapezoidal rule (xmu 0.4) did, and at ff_cold gear
+   and xmu 0.4 decided the same pair. Over a whole run xmu 0.4 was one code off at ff_cold, so gear is used.
+2. **The same flip with gear at a 20 ns maximum step.** With the extracted core at ss_cold, the same latch
+   (gate low, input low) jumped from 0 to 1.6 V in one 0.42 ns step taken after a 3.6 ns step in a quiet
+   stretch; the reference switches turned on in mid-phi2, the first pair's B conversion read
+   011110001000000 against 011110001001000, the two estimates differed by 8e-4 and the run ended with
+   cal_err. At a 4 ns maximum step the latch held and both estimates read 1.841064. Lowering chgtol to 1e-16
+   also held it, at 3.3 times the run time. The deck runs gear with a 4 ns maximum step.
+3. **Tolerances that looked free were not.** With any XSPICE device ngspice sets trtol to 1 ("Reducing trtol
+   to 1 for xspice 'A' devices"). Restoring 2 (`set xtrtol`) cut the time points by 22%, but over a whole
+   run at tt the 0 V conversion decided 100010000000000 (value 2027 against 2048) and err_lsb read 10 LSB;
+   reltol 2e-3 broke a forced conversion at ff_cold (110000000000000). Both stay at their defaults.
+4. **KLU crawled at ff_cold.** With KLU, Newton took 24 iterations a time point at ff_cold (5.8 with the
+   default solver) and 2 us took 96 s against 26 s. At ss_hot KLU was 25% faster. The deck keeps the
+   default solver, so that no corner depends on KLU's pivoting.
+5. **What moves after the start-up wait and after a stopped search (F3).** A run at ff_hot with a 64-cycle
+   wait and 40 resume cycles, read at the end of phi1 of every cycle, gave the table below.
+
+   | quantity | after power-up | during an 88-cycle stop | after resuming |
+   |---|---|---|---|
+   | bias lines (vbn, vbnc, vbp, vbpc, vbref, vbcmp) | settled within 1 cycle (0.1 mV) | unchanged | unchanged |
+   | references (vcm, vrefp, vrefn) | vcm 2.9 mV high, back within 0.1 mV by cycle 25 | unchanged | unchanged |
+   | CMFB node | from 0.32 V to within 1 mV by cycle 24, 0.1 mV by cycle 33 | moves 0.1 mV | back to its reset value within 0.7 mV in 4 cycles |
+   | X common mode (floating while stopped) | reset every phase | rises 1.1 mV | reset in the first cycle |
+   | output common mode (floating while stopped) | pinned by the reset switches | rises 1.4 mV | reset in the first cycle |
+
+   Every conversion takes the CMFB node from its reset value (0.5910 V) to its conversion value (0.5935 V)
+   within its first cycle. With one WARM conversion and with none, the pairs decided the same codes and gave
+   the same estimate at tt (1.833588, schematic) and at ff_hot (1.834610); the two estimations of a run gave
+   the same pair codes at tt and ff_cold. The start-up wait stays at 24 cycles (twice the bias and
+   common-mode settling that bias_startup measures), RESUME at 4 cycles, and the bench runs without a WARM
+   conversion; the controller's default keeps one.
+6. **Run time.** A whole run is 258 active and 213 stopped cycles (118 us). Time points per cycle, at tt:
+   about 420 in an active cycle and 106 in a stopped one (TMAX 4 ns). In an active cycle about 330 points
+   fall in the 40 ns around the clock's two edges, where each of the eight phase edges (early and late phase
+   of each phase, rising and falling) switches a dozen kit gates and the switches they drive; the other
+   points are the maximum step in the flat parts. About 70% of the time is device evaluation (roughly 450
+   MOSFETs, half of them in the switch drivers' kit latches and gates), 20% matrix factoring, and 28% of
+   the time points taken are rejected by the truncation-error check. See the README for the measured times.
