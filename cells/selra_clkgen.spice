@@ -1,22 +1,14 @@
-* selra_clkgen: non-overlapping two-phase clock generator with early phases and the comparator strobe.
-* Ports: vdd vss clk run phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb strobe strobeb
-* Timing (the cycle starts at clk rising):
-*   a  = clk AND (clk delayed by an RC of res_high_po and MIM): rises Td after clk rises, falls with clk.
-*   phi1e = a AND run1 AND NOT fb2;   phi2e = NOT a AND run2 AND NOT fb1
-*   phi1, phi2 (late) = phi1e, phi2e delayed by an RC of about 1.6 ns (phiXe falls 1.2 to 2.3 ns first).
-*   fb1, fb2 = phi1, phi2 delayed by an RC of about 2.7 ns: a phase starts only that long after the late
-*   version of the other phase has fallen (the non-overlap gap).
-*   strobe = clk AND run2: the comparator decides at clk rising, Td before phi2 ends (R8).
-* run is latched twice so that phases start and stop only at whole phases, whichever clk edge the
-* controller changes it after: run1 (transparent while clk high) gates phi1, run2 (transparent while
-* clk low) gates phi2 and the strobe, so the strobe at a clk rise always pairs with the phi2 that ends
-* in that clk-high phase. With run low all phases and the strobe are low and the complements high.
-* Delays come from RC products of kit passives (res_high_po +-12.5 %, MIM +-11 % at the corners) read by
-* kit gates; over the corners the RC moves by a factor 1.6 and the gate thresholds add about 1.2: Td (clk
-* rise to phi2 fall) runs from about 12 ns (ff, cold) to 23 ns (ss, cold), the gap from 2.7 to 5.4 ns.
-* 16 kit cells. Each output is an inv_1 output sized for about 30 fF plus a kit inverter of load.
+*-----------------------------------------------------------------------
+* selra_clkgen.spice    Non-overlapping two-phase clock generator
+*-----------------------------------------------------------------------
 
 .subckt selra_clkgen vdd vss clk run phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb strobe strobeb
+
+* a = clk with its rising edge delayed by Td; phi1e = a & run1 & !fb2, phi2e = !a & run2 & !fb1; the late
+* phases follow the early ones by an RC; fb1, fb2 (the late phases delayed) set the non-overlap gap.
+* Delays are RC products of kit passives read by kit gates: Td 12 ns (ff, cold) to 23 ns (ss, cold).
+* run is latched on both clock levels (run1 for phi1, run2 for phi2 and the strobe), so phases start and
+* stop whole whichever edge the controller changes it after.
 
 * ---- phase request a: clk with its rising edge delayed by Td ----
 * clk enters the delay only while a run latch is high (en = run1 | run2): with run low the RC, the phase

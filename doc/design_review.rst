@@ -1,0 +1,165 @@
+=========================
+Selra design review table
+=========================
+
+1. Findings
+===========
+
+The table below lists every finding of the reviews held on the plan and on the first landing, with the
+failing case, its severity, what the design does about it (or why nothing), and the test or run that
+covers it. Tests are run by ``make test``; benches and rows by ``signoff run signoff/selra.toml`` unless a
+make target is named. Work that belongs to the model, the logic bench and the controller's flow is named
+as such and listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 33 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - R1
+     - A bisection written to "falls" converges to 1.5 on a rising e(beta); a stuck comparator gives no
+       crossing
+     - serious
+     - e(beta) = value(A) - value(B), bracket e(1.5) < 0 < e(2.0) checked before the search, estimates
+       accepted only inside 1.70..1.95
+     - tests/rtl tb_est_paper (both orders), tb_est_r1pair, tb_est_swapped, tb_stuck
+   * - R2
+     - The sample transfer (F = 0.85) is the least stable state, and a design tuned in hold rings there
+     - serious
+     - mdac_loop measures transfer, hold, amplify and reset, dm and cm; every state but reset must close a
+       loop or the measurement fails
+     - mdac_loop (rows mdac_pm, cmfb_pm, every corner, extracted); tests/loop case_f
+   * - R3
+     - Mid-rail switches nearly off at ss_cold, 1.71 V
+     - serious
+     - vcm 0.85 V, vrefp 1.20 V, vrefn 0.50 V; every switch of low-Vt devices
+     - tg_ron (rows tg_ron_x_ss_cold, tg_ron_x_ss_hot); runs/selra_crossings.toml row xc_tg_ron_x
+   * - R4
+     - Full-scale input wraps the code to 0
+     - serious
+     - value clipped to 0..4095, code saturated at 1023, ovr on clipping or 15 equal decisions
+     - tests/rtl tb_dec_ends; conv converts +0.75 and -0.75 V, each followed by the opposite extreme level
+       (clip_hi_code, clip_lo_code, ovr_hi, ovr_lo, recover_hi_lsb, recover_lo_lsb at every corner)
+   * - R5
+     - Estimation during the supply ramp; no repeat
+     - serious
+     - CMFB refreshed every phase; counted start-up wait of 24 cycles; estimates repeated until two agree
+     - bias_startup (bias_start); conv from a 10 ns ramp; ``make ramp100u`` (doc/ramp100u.md)
+   * - R6
+     - Noise budget wrong, per-step noise missing
+     - serious
+     - budget corrected in the plan; the estimate from .noise belongs to the model
+     - model (pending)
+   * - R7
+     - Corners missed the worst cases
+     - moderate
+     - five locked corners; the crossings run outside CI
+     - every bench at five corners; ``make crossings`` (doc/crossings.md)
+   * - R8
+     - Comparator window too short at the slow end
+     - moderate
+     - strobe at the clock's rising edge, at least 10 ns before phi2 ends; SR latch holds q
+     - clk_timing (clk_strobe_lead); comp_offset
+   * - R9
+     - MDAC ports lacked bias pins; no block made vbref
+     - moderate
+     - selra_mdac carries vbn vbnc vbp vbpc vbref; selra_bias makes vbref
+     - every bench that holds selra_mdac; LVS of the drawn core
+   * - R10
+     - The model's beta came from another estimator
+     - moderate
+     - the model runs the same controller RTL on the same noiseless sequence
+     - model (pending; goals beta_agree_*)
+   * - R11
+     - Bandwidth budgeted at typical only; no agreement budget
+     - moderate
+     - settling rows at every corner on the extracted core
+     - mdac_step (step_slew, step_tau, step_settle); model (pending)
+   * - R12
+     - Whole-converter bench too slow
+     - moderate
+     - see F8 and G1
+     - conv run time (README)
+   * - R13
+     - Transistor error budget ignored the two-point line
+     - moderate
+     - weights with 6 guard bits; the per-level model check belongs to the model
+     - tests/rtl tb_weights; conv (err_lsb); model (pending)
+   * - S1
+     - A dead converter, or one whose estimation failed, passes every conv row
+     - serious
+     - conv_post prints no figure on cal_err, ready low, no estimation, levels out of step, or a slope 2%
+       off
+     - tests/post (cal_err, not_ready, no_est, skipped, swapped_levels, flat, slope_low); model (pending)
+   * - S2
+     - Positive overload wraps the 10-bit code; the flag can miss overload
+     - serious
+     - code saturates at 1023; ovr on 15 equal decisions as well as on clipping
+     - tests/rtl tb_dec_ends; conv (ovr_hi, ovr_lo); ctrl_tb (pending)
+   * - F1
+     - A held kit latch flipped in one time step and voided conv rows
+     - serious
+     - gear integration with a 4 ns maximum step, chosen by measurement (design notes 9.1, 9.2)
+     - ss_hot and ss_cold windows and a whole ff_cold run at two settings (design notes 9.1, 9.2)
+   * - F2
+     - The 2^-12 rule is finer than a single pair's quantisation
+     - serious
+     - agreement within 2^-10, mean of the two, M pairs (default 8)
+     - tests/rtl tb_agree (6e-4 accepted and averaged, 2e-3 repeated, cap), tb_pairs (M = 8)
+   * - F3
+     - The state after a stopped search may differ from the state the pairs assume
+     - serious
+     - drift measured at ff_hot; start-up wait 24, RESUME 4, WARM 1 in silicon and 0 in the bench (same
+       codes with and without)
+     - design notes 9.5; tests/rtl tb_warm; conv (both estimates at every corner)
+   * - F4
+     - Engine area and whole-converter run time pull against each other
+     - serious
+     - the search runs with the phases and the clock generator stopped; the narrowing belongs to the
+       controller's flow
+     - conv run time (README); ctrl_flow (pending)
+   * - F5
+     - No bench shows beta_eff, its spread, or the settling
+     - moderate
+     - mdac_step: one multiply step through real phases and drivers
+     - mdac_step rows at every corner and under 10 mismatch samples; goal offset_3sigma_mv
+   * - F6
+     - Controller levels fixed at 1.8 V whatever the corner
+     - moderate
+     - the bridges' levels and thresholds follow the corner's vdd
+     - conv at 1.71 and 1.89 V corners
+   * - F7
+     - The review table sat in docs/review.md
+     - moderate
+     - one documents folder, doc/, with this table
+     - this file
+   * - F8
+     - conv ran past signoff's 30 minutes on a slower machine
+     - serious
+     - fewer active cycles (no WARM conversion in the bench, ten conversions, measured waits), quiet
+       stopped cycles, estimations capped at two, the bench's limit at twice its measured time
+     - conv run time with five runs at once (README)
+   * - G1
+     - A third estimation pushes conv past 30 minutes
+     - serious
+     - the bench caps the estimations at two (N_EST); a disagreement raises cal_err and conv_post fails
+     - tests/rtl tb_agree (N_EST = 2); tests/post cal_err
+   * - G2
+     - One multiply-add a clock at today's widths does not fit 4,000 cells
+     - serious
+     - belongs to the controller's flow: narrower words
+     - ctrl_flow (pending)
+   * - G3
+     - The designed beta decodes nearly as well as the estimate, so conv hardly tests the estimator
+     - serious
+     - goals hold conv's beta against mdac_step's beta_eff at each corner
+     - goals beta_step_agree_*_pct; model and logic bench with beta_eff 1.78 and 1.89 (pending)
+   * - G4
+     - M = 8 is checked by nothing that can fail
+     - moderate
+     - the Icarus tests run M = 1, 8 and 64 with S_1 = +M; the logic bench and the model belong to later work
+     - tests/rtl tb_pairs; ctrl_tb and model (pending)
