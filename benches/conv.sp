@@ -80,10 +80,12 @@ ad2s [dl3 dl2 dl1 dl0 dwin ddone] [l3 l2 l1 l0 win done] d2a
 set num_threads=1
 save vsrc vcmsrc vrpsrc vrnsrc vsup#branch vcms#branch vrps#branch vrns#branch win done
 
-* Gear integration with a 4 ns maximum step, chosen by measurement. With the trapezoidal rule, and with
-* gear at a 20 ns maximum step, a held kit latch flipped in one time step with its gate low; gear at 4 ns
-* and at 2 ns decide the same codes on those windows and over whole runs (design notes).
-option method=gear
+* Gear integration, a 4 ns maximum step and a charge tolerance of 1 fC, chosen by measurement. The default
+* 10 fC exceeds the whole charge swing of a kit latch's storage node, so the truncation check could not
+* see such a node jump: held latches flipped in one time step with their gate low, with the trapezoidal
+* rule and with gear at 1 to 20 ns maximum steps. With 1 fC, and with reltol 1e-4 instead, every code of a
+* whole ff_cold run is the same (design notes).
+option method=gear chgtol=1e-15
 
 * schedule, cycles of 250 ns (the run stops when done rises)
 *   reset 1.6, start-up wait 24
