@@ -1,54 +1,107 @@
-# Selra datasheet (first cut, schematic)
+# Selra datasheet
 
-10-bit, 250 kS/s non-binary cyclic ADC for column-parallel image-sensor readout, SKY130, 1.8 V devices.
-All figures are from schematic simulations in ngspice at the five corners of the specification (the run
-that makes each is named); no block is laid out yet, and the real-number model is not built yet, so no
-figure here comes from an extracted layout or from the model.
+## 1. Description
 
-## Operating conditions
+Selra is a 10-bit, 250 kS/s non-binary cyclic ADC for column-parallel image-sensor readout on SKY130
+(1.8 V devices). One flip-around MDAC of gain beta = 1 + Cs/Cf = 1.833 resolves one decision a 4 MHz
+cycle, and a foreground radix estimation finds the effective beta at power-up and on request. The MDAC
+core is drawn; every figure below names the run that made it and whether it comes from the extracted core
+or from schematics alone. No figure comes from the real-number model, which is not built yet.
+
+## 2. Pins
+
+The analog top selra_adc has the pins below.
+
+| pin | direction | description |
+|---|---|---|
+| vdd, vss | supply | one rail for analog and kit cells, 1.71 to 1.89 V |
+| vinp, vinn | in | differential input, +-0.70 V around vcm |
+| vcm, vrefp, vrefn | in | references 0.85, 1.20 and 0.50 V, decoupled inside |
+| clk | in | 4 MHz conversion clock |
+| pd | in | bias power-down, high for off |
+| run, samp, step, rstc, calm, force, fval | in | controls from the controller |
+| q, qb | out | the comparator's latched decision (q high: residue positive) |
+
+The controller selra_ctrl has the pins below. Every output is a register clocked on the rising edge of clk;
+rst_n is asynchronous and active low.
+
+| pin | direction | description |
+|---|---|---|
+| clk | in | 4 MHz clock |
+| rst_n | in | reset, active low |
+| cal | in | requests an estimation, served at the end of the conversion under way |
+| conv | in | conversions run back to back while conv and ready are high |
+| q | in | comparator decision, sampled on the falling edge |
+| run | out | analog phases run; low during a search and while the weights are derived |
+| samp, step, rstc | out | cycle type: sample (cycle 0), step (cycles 1 to 14), reset (cycle 15 or waiting) |
+| calm | out | cal mode: the bottom plates sample vcm |
+| force_d1, fval | out | in cycle 1 of a cal conversion, D_1 is forced to fval (1: conversion A, 0: B) |
+| value[11:0], code[9:0], ovr | out | result of each conversion outside cal mode |
+| valid | out | one-clock pulse at the edge that ends cycle 15 of such a conversion |
+| beta[16:0] | out | beta in use x 2^16 (11/6 until the first estimation ends) |
+| ready | out | weights loaded and no estimation under way |
+| cal_err | out | the last estimation failed; the designed 11/6 is in use and ready stays high |
+| busy | out | an estimation is under way |
+
+The controller's parameters are listed below.
+
+| parameter | default | meaning |
+|---|---|---|
+| WAIT_CYCLES | 24 | start-up wait, twice the worst bias and common-mode settling |
+| RESUME_CYCLES | 4 | cycles with the MDAC in reset after each stop of the phases |
+| WARM | 1 | forced conversions in cal mode before the pairs, codes dropped |
+| M | 8 | forced pairs summed into S_n (1 to 64) |
+| N_EST | 5 | estimations before cal_err is raised |
+| BETA_DEF | 120149 | designed beta, 11/6 x 2^16 |
+| CAL_AT_RESET | 1 | 0: load BETA_DEF's weights after the start-up wait without estimating |
+
+## 3. Operating conditions
+
+The converter is specified over the conditions below.
 
 | quantity | value |
 |---|---|
-| supply vdd (analog and kit cells, one rail) | 1.71 to 1.89 V |
+| supply | 1.71 to 1.89 V |
 | temperature | -20 to 85 C |
-| clock | 4 MHz; 16 cycles a conversion (sample, 14 steps, reset): 250 kS/s |
-| input | +-0.70 V differential around vcm (1.4 Vpp full scale); source 1 kohm a side in the benches |
-| references (external, decoupled inside) | vcm 0.85 V, vrefp 1.20 V, vrefn 0.50 V; Vref = 0.70 V |
-| outputs | value[11:0] (12-bit, clipped 0..4095), code[9:0] (rounded, saturates at 1023), ovr, valid, beta[16:0], ready, cal_err, busy |
+| clock | 4 MHz, 16 cycles a conversion: 250 kS/s |
+| input full scale | 1.4 Vpp differential around vcm |
+| references | vcm 0.85 V, vrefp 1.20 V, vrefn 0.50 V (Vref = 0.70 V) |
 
-## Pins of the analog top (cells/selra_adc.spice)
+## 4. Timing
 
-vdd vss vinp vinn vcm vrefp vrefn clk pd run samp step rstc calm force fval q qb. The controller
-(rtl/selra_ctrl.sv) drives run, samp, step, rstc, calm, force (its port force_d1) and fval, and reads q.
+A cycle starts at the clock's rising edge. The comparator decides at that edge, at least 10 ns before phi2
+ends; phi2 ends Td after the edge (12.5 ns at ff_cold to 23.1 ns at ss_cold), phi1 follows the
+non-overlap gap and ends with the falling edge, and the early phases fall 1.2 to 2.3 ns before the late
+ones. The controller samples q on the falling edge. D_k (k = 1 to 15) is q sampled in cycle k; in a cal
+conversion D_1 is the forced value.
 
-## Timing
+An estimation makes WARM conversions and M pairs in cal mode (16 cycles each) and then searches for the
+root of e(beta) = sum_n S_n beta^(15 - n) in 1.5 to 2.0 with the analog phases stopped (88 cycles). An
+estimate counts when its bracket held and 1.70 <= beta <= 1.95; beta is accepted when two successive
+estimates count and agree within 2^-10, and their mean is used. Otherwise the estimation repeats, up to
+N_EST in all, and then cal_err is raised. The weights (beta - 1) beta^-n are derived in 37 cycles with the
+phases stopped. The table below gives the clock counts from reset release to ready.
 
-- The cycle starts at the clock's rising edge. The comparator evaluates while the clock is high, so it
-  decides at the rising edge, at least 10 ns before phi2 ends (10.5 ns at ff_cold; clk_timing).
-- phi2 (amplify, transfer) ends Td after the rising edge (an RC of kit passives: 12.3 ns at ff_cold,
-  23.1 ns at ss_cold); phi1 starts after the non-overlap gap (2.7 ns at ff_cold, 5.4 ns at ss_cold) and ends
-  with the falling edge. The early phases fall 1.2 to 2.3 ns before the late ones (bottom-plate sampling).
-- The controller samples q on the falling clock edge; the comparator's SR latch holds q from one decision
-  to the next.
-- Power-up: reset released, 24 cycles of start-up wait (twice the worst measured bias and common-mode
-  settling), two estimations of beta (two forced conversions and an 87-clock search each, with the analog
-  phases stopped during the search), 37 clocks of weights: 307 clocks (77 us) from reset release to ready.
+| sequence | clocks | time at 4 MHz |
+|---|---|---|
+| defaults (WARM 1, M 8), two agreeing estimations | 785 | 196 us |
+| conv bench (WARM 0, M 1), two agreeing estimations | 305 | 76 us |
+| CAL_AT_RESET = 0 | 61 | 15 us |
 
-## Performance (schematic)
+## 5. Electrical characteristics
 
-| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
-|---|---|---|---|---|---|---|
-| six levels from the two-point line, LSB (limit 2) | 0.44 | 0.16 | 0.16 | 41.3 (not met) | not met (estimation failed) | conv |
-| beta estimated | 1.8338 | 1.8321 | 1.8332 | 1.8334 | - | conv |
-| power, mW (limit 0.6 at tt) | 0.222 | 0.170 | 0.278 | 0.250 | 0.302 (fixed-time deck) | conv |
-| OTA DC gain, least over +-0.35 V, dB (limit 55) | 63.1 | 62.8 | 58.8 | 64.1 | 61.6 | ota_dc |
-| MDAC loop phase margin, worst state, deg (limit 60) | 78.0 | 76.7 | 77.4 | 77.7 | 78.3 | mdac_loop |
-| CMFB loop phase margin, worst state, deg (limit 45) | 81.9 | 79.3 | 83.8 | 83.5 | 83.8 | mdac_loop |
-| bias start-up, 10 ns ramp, us (limit 5) | 0.66 | 0.67 | 0.82 | 0.70 | 0.66 | bias_startup |
+The table below gives each figure with its run and its source.
 
-Power at tt by block (block benches): OTA 128 uW (71 uA), bias 49 uW (27 uA), comparator about 38 uW, clock
-generator 11 uW; the whole converter draws 0.222 mW from the supply and references over whole conversions.
-Comparator offset before any trim: 4.19 mV sigma over 20 mismatch samples at tt (comp_offset).
+DATASHEET_TABLE
 
-The full table of every row at every corner is written by each sign-off run to
-build/signoff/selra/spec/table.md.
+## 6. Layout
+
+The MDAC core (selra_mdac with selra_ota inside) is drawn in Magic Tcl from the kit's device generators:
+22 MIM units and 2 inner dummies common-centroid in a ring of 24 dummies, each side's Cs and Cf
+interleaved, the X nets on the MIM top plates, and the OTA's input pair split four ways in an A B B A row.
+It measures 72.9 x 168.0 um (12,248 um2, 0.0122 mm2), against the 0.02 mm2 budget; the width fits a
+column slot of 80 um (one converter for eight pixel columns of 10 um). The OTA alone is 53.9 x 70.7 um.
+DRC (KLayout and Magic's full rules) reports no error and LVS matches (signoff/selra_ota.toml,
+signoff/selra_mdac.toml).
+
+![MDAC core layout](selra_mdac_layout.png)
