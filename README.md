@@ -40,7 +40,41 @@ layout (capacitance only) while the other blocks are schematics; "schematic" mea
 takes part. No figure comes from the model yet (it is not built). Runs are benches of
 `signoff/selra.toml`; the whole sign-off (`signoff run signoff/selra.toml`) makes all of them.
 
-RESULTS_TABLE
+| figure | limit | result | worst corner | run | source |
+|---|---|---|---|---|---|
+| Six levels from the two-point line (conv_tt) | at most 2 LSB | 0.38 LSB | tt | conv | extracted |
+| Six levels from the two-point line at every corner (conv_all) | at most 2 LSB | 0.62 LSB (tt 0.38, ss_cold 0.13, ss_hot 0.32, ff_hot 0.40) | ff_cold | conv | extracted |
+| Power, supply and references over whole conversions | at most 0.6 mW | 0.223 mW | tt | conv | extracted |
+| beta estimated on transistors (two agreeing single-pair estimates, mean) | reported | 1.8433 (tt), 1.8411 (ss_cold), 1.8444 (ss_hot), 1.8450 (ff_cold), 1.8457 (ff_hot) | | conv | extracted |
+| Overload: +0.75 V and -0.75 V codes and flags; the next level after each | 1023 / 0, flags; on the line | 1023 / 0, both flags at every corner; next level within 0.62 LSB | ff_cold | conv | extracted |
+| beta_eff of one multiply step | reported | 1.8419 (tt), 1.8412 (ss_cold), 1.8415 (ss_hot), 1.8426 (ff_cold), 1.8444 (ff_hot) | | mdac_step | extracted |
+| conv's beta against mdac_step's beta_eff (design review G3) | at most 0.25% | 0.158% | ss_hot | conv, mdac_step | extracted |
+| OTA DC gain, least over +-0.35 V a side | at least 55 dB | 58.7 dB (63.1 at tt) | ss_hot | ota_dc | extracted |
+| MDAC loop phase margin, worst state | at least 60 deg | 81.5 deg (transfer) | ss_cold | mdac_loop | extracted |
+| CMFB loop phase margin, worst state | at least 45 deg | 82.7 deg (transfer) | ss_cold | mdac_loop | extracted |
+| Slewing of the largest step | at most 40 ns | 13.6 ns | ss_cold | mdac_step | extracted |
+| Time constant of the linear tail | at most 12 ns | 9.5 ns | ss_cold | mdac_step | extracted |
+| Residue error at the end of phi2 | at most 0.5 mV | 0.008 mV | ss_cold | mdac_step | extracted |
+| beta_eff under mismatch, 10 fixed-seed samples | 1.70 to 1.95 | 1.8407 to 1.8428 | tt | mdac_step | extracted |
+| MDAC plus comparator offset, mean + 3 sigma | at most 32 mV | 25.6 mV (MDAC sigma 7.0 mV, comparator 4.2 mV) | tt | mdac_step, comp_offset | extracted, schematic |
+| Bias start-up after the supply passes 95% (10 ns and 100 us ramps) | at most 5 us | 0.82 us | ss_hot, 10 ns | bias_startup | schematic |
+| Comparator offset, sigma of 20 mismatch samples | reported | 4.19 mV | tt | comp_offset | schematic |
+| Cs-to-X switch on-resistance, 0.70 to 1.00 V (R3) | at most 9 kohm | 4.14 / 3.00 kohm | ss_cold / ss_hot | tg_ron | schematic |
+| Non-overlap gaps phi1 to phi2 / phi2 to phi1 | at least 2 ns | 2.72 / 2.69 ns | ff_cold | clk_timing | schematic |
+| Comparator strobe ahead of the end of phi2e (R8) | at least 10 ns | 10.7 ns | ff_cold | clk_timing | schematic |
+| MDAC core area and width | at most 0.02 mm2 | 0.0122 mm2 (72.9 x 168.0 um); fits an 80 um column slot | | selra_mdac.toml (LVS) | layout |
+| DRC errors (KLayout and Magic) / LVS of selra_ota and selra_mdac | 0 / match | 0 / match | | selra_ota.toml, selra_mdac.toml | layout |
+| Radix estimation, the paper's known case | 1.72208 within 2^-12 | 1.722076 | | tests/rtl tb_est_paper | RTL |
+| SNDR, INL, model-to-transistor beta agreement | 56 dB, 1 LSB, 0.2% | not built | | model | model |
+| Controller bench, reset test, flow | 0 failures, 0 unknown, slack >= 0, 0 violations | not built as sign-off benches; the controller's own Icarus tests pass (make test) | | ctrl_tb, ctrl_flow | RTL |
+
+Not yet met or not yet built: see signoff/pending, which CI prints. The runs outside CI are recorded in
+doc/crossings.md, doc/ramp100u.md and doc/conv_mc.md.
+
+The whole-converter bench conv is 258 active and 213 stopped clock cycles. With five conv runs at once on
+eight cores it took 33 to 37 min a corner (178 CPU-minutes for the five), against the budget of 12 min a
+corner: the tight charge tolerance that keeps held kit latches from flipping in the simulation costs about
+1.6 times the default (doc/design-notes.md, section 9). Its time limit in signoff/selra.toml is 80 min.
 
 ## 3. Tools
 

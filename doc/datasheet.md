@@ -92,7 +92,25 @@ phases stopped. The table below gives the clock counts from reset release to rea
 
 The table below gives each figure with its run and its source.
 
-DATASHEET_TABLE
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit | run | source |
+|---|---|---|---|---|---|---|---|---|
+| six levels from the two-point line, LSB | 0.38 | 0.13 | 0.32 | 0.62 | 0.40 | 2 | conv | extracted |
+| beta estimated | 1.8433 | 1.8411 | 1.8444 | 1.8450 | 1.8457 | | conv | extracted |
+| beta_eff of one step | 1.8419 | 1.8412 | 1.8415 | 1.8426 | 1.8444 | | mdac_step | extracted |
+| power, mW | 0.223 | 0.171 | 0.279 | 0.253 | 0.304 | 0.6 at tt | conv | extracted |
+| OTA DC gain, least over +-0.35 V, dB | 63.1 | 62.7 | 58.7 | 64.1 | 61.7 | 55 | ota_dc | extracted |
+| MDAC loop phase margin, worst state, deg | 82.2 | 81.5 | 81.8 | 82.2 | 82.5 | 60 | mdac_loop | extracted |
+| CMFB loop phase margin, worst state, deg | 85.6 | 82.7 | 87.3 | 87.1 | 87.2 | 45 | mdac_loop | extracted |
+| slewing of the largest step, ns | 10.0 | 13.6 | 6.0 | 8.9 | 6.8 | 40 | mdac_step | extracted |
+| time constant of the linear tail, ns | 7.8 | 9.5 | 7.2 | 6.1 | 6.7 | 12 | mdac_step | extracted |
+| bias start-up, 10 ns ramp, us | 0.66 | 0.67 | 0.82 | 0.70 | 0.66 | 5 | bias_startup | schematic |
+
+Every conversion at +0.75 V read 1023 and every one at -0.75 V read 0, with the over-range flag, and the
+level converted next landed on the line (conv). Under 10 fixed-seed mismatch samples at tt, beta_eff lies
+between 1.8407 and 1.8428 and the MDAC offset has a sigma of 7.0 mV (mdac_step, extracted); the
+comparator's offset sigma is 4.19 mV over 20 samples (comp_offset, schematic); together, mean plus three
+sigma, 25.6 mV against the 32 mV that half the redundancy allows. Power at tt by block: OTA 128 uW, bias
+49 uW, comparator about 38 uW, clock generator 11 uW (block benches, schematic).
 
 ## 6. Layout
 

@@ -117,16 +117,26 @@ extracted netlists (capacitance only).
    ff_cold the StrongARM's held state swapped the same way. With gear, the same window (to the end of the
    first pair) decided 011101110100111 as the damped trapezoidal rule (xmu 0.4) did, and at ff_cold gear
    and xmu 0.4 decided the same pair. Over a whole run xmu 0.4 was one code off at ff_cold, so gear is used.
-2. **The same flip with gear at a 20 ns maximum step.** With the extracted core at ss_cold, the same latch
+2. **The same flip with gear, at every maximum step.** With the extracted core at ss_cold, the same latch
    (gate low, input low) jumped from 0 to 1.6 V in one 0.42 ns step taken after a 3.6 ns step in a quiet
    stretch; the reference switches turned on in mid-phi2, the first pair's B conversion read
-   011110001000000 against 011110001001000, the two estimates differed by 8e-4 and the run ended with
-   cal_err. At a 4 ns maximum step the latch held and both estimates read 1.841064. Lowering chgtol to 1e-16
-   also held it, at 3.3 times the run time. The deck runs gear with a 4 ns maximum step.
+   011110001000000 against 011110001001000 and the run ended with cal_err. A 4 ns maximum step held that
+   latch, but in the next whole runs the same latch flipped at ff_cold (+0.68 V read 4095, all decisions
+   +1) and at ss_cold (+0.12 V read 2439), identically at 4, 2 and 1 ns and with 1 fF added on every node.
+   A latch of the same kit cell alone, held for 3 us at ff_cold, did not flip. The cause is the charge
+   tolerance of the truncation check: ngspice's default of 10 fC exceeds the whole charge swing of the
+   cell's storage node (about 5 fC), so a node that jumps in one step is never rejected. With 1 fC
+   (chgtol 1e-15), and with reltol 1e-4 instead, every one of the ten conversions of a whole ff_cold run
+   decided the same fifteen decisions, both estimates were the same, and the ss_hot window to the end of the
+   first pair decided the same codes. The deck runs gear, a 4 ns maximum step and chgtol 1e-15. chgtol 3e-15
+   with a 20 ns maximum step was 1.4 times faster and decoded every level the same, but one conversion at
+   ff_cold and one at ss_cold differed in their last decisions from the chosen setting, so it was not taken.
+   chgtol 1e-16 was 3.3 times slower than the default.
 3. **Tolerances that looked free were not.** With any XSPICE device ngspice sets trtol to 1 ("Reducing trtol
    to 1 for xspice 'A' devices"). Restoring 2 (`set xtrtol`) cut the time points by 22%, but over a whole
    run at tt the 0 V conversion decided 100010000000000 (value 2027 against 2048) and err_lsb read 10 LSB;
-   reltol 2e-3 broke a forced conversion at ff_cold (110000000000000). Both stay at their defaults.
+   reltol 2e-3 broke a forced conversion at ff_cold (110000000000000). The damped trapezoidal rule (xmu
+   0.4) read 111.8 LSB at ff_cold with the extracted core. None of them is used.
 4. **KLU crawled at ff_cold.** With KLU, Newton took 24 iterations a time point at ff_cold (5.8 with the
    default solver) and 2 us took 96 s against 26 s. At ss_hot KLU was 25% faster. The deck keeps the
    default solver, so that no corner depends on KLU's pivoting.
@@ -147,10 +157,19 @@ extracted netlists (capacitance only).
    the same pair codes at tt and ff_cold. The start-up wait stays at 24 cycles (twice the bias and
    common-mode settling that bias_startup measures), RESUME at 4 cycles, and the bench runs without a WARM
    conversion; the controller's default keeps one.
-6. **Run time.** A whole run is 258 active and 213 stopped cycles (118 us). Time points per cycle, at tt:
-   about 420 in an active cycle and 106 in a stopped one (TMAX 4 ns). In an active cycle about 330 points
-   fall in the 40 ns around the clock's two edges, where each of the eight phase edges (early and late phase
-   of each phase, rising and falling) switches a dozen kit gates and the switches they drive; the other
-   points are the maximum step in the flat parts. About 70% of the time is device evaluation (roughly 450
-   MOSFETs, half of them in the switch drivers' kit latches and gates), 20% matrix factoring, and 28% of
-   the time points taken are rejected by the truncation-error check. See the README for the measured times.
+6. **Run time, left open.** A whole run is 258 active and 213 stopped cycles (118 us). At tt with the default
+   charge tolerance an active cycle takes about 420 time points and a stopped one 106 (the 4 ns maximum
+   step); in an active cycle about 330 points fall in the 40 ns around the clock's two edges, where each of
+   the eight phase edges switches a dozen kit gates and the switches they drive. About 70% of the time is
+   device evaluation (roughly 450 MOSFETs, half of them in the switch drivers' kit latches and gates), 20%
+   matrix factoring, and 28% of the time points taken are rejected by the truncation check. The 1 fC charge
+   tolerance (item 2) multiplies the time by about 1.6. Five conv runs at once on eight cores took 33 to
+   37 min a corner with the extracted core (2,252 s for all five, 178 CPU-minutes), against the budget of
+   12 min a corner; the clock generator's quiet stopped cycles, the measured waits, no WARM conversion in
+   the bench, ten conversions and two estimations are already in.
+7. **beta of the chain against one step, left open.** conv's estimate lies 0.07 to 0.16% above the
+   held-to-held slope that mdac_step measures at tt, ss_hot, ff_cold and ff_hot, and 0.01% below it at
+   ss_cold (extracted). The decoded levels stay within 0.62 LSB of the line with conv's beta, so the chain's
+   radix is the one that decodes; the difference is taken into the 0.25% bound of the G3 goals.
+8. **MDAC offset after extraction.** Its sigma over 10 samples rose from 4.55 mV (schematic) to 7.04 mV
+   (extracted); with the comparator, mean plus three sigma is 25.6 mV against 32 mV.
