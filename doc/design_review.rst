@@ -103,8 +103,10 @@ as such and listed in signoff/pending.
    * - F1
      - A held kit latch flipped in one time step and voided conv rows
      - serious
-     - gear integration with a 4 ns maximum step, chosen by measurement (design notes 9.1, 9.2)
-     - ss_hot and ss_cold windows and a whole ff_cold run at two settings (design notes 9.1, 9.2)
+     - gear integration, a 4 ns maximum step and a 1 fC charge tolerance, chosen by measurement (design
+       notes 9.1 to 9.3)
+     - the ss_hot window to the end of the first pair and a whole ff_cold run, the same codes with chgtol
+       1e-15 and with reltol 1e-4 (design notes 9.2); conv at every corner
    * - F2
      - The 2^-12 rule is finer than a single pair's quantisation
      - serious
@@ -141,7 +143,8 @@ as such and listed in signoff/pending.
      - conv ran past signoff's 30 minutes on a slower machine
      - serious
      - fewer active cycles (no WARM conversion in the bench, ten conversions, measured waits), quiet
-       stopped cycles, estimations capped at two, the bench's limit at twice its measured time
+       stopped cycles, estimations capped at two, the bench's limit at twice its measured time. Still open:
+       33 to 37 min a corner against the 12 min budget (design notes 9.6)
      - conv run time with five runs at once (README)
    * - G1
      - A third estimation pushes conv past 30 minutes
