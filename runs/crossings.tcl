@@ -3,6 +3,8 @@
 # crossings.tcl    Each block's shortest bench at the crossings
 # ----------------------------------------------------------------------
 
+source [file join [file dirname [info script]] simrun.tcl]
+
 # paths from the project root, where make runs this
 set config runs/selra_crossings.toml
 set doc doc/crossings.md
@@ -43,21 +45,7 @@ proc run_group {corner benches extra} {
     set out [file join $out_root $corner [join $benches +]]
     file delete -force $out
     set cmd [list signoff sim $config {*}$benches --corner $corner --samples 0 -j 2 --out $out {*}$extra]
-    set t0 [clock milliseconds]
-    set rc [catch {exec {*}$cmd 2>@1} text opts]
-    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
-    if {$rc} {
-        set ec [dict get $opts -errorcode]
-        set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
-    }
-    set table {}
-    set tpath [file join $out spec table.md]
-    if {[file readable $tpath]} {
-        set fh [open $tpath r]
-        set table [string trim [read $fh]]
-        close $fh
-    }
-    return [list $cmd $rc $secs [string trim $text] $table]
+    return [list $cmd {*}[simrun $cmd $out]]
 }
 
 # rows that signoff sim did not report met: {row text}

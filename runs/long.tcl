@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------
 
 # usage, from the project root: tclsh runs/long.tcl ramp100u | conv_mc
+source [file join [file dirname [info script]] simrun.tcl]
 set config_in  signoff/selra.toml
 set config_out build/runs/selra_long.toml
 set out_root   build/runs
@@ -48,20 +49,8 @@ proc run_one {config out_root name doc title what simargs} {
     file delete -force $out
     set cmd [list signoff sim $config {*}$simargs --out $out]
     puts "long.tcl: [join $cmd { }]"
-    set t0 [clock seconds]
-    set rc [catch {exec {*}$cmd 2>@1} text opts]
-    set secs [expr {[clock seconds] - $t0}]
-    if {$rc} {
-        set ec [dict get $opts -errorcode]
-        set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
-    }
-    set table {}
-    set tpath [file join $out spec table.md]
-    if {[file readable $tpath]} {
-        set fh [open $tpath r]
-        set table [string trim [read $fh]]
-        close $fh
-    }
+    lassign [simrun $cmd $out] rc secs text table
+    set secs [expr {int($secs)}]
 
     set fh [open $doc w]
     puts $fh "# $title"
