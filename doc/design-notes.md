@@ -82,7 +82,10 @@ extracted netlists (capacitance only).
    the outputs at 0.05 V: no loop, and the measurement left the state out, although it is the least stable
    one (design review R2). The measurement now fails when any state but reset closes no loop, and 1 Tohm
    from every node to ground gives the operating points a path: transfer 81.5 deg at ss_cold, extracted
-   (80.8 deg at a point found by hand).
+   (80.8 deg at a point found by hand). Left open: every held state's operating point still falls over to
+   ngspice's transient start, and at the crossing ss, -20 C, 1.71 V with low passives the amplify state's
+   point failed. Node sets on the outputs and X mended that crossing (80.4 deg) and broke ss_cold, so they
+   were not kept; the case is listed in signoff/pending.
 2. **A step that did not multiply.** In mdac_step at reltol 1e-3 with gear, one forced step left the
    residue unchanged; at 1e-4 every step was right. The bench runs at 1e-4 with a 1 ns maximum step (a 5 ns
    step bent the settling tail by about 0.5 mV).
