@@ -63,19 +63,45 @@ vpp fbp outp dc 0 ac 0
 vpn fbn outn dc 0 ac 0
 ipp 0 outp dc 0 ac 0
 ipn 0 outn dc 0 ac 0
-* Operating point only: in a held state X and the CMFB node see only capacitors. 10 Gohm from each
-* feedback net to its X (a DC copy of Cf, 20 times its impedance at 1 kHz), and from the CMFB node to a
-* source that a bisection sets for an output common mode of vcm, as the switched CMFB does over many phases.
-rdcp fbp xmdac.xp 10g
-rdcn fbn xmdac.xn 10g
-vcmfb vcmfbsrc 0 0.6
+* Operating point only: in a held state X and the CMFB node see only capacitors, and ngspice needs DC
+* paths that hold them where the phases leave them.
+* X: 10 Gohm to vcm, where reset leaves it, and 100 Gohm from its feedback net, which closes the
+* differential loop at DC with a gain of 11. A copy of Cf alone (X fed from the outputs) closed a positive
+* common-mode loop through the input pair and gave two operating points.
+* CMFB node: a resistive copy of the switched CMFB's sense path, so that its loop is closed at DC as the
+* refresh closes it over many phases: 20 Gohm from each feedback net (C1's place) and 10 Gohm to a source
+* that a bisection sets for an output common mode of vcm. Half the output common mode reaches the node,
+* so the DC loop outweighs the path through X and the common mode moves about 1 V per volt of the source.
+* Fed from the source alone, the common mode fell 1.5 V within 10 mV of it; with a tenth of it (the
+* capacitors' ratio) the operating point still had two states. The copy's pole and zero (45 and 265 Hz)
+* turn the CMFB loop's phase by 12 deg at 1 kHz and 1 deg at 10 kHz. Leakage into the CMFB devices'
+* gates (about 20 pA) drops some 0.1 V across the copy, which the bisection takes up.
+* The X copies are at least 20 times the node's impedance at 1 kHz, the foot of the sweep.
+rdcp fbp xmdac.xp 100g
+rdcn fbn xmdac.xn 100g
+rdcxp vcm xmdac.xp 10g
+rdcxn vcm xmdac.xn 10g
+vcmfb vcmfbsrc 0 0.7
 rdccm vcmfbsrc xmdac.cmfb 10g
+rdcsp fbp xmdac.cmfb 20g
+rdcsn fbn xmdac.cmfb 20g
 * 1 Tohm from every node to ground for the operating point: without it the transfer state's point failed
 * at ss_cold (outputs at 0.05 V, no loop); at 1 kHz it is over a thousand times the X node's impedance
 .option rshunt=1e12
+* Node sets near the typical bias lines, the comparator's held decision, and the outputs, X and the CMFB
+* node at the common mode: without them Newton's method fails on the self-biased bias cell and the held
+* latch, and nearly every point falls over to the transient start below
+.nodeset v(vbn)=0.67 v(vbnc)=0.93 v(vbp)=0.55 v(vbpc)=0.32 v(q)=0 v(qb)={vdd}
+.nodeset v(outp)=0.85 v(outn)=0.85 v(fbp)=0.85 v(fbn)=0.85
+.nodeset v(xmdac.xp)=0.85 v(xmdac.xn)=0.85 v(xmdac.cmfb)=0.68
 
+* Each state: a bisection on the CMFB source for an output common mode of vcm (22 steps, 0.3 uV), then
+* the four injections. An operating point that Newton's method misses falls over to the transient start,
+* run here for 100 ms in 100 us steps, which settles the gigaohm nodes (about 10 ms). A state whose common
+* mode ends more than 10 mV from vcm writes no record, and loop_pm fails on the missing file.
 .control
 set num_threads=1
+optran 1 1 1 100u 100m 0
 
 * ---- state transfer: cso, cfo, cstx on; CMFB in phi2 ----
 alterparam on_xcm = 0
@@ -105,42 +131,44 @@ repeat 22
   end
 end
 echo "cmfb_op_transfer = $mid"
-alter @vpp[acmag] = 1
-alter @vpn[acmag] = 1
-alter @vpn[acphase] = 180
-alter @ipp[acmag] = 0
-alter @ipn[acmag] = 0
-ac dec 20 1k 10g
-set pv = $curplot
-alter @vpp[acmag] = 0
-alter @vpn[acmag] = 0
-alter @ipp[acmag] = 1
-alter @ipn[acmag] = 1
-alter @ipn[acphase] = 180
-ac dec 20 1k 10g
-set pq = $curplot
-let tv = -({$pv}.v(outp) - {$pv}.v(outn)) / ({$pv}.v(fbp) - {$pv}.v(fbn))
-let iy = -({$pq}.vpp#branch - {$pq}.vpn#branch) / 2
-let ti = (1 - iy) / iy
-wrdata loop_transfer_dm.txt tv ti
-alter @vpp[acmag] = 1
-alter @vpn[acmag] = 1
-alter @vpn[acphase] = 0
-alter @ipp[acmag] = 0
-alter @ipn[acmag] = 0
-ac dec 20 1k 10g
-set pv = $curplot
-alter @vpp[acmag] = 0
-alter @vpn[acmag] = 0
-alter @ipp[acmag] = 1
-alter @ipn[acmag] = 1
-alter @ipn[acphase] = 0
-ac dec 20 1k 10g
-set pq = $curplot
-let tv = -({$pv}.v(outp) + {$pv}.v(outn)) / ({$pv}.v(fbp) + {$pv}.v(fbn))
-let iy = -({$pq}.vpp#branch + {$pq}.vpn#branch) / 2
-let ti = (1 - iy) / iy
-wrdata loop_transfer_cm.txt tv ti
+if abs(cmv - 0.85) < 0.01
+  alter @vpp[acmag] = 1
+  alter @vpn[acmag] = 1
+  alter @vpn[acphase] = 180
+  alter @ipp[acmag] = 0
+  alter @ipn[acmag] = 0
+  ac dec 20 1k 10g
+  set pv = $curplot
+  alter @vpp[acmag] = 0
+  alter @vpn[acmag] = 0
+  alter @ipp[acmag] = 1
+  alter @ipn[acmag] = 1
+  alter @ipn[acphase] = 180
+  ac dec 20 1k 10g
+  set pq = $curplot
+  let tv = -({$pv}.v(outp) - {$pv}.v(outn)) / ({$pv}.v(fbp) - {$pv}.v(fbn))
+  let iy = -({$pq}.vpp#branch - {$pq}.vpn#branch) / 2
+  let ti = (1 - iy) / iy
+  wrdata loop_transfer_dm.txt tv ti
+  alter @vpp[acmag] = 1
+  alter @vpn[acmag] = 1
+  alter @vpn[acphase] = 0
+  alter @ipp[acmag] = 0
+  alter @ipn[acmag] = 0
+  ac dec 20 1k 10g
+  set pv = $curplot
+  alter @vpp[acmag] = 0
+  alter @vpn[acmag] = 0
+  alter @ipp[acmag] = 1
+  alter @ipn[acmag] = 1
+  alter @ipn[acphase] = 0
+  ac dec 20 1k 10g
+  set pq = $curplot
+  let tv = -({$pv}.v(outp) + {$pv}.v(outn)) / ({$pv}.v(fbp) + {$pv}.v(fbn))
+  let iy = -({$pq}.vpp#branch + {$pq}.vpn#branch) / 2
+  let ti = (1 - iy) / iy
+  wrdata loop_transfer_cm.txt tv ti
+end
 
 * ---- state hold: cfo, cso, cstc on; CMFB in phi1 ----
 alterparam on_xcm = 0
@@ -170,42 +198,44 @@ repeat 22
   end
 end
 echo "cmfb_op_hold = $mid"
-alter @vpp[acmag] = 1
-alter @vpn[acmag] = 1
-alter @vpn[acphase] = 180
-alter @ipp[acmag] = 0
-alter @ipn[acmag] = 0
-ac dec 20 1k 10g
-set pv = $curplot
-alter @vpp[acmag] = 0
-alter @vpn[acmag] = 0
-alter @ipp[acmag] = 1
-alter @ipn[acmag] = 1
-alter @ipn[acphase] = 180
-ac dec 20 1k 10g
-set pq = $curplot
-let tv = -({$pv}.v(outp) - {$pv}.v(outn)) / ({$pv}.v(fbp) - {$pv}.v(fbn))
-let iy = -({$pq}.vpp#branch - {$pq}.vpn#branch) / 2
-let ti = (1 - iy) / iy
-wrdata loop_hold_dm.txt tv ti
-alter @vpp[acmag] = 1
-alter @vpn[acmag] = 1
-alter @vpn[acphase] = 0
-alter @ipp[acmag] = 0
-alter @ipn[acmag] = 0
-ac dec 20 1k 10g
-set pv = $curplot
-alter @vpp[acmag] = 0
-alter @vpn[acmag] = 0
-alter @ipp[acmag] = 1
-alter @ipn[acmag] = 1
-alter @ipn[acphase] = 0
-ac dec 20 1k 10g
-set pq = $curplot
-let tv = -({$pv}.v(outp) + {$pv}.v(outn)) / ({$pv}.v(fbp) + {$pv}.v(fbn))
-let iy = -({$pq}.vpp#branch + {$pq}.vpn#branch) / 2
-let ti = (1 - iy) / iy
-wrdata loop_hold_cm.txt tv ti
+if abs(cmv - 0.85) < 0.01
+  alter @vpp[acmag] = 1
+  alter @vpn[acmag] = 1
+  alter @vpn[acphase] = 180
+  alter @ipp[acmag] = 0
+  alter @ipn[acmag] = 0
+  ac dec 20 1k 10g
+  set pv = $curplot
+  alter @vpp[acmag] = 0
+  alter @vpn[acmag] = 0
+  alter @ipp[acmag] = 1
+  alter @ipn[acmag] = 1
+  alter @ipn[acphase] = 180
+  ac dec 20 1k 10g
+  set pq = $curplot
+  let tv = -({$pv}.v(outp) - {$pv}.v(outn)) / ({$pv}.v(fbp) - {$pv}.v(fbn))
+  let iy = -({$pq}.vpp#branch - {$pq}.vpn#branch) / 2
+  let ti = (1 - iy) / iy
+  wrdata loop_hold_dm.txt tv ti
+  alter @vpp[acmag] = 1
+  alter @vpn[acmag] = 1
+  alter @vpn[acphase] = 0
+  alter @ipp[acmag] = 0
+  alter @ipn[acmag] = 0
+  ac dec 20 1k 10g
+  set pv = $curplot
+  alter @vpp[acmag] = 0
+  alter @vpn[acmag] = 0
+  alter @ipp[acmag] = 1
+  alter @ipn[acmag] = 1
+  alter @ipn[acphase] = 0
+  ac dec 20 1k 10g
+  set pq = $curplot
+  let tv = -({$pv}.v(outp) + {$pv}.v(outn)) / ({$pv}.v(fbp) + {$pv}.v(fbn))
+  let iy = -({$pq}.vpp#branch + {$pq}.vpn#branch) / 2
+  let ti = (1 - iy) / iy
+  wrdata loop_hold_cm.txt tv ti
+end
 
 * ---- state amplify: cfo, cstx, rp on; CMFB in phi2 ----
 alterparam on_xcm = 0
@@ -235,42 +265,44 @@ repeat 22
   end
 end
 echo "cmfb_op_amplify = $mid"
-alter @vpp[acmag] = 1
-alter @vpn[acmag] = 1
-alter @vpn[acphase] = 180
-alter @ipp[acmag] = 0
-alter @ipn[acmag] = 0
-ac dec 20 1k 10g
-set pv = $curplot
-alter @vpp[acmag] = 0
-alter @vpn[acmag] = 0
-alter @ipp[acmag] = 1
-alter @ipn[acmag] = 1
-alter @ipn[acphase] = 180
-ac dec 20 1k 10g
-set pq = $curplot
-let tv = -({$pv}.v(outp) - {$pv}.v(outn)) / ({$pv}.v(fbp) - {$pv}.v(fbn))
-let iy = -({$pq}.vpp#branch - {$pq}.vpn#branch) / 2
-let ti = (1 - iy) / iy
-wrdata loop_amplify_dm.txt tv ti
-alter @vpp[acmag] = 1
-alter @vpn[acmag] = 1
-alter @vpn[acphase] = 0
-alter @ipp[acmag] = 0
-alter @ipn[acmag] = 0
-ac dec 20 1k 10g
-set pv = $curplot
-alter @vpp[acmag] = 0
-alter @vpn[acmag] = 0
-alter @ipp[acmag] = 1
-alter @ipn[acmag] = 1
-alter @ipn[acphase] = 0
-ac dec 20 1k 10g
-set pq = $curplot
-let tv = -({$pv}.v(outp) + {$pv}.v(outn)) / ({$pv}.v(fbp) + {$pv}.v(fbn))
-let iy = -({$pq}.vpp#branch + {$pq}.vpn#branch) / 2
-let ti = (1 - iy) / iy
-wrdata loop_amplify_cm.txt tv ti
+if abs(cmv - 0.85) < 0.01
+  alter @vpp[acmag] = 1
+  alter @vpn[acmag] = 1
+  alter @vpn[acphase] = 180
+  alter @ipp[acmag] = 0
+  alter @ipn[acmag] = 0
+  ac dec 20 1k 10g
+  set pv = $curplot
+  alter @vpp[acmag] = 0
+  alter @vpn[acmag] = 0
+  alter @ipp[acmag] = 1
+  alter @ipn[acmag] = 1
+  alter @ipn[acphase] = 180
+  ac dec 20 1k 10g
+  set pq = $curplot
+  let tv = -({$pv}.v(outp) - {$pv}.v(outn)) / ({$pv}.v(fbp) - {$pv}.v(fbn))
+  let iy = -({$pq}.vpp#branch - {$pq}.vpn#branch) / 2
+  let ti = (1 - iy) / iy
+  wrdata loop_amplify_dm.txt tv ti
+  alter @vpp[acmag] = 1
+  alter @vpn[acmag] = 1
+  alter @vpn[acphase] = 0
+  alter @ipp[acmag] = 0
+  alter @ipn[acmag] = 0
+  ac dec 20 1k 10g
+  set pv = $curplot
+  alter @vpp[acmag] = 0
+  alter @vpn[acmag] = 0
+  alter @ipp[acmag] = 1
+  alter @ipn[acmag] = 1
+  alter @ipn[acphase] = 0
+  ac dec 20 1k 10g
+  set pq = $curplot
+  let tv = -({$pv}.v(outp) + {$pv}.v(outn)) / ({$pv}.v(fbp) + {$pv}.v(fbn))
+  let iy = -({$pq}.vpp#branch + {$pq}.vpn#branch) / 2
+  let ti = (1 - iy) / iy
+  wrdata loop_amplify_cm.txt tv ti
+end
 
 * ---- state reset: xcm, cfo, cso, cstx on; CMFB in phi1 ----
 alterparam on_xcm = 1
@@ -300,42 +332,44 @@ repeat 22
   end
 end
 echo "cmfb_op_reset = $mid"
-alter @vpp[acmag] = 1
-alter @vpn[acmag] = 1
-alter @vpn[acphase] = 180
-alter @ipp[acmag] = 0
-alter @ipn[acmag] = 0
-ac dec 20 1k 10g
-set pv = $curplot
-alter @vpp[acmag] = 0
-alter @vpn[acmag] = 0
-alter @ipp[acmag] = 1
-alter @ipn[acmag] = 1
-alter @ipn[acphase] = 180
-ac dec 20 1k 10g
-set pq = $curplot
-let tv = -({$pv}.v(outp) - {$pv}.v(outn)) / ({$pv}.v(fbp) - {$pv}.v(fbn))
-let iy = -({$pq}.vpp#branch - {$pq}.vpn#branch) / 2
-let ti = (1 - iy) / iy
-wrdata loop_reset_dm.txt tv ti
-alter @vpp[acmag] = 1
-alter @vpn[acmag] = 1
-alter @vpn[acphase] = 0
-alter @ipp[acmag] = 0
-alter @ipn[acmag] = 0
-ac dec 20 1k 10g
-set pv = $curplot
-alter @vpp[acmag] = 0
-alter @vpn[acmag] = 0
-alter @ipp[acmag] = 1
-alter @ipn[acmag] = 1
-alter @ipn[acphase] = 0
-ac dec 20 1k 10g
-set pq = $curplot
-let tv = -({$pv}.v(outp) + {$pv}.v(outn)) / ({$pv}.v(fbp) + {$pv}.v(fbn))
-let iy = -({$pq}.vpp#branch + {$pq}.vpn#branch) / 2
-let ti = (1 - iy) / iy
-wrdata loop_reset_cm.txt tv ti
+if abs(cmv - 0.85) < 0.01
+  alter @vpp[acmag] = 1
+  alter @vpn[acmag] = 1
+  alter @vpn[acphase] = 180
+  alter @ipp[acmag] = 0
+  alter @ipn[acmag] = 0
+  ac dec 20 1k 10g
+  set pv = $curplot
+  alter @vpp[acmag] = 0
+  alter @vpn[acmag] = 0
+  alter @ipp[acmag] = 1
+  alter @ipn[acmag] = 1
+  alter @ipn[acphase] = 180
+  ac dec 20 1k 10g
+  set pq = $curplot
+  let tv = -({$pv}.v(outp) - {$pv}.v(outn)) / ({$pv}.v(fbp) - {$pv}.v(fbn))
+  let iy = -({$pq}.vpp#branch - {$pq}.vpn#branch) / 2
+  let ti = (1 - iy) / iy
+  wrdata loop_reset_dm.txt tv ti
+  alter @vpp[acmag] = 1
+  alter @vpn[acmag] = 1
+  alter @vpn[acphase] = 0
+  alter @ipp[acmag] = 0
+  alter @ipn[acmag] = 0
+  ac dec 20 1k 10g
+  set pv = $curplot
+  alter @vpp[acmag] = 0
+  alter @vpn[acmag] = 0
+  alter @ipp[acmag] = 1
+  alter @ipn[acmag] = 1
+  alter @ipn[acphase] = 0
+  ac dec 20 1k 10g
+  set pq = $curplot
+  let tv = -({$pv}.v(outp) + {$pv}.v(outn)) / ({$pv}.v(fbp) + {$pv}.v(fbn))
+  let iy = -({$pq}.vpp#branch + {$pq}.vpn#branch) / 2
+  let ti = (1 - iy) / iy
+  wrdata loop_reset_cm.txt tv ti
+end
 
 .endc
 .end

@@ -31,8 +31,10 @@ as such and listed in signoff/pending.
      - The sample transfer (F = 0.85) is the least stable state, and a design tuned in hold rings there
      - serious
      - mdac_loop measures transfer, hold, amplify and reset, dm and cm; every state but reset must close a
-       loop or the measurement fails
-     - mdac_loop (rows mdac_pm, cmfb_pm, every corner, extracted); tests/loop case_f
+       loop or the measurement fails; each state's operating point is found with its DC loops closed, and
+       one whose common mode ends more than 10 mV from vcm writes no record, which fails the measurement
+     - mdac_loop (rows mdac_pm, cmfb_pm, every corner, extracted; the four crossings in
+       doc/crossings.md); tests/loop case_f
    * - R3
      - Mid-rail switches nearly off at ss_cold, 1.71 V
      - serious

@@ -81,20 +81,35 @@ extracted netlists (capacitance only).
    point of the held states failed over to ngspice's transient start and the transfer state's landed with
    the outputs at 0.05 V: no loop, and the measurement left the state out, although it is the least stable
    one (design review R2). The measurement now fails when any state but reset closes no loop, and 1 Tohm
-   from every node to ground gives the operating points a path: transfer 81.5 deg at ss_cold, extracted
-   (80.8 deg at a point found by hand). Left open: every held state's operating point still falls over to
-   ngspice's transient start, and at the crossing ss, -20 C, 1.71 V with low passives the amplify state's
-   point failed. Node sets on the outputs and X mended that crossing (80.4 deg) and broke ss_cold, so they
-   were not kept; the case is listed in signoff/pending.
-2. **A step that did not multiply.** In mdac_step at reltol 1e-3 with gear, one forced step left the
+   from every node to ground gives the operating points a path.
+2. **mdac_loop's operating points came from the transient start and had two states.** At the crossing ss,
+   -20 C, 1.71 V with low passives the amplify state's point failed again (no loop). Three causes, found
+   by running single operating points of the bench's deck:
+   - Newton's method failed on the self-biased bias cell and the comparator's held latch (each alone
+     converged only by source stepping), so every point fell over to the transient start, whose default
+     10 us leaves the gigaohm nodes (X, the CMFB node, about 10 ms) where the ramp put them;
+   - the CMFB node was fed from the bisection's source alone, so the loop was open at DC and the output
+     common mode fell 1.5 V within 10 mV of the source, while about 20 pA of gate leakage pulled the node;
+   - X was fed from its own output (a DC copy of Cf), a positive common-mode loop through the input pair:
+     at one source setting the outputs sat at 0.66 V or at 0.85 V depending on the previous point.
+   Fix, in the bench only: node sets on the bias lines, the latch and the common-mode nodes; X fed from
+   vcm (10 Gohm) with 100 Gohm from its output; the CMFB node fed half from the outputs (20 Gohm each) and
+   half from the source (10 Gohm), so the DC loop is closed and the common mode moves about 1 V per volt of
+   the source; a transient start of 100 ms for any point Newton's method still misses; and a state whose
+   common mode ends more than 10 mV from vcm writes no record, so the measurement fails. Every operating
+   point at the five corners and the four crossings now converges by Newton's method, the four states need
+   the same source within 1.2 mV, and the bench runs in about 1.5 min instead of 4.5. Transfer, worst
+   state: 81.2 deg at ss_cold and 80.5 deg at the slow crossing, extracted (81.5 deg before, from the
+   transient start).
+3. **A step that did not multiply.** In mdac_step at reltol 1e-3 with gear, one forced step left the
    residue unchanged; at 1e-4 every step was right. The bench runs at 1e-4 with a 1 ns maximum step (a 5 ns
    step bent the settling tail by about 0.5 mV).
-3. **Output common mode after power-up.** Reset cycles pin the outputs, so the common mode settles only
+4. **Output common mode after power-up.** Reset cycles pin the outputs, so the common mode settles only
    with the phases running: 2.5 us to within 5 mV. mdac_step runs seven sample cycles before measuring.
-4. **The residue moves between phi2 and the next hold** by up to 1.3 mV at tt (2.4 mV at ff, 85 C, 1.71 V),
+5. **The residue moves between phi2 and the next hold** by up to 1.3 mV at tt (2.4 mV at ff, 85 C, 1.71 V),
    depending on the previous decision. beta_eff is therefore taken from held residue to held residue, as
    the converter carries it (0.05 mV residuals against 1.3 mV for the end-of-phi2 fit).
-5. **Power-up phase counted as a step.** In 4 of 10 mismatch samples the drivers woke with a reference gate
+6. **Power-up phase counted as a step.** In 4 of 10 mismatch samples the drivers woke with a reference gate
    high before the first clock; phases before the first sample are skipped.
 
 ## 8. Controller (rtl/) and the d_cosim top
