@@ -13,7 +13,7 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := $(BUILD)/layout
 
-.PHONY: all conv layout plot test signoff conv-tt crossings ramp100u conv-mc clean
+.PHONY: all conv layout plot test signoff conv-tt crossings ramp100u conv_mc clean
 
 # what the benches need: the controller's d_cosim image and the drawn core
 all: conv layout
@@ -61,7 +61,7 @@ ramp100u: conv layout
 	$(TCLSH) runs/long.tcl ramp100u
 
 # the whole converter under mismatch at tt, three fixed seeds, outside CI; writes doc/conv_mc.md
-conv-mc: conv layout
+conv_mc: conv layout
 	$(TCLSH) runs/long.tcl conv_mc
 
 clean:

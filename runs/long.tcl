@@ -16,7 +16,7 @@ set runs {
         {conv --corner tt --samples 0 --at tramp=100u}
     conv_mc doc/conv_mc.md "Selra under mismatch"
         "The whole converter at the typical corner for three fixed-seed mismatch samples: every device, MIM unit included, takes its own draw."
-        {conv --corner tt --samples 3 -j 3}
+        {conv --corner tt --samples 3 -j 4}
 }
 
 # ----------------------------------------------------------------------

@@ -99,7 +99,7 @@ line `N passed, M failed` and exits non-zero on any failure.
 | `make plot` | the layout picture doc/selra_mdac_layout.png, from the built layout |
 | `make crossings` | each block's shortest bench at the crossing corners, outside CI (doc/crossings.md) |
 | `make ramp100u` | the whole converter on a 100 us supply ramp, outside CI (doc/ramp100u.md) |
-| `make conv-mc` | the whole converter under mismatch, three seeds at tt, outside CI (doc/conv_mc.md) |
+| `make conv_mc` | the whole converter under mismatch, three seeds at tt, outside CI (doc/conv_mc.md) |
 | `signoff sim signoff/selra.toml BENCH --corner tt` | one bench at one corner while designing |
 
 ## 5. Repository
