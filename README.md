@@ -50,8 +50,8 @@ takes part. No figure comes from the model yet (it is not built). Runs are bench
 | beta_eff of one multiply step | reported | 1.8419 (tt), 1.8412 (ss_cold), 1.8415 (ss_hot), 1.8426 (ff_cold), 1.8444 (ff_hot) | | mdac_step | extracted |
 | conv's beta against mdac_step's beta_eff (design review G3) | at most 0.25% | 0.158% | ss_hot | conv, mdac_step | extracted |
 | OTA DC gain, least over +-0.35 V a side | at least 55 dB | 58.7 dB (63.1 at tt) | ss_hot | ota_dc | extracted |
-| MDAC loop phase margin, worst state | at least 60 deg | 81.5 deg (transfer) | ss_cold | mdac_loop | extracted |
-| CMFB loop phase margin, worst state | at least 45 deg | 82.7 deg (transfer) | ss_cold | mdac_loop | extracted |
+| MDAC loop phase margin, worst state | at least 60 deg | 81.2 deg (transfer) | ss_cold | mdac_loop | extracted |
+| CMFB loop phase margin, worst state | at least 45 deg | 83.3 deg (transfer) | ss_cold | mdac_loop | extracted |
 | Slewing of the largest step | at most 40 ns | 13.6 ns | ss_cold | mdac_step | extracted |
 | Time constant of the linear tail | at most 12 ns | 9.5 ns | ss_cold | mdac_step | extracted |
 | Residue error at the end of phi2 | at most 0.5 mV | 0.008 mV | ss_cold | mdac_step | extracted |

@@ -24,12 +24,11 @@ Each bench is listed with what it printed at each crossing, then every row that 
 | corner | bench | result |
 |---|---|---|
 | xc_ss_cold_low | ota_dc | figures printed |
-| xc_ss_cold_low | mdac_loop | no figure: mdac_loop xc_ss_cold_low: the post of bench mdac_loop exited with 1: loop_pm: amplify dm closes no loop (/T/ < 1 at the lowest frequency): a failed operating point; see build/crossings/xc_ss_cold_low/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+mdac_step/spec/mdac_loop/xc_ss_cold_low/post.log |
+| xc_ss_cold_low | mdac_loop | figures printed |
 | xc_ss_cold_low | comp_offset | figures printed |
 | xc_ss_cold_low | tg_ron | figures printed |
 | xc_ss_cold_low | clk_timing | figures printed |
 | xc_ss_cold_low | mdac_step | figures printed |
-| xc_ss_cold_low | ota_dc, mdac_loop, comp_offset, tg_ron, clk_timing, mdac_step | signoff sim exited with 1 |
 | xc_ss_cold_low | bias_startup | figures printed |
 | xc_ff_hot_low_vdd | ota_dc | figures printed |
 | xc_ff_hot_low_vdd | mdac_loop | figures printed |
@@ -53,10 +52,7 @@ Each bench is listed with what it printed at each crossing, then every row that 
 | xc_ff_hot_high | mdac_step | figures printed |
 | xc_ff_hot_high | bias_startup | figures printed |
 
-These rows were not met:
-
-- xc_ss_cold_low, mdac_pm: not measured: 1 of 1 runs gave no value: at xc_ss_cold_low, the post of bench mdac_loop exited with 1: loop_pm: amplify dm closes no loop (/T/ < 1 at the lowest frequency): a failed operating point; see build/crossings/xc_ss_cold_low/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+mdac_step/spec/mdac_loop/xc_ss_cold_low/post.log
-- xc_ss_cold_low, cmfb_pm: not measured: 1 of 1 runs gave no value: at xc_ss_cold_low, the post of bench mdac_loop exited with 1: loop_pm: amplify dm closes no loop (/T/ < 1 at the lowest frequency): a failed operating point; see build/crossings/xc_ss_cold_low/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+mdac_step/spec/mdac_loop/xc_ss_cold_low/post.log
+Every row was met at every crossing.
 
 ## 3. Figures
 
@@ -66,6 +62,8 @@ that hold one figure at several locked corners are shown once.
 | row | limit | xc_ss_cold_low | xc_ff_hot_low_vdd | xc_ff_cold_high | xc_ff_hot_high |
 |---|---|---|---|---|---|
 | ota_gain | at least 55 | 62.0324 dB | 59.4352 dB | 64.6772 dB | 62.8978 dB |
+| mdac_pm | at least 60 | 80.53 deg | 82.27 deg | 82.42 deg | 82.72 deg |
+| cmfb_pm | at least 45 | 86.76 deg | 87.3 deg | 84.1 deg | 84.32 deg |
 | clk_gap12 | at least 2 | 3.666 ns | 2.811 ns | 4.268 ns | 4.364 ns |
 | clk_gap21 | at least 2 | 3.687 ns | 2.775 ns | 4.203 ns | 4.222 ns |
 | clk_strobe_lead | at least 10 | 12.667 ns | 10.762 ns | 18.034 ns | 18.41 ns |
@@ -76,8 +74,6 @@ that hold one figure at several locked corners are shown once.
 | xc_tg_ron_x | at most 9 | 4.13927 kohm | 1.61535 kohm | 0.820043 kohm | 0.913684 kohm |
 | xc_comp_tdec | at most 10 | 1.0121 ns | 0.8355 ns | 0.5559 ns | 0.6634 ns |
 | bias_start | at most 5 | 0.939319 us | 0.822598 us | 0.504021 us | 0.469503 us |
-| mdac_pm | at least 60 | - | 82.29 deg | 82.43 deg | 82.73 deg |
-| cmfb_pm | at least 45 | - | 87.34 deg | 84.11 deg | 84.34 deg |
 
 ## 4. Runs
 
@@ -85,19 +81,19 @@ Each run's command, what it printed and its table of rows follow.
 
 ### 4.1 xc_ss_cold_low
 
-**ota_dc, mdac_loop, comp_offset, tg_ron, clk_timing, mdac_step** (exit 1, 254 s). The command and what it printed:
+**ota_dc, mdac_loop, comp_offset, tg_ron, clk_timing, mdac_step** (exit 0, 159 s). The command and what it printed:
 
 ```
 signoff sim runs/selra_crossings.toml ota_dc mdac_loop comp_offset tg_ron clk_timing mdac_step --corner xc_ss_cold_low --samples 0 -j 2 --out build/crossings/xc_ss_cold_low/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+mdac_step
 ota_dc xc_ss_cold_low: mvo1=-0.70953..0.70953, mvi1=-0.0004674..0.00046739, mvo2=-0.70953..0.70953, mvi2=-0.00046739..0.00046739, mvo3=-0.70953..0.70953, mvi3=-0.0004674..0.00046739, mvc=0.851, mis=0.00013548, gain_min_db=62.032, gain_mid_db=64.267, gain_edge_db=62.032, vocm_v=0.851, isup_ua=135.48
-mdac_loop xc_ss_cold_low: the post of bench mdac_loop exited with 1: loop_pm: amplify dm closes no loop (|T| < 1 at the lowest frequency): a failed operating point; see build/crossings/xc_ss_cold_low/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+mdac_step/spec/mdac_loop/xc_ss_cold_low/post.log
+mdac_loop xc_ss_cold_low: cmfb_op_transfer=0.6369, cmfb_op_hold=0.63625, cmfb_op_amplify=0.6369, cmfb_op_reset=0.63563, pm_transfer_dm_deg=80.53, ugf_transfer_dm_mhz=40.383, pm_transfer_cm_deg=86.76, ugf_transfer_cm_mhz=46.67, pm_hold_dm_deg=91.67, ugf_hold_dm_mhz=27.155, pm_hold_cm_deg=99.92, ugf_hold_cm_mhz=27.43, pm_amplify_dm_deg=87.22, ugf_amplify_dm_mhz=23.091, pm_amplify_cm_deg=90.28, ugf_amplify_cm_mhz=38.555, pm_deg=80.53, cm_pm_deg=86.76
 tg_ron xc_ss_cold_low: ron_x_kohm=4.1393, ron_mid_kohm=9.0698, ron_sig_kohm=4.1393, ron_ref_kohm=2.064
 clk_timing xc_ss_cold_low: tck=1.0503e-06, tsr=1.0512e-06, tp2f=1.0652e-06, tp2ef=1.0638e-06, tp1r=1.0711e-06, tp1er=1.0689e-06, tp1f=1.1781e-06, tp1ef=1.1767e-06, tp2r=1.184e-06, tp2er=1.1818e-06, tp2f5=1.3152e-06, td_ns=14.986, tde_ns=13.591, strobe_lead_ns=14.062, strobe_lead_e_ns=12.667, gap21_ns=3.687, gap21e_ns=5.082, gap12_ns=3.666, gap12e_ns=5.064, early1_ns=1.398, early2_ns=1.395, phi1_ns=106.99, phi2_ns=131.28, n_phi1=8, n_phi1e=8, n_phi2=8, n_phi2e=8, n_strobe=8, n_phi1b=8, n_phi1eb=8 and 7 more
 mdac_step xc_ss_cold_low: beta_eff=1.8424, offset_mv=0.2826, dac_gain=1.0005, fit_rms_mv=0.4652, fit_max_mv=0.6395, hold_shift_mv=1.3274, phase_ns=129.79, settle_err_s1_mv=0.00383, slew_s1_ns=9.756, tau_s1_ns=6.6525, settle_err_s2_mv=-0.00034, slew_s2_ns=8.177, tau_s2_ns=6.5799, settle_err_mv=0.00383, slew_ns=9.756, tau_ns=6.6525
 comp_offset xc_ss_cold_low: t0=5.0364e-08..5.0364e-08, ttog=5.5519e-06..8.3016e-06, vp1=0.84999..0.85004, vn1=0.84996..0.85001, vp0=0.84899..0.84999, vn0=0.85001..0.85101, pa=1.1961, na=1.2816, pb=1.2814, nb=1.1963, ia=0.84499, ja=0.85501, ib=0.85499, jb=0.84501, iavg=-2.3147e-05, offset_mv=0.036, toggle_lag_ns=1.2184, pre_gain=8.5303, i_ua=23.147, p_uw=39.581, tc2=5.5037e-07, tq2=5.5138e-07, tc5=1.3004e-06, tq5=1.3011e-06, tdec_rise_ns=1.0121, tdec_fall_ns=0.722, tdec_ns=1.0121, qp0=7.666e-16, qpmax=7.6948e-16, qpmin=7.6652e-16 and 5 more
 row ota_gain, met on the schematic: 62.0324 dB (at least 55) at xc_ss_cold_low
-row mdac_pm, not measured: 1 of 1 runs gave no value: at xc_ss_cold_low, the post of bench mdac_loop exited with 1: loop_pm: amplify dm closes no loop (|T| < 1 at the lowest frequency): a failed operating point; see build/crossings/xc_ss_cold_low/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+mdac_step/spec/mdac_loop/xc_ss_cold_low/post.log
-row cmfb_pm, not measured: 1 of 1 runs gave no value: at xc_ss_cold_low, the post of bench mdac_loop exited with 1: loop_pm: amplify dm closes no loop (|T| < 1 at the lowest frequency): a failed operating point; see build/crossings/xc_ss_cold_low/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+mdac_step/spec/mdac_loop/xc_ss_cold_low/post.log
+row mdac_pm, met on the schematic: 80.53 deg (at least 60) at xc_ss_cold_low
+row cmfb_pm, met on the schematic: 86.76 deg (at least 45) at xc_ss_cold_low
 row tg_ron_x_ss_cold, met: 4.13927 kohm (at most 9) at xc_ss_cold_low
 row tg_ron_x_ss_hot, met: 4.13927 kohm (at most 9) at xc_ss_cold_low
 row clk_gap12, met on the schematic: 3.666 ns (at least 2) at xc_ss_cold_low
@@ -114,7 +110,6 @@ row beta_step_ff_hot, measured on the schematic: 1.842402 (no limit) at xc_ss_co
 row xc_tg_ron_x, met: 4.13927 kohm (at most 9) at xc_ss_cold_low
 row xc_comp_tdec, met on the schematic: 1.0121 ns (at most 10) at xc_ss_cold_low
 Not a sign-off. Schematic of selra_bias, selra_comp, sky130_fd_sc_hd__inv_1, selra_clkgen, selra_swdrv; runs in build/crossings/xc_ss_cold_low/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+mdac_step/spec
-child process exited abnormally
 ```
 
 The rows of this run, as signoff sim judged them:
@@ -122,8 +117,8 @@ The rows of this run, as signoff sim judged them:
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | OTA open-loop DC gain, least over a +-0.35 V residue swing on each output; extracted; every corner | at least 55 | 62.032 | dB | xc_ss_cold_low | 62.032 | 62.032 | met on the schematic |
-| MDAC differential loop phase margin, worst of every closed-loop state (sample transfer, hold, amplify, reset); extracted; every corner | at least 60 |  | deg |  |  |  | not measured |
-| Switched-capacitor common-mode feedback loop phase margin, worst of every closed-loop state; every corner | at least 45 |  | deg |  |  |  | not measured |
+| MDAC differential loop phase margin, worst of every closed-loop state (sample transfer, hold, amplify, reset); extracted; every corner | at least 60 | 80.53 | deg | xc_ss_cold_low | 80.53 | 80.53 | met on the schematic |
+| Switched-capacitor common-mode feedback loop phase margin, worst of every closed-loop state; every corner | at least 45 | 86.76 | deg | xc_ss_cold_low | 86.76 | 86.76 | met on the schematic |
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; slow and cold | at most 9 | 4.1393 | kohm | xc_ss_cold_low | 4.1393 | 4.1393 | met |
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; slow and hot | at most 9 | 4.1393 | kohm | xc_ss_cold_low | 4.1393 | 4.1393 | met |
 | Non-overlap gap from phi1 (late) falling to phi2 rising, at the 50% crossings; schematic; every corner (least at ff_cold) | at least 2 | 3.666 | ns | xc_ss_cold_low | 3.666 | 3.666 | met on the schematic |
@@ -140,7 +135,7 @@ The rows of this run, as signoff sim judged them:
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; crossings at 1.71 V | at most 9 | 4.1393 | kohm | xc_ss_cold_low | 4.1393 | 4.1393 | met |
 | Comparator decision time at 2 mV overdrive, strobe to q; schematic; every crossing | at most 10 | 1.0121 | ns | xc_ss_cold_low | 1.0121 | 1.0121 | met on the schematic |
 
-**bias_startup** (exit 0, 19 s). The command and what it printed:
+**bias_startup** (exit 0, 20 s). The command and what it printed:
 
 ```
 signoff sim runs/selra_crossings.toml bias_startup --corner xc_ss_cold_low --samples 0 -j 2 --out build/crossings/xc_ss_cold_low/bias_startup --at tramp=10n
@@ -157,19 +152,19 @@ The rows of this run, as signoff sim judged them:
 
 ### 4.2 xc_ff_hot_low_vdd
 
-**ota_dc, mdac_loop, comp_offset, tg_ron, clk_timing, mdac_step** (exit 0, 131 s). The command and what it printed:
+**ota_dc, mdac_loop, comp_offset, tg_ron, clk_timing, mdac_step** (exit 0, 140 s). The command and what it printed:
 
 ```
 signoff sim runs/selra_crossings.toml ota_dc mdac_loop comp_offset tg_ron clk_timing mdac_step --corner xc_ff_hot_low_vdd --samples 0 -j 2 --out build/crossings/xc_ff_hot_low_vdd/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+mdac_step
 ota_dc xc_ff_hot_low_vdd: mvo1=-0.70948..0.70948, mvi1=-0.00052043..0.00052042, mvo2=-0.70948..0.70948, mvi2=-0.00052042..0.00052042, mvo3=-0.70948..0.70948, mvi3=-0.00052043..0.00052042, mvc=0.84933, mis=0.00015642, gain_min_db=59.435, gain_mid_db=63.895, gain_edge_db=59.435, vocm_v=0.84933, isup_ua=156.42
-mdac_loop xc_ff_hot_low_vdd: cmfb_op_transfer=0.72909, cmfb_op_hold=0.72865, cmfb_op_amplify=0.72909, cmfb_op_reset=0.72824, pm_transfer_dm_deg=82.29, ugf_transfer_dm_mhz=37.264, pm_transfer_cm_deg=87.34, ugf_transfer_cm_mhz=42.928, pm_hold_dm_deg=87.56, ugf_hold_dm_mhz=24.493, pm_hold_cm_deg=93.08, ugf_hold_cm_mhz=24.518, pm_amplify_dm_deg=87.36, ugf_amplify_dm_mhz=21.545, pm_amplify_cm_deg=88.4, ugf_amplify_cm_mhz=36.212, pm_deg=82.29, cm_pm_deg=87.34
+mdac_loop xc_ff_hot_low_vdd: cmfb_op_transfer=0.47184, cmfb_op_hold=0.47112, cmfb_op_amplify=0.47184, cmfb_op_reset=0.47043, pm_transfer_dm_deg=82.27, ugf_transfer_dm_mhz=37.292, pm_transfer_cm_deg=87.3, ugf_transfer_cm_mhz=42.708, pm_hold_dm_deg=87.56, ugf_hold_dm_mhz=24.506, pm_hold_cm_deg=93.06, ugf_hold_cm_mhz=24.483, pm_amplify_dm_deg=87.37, ugf_amplify_dm_mhz=21.561, pm_amplify_cm_deg=88.36, ugf_amplify_cm_mhz=36.098, pm_deg=82.27, cm_pm_deg=87.3
 tg_ron xc_ff_hot_low_vdd: ron_x_kohm=1.6154, ron_mid_kohm=3.3528, ron_sig_kohm=1.8318, ron_ref_kohm=1.7244
 clk_timing xc_ff_hot_low_vdd: tck=1.0503e-06, tsr=1.0509e-06, tp2f=1.063e-06, tp2ef=1.0617e-06, tp1r=1.0674e-06, tp1er=1.0658e-06, tp1f=1.1775e-06, tp1ef=1.1761e-06, tp2r=1.1819e-06, tp2er=1.1803e-06, tp2f5=1.313e-06, td_ns=12.767, tde_ns=11.425, strobe_lead_ns=12.104, strobe_lead_e_ns=10.762, gap21_ns=2.775, gap21e_ns=4.117, gap12_ns=2.811, gap12e_ns=4.159, early1_ns=1.348, early2_ns=1.342, phi1_ns=110.06, phi2_ns=131.1, n_phi1=8, n_phi1e=8, n_phi2=8, n_phi2e=8, n_strobe=8, n_phi1b=8, n_phi1eb=8 and 7 more
 mdac_step xc_ff_hot_low_vdd: beta_eff=1.8423, offset_mv=0.4705, dac_gain=1.0014, fit_rms_mv=0.3246, fit_max_mv=0.4808, hold_shift_mv=2.2609, phase_ns=129.82, settle_err_s1_mv=0.00097, slew_s1_ns=5.483, tau_s1_ns=6.9371, settle_err_s2_mv=0.00272, slew_s2_ns=5.693, tau_s2_ns=6.8781, settle_err_mv=0.00272, slew_ns=5.693, tau_ns=6.9371
 comp_offset xc_ff_hot_low_vdd: t0=5.0302e-08, ttog=5.5526e-06..8.3012e-06, vp1=0.84999..0.85004, vn1=0.84996..0.85001, vp0=0.84899..0.84999, vn0=0.85001..0.85101, pa=1.0863, na=1.1714, pb=1.1713, nb=1.0864, ia=0.84499, ja=0.85501, ib=0.85499, jb=0.84501, iavg=-2.532e-05, offset_mv=0.0356, toggle_lag_ns=0.92504, pre_gain=8.5001, i_ua=25.32, p_uw=43.297, tc2=5.503e-07, tq2=5.5114e-07, tc5=1.3003e-06, tq5=1.301e-06, tdec_rise_ns=0.8355, tdec_fall_ns=0.661, tdec_ns=0.8355, qp0=7.4334e-16, qpmax=7.5857e-16, qpmin=7.4312e-16 and 5 more
 row ota_gain, met on the schematic: 59.4352 dB (at least 55) at xc_ff_hot_low_vdd
-row mdac_pm, met on the schematic: 82.29 deg (at least 60) at xc_ff_hot_low_vdd
-row cmfb_pm, met on the schematic: 87.34 deg (at least 45) at xc_ff_hot_low_vdd
+row mdac_pm, met on the schematic: 82.27 deg (at least 60) at xc_ff_hot_low_vdd
+row cmfb_pm, met on the schematic: 87.3 deg (at least 45) at xc_ff_hot_low_vdd
 row tg_ron_x_ss_cold, met: 1.61535 kohm (at most 9) at xc_ff_hot_low_vdd
 row tg_ron_x_ss_hot, met: 1.61535 kohm (at most 9) at xc_ff_hot_low_vdd
 row clk_gap12, met on the schematic: 2.811 ns (at least 2) at xc_ff_hot_low_vdd
@@ -193,8 +188,8 @@ The rows of this run, as signoff sim judged them:
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | OTA open-loop DC gain, least over a +-0.35 V residue swing on each output; extracted; every corner | at least 55 | 59.435 | dB | xc_ff_hot_low_vdd | 59.435 | 59.435 | met on the schematic |
-| MDAC differential loop phase margin, worst of every closed-loop state (sample transfer, hold, amplify, reset); extracted; every corner | at least 60 | 82.29 | deg | xc_ff_hot_low_vdd | 82.29 | 82.29 | met on the schematic |
-| Switched-capacitor common-mode feedback loop phase margin, worst of every closed-loop state; every corner | at least 45 | 87.34 | deg | xc_ff_hot_low_vdd | 87.34 | 87.34 | met on the schematic |
+| MDAC differential loop phase margin, worst of every closed-loop state (sample transfer, hold, amplify, reset); extracted; every corner | at least 60 | 82.27 | deg | xc_ff_hot_low_vdd | 82.27 | 82.27 | met on the schematic |
+| Switched-capacitor common-mode feedback loop phase margin, worst of every closed-loop state; every corner | at least 45 | 87.3 | deg | xc_ff_hot_low_vdd | 87.3 | 87.3 | met on the schematic |
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; slow and cold | at most 9 | 1.6154 | kohm | xc_ff_hot_low_vdd | 1.6154 | 1.6154 | met |
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; slow and hot | at most 9 | 1.6154 | kohm | xc_ff_hot_low_vdd | 1.6154 | 1.6154 | met |
 | Non-overlap gap from phi1 (late) falling to phi2 rising, at the 50% crossings; schematic; every corner (least at ff_cold) | at least 2 | 2.811 | ns | xc_ff_hot_low_vdd | 2.811 | 2.811 | met on the schematic |
@@ -228,19 +223,19 @@ The rows of this run, as signoff sim judged them:
 
 ### 4.3 xc_ff_cold_high
 
-**ota_dc, mdac_loop, comp_offset, tg_ron, clk_timing, mdac_step** (exit 0, 161 s). The command and what it printed:
+**ota_dc, mdac_loop, comp_offset, tg_ron, clk_timing, mdac_step** (exit 0, 147 s). The command and what it printed:
 
 ```
 signoff sim runs/selra_crossings.toml ota_dc mdac_loop comp_offset tg_ron clk_timing mdac_step --corner xc_ff_cold_high --samples 0 -j 2 --out build/crossings/xc_ff_cold_high/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+mdac_step
 ota_dc xc_ff_cold_high: mvo1=-0.70962..0.70962, mvi1=-0.00037674..0.00037674, mvo2=-0.70962..0.70962, mvi2=-0.00037674..0.00037674, mvo3=-0.70962..0.70962, mvi3=-0.00037674..0.00037674, mvc=0.84904, mis=9.4408e-05, gain_min_db=64.677, gain_mid_db=65.853, gain_edge_db=64.677, vocm_v=0.84905, isup_ua=94.408
-mdac_loop xc_ff_cold_high: cmfb_op_transfer=0.74624, cmfb_op_hold=0.74601, cmfb_op_amplify=0.74624, cmfb_op_reset=0.74562, pm_transfer_dm_deg=82.43, ugf_transfer_dm_mhz=30.888, pm_transfer_cm_deg=84.11, ugf_transfer_cm_mhz=39.882, pm_hold_dm_deg=87.09, ugf_hold_dm_mhz=18.528, pm_hold_cm_deg=90.45, ugf_hold_cm_mhz=20.415, pm_amplify_dm_deg=87.4, ugf_amplify_dm_mhz=16.328, pm_amplify_cm_deg=86.09, ugf_amplify_cm_mhz=30.72, pm_deg=82.43, cm_pm_deg=84.11
+mdac_loop xc_ff_cold_high: cmfb_op_transfer=0.52326, cmfb_op_hold=0.52287, cmfb_op_amplify=0.52326, cmfb_op_reset=0.52246, pm_transfer_dm_deg=82.42, ugf_transfer_dm_mhz=30.904, pm_transfer_cm_deg=84.1, ugf_transfer_cm_mhz=39.808, pm_hold_dm_deg=87.09, ugf_hold_dm_mhz=18.535, pm_hold_cm_deg=90.44, ugf_hold_cm_mhz=20.402, pm_amplify_dm_deg=87.4, ugf_amplify_dm_mhz=16.338, pm_amplify_cm_deg=86.09, ugf_amplify_cm_mhz=30.683, pm_deg=82.42, cm_pm_deg=84.1
 tg_ron xc_ff_cold_high: ron_x_kohm=0.82004, ron_mid_kohm=1.7257, ron_sig_kohm=1.399, ron_ref_kohm=1.399
 clk_timing xc_ff_cold_high: tck=1.0503e-06, tsr=1.0508e-06, tp2f=1.0708e-06, tp2ef=1.0689e-06, tp1r=1.0776e-06, tp1er=1.075e-06, tp1f=1.178e-06, tp1ef=1.176e-06, tp2r=1.1849e-06, tp2er=1.1822e-06, tp2f5=1.3208e-06, td_ns=20.511, tde_ns=18.591, strobe_lead_ns=19.954, strobe_lead_e_ns=18.034, gap21_ns=4.203, gap21e_ns=6.123, gap12_ns=4.268, gap12e_ns=6.195, early1_ns=1.927, early2_ns=1.92, phi1_ns=100.32, phi2_ns=135.9, n_phi1=8, n_phi1e=8, n_phi2=8, n_phi2e=8, n_strobe=8, n_phi1b=8, n_phi1eb=8 and 7 more
 mdac_step xc_ff_cold_high: beta_eff=1.8419, offset_mv=0.1973, dac_gain=1.001, fit_rms_mv=0.2614, fit_max_mv=0.3637, hold_shift_mv=1.3328, phase_ns=134.09, settle_err_s1_mv=0.00731, slew_s1_ns=13.845, tau_s1_ns=8.807, settle_err_s2_mv=-0.00154, slew_s2_ns=13.424, tau_s2_ns=8.7873, settle_err_mv=0.00731, slew_ns=13.845, tau_ns=8.807
 comp_offset xc_ff_cold_high: t0=5.0302e-08..5.0302e-08, ttog=3.3009e-06..5.8008e-06, vp1=0.85004..0.85099, vn1=0.84901..0.84996, vp0=0.84999..0.84999, vn0=0.85001..0.85001, pa=1.4061, na=1.4786, pb=1.4965, nb=1.3882, ia=0.84599, ja=0.85401, ib=0.85599, jb=0.84401, iavg=-1.5466e-05, offset_mv=0.03555, toggle_lag_ns=0.62539, pre_gain=9.0413, i_ua=15.466, p_uw=29.232, tc2=5.503e-07, tq2=5.5086e-07, tc5=1.3003e-06, tq5=1.3007e-06, tdec_rise_ns=0.5559, tdec_fall_ns=0.396, tdec_ns=0.5559, qp0=7.6582e-16, qpmax=7.7218e-16, qpmin=7.6576e-16 and 5 more
 row ota_gain, met on the schematic: 64.6772 dB (at least 55) at xc_ff_cold_high
-row mdac_pm, met on the schematic: 82.43 deg (at least 60) at xc_ff_cold_high
-row cmfb_pm, met on the schematic: 84.11 deg (at least 45) at xc_ff_cold_high
+row mdac_pm, met on the schematic: 82.42 deg (at least 60) at xc_ff_cold_high
+row cmfb_pm, met on the schematic: 84.1 deg (at least 45) at xc_ff_cold_high
 row tg_ron_x_ss_cold, met: 0.820043 kohm (at most 9) at xc_ff_cold_high
 row tg_ron_x_ss_hot, met: 0.820043 kohm (at most 9) at xc_ff_cold_high
 row clk_gap12, met on the schematic: 4.268 ns (at least 2) at xc_ff_cold_high
@@ -264,8 +259,8 @@ The rows of this run, as signoff sim judged them:
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | OTA open-loop DC gain, least over a +-0.35 V residue swing on each output; extracted; every corner | at least 55 | 64.677 | dB | xc_ff_cold_high | 64.677 | 64.677 | met on the schematic |
-| MDAC differential loop phase margin, worst of every closed-loop state (sample transfer, hold, amplify, reset); extracted; every corner | at least 60 | 82.43 | deg | xc_ff_cold_high | 82.43 | 82.43 | met on the schematic |
-| Switched-capacitor common-mode feedback loop phase margin, worst of every closed-loop state; every corner | at least 45 | 84.11 | deg | xc_ff_cold_high | 84.11 | 84.11 | met on the schematic |
+| MDAC differential loop phase margin, worst of every closed-loop state (sample transfer, hold, amplify, reset); extracted; every corner | at least 60 | 82.42 | deg | xc_ff_cold_high | 82.42 | 82.42 | met on the schematic |
+| Switched-capacitor common-mode feedback loop phase margin, worst of every closed-loop state; every corner | at least 45 | 84.1 | deg | xc_ff_cold_high | 84.1 | 84.1 | met on the schematic |
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; slow and cold | at most 9 | 0.82004 | kohm | xc_ff_cold_high | 0.82004 | 0.82004 | met |
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; slow and hot | at most 9 | 0.82004 | kohm | xc_ff_cold_high | 0.82004 | 0.82004 | met |
 | Non-overlap gap from phi1 (late) falling to phi2 rising, at the 50% crossings; schematic; every corner (least at ff_cold) | at least 2 | 4.268 | ns | xc_ff_cold_high | 4.268 | 4.268 | met on the schematic |
@@ -282,7 +277,7 @@ The rows of this run, as signoff sim judged them:
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; crossings at 1.71 V | at most 9 | 0.82004 | kohm | xc_ff_cold_high | 0.82004 | 0.82004 | met |
 | Comparator decision time at 2 mV overdrive, strobe to q; schematic; every crossing | at most 10 | 0.5559 | ns | xc_ff_cold_high | 0.5559 | 0.5559 | met on the schematic |
 
-**bias_startup** (exit 0, 19 s). The command and what it printed:
+**bias_startup** (exit 0, 23 s). The command and what it printed:
 
 ```
 signoff sim runs/selra_crossings.toml bias_startup --corner xc_ff_cold_high --samples 0 -j 2 --out build/crossings/xc_ff_cold_high/bias_startup --at tramp=10n
@@ -299,19 +294,19 @@ The rows of this run, as signoff sim judged them:
 
 ### 4.4 xc_ff_hot_high
 
-**ota_dc, mdac_loop, comp_offset, tg_ron, clk_timing, mdac_step** (exit 0, 163 s). The command and what it printed:
+**ota_dc, mdac_loop, comp_offset, tg_ron, clk_timing, mdac_step** (exit 0, 128 s). The command and what it printed:
 
 ```
 signoff sim runs/selra_crossings.toml ota_dc mdac_loop comp_offset tg_ron clk_timing mdac_step --corner xc_ff_hot_high --samples 0 -j 2 --out build/crossings/xc_ff_hot_high/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+mdac_step
 ota_dc xc_ff_hot_high: mvo1=-0.70958..0.70958, mvi1=-0.00041525..0.00041525, mvo2=-0.70958..0.70958, mvi2=-0.00041525..0.00041525, mvo3=-0.70958..0.70958, mvi3=-0.00041525..0.00041525, mvc=0.84912, mis=0.00011349, gain_min_db=62.898, gain_mid_db=65.323, gain_edge_db=62.898, vocm_v=0.84912, isup_ua=113.48
-mdac_loop xc_ff_hot_high: cmfb_op_transfer=0.7054, cmfb_op_hold=0.70508, cmfb_op_amplify=0.7054, cmfb_op_reset=0.70468, pm_transfer_dm_deg=82.73, ugf_transfer_dm_mhz=29.15, pm_transfer_cm_deg=84.34, ugf_transfer_cm_mhz=39.383, pm_hold_dm_deg=87.5, ugf_hold_dm_mhz=17.586, pm_hold_cm_deg=90.98, ugf_hold_cm_mhz=20.234, pm_amplify_dm_deg=87.65, ugf_amplify_dm_mhz=15.439, pm_amplify_cm_deg=86.5, ugf_amplify_cm_mhz=30.44, pm_deg=82.73, cm_pm_deg=84.34
+mdac_loop xc_ff_hot_high: cmfb_op_transfer=0.4283, cmfb_op_hold=0.42775, cmfb_op_amplify=0.4283, cmfb_op_reset=0.42719, pm_transfer_dm_deg=82.72, ugf_transfer_dm_mhz=29.171, pm_transfer_cm_deg=84.32, ugf_transfer_cm_mhz=39.29, pm_hold_dm_deg=87.5, ugf_hold_dm_mhz=17.594, pm_hold_cm_deg=90.97, ugf_hold_cm_mhz=20.217, pm_amplify_dm_deg=87.65, ugf_amplify_dm_mhz=15.451, pm_amplify_cm_deg=86.48, ugf_amplify_cm_mhz=30.393, pm_deg=82.72, cm_pm_deg=84.32
 tg_ron xc_ff_hot_high: ron_x_kohm=0.91368, ron_mid_kohm=1.8826, ron_sig_kohm=1.4125, ron_ref_kohm=1.4125
 clk_timing xc_ff_hot_high: tck=1.0503e-06, tsr=1.0508e-06, tp2f=1.0713e-06, tp2ef=1.0693e-06, tp1r=1.078e-06, tp1er=1.0755e-06, tp1f=1.1781e-06, tp1ef=1.176e-06, tp2r=1.1849e-06, tp2er=1.1824e-06, tp2f5=1.3213e-06, td_ns=21.029, tde_ns=18.993, strobe_lead_ns=20.446, strobe_lead_e_ns=18.41, gap21_ns=4.222, gap21e_ns=6.258, gap12_ns=4.364, gap12e_ns=6.413, early1_ns=2.049, early2_ns=2.036, phi1_ns=100.04, phi2_ns=136.37, n_phi1=8, n_phi1e=8, n_phi2=8, n_phi2e=8, n_strobe=8, n_phi1b=8, n_phi1eb=8 and 7 more
 mdac_step xc_ff_hot_high: beta_eff=1.8428, offset_mv=0.2684, dac_gain=1.0009, fit_rms_mv=0.2062, fit_max_mv=0.2842, hold_shift_mv=1.7153, phase_ns=134.46, settle_err_s1_mv=0.00967, slew_s1_ns=9.992, tau_s1_ns=9.5246, settle_err_s2_mv=-0.00424, slew_s2_ns=10.021, tau_s2_ns=9.5129, settle_err_mv=0.00967, slew_ns=10.021, tau_ns=9.5246
 comp_offset xc_ff_hot_high: t0=5.0288e-08, ttog=5.5722e-06..8.0513e-06, vp1=0.84999..0.84999, vn1=0.85001..0.85001, vp0=0.84899..0.84994, vn0=0.85006..0.85101, pa=1.2834, na=1.3728, pb=1.3726, nb=1.2835, ia=0.84499, ja=0.85501, ib=0.85499, jb=0.84501, iavg=-1.859e-05, offset_mv=-0.0644, toggle_lag_ns=1.0268, pre_gain=8.9251, i_ua=18.59, p_uw=35.135, tc2=5.5029e-07, tq2=5.5095e-07, tc5=1.3003e-06, tq5=1.3008e-06, tdec_rise_ns=0.6634, tdec_fall_ns=0.509, tdec_ns=0.6634, qp0=7.3499e-16, qpmax=7.5461e-16, qpmin=7.3488e-16 and 5 more
 row ota_gain, met on the schematic: 62.8978 dB (at least 55) at xc_ff_hot_high
-row mdac_pm, met on the schematic: 82.73 deg (at least 60) at xc_ff_hot_high
-row cmfb_pm, met on the schematic: 84.34 deg (at least 45) at xc_ff_hot_high
+row mdac_pm, met on the schematic: 82.72 deg (at least 60) at xc_ff_hot_high
+row cmfb_pm, met on the schematic: 84.32 deg (at least 45) at xc_ff_hot_high
 row tg_ron_x_ss_cold, met: 0.913684 kohm (at most 9) at xc_ff_hot_high
 row tg_ron_x_ss_hot, met: 0.913684 kohm (at most 9) at xc_ff_hot_high
 row clk_gap12, met on the schematic: 4.364 ns (at least 2) at xc_ff_hot_high
@@ -335,8 +330,8 @@ The rows of this run, as signoff sim judged them:
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | OTA open-loop DC gain, least over a +-0.35 V residue swing on each output; extracted; every corner | at least 55 | 62.898 | dB | xc_ff_hot_high | 62.898 | 62.898 | met on the schematic |
-| MDAC differential loop phase margin, worst of every closed-loop state (sample transfer, hold, amplify, reset); extracted; every corner | at least 60 | 82.73 | deg | xc_ff_hot_high | 82.73 | 82.73 | met on the schematic |
-| Switched-capacitor common-mode feedback loop phase margin, worst of every closed-loop state; every corner | at least 45 | 84.34 | deg | xc_ff_hot_high | 84.34 | 84.34 | met on the schematic |
+| MDAC differential loop phase margin, worst of every closed-loop state (sample transfer, hold, amplify, reset); extracted; every corner | at least 60 | 82.72 | deg | xc_ff_hot_high | 82.72 | 82.72 | met on the schematic |
+| Switched-capacitor common-mode feedback loop phase margin, worst of every closed-loop state; every corner | at least 45 | 84.32 | deg | xc_ff_hot_high | 84.32 | 84.32 | met on the schematic |
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; slow and cold | at most 9 | 0.91368 | kohm | xc_ff_hot_high | 0.91368 | 0.91368 | met |
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; slow and hot | at most 9 | 0.91368 | kohm | xc_ff_hot_high | 0.91368 | 0.91368 | met |
 | Non-overlap gap from phi1 (late) falling to phi2 rising, at the 50% crossings; schematic; every corner (least at ff_cold) | at least 2 | 4.364 | ns | xc_ff_hot_high | 4.364 | 4.364 | met on the schematic |
@@ -353,7 +348,7 @@ The rows of this run, as signoff sim judged them:
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; crossings at 1.71 V | at most 9 | 0.91368 | kohm | xc_ff_hot_high | 0.91368 | 0.91368 | met |
 | Comparator decision time at 2 mV overdrive, strobe to q; schematic; every crossing | at most 10 | 0.6634 | ns | xc_ff_hot_high | 0.6634 | 0.6634 | met on the schematic |
 
-**bias_startup** (exit 0, 19 s). The command and what it printed:
+**bias_startup** (exit 0, 17 s). The command and what it printed:
 
 ```
 signoff sim runs/selra_crossings.toml bias_startup --corner xc_ff_hot_high --samples 0 -j 2 --out build/crossings/xc_ff_hot_high/bias_startup --at tramp=10n

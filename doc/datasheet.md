@@ -99,8 +99,8 @@ The table below gives each figure with its run and its source.
 | beta_eff of one step | 1.8419 | 1.8412 | 1.8415 | 1.8426 | 1.8444 | | mdac_step | extracted |
 | power, mW | 0.223 | 0.171 | 0.279 | 0.253 | 0.304 | 0.6 at tt | conv | extracted |
 | OTA DC gain, least over +-0.35 V, dB | 63.1 | 62.7 | 58.7 | 64.1 | 61.7 | 55 | ota_dc | extracted |
-| MDAC loop phase margin, worst state, deg | 82.2 | 81.5 | 81.8 | 82.2 | 82.5 | 60 | mdac_loop | extracted |
-| CMFB loop phase margin, worst state, deg | 85.6 | 82.7 | 87.3 | 87.1 | 87.2 | 45 | mdac_loop | extracted |
+| MDAC loop phase margin, worst state, deg | 82.2 | 81.2 | 81.7 | 82.2 | 82.5 | 60 | mdac_loop | extracted |
+| CMFB loop phase margin, worst state, deg | 85.6 | 83.3 | 87.2 | 87.1 | 87.2 | 45 | mdac_loop | extracted |
 | slewing of the largest step, ns | 10.0 | 13.6 | 6.0 | 8.9 | 6.8 | 40 | mdac_step | extracted |
 | time constant of the linear tail, ns | 7.8 | 9.5 | 7.2 | 6.1 | 6.7 | 12 | mdac_step | extracted |
 | bias start-up, 10 ns ramp, us | 0.66 | 0.67 | 0.82 | 0.70 | 0.66 | 5 | bias_startup | schematic |
