@@ -62,6 +62,9 @@ takes part. No figure comes from the model yet (it is not built). Runs are bench
 | Cs-to-X switch on-resistance, 0.70 to 1.00 V (R3) | at most 9 kohm | 4.14 / 3.00 kohm | ss_cold / ss_hot | tg_ron | schematic |
 | Non-overlap gaps phi1 to phi2 / phi2 to phi1 | at least 2 ns | 2.72 / 2.69 ns | ff_cold | clk_timing | schematic |
 | Comparator strobe ahead of the end of phi2e (R8) | at least 10 ns | 10.7 ns | ff_cold | clk_timing | schematic |
+| Every row of each block's shortest bench at the four crossing corners | each row's limit | all met; least margins: mdac_pm 80.5 deg, ota_gain 59.4 dB, clk_gap21 2.78 ns | xc_ss_cold_low, xc_ff_hot_low_vdd | make crossings (doc/crossings.md) | extracted, schematic |
+| Whole converter on a 100 us supply ramp, reset released at 90% (R5) | at most 2 LSB | 0.38 LSB, beta 1.843353 (1.843338 on the 10 ns ramp) | tt | make ramp100u (doc/ramp100u.md) | extracted |
+| Whole converter under mismatch, three fixed seeds | at most 2 LSB | 0.35 to 0.41 LSB, beta 1.8430 to 1.8439, overload codes and flags in every sample | tt | make conv_mc (doc/conv_mc.md) | extracted |
 | MDAC core area and width | at most 0.02 mm2 | 0.0122 mm2 (72.9 x 168.0 um); fits an 80 um column slot | | selra_mdac.toml (LVS) | layout |
 | DRC errors (KLayout and Magic) / LVS of selra_ota and selra_mdac | 0 / match | 0 / match | | selra_ota.toml, selra_mdac.toml | layout |
 | Radix estimation, the paper's known case | 1.72208 within 2^-12 | 1.722076 | | tests/rtl tb_est_paper | RTL |
