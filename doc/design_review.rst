@@ -145,9 +145,10 @@ as such and listed in signoff/pending.
      - conv ran past signoff's 30 minutes on a slower machine
      - serious
      - fewer active cycles (no WARM conversion in the bench, ten conversions, measured waits), quiet
-       stopped cycles, estimations capped at two, the bench's limit at twice its measured time. Still open:
-       33 to 37 min a corner against the 12 min budget (design notes 9.6)
-     - conv run time with five runs at once (README)
+       stopped cycles, estimations capped at two, the bench's limit at twice its measured time. Still open
+       and listed (conv_runtime, signoff_cpu): 27 to 31 min a corner against 12 min, 198 CPU-minutes against
+       100 (design notes 9.6)
+     - conv run time with five runs at once and the CI run's CPU time (README)
    * - G1
      - A third estimation pushes conv past 30 minutes
      - serious

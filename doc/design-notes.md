@@ -154,7 +154,12 @@ extracted netlists (capacitance only).
    to 1 for xspice 'A' devices"). Restoring 2 (`set xtrtol`) cut the time points by 22%, but over a whole
    run at tt the 0 V conversion decided 100010000000000 (value 2027 against 2048) and err_lsb read 10 LSB;
    reltol 2e-3 broke a forced conversion at ff_cold (110000000000000). The damped trapezoidal rule (xmu
-   0.4) read 111.8 LSB at ff_cold with the extracted core. None of them is used.
+   0.4) read 111.8 LSB at ff_cold with the extracted core. None of them is used. The first xtrtol run was
+   made before the 1 fC charge tolerance; run again with it and with trtol back at ngspice's default of 7
+   (`set xtrtol=7`, eight runs at once on eight cores), conv took 979 to 1,117 s against 1,624 to 1,798 s
+   for the deck as it stands (1.6 times faster), ss_hot and ss_cold read the same figures, but tt read 8.6
+   LSB (estimates 1.8429 and 1.8438 against 1.8433 twice), ff_cold 26.6 LSB in the recovery from the
+   negative overload, and ff_hot ended with cal_err. It is not used.
 4. **KLU crawled at ff_cold.** With KLU, Newton took 24 iterations a time point at ff_cold (5.8 with the
    default solver) and 2 us took 96 s against 26 s. At ss_hot KLU was 25% faster. The deck keeps the
    default solver, so that no corner depends on KLU's pivoting.
@@ -181,10 +186,19 @@ extracted netlists (capacitance only).
    the eight phase edges switches a dozen kit gates and the switches they drive. About 70% of the time is
    device evaluation (roughly 450 MOSFETs, half of them in the switch drivers' kit latches and gates), 20%
    matrix factoring, and 28% of the time points taken are rejected by the truncation check. The 1 fC charge
-   tolerance (item 2) multiplies the time by about 1.6. Five conv runs at once on eight cores took 33 to
-   37 min a corner with the extracted core (2,252 s for all five, 178 CPU-minutes), against the budget of
-   12 min a corner; the clock generator's quiet stopped cycles, the measured waits, no WARM conversion in
-   the bench, ten conversions and two estimations are already in.
+   tolerance (item 2) multiplies the time by about 1.6. The attempts, each measured on whole runs:
+   - fewer active cycles: no WARM conversion in the bench, ten conversions, two estimations of one pair,
+     the start-up wait and RESUME sized from item 5 (in the deck);
+   - quiet stopped cycles: the clock generator holds its phases while run is low, 106 points a stopped
+     cycle against 420 an active one (in the deck);
+   - looser numerics: trtol 2 and 7, reltol 2e-3, the damped trapezoidal rule, chgtol 3e-15 with a 20 ns
+     maximum step, and KLU (items 2 to 4): each changed codes at some corner or was slower, and none is used.
+   The best figures come from CI on a clean clone of the landed main, with five conv runs at once on eight
+   cores: 27 to 31 min a corner (1,622 to 1,863 s, about 147 CPU-minutes for the five), and 198
+   CPU-minutes for the whole CI run (install, build, the three sign-offs and make test); the budgets are
+   12 min a corner and 100 CPU-minutes. Both stay on the pending list. What is left is
+   the circuit itself: the switch drivers' kit latches and gates, half of the devices, set the points
+   around each edge.
 7. **beta of the chain against one step, left open.** conv's estimate lies 0.07 to 0.16% above the
    held-to-held slope that mdac_step measures at tt, ss_hot, ff_cold and ff_hot, and 0.01% below it at
    ss_cold (extracted). The decoded levels stay within 0.62 LSB of the line with conv's beta, so the chain's
