@@ -146,8 +146,8 @@ as such and listed in signoff/pending.
      - serious
      - fewer active cycles (no WARM conversion in the bench, ten conversions, measured waits), quiet
        stopped cycles, estimations capped at two, the bench's limit at twice its measured time. Still open
-       and listed (conv_runtime, signoff_cpu): 27 to 31 min a corner against 12 min, 198 CPU-minutes against
-       100 (design notes 9.6)
+       and listed (conv_runtime, signoff_cpu): 27 to 36 min a corner against 12 min, 198 to 226 CPU-minutes
+       against 100 (design notes 9.6)
      - conv run time with five runs at once and the CI run's CPU time (README)
    * - G1
      - A third estimation pushes conv past 30 minutes

@@ -76,10 +76,11 @@ doc/crossings.md, doc/ramp100u.md and doc/conv_mc.md.
 
 The whole-converter bench conv is 258 active and 213 stopped clock cycles. In CI on a clean clone, with
 five conv runs at once on eight cores, it took 27 to 31 min a corner (about 147 CPU-minutes for the five),
-and the whole CI run 198 CPU-minutes, against budgets of 12 min a corner and 100 CPU-minutes: the tight
-charge tolerance that keeps held kit latches from flipping in the simulation costs about 1.6 times the
-default, and every looser setting tried changed codes at some corner (doc/design-notes.md, section 9).
-Both budgets are open rows of signoff/pending. conv's time limit in signoff/selra.toml is 80 min.
+and the whole CI run 198 CPU-minutes (in a later CI run 32 to 36 min and 226 CPU-minutes), against budgets
+of 12 min a corner and 100 CPU-minutes: the tight charge tolerance that keeps held kit latches from
+flipping in the simulation costs about 1.6 times the default, and every looser setting tried changed codes
+at some corner (doc/design-notes.md, section 9). Both budgets are open rows of signoff/pending. conv's
+time limit in signoff/selra.toml is 80 min.
 
 ## 3. Tools
 

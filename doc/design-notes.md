@@ -194,11 +194,12 @@ extracted netlists (capacitance only).
    - looser numerics: trtol 2 and 7, reltol 2e-3, the damped trapezoidal rule, chgtol 3e-15 with a 20 ns
      maximum step, and KLU (items 2 to 4): each changed codes at some corner or was slower, and none is used.
    The best figures come from CI on a clean clone of the landed main, with five conv runs at once on eight
-   cores: 27 to 31 min a corner (1,622 to 1,863 s, about 147 CPU-minutes for the five), and 198
-   CPU-minutes for the whole CI run (install, build, the three sign-offs and make test); the budgets are
-   12 min a corner and 100 CPU-minutes. Both stay on the pending list. What is left is
-   the circuit itself: the switch drivers' kit latches and gates, half of the devices, set the points
-   around each edge.
+   cores: 27 to 31 min a corner (1,622 to 1,863 s, about 147 CPU-minutes for the five), and 198 CPU-minutes
+   for the whole CI run (install, build, the three sign-offs and make test); a later CI run on the same
+   kind of machine took 32 to 36 min a corner and 226 CPU-minutes. The budgets are 12 min a corner and 100
+   CPU-minutes. Both stay on the pending list. On a machine with two cores the sign-off would need about
+   113 min of the 120 at which such a CI run stops. What is left is the circuit itself: the switch drivers'
+   kit latches and gates, half of the devices, set the points around each edge.
 7. **beta of the chain against one step, left open.** conv's estimate lies 0.07 to 0.16% above the
    held-to-held slope that mdac_step measures at tt, ss_hot, ff_cold and ff_hot, and 0.01% below it at
    ss_cold (extracted). The decoded levels stay within 0.62 LSB of the line with conv's beta, so the chain's
