@@ -96,9 +96,8 @@ vln fbn outp pwl(
 xrfp fbp inp 0 sky130_fd_pr__res_high_po w=1 l=60
 xrfn fbn inn 0 sky130_fd_pr__res_high_po w=1 l=60
 
-* Node sets for the starting operating point, near the typical bias lines and the common mode: without
-* them Newton's method failed at ss_cold on the self-biased bias cell and ngspice fell over to its
-* transient start (the levels are read from 6 us on either way)
+* Start Newton's method near the typical bias lines and the common mode. Without these node sets it failed
+* at ss_cold on the self-biased bias cell and ngspice fell back to its transient start.
 .nodeset v(vbn)=0.67 v(vbnc)=0.93 v(vbp)=0.55 v(vbpc)=0.32
 .nodeset v(outp)=0.85 v(outn)=0.85 v(cmfb)=0.68
 .control

@@ -53,6 +53,10 @@ extracted netlists (capacitance only).
    .spiceinit.
 4. **Degeneration resistor at an undrawable width.** res_high_po w = 1 um is not one of the kit's drawn
    widths. It is now w = 1.41 l = 28.65 um: 221 ohm of heads and 6,665 ohm of body keep 6.9 kohm.
+5. **ota_dc's operating point came from the transient start at ss_cold.** Newton's method failed on the
+   self-biased bias cell, as in mdac_loop (section 7, item 2). The deck now sets nodes on the bias lines,
+   the outputs and the CMFB node. Every corner converges by Newton's method and the gains are unchanged
+   (58.7 dB at ss_hot, 62.7 dB at ss_cold).
 
 ## 5. Switches (selra_tg)
 
