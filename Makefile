@@ -13,7 +13,7 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := $(BUILD)/layout
 
-.PHONY: all conv layout plot test signoff conv-tt crossings ramp100u conv_mc clean
+.PHONY: all conv layout plot test signoff conv-tt crossings ramp100u conv_mc numerics clean
 
 # what the benches need: the controller's d_cosim image and the drawn core
 all: conv layout
@@ -63,6 +63,11 @@ ramp100u: conv layout
 # the whole converter under mismatch at tt, three fixed seeds, outside CI; writes doc/conv_mc.md
 conv_mc: conv layout
 	$(TCLSH) runs/long.tcl conv_mc
+
+# conv at four numerical settings, five corners each, outside CI; writes doc/numerics.md
+numerics: conv layout
+	$(TCLSH) runs/numerics.tcl run
+	$(TCLSH) runs/numerics.tcl report
 
 clean:
 	rm -rf $(BUILD)
