@@ -49,7 +49,7 @@ rpd    pd      0  10k
 *-----------------------------------------------------------------------
 * Converter
 *-----------------------------------------------------------------------
-xadc vdd 0 vinp vinn vcm vrefp vrefn clk pd run samp step rstc calm force fval q qb selra_adc
+xadc vdd 0 vinp vinn vcm vrefp vrefn clk pd run1 run2 samp1 step1 cal1 step2 rst2 d2 q qb selra_adc
 
 *-----------------------------------------------------------------------
 * Controller (d_cosim, Icarus)
@@ -64,12 +64,12 @@ vconv  convsrc 0  pwl(0 0 {trst} 0 {trst+1n} {vdd})
 aa2d [clk rstsrc convsrc q] [dclk drst dconv dq] a2d
 .model a2d adc_bridge in_low={vdd/3} in_high={2*vdd/3} rise_delay=50p fall_delay=50p
 
-* din [clk rst_n conv q], dout [run samp step rstc calm force fval l3 l2 l1 l0 win done]
-actl [dclk drst dconv dq] [drun dsamp dstep drstc dcalm dforce dfval dl3 dl2 dl1 dl0 dwin ddone] ctl
+* din [clk rst_n conv q], dout [run1 run2 samp1 step1 cal1 step2 rst2 d2 l3 l2 l1 l0 win done]
+actl [dclk drst dconv dq] [drun1 drun2 dsamp1 dstep1 dcal1 dstep2 drst2 dd2 dl3 dl2 dl1 dl0 dwin ddone] ctl
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/conv_ctrl.vvp"]
 
-* controls enter the analog top as logic levels with 0.5 ns edges, where kit latches take them
-ad2a [drun dsamp dstep drstc dcalm dforce dfval] [run samp step rstc calm force fval] d2a
+* controls enter the analog top as logic levels with 0.5 ns edges, where kit gates take them
+ad2a [drun1 drun2 dsamp1 dstep1 dcal1 dstep2 drst2 dd2] [run1 run2 samp1 step1 cal1 step2 rst2 d2] d2a
 ad2s [dl3 dl2 dl1 dl0 dwin ddone] [l3 l2 l1 l0 win done] d2a
 .model d2a dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=0.5n t_fall=0.5n
 

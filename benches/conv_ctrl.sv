@@ -10,8 +10,8 @@ module conv_ctrl #(
 ) (
     // d_cosim maps a vector MSB first: the deck lists [clk rst_n conv q]
     input  wire [3:0]  din,
-    // deck: [run samp step rstc calm force fval l3 l2 l1 l0 win done]
-    output wire [12:0] dout
+    // deck: [run1 run2 samp1 step1 cal1 step2 rst2 d2 l3 l2 l1 l0 win done]
+    output wire [13:0] dout
 );
 
     // ------------------------------------------------------------------
@@ -32,7 +32,7 @@ module conv_ctrl #(
     // Controller
     // ------------------------------------------------------------------
 
-    wire        run, samp, step, rstc, calm, force_d1, fval, ovr, valid, ready, cal_err, busy;
+    wire        run1, samp1, step1, cal1, run2, step2, rst2, d2, ovr, valid, ready, cal_err, busy;
     wire [11:0] value;
     wire [9:0]  code;
     wire [16:0] beta;
@@ -48,8 +48,9 @@ module conv_ctrl #(
         .CAL_AT_RESET  (CAL_AT_RESET)
     ) u (
         .clk(clk), .rst_n(rst_n), .cal(1'b0), .conv(conv), .q(q),
-        .run(run), .samp(samp), .step(step), .rstc(rstc), .calm(calm), .force_d1(force_d1),
-        .fval(fval), .value(value), .code(code), .ovr(ovr), .valid(valid), .beta(beta),
+        .run1(run1), .samp1(samp1), .step1(step1), .cal1(cal1),
+        .run2(run2), .step2(step2), .rst2(rst2), .d2(d2),
+        .value(value), .code(code), .ovr(ovr), .valid(valid), .beta(beta),
         .ready(ready), .cal_err(cal_err), .busy(busy));
 
     // ------------------------------------------------------------------
@@ -79,7 +80,7 @@ module conv_ctrl #(
         if (n_norm >= NCONV && !win) done <= 1'b1;
     end
 
-    assign dout = {run, samp, step, rstc, calm, force_d1, fval, lvl, win, done};
+    assign dout = {run1, run2, samp1, step1, cal1, step2, rst2, d2, lvl, win, done};
 
     // ------------------------------------------------------------------
     // Record

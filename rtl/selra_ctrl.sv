@@ -19,13 +19,16 @@ module selra_ctrl #(
     input  logic        cal,
     input  logic        conv,
     input  logic        q,
-    output logic        run,
-    output logic        samp,
-    output logic        step,
-    output logic        rstc,
-    output logic        calm,
-    output logic        force_d1,   // "force" is a Verilog keyword
-    output logic        fval,
+    // rising-edge group
+    output logic        run1,
+    output logic        samp1,
+    output logic        step1,
+    output logic        cal1,
+    // falling-edge group
+    output logic        run2,
+    output logic        step2,
+    output logic        rst2,
+    output logic        d2,
     output logic [11:0] value,
     output logic [9:0]  code,
     output logic        ovr,
@@ -51,10 +54,10 @@ module selra_ctrl #(
     localparam logic [17:0] B_MAX = 18'd127795;         // floor(1.95 * 2^16)
     localparam logic [17:0] B_TOL = 18'd64;             // 2^-10
 
-    localparam logic [2:0] S_WAIT = 3'd0,               // run, MDAC in reset
+    localparam logic [2:0] S_WAIT = 3'd0,               // phases run, MDAC in reset
                            S_CONV = 3'd1,               // cycles 0 .. 15
-                           S_SRCH = 3'd2,               // search, run = 0
-                           S_WGT  = 3'd3;               // weights, run = 0
+                           S_SRCH = 3'd2,               // search, phases stopped
+                           S_WGT  = 3'd3;               // weights, phases stopped
 
     // ------------------------------------------------------------------
     // State
@@ -75,24 +78,20 @@ module selra_ctrl #(
     logic             new_err;
     logic [16:0]      new_beta;
     logic             est_go, wgt_go;
-    logic             qn;
-
-    // q is stable in mid phi1
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) qn <= 1'b0;
-        else        qn <= q;
-    end
+    logic             calm;         // cal mode
+    logic             fval;         // forced D_1: 1 in conversion A, 0 in B
 
     // ------------------------------------------------------------------
     // Decisions and S_n
     // ------------------------------------------------------------------
 
-    logic        d_vld, d_bit, conv_end, warm;
+    // D_k is d2 of cycle k, the level that the DAC used
+    logic        d_vld, forced, conv_end, warm;
     logic [14:0] conv_bits;         // D_1 .. D_15, MSB first, with conv_end
     assign d_vld     = (st == S_CONV) && (cyc != 4'd0);
-    assign d_bit     = (calm && cyc == 4'd1) ? fval : qn;
+    assign forced    = (st == S_CONV) && calm && (cyc == 4'd1);
     assign conv_end  = (st == S_CONV) && (cyc == 4'd15);
-    assign conv_bits = {dsh, d_bit};
+    assign conv_bits = {dsh, d2};
     assign warm      = (wleft != '0);
 
     // WARM conversions alternate and end with a B, so that every A follows a B as in the pairs
@@ -149,7 +148,7 @@ module selra_ctrl #(
         .w_val     (w_val),
         .d_vld     (d_vld),
         .d_idx     (cyc),
-        .d         (d_bit),
+        .d         (d2),
         .pub       (!calm),
         .value     (value),
         .code      (code),
@@ -181,6 +180,14 @@ module selra_ctrl #(
     logic cal_req;
     assign cal_req = cal_pend || cal;
 
+    // The two stops of the phases, from registers alone: the falling edge that lowers run2 and the
+    // rising edge that lowers run1 then take the same decision.
+    logic last_pair, def_wgt, halt;
+    assign last_pair = (st == S_CONV) && (cyc == 4'd15) && calm && !warm && !fval &&
+                       (pair == PCW'(M - 1));
+    assign def_wgt   = (st == S_WAIT) && (cnt == '0) && !w_est && !ready && !CAL_AT_RESET;
+    assign halt      = last_pair || def_wgt;
+
     logic [2:0]     n_st;
     logic [3:0]     n_cyc;
     logic           n_calm, n_fval;
@@ -207,17 +214,20 @@ module selra_ctrl #(
         est_fin   = 1'b0;
         def_fin   = 1'b0;
         case (st)
+            // Without CAL_AT_RESET, BETA_DEF's weights load first and a cal request waits in cal_pend
+            // until they are in place: the stop must not hang on an input that may change between
+            // the falling edge and the rising edge.
             S_WAIT: begin
                 if (cnt != '0) begin
                     n_cnt = cnt - 1'b1;
                 end else if (w_est) begin
                     est_start = 1'b1;
-                end else if (cal_req || (!ready && CAL_AT_RESET)) begin
-                    seq_start = 1'b1;
-                    est_start = 1'b1;
-                end else if (!ready) begin
+                end else if (def_wgt) begin
                     def_fin = 1'b1;
                     n_st    = S_WGT;
+                end else if (cal_req || !ready) begin
+                    seq_start = 1'b1;
+                    est_start = 1'b1;
                 end else if (conv) begin
                     n_st   = S_CONV;
                     n_cyc  = 4'd0;
@@ -228,19 +238,17 @@ module selra_ctrl #(
 
             S_CONV: begin
                 n_cyc = cyc + 4'd1;
-                if (cyc == 4'd15) begin
+                if (last_pair) begin
+                    n_st   = S_SRCH;
+                    n_calm = 1'b0;
+                    n_fval = 1'b0;
+                end else if (cyc == 4'd15) begin
                     if (calm) begin
                         if (warm) begin
                             n_wleft = wleft_dec;
                             n_fval  = fval_warm;
-                        end else if (fval) begin
-                            n_fval = 1'b0;
-                        end else if (pair != PCW'(M - 1)) begin
-                            n_fval = 1'b1;
                         end else begin
-                            n_st   = S_SRCH;
-                            n_calm = 1'b0;
-                            n_fval = 1'b0;
+                            n_fval = !fval;
                         end
                     end else if (cal_req) begin
                         seq_start = 1'b1;
@@ -289,6 +297,31 @@ module selra_ctrl #(
         end
     end
 
+    // ------------------------------------------------------------------
+    // Falling-edge controls
+    // ------------------------------------------------------------------
+
+    // Each holds from this falling edge to the next one, across this cycle's phi2. run2 falls one
+    // half cycle before run1 at a stop, while phi1 still blocks phi2, and rises one half cycle
+    // after it at a resume.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            run2  <= 1'b0;
+            step2 <= 1'b0;
+            rst2  <= 1'b1;
+            d2    <= 1'b0;
+        end else begin
+            run2  <= run1 && !halt;
+            step2 <= (st == S_CONV) && (cyc != 4'd0) && (cyc != 4'd15);
+            rst2  <= !((st == S_CONV) && (cyc != 4'd15));
+            d2    <= forced ? fval : q;
+        end
+    end
+
+    // ------------------------------------------------------------------
+    // Rising-edge registers
+    // ------------------------------------------------------------------
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             st        <= S_WAIT;
@@ -307,12 +340,11 @@ module selra_ctrl #(
             new_beta  <= BETA_DEF;
             est_go    <= 1'b0;
             wgt_go    <= 1'b0;
-            run       <= 1'b1;
-            samp      <= 1'b0;
-            step      <= 1'b0;
-            rstc      <= 1'b1;
+            run1      <= 1'b0;
+            samp1     <= 1'b0;
+            step1     <= 1'b0;
+            cal1      <= 1'b0;
             calm      <= 1'b0;
-            force_d1  <= 1'b0;
             fval      <= 1'b0;
             beta      <= BETA_DEF;
             ready     <= 1'b0;
@@ -327,18 +359,17 @@ module selra_ctrl #(
             fval  <= n_fval;
             wleft <= n_wleft;
 
-            // controls of the next cycle
-            run      <= (n_st == S_WAIT) || (n_st == S_CONV);
-            samp     <= (n_st == S_CONV) && (n_cyc == 4'd0);
-            step     <= (n_st == S_CONV) && (n_cyc != 4'd0) && (n_cyc != 4'd15);
-            rstc     <= !((n_st == S_CONV) && (n_cyc != 4'd15));
-            force_d1 <= (n_st == S_CONV) && n_calm && (n_cyc == 4'd1);
+            // controls of the cycle that this edge starts, across its phi1
+            run1  <= (n_st == S_WAIT) || (n_st == S_CONV);
+            samp1 <= (n_st == S_CONV) && (n_cyc == 4'd0);
+            step1 <= (n_st == S_CONV) && (n_cyc != 4'd0) && (n_cyc != 4'd15);
+            cal1  <= n_calm;
 
             // requests made while busy are served by the estimation under way
             if (seq_start)         cal_pend <= 1'b0;
             else if (cal && !busy) cal_pend <= 1'b1;
 
-            if (d_vld && cyc != 4'd15) dsh <= {dsh[12:0], d_bit};
+            if (d_vld && cyc != 4'd15) dsh <= {dsh[12:0], d2};
 
             // estimation sequence
             est_go <= 1'b0;

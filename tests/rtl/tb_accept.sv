@@ -10,7 +10,7 @@ module tb_accept;
     logic clk = 1'b0, rst_n = 1'b0, cal = 1'b0;
     always #125 clk = ~clk;
 
-    wire run, samp, step, rstc, calm, frc, fval, ovr, valid, ready, cal_err, busy, q;
+    wire run1, samp1, step1, cal1, run2, step2, rst2, d2, ovr, valid, ready, cal_err, busy, q;
     wire [11:0] value;
     wire [9:0]  code;
     wire [16:0] beta;
@@ -18,12 +18,12 @@ module tb_accept;
 
     selra_ctrl c (
         .clk(clk), .rst_n(rst_n), .cal(cal), .conv(1'b1), .q(q),
-        .run(run), .samp(samp), .step(step), .rstc(rstc), .calm(calm), .force_d1(frc),
-        .fval(fval), .value(value), .code(code), .ovr(ovr), .valid(valid), .beta(beta),
+        .run1(run1), .samp1(samp1), .step1(step1), .cal1(cal1),
+        .run2(run2), .step2(step2), .rst2(rst2), .d2(d2), .value(value), .code(code), .ovr(ovr), .valid(valid), .beta(beta),
         .ready(ready), .cal_err(cal_err), .busy(busy));
     selra_resmodel #(.BETA(1.81), .OFFSET(0.013)) mdl (
-        .clk(clk), .run(run), .samp(samp), .step(step), .rstc(rstc), .calm(calm),
-        .force_d1(frc), .fval(fval), .vin(vin), .inv_force(1'b0), .q(q));
+        .clk(clk), .run1(run1), .samp1(samp1), .step1(step1), .cal1(cal1),
+        .run2(run2), .step2(step2), .rst2(rst2), .d2(d2), .vin(vin), .inv_force(1'b0), .q(q));
 
     // stage gain of each estimation, changed when one ends
     real    gains [0:4];

@@ -12,18 +12,18 @@ module agree_case #(
     input logic rst_n
 );
     logic cal = 1'b0;
-    wire  run, samp, step, rstc, calm, frc, fval, ovr, valid, ready, cal_err, busy, q;
+    wire  run1, samp1, step1, cal1, run2, step2, rst2, d2, ovr, valid, ready, cal_err, busy, q;
     wire [11:0] value;
     wire [9:0]  code;
     wire [16:0] beta;
 
     selra_ctrl #(.M(1), .WARM(1), .N_EST(N_EST)) c (
         .clk(clk), .rst_n(rst_n), .cal(cal), .conv(1'b1), .q(q),
-        .run(run), .samp(samp), .step(step), .rstc(rstc), .calm(calm), .force_d1(frc),
-        .fval(fval), .value(value), .code(code), .ovr(ovr), .valid(valid), .beta(beta),
+        .run1(run1), .samp1(samp1), .step1(step1), .cal1(cal1),
+        .run2(run2), .step2(step2), .rst2(rst2), .d2(d2), .value(value), .code(code), .ovr(ovr), .valid(valid), .beta(beta),
         .ready(ready), .cal_err(cal_err), .busy(busy));
     selra_codesrc src (
-        .clk(clk), .calm(calm), .fval(fval), .warm(c.warm), .in_conv(c.st == c.S_CONV),
+        .clk(clk), .calm(c.calm), .fval(c.fval), .warm(c.warm), .in_conv(c.st == c.S_CONV),
         .cyc(c.cyc), .est_done(c.est_done), .q(q));
 
     // estimates of the last request, beta * 2^16, -1 without a bracket

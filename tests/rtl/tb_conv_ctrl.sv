@@ -10,14 +10,14 @@ module tb_conv_ctrl;
 
     logic clk = 1'b0, rst_n = 1'b0, conv = 1'b0;
     wire  q;
-    wire [12:0] dout;
+    wire [13:0] dout;
     always #125 clk = ~clk;
 
     // the deck's part: clock, reset over three edges, conv after the estimation, q from the model
     conv_ctrl dut (.din({clk, rst_n, conv, q}), .dout(dout));
 
-    wire run = dout[12], samp = dout[11], step = dout[10], rstc = dout[9], calm = dout[8];
-    wire force_d1 = dout[7], fval = dout[6];
+    wire run1 = dout[13], run2 = dout[12], samp1 = dout[11], step1 = dout[10], cal1 = dout[9];
+    wire step2 = dout[8], rst2 = dout[7], d2 = dout[6];
     wire [3:0] lvl = dout[5:2];
     wire win = dout[1], done = dout[0];
     // status read inside the controller
@@ -27,14 +27,14 @@ module tb_conv_ctrl;
     real lv [0:15];
     always @(lvl) vin = lv[lvl] / 0.70;
     selra_resmodel #(.BETA(1.81), .OFFSET(0.013)) mdl (
-        .clk(clk), .run(run), .samp(samp), .step(step), .rstc(rstc), .calm(calm),
-        .force_d1(force_d1), .fval(fval), .vin(vin), .inv_force(1'b0), .q(q));
+        .clk(clk), .run1(run1), .samp1(samp1), .step1(step1), .cal1(cal1),
+        .run2(run2), .step2(step2), .rst2(rst2), .d2(d2), .vin(vin), .inv_force(1'b0), .q(q));
 
     // what the controller did
     integer n_valid = 0, n_cal_ends = 0;
     always @(posedge clk) begin
         if (valid === 1'b1) n_valid = n_valid + 1;
-        if (dut.u.conv_end === 1'b1 && calm === 1'b1) n_cal_ends = n_cal_ends + 1;
+        if (dut.u.conv_end === 1'b1 && cal1 === 1'b1) n_cal_ends = n_cal_ends + 1;
     end
 
     task automatic next_results(input integer n);
@@ -75,7 +75,7 @@ module tb_conv_ctrl;
             @(posedge clk);
             #1;
             cnt = cnt + 1;
-            if (t_first < 0 && samp === 1'b1 && calm === 1'b0) t_first = cnt;
+            if (t_first < 0 && samp1 === 1'b1 && cal1 === 1'b0) t_first = cnt;
         end
         t_done = cnt;
         check(ready === 1'b1 && cal_err === 1'b0, "estimation accepted through the din/dout ports");

@@ -1,17 +1,7 @@
-// Test (e): the decoder at the ends of its range and its rounding, clipping and overload rules.
-// Part 1, selra_dec alone with binary weights W_n = 2^(17-n) (beta = 2), known answers:
-//   all +1               -> acc 2^18 - 1, value 4095 (clipped from 4096, no wrap to 0), code 1023, ovr 1
-//   all -1               -> acc 1, value 0, code 0, ovr 1 (all decisions equal; nothing clips)
-//   +1 except D11 = -1   -> value 4094, code 1023 (not 0), ovr 0
-//   +1 except D11, D12   -> value 4093, code 1023
-//   +1 except D10..D12   -> value 4089, code 1022
-//   +1 +1 then -1        -> value 3072, code 768;   -1 -1 then +1 -> value 1024, code 256
-//   +1 then -1           -> value 2048, code 512
-//   +1 except D15 = -1   -> value 4096 clipped to 4095, ovr 1 from the clip alone
-//   W_1 raised to 65600: all -1 -> acc -63; -1 except D15 = +1 -> acc -52: clipped at 0, ovr 1
-//   a conversion without pub leaves value/code/ovr and valid alone.
-// Part 2, the whole controller with the residue model (stage 1.81): after its estimation, q held at 1
-// and then at 0 gives value 4095 / code 1023 and value 0 / code 0, ovr high at both ends.
+// ----------------------------------------------------------------------
+// tb_dec_ends.sv    Decoder ends, rounding, clipping and overload
+// ----------------------------------------------------------------------
+
 `timescale 1ns / 1ps
 
 module tb_dec_ends;
@@ -20,7 +10,10 @@ module tb_dec_ends;
     logic clk = 1'b0, rst_n = 1'b0;
     always #125 clk = ~clk;
 
-    // ---------------- part 1: decoder alone
+    // ------------------------------------------------------------------
+    // Decoder alone, binary weights W_n = 2^(17-n)
+    // ------------------------------------------------------------------
+
     logic        w_vld = 1'b0, d_vld = 1'b0, d = 1'b0, pub = 1'b0;
     logic [3:0]  w_idx = 4'd0, d_idx = 4'd0;
     logic [16:0] w_val = '0;
@@ -62,8 +55,11 @@ module tb_dec_ends;
                         bits, value, code, ovr, v, c, o));
     endtask
 
-    // ---------------- part 2: whole controller
-    wire run, samp, step, rstc, calm, force_d1, fval, c_ovr, c_valid, ready, cal_err, busy, q_m;
+    // ------------------------------------------------------------------
+    // Whole controller on the residue model, q then held at 1 and at 0
+    // ------------------------------------------------------------------
+
+    wire run1, samp1, step1, cal1, run2, step2, rst2, d2, c_ovr, c_valid, ready, cal_err, busy, q_m;
     wire [11:0] c_value;
     wire [9:0]  c_code;
     wire [16:0] beta;
@@ -72,13 +68,14 @@ module tb_dec_ends;
 
     selra_ctrl ctrl (
         .clk(clk), .rst_n(rst_n), .cal(1'b0), .conv(1'b1), .q(hold_q ? q_val : q_m),
-        .run(run), .samp(samp), .step(step), .rstc(rstc), .calm(calm), .force_d1(force_d1),
-        .fval(fval), .value(c_value), .code(c_code), .ovr(c_ovr), .valid(c_valid), .beta(beta),
+        .run1(run1), .samp1(samp1), .step1(step1), .cal1(cal1),
+        .run2(run2), .step2(step2), .rst2(rst2), .d2(d2), .value(c_value), .code(c_code), .ovr(c_ovr),
+        .valid(c_valid), .beta(beta),
         .ready(ready), .cal_err(cal_err), .busy(busy));
 
     selra_resmodel #(.BETA(1.81), .OFFSET(0.013)) mdl (
-        .clk(clk), .run(run), .samp(samp), .step(step), .rstc(rstc), .calm(calm),
-        .force_d1(force_d1), .fval(fval), .vin(vin), .inv_force(1'b0), .q(q_m));
+        .clk(clk), .run1(run1), .samp1(samp1), .step1(step1), .cal1(cal1),
+        .run2(run2), .step2(step2), .rst2(rst2), .d2(d2), .vin(vin), .inv_force(1'b0), .q(q_m));
 
     // Wait for an edge that samples c_valid high (at most 100 clocks).
     task automatic wait_cvalid();
@@ -126,6 +123,8 @@ module tb_dec_ends;
               "a conversion without pub changes no output and gives no valid");
         check(fin_value == 12'd4095 && fin_ovr === 1'b1, "fin_value still shows that conversion (4095, ovr)");
         expect_out(15'b111111111111110, 4095, 1023, 1'b1);   // clipped, not all equal
+
+        // W_1 raised to 65600: acc -63 and -52, clipped at 0
         load_w(1, 65600);
         expect_out(15'b000000000000000,    0,    0, 1'b1);
         expect_out(15'b000000000000001,    0,    0, 1'b1);   // acc -52: clipped, not all equal

@@ -1,10 +1,7 @@
-// Test (b): the paper's known pair (section 4 of "Experimental Implementation of Non-binary Cyclic
-// ADCs with Radix Value Estimation Algorithm") fed in the swapped slots: e(beta) falls through zero,
-// the bracket check e(1.5) < 0 < e(2.0) fails and the engine reports found = 0 with beta_est = 0
-// instead of converging to an edge. Also no codes at all (S = 0) and the S of a stuck comparator
-// ([+1, 0, ...]) must fail. Then through the whole controller, a switch driver that applies the
-// opposite of the forced value (inv_force) must end with cal_err high after five estimations, the
-// designed beta (1.8333) in use and ready high.
+// ----------------------------------------------------------------------
+// tb_est_swapped.sv    Swapped pair, no codes, stuck S, DAC slip
+// ----------------------------------------------------------------------
+
 `timescale 1ns / 1ps
 
 module tb_est_swapped;
@@ -23,8 +20,8 @@ module tb_est_swapped;
         .busy(busy), .done(done), .found(found), .beta_est(beta_est),
         .w_vld(w_vld), .w_idx(w_idx), .w_val(w_val), .w_done(w_done));
 
-    // Whole controller with the residue model, forced level inverted in the model.
-    logic run, samp, step, rstc, calm, force_d1, fval, ovr, valid, ready, cal_err, cbusy, q;
+    // whole controller; the model's DAC applies !d2 in the forced step (a slip the decoder cannot see)
+    logic run1, samp1, step1, cal1, run2, step2, rst2, d2, ovr, valid, ready, cal_err, cbusy, q;
     logic [11:0] value;
     logic [9:0]  code;
     logic [16:0] beta;
@@ -32,13 +29,14 @@ module tb_est_swapped;
 
     selra_ctrl ctrl (
         .clk(clk), .rst_n(rst_n), .cal(1'b0), .conv(1'b1), .q(q),
-        .run(run), .samp(samp), .step(step), .rstc(rstc), .calm(calm), .force_d1(force_d1),
-        .fval(fval), .value(value), .code(code), .ovr(ovr), .valid(valid), .beta(beta),
+        .run1(run1), .samp1(samp1), .step1(step1), .cal1(cal1),
+        .run2(run2), .step2(step2), .rst2(rst2), .d2(d2), .value(value), .code(code), .ovr(ovr),
+        .valid(valid), .beta(beta),
         .ready(ready), .cal_err(cal_err), .busy(cbusy));
 
     selra_resmodel #(.BETA(1.81), .OFFSET(0.013)) mdl (
-        .clk(clk), .run(run), .samp(samp), .step(step), .rstc(rstc), .calm(calm),
-        .force_d1(force_d1), .fval(fval), .vin(vin), .inv_force(1'b1), .q(q));
+        .clk(clk), .run1(run1), .samp1(samp1), .step1(step1), .cal1(cal1),
+        .run2(run2), .step2(step2), .rst2(rst2), .d2(d2), .vin(vin), .inv_force(1'b1), .q(q));
 
     always #125 clk = ~clk;
 
@@ -75,6 +73,7 @@ module tb_est_swapped;
         repeat (2) @(posedge clk);
         rst_n = 1'b1;
 
+        // the paper's pair in swapped slots: e falls, the bracket e(1.5) < 0 < e(2.0) fails
         sv = s_of_codes(15'b011100000000000, 15'b100010000000000);
         $display("swapped pair: e(1.5) = %.4f  e(2.0) = %.1f", e_val(sv, 1.5), e_val(sv, 2.0));
         search(sv, f, b);
@@ -89,7 +88,7 @@ module tb_est_swapped;
         search(sv, f, b);
         check(!f && b == 18'd0, "stuck comparator S = [+1, 0, ...]: found = 0");
 
-        // controller run
+        // controller with the DAC slip: five estimations, cal_err, 11/6 kept, ready
         c = 0;
         while (!(ready === 1'b1 && cbusy === 1'b0) && c < 20000) begin
             @(posedge clk);

@@ -15,29 +15,29 @@ module noncal_case #(
     input logic cal,
     input real  vin
 );
-    wire run, samp, step, rstc, calm, frc, fval, ovr, valid, ready, cal_err, busy, q;
+    wire run1, samp1, step1, cal1, run2, step2, rst2, d2, ovr, valid, ready, cal_err, busy, q;
     wire [11:0] value;
     wire [9:0]  code;
     wire [16:0] beta;
 
     selra_ctrl #(.M(1), .WARM(2), .CAL_AT_RESET(1'b0), .BETA_DEF(BETA_DEF)) c (
         .clk(clk), .rst_n(rst_n), .cal(cal), .conv(1'b1), .q(q),
-        .run(run), .samp(samp), .step(step), .rstc(rstc), .calm(calm), .force_d1(frc),
-        .fval(fval), .value(value), .code(code), .ovr(ovr), .valid(valid), .beta(beta),
+        .run1(run1), .samp1(samp1), .step1(step1), .cal1(cal1),
+        .run2(run2), .step2(step2), .rst2(rst2), .d2(d2), .value(value), .code(code), .ovr(ovr), .valid(valid), .beta(beta),
         .ready(ready), .cal_err(cal_err), .busy(busy));
     selra_resmodel #(.BETA(GAIN), .OFFSET(0.013)) mdl (
-        .clk(clk), .run(run), .samp(samp), .step(step), .rstc(rstc), .calm(calm),
-        .force_d1(frc), .fval(fval), .vin(vin), .inv_force(1'b0), .q(q));
+        .clk(clk), .run1(run1), .samp1(samp1), .step1(step1), .cal1(cal1),
+        .run2(run2), .step2(step2), .rst2(rst2), .d2(d2), .vin(vin), .inv_force(1'b0), .q(q));
     selra_seqlog log (
-        .clk(clk), .rst_n(rst_n), .run(run), .samp(samp), .step(step), .rstc(rstc),
-        .calm(calm), .force_d1(frc), .fval(fval));
+        .clk(clk), .rst_n(rst_n), .run1(run1), .samp1(samp1), .step1(step1), .cal1(cal1),
+        .run2(run2), .step2(step2), .rst2(rst2), .d2(d2));
 
     integer n_est = 0, n_busy = 0, n_calm = 0, clk_n = 0, t_ready = -1;
     always @(posedge clk) if (rst_n) begin
         clk_n = clk_n + 1;
         if (c.est_done === 1'b1) n_est = n_est + 1;
         if (busy === 1'b1) n_busy = n_busy + 1;
-        if (calm === 1'b1) n_calm = n_calm + 1;
+        if (cal1 === 1'b1) n_calm = n_calm + 1;
         #1;
         if (ready === 1'b1 && t_ready < 0) t_ready = clk_n;
     end
@@ -70,12 +70,13 @@ module tb_noncal;
     // the conv bench's top, as the short bench of clipping conversions builds it
     logic c_rst = 1'b0, c_conv = 1'b0;
     wire  c_q;
-    wire [12:0] dout;
+    wire [13:0] dout;
     real  c_vin = 0.0;
     conv_ctrl #(.NCONV(3), .CAL_AT_RESET(1'b0)) top (.din({clk, c_rst, c_conv, c_q}), .dout(dout));
     selra_resmodel #(.BETA(11.0 / 6.0), .OFFSET(0.013)) cmdl (
-        .clk(clk), .run(dout[12]), .samp(dout[11]), .step(dout[10]), .rstc(dout[9]), .calm(dout[8]),
-        .force_d1(dout[7]), .fval(dout[6]), .vin(c_vin), .inv_force(1'b0), .q(c_q));
+        .clk(clk), .run1(dout[13]), .samp1(dout[11]), .step1(dout[10]), .cal1(dout[9]),
+        .run2(dout[12]), .step2(dout[8]), .rst2(dout[7]), .d2(dout[6]), .vin(c_vin), .inv_force(1'b0),
+        .q(c_q));
     always @(dout[5:2]) c_vin = (dout[5:2] == 4'd1) ? 0.75 / 0.70 : (dout[5:2] == 4'd2) ? -0.75 / 0.70 : 0.0;
 
     real    levels [0:4];
@@ -119,7 +120,7 @@ module tb_noncal;
         $display("1.75: %s; ready at clock %0d; weights off by at most %0d", u1.log.text(0, 5),
                  u1.t_ready - 1, u1.weight_error());
         check(u0.log.text(0, 5) == "W24 S37 W4 C C " && u1.log.text(0, 5) == "W24 S37 W4 C C ",
-              "sequence: wait 24, weights 37 with run low, RESUME 4, conversions");
+              "sequence: wait 24, weights 37 with the phases stopped, RESUME 4, conversions");
         check(u0.t_ready - 1 == 24 + 37 && u1.t_ready - 1 == 24 + 37, "ready 61 clocks after reset release");
         check(u0.n_est == 0 && u0.n_busy == 0 && u0.n_calm == 0 && u1.n_est == 0 && u1.n_busy == 0 &&
               u1.n_calm == 0, "no estimation: no search, busy and calm low");

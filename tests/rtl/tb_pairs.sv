@@ -14,22 +14,22 @@ module pairs_case #(
 );
     localparam int SW = $clog2(M + 1) + 1;      // as the controller sizes S_n
 
-    wire run, samp, step, rstc, calm, frc, fval, ovr, valid, ready, cal_err, busy, q;
+    wire run1, samp1, step1, cal1, run2, step2, rst2, d2, ovr, valid, ready, cal_err, busy, q;
     wire [11:0] value;
     wire [9:0]  code;
     wire [16:0] beta;
 
     selra_ctrl #(.M(M), .WARM(WARM)) c (
         .clk(clk), .rst_n(rst_n), .cal(1'b0), .conv(1'b1), .q(q),
-        .run(run), .samp(samp), .step(step), .rstc(rstc), .calm(calm), .force_d1(frc),
-        .fval(fval), .value(value), .code(code), .ovr(ovr), .valid(valid), .beta(beta),
+        .run1(run1), .samp1(samp1), .step1(step1), .cal1(cal1),
+        .run2(run2), .step2(step2), .rst2(rst2), .d2(d2), .value(value), .code(code), .ovr(ovr), .valid(valid), .beta(beta),
         .ready(ready), .cal_err(cal_err), .busy(busy));
     selra_resmodel #(.BETA(1.81), .OFFSET(0.013)) mdl (
-        .clk(clk), .run(run), .samp(samp), .step(step), .rstc(rstc), .calm(calm),
-        .force_d1(frc), .fval(fval), .vin(0.0), .inv_force(1'b0), .q(q));
+        .clk(clk), .run1(run1), .samp1(samp1), .step1(step1), .cal1(cal1),
+        .run2(run2), .step2(step2), .rst2(rst2), .d2(d2), .vin(0.0), .inv_force(1'b0), .q(q));
     selra_seqlog log (
-        .clk(clk), .rst_n(rst_n), .run(run), .samp(samp), .step(step), .rstc(rstc),
-        .calm(calm), .force_d1(frc), .fval(fval));
+        .clk(clk), .rst_n(rst_n), .run1(run1), .samp1(samp1), .step1(step1), .cal1(cal1),
+        .run2(run2), .step2(step2), .rst2(rst2), .d2(d2));
 
     // S_n at the first search, and clocks from reset release
     logic [15:1][31:0] s_first;
@@ -43,7 +43,7 @@ module pairs_case #(
         end
         #1;
         if (ready === 1'b1 && t_ready < 0) t_ready = clk_n;
-        if (samp === 1'b1 && calm === 1'b0 && t_first < 0) t_first = clk_n;
+        if (samp1 === 1'b1 && cal1 === 1'b0 && t_first < 0) t_first = clk_n;
     end
 endmodule
 

@@ -14,47 +14,47 @@ module tb_reset;
 
     real vin = 0.37;
     wire q_m;
-    // output bits: run samp step rstc calm force_d1 fval (0..6), value (7..18), code (19..28),
-    // ovr (29), valid (30), beta (31..47), ready (48), cal_err (49), busy (50)
-    wire [50:0] o0, o1, o2, o3;
+    // output bits: run1 samp1 step1 cal1 run2 step2 rst2 d2 (0..7), value (8..19), code (20..29),
+    // ovr (30), valid (31), beta (32..48), ready (49), cal_err (50), busy (51)
+    wire [51:0] o0, o1, o2, o3;
 
     // product defaults, q from the residue model
 
     selra_ctrl c0 (
         .clk(clk), .rst_n(rst_n), .cal(cal), .conv(conv), .q(q_m),
-        .run(o0[0]), .samp(o0[1]), .step(o0[2]), .rstc(o0[3]), .calm(o0[4]), .force_d1(o0[5]),
-        .fval(o0[6]), .value(o0[18:7]), .code(o0[28:19]), .ovr(o0[29]), .valid(o0[30]),
-        .beta(o0[47:31]), .ready(o0[48]), .cal_err(o0[49]), .busy(o0[50]));
+        .run1(o0[0]), .samp1(o0[1]), .step1(o0[2]), .cal1(o0[3]), .run2(o0[4]), .step2(o0[5]),
+        .rst2(o0[6]), .d2(o0[7]), .value(o0[19:8]), .code(o0[29:20]), .ovr(o0[30]), .valid(o0[31]),
+        .beta(o0[48:32]), .ready(o0[49]), .cal_err(o0[50]), .busy(o0[51]));
     selra_resmodel #(.BETA(1.81), .OFFSET(0.013)) mdl (
-        .clk(clk), .run(o0[0]), .samp(o0[1]), .step(o0[2]), .rstc(o0[3]), .calm(o0[4]),
-        .force_d1(o0[5]), .fval(o0[6]), .vin(vin), .inv_force(1'b0), .q(q_m));
+        .clk(clk), .run1(o0[0]), .samp1(o0[1]), .step1(o0[2]), .cal1(o0[3]), .run2(o0[4]),
+        .step2(o0[5]), .rst2(o0[6]), .d2(o0[7]), .vin(vin), .inv_force(1'b0), .q(q_m));
 
     // q pseudo-random
     selra_ctrl c1 (
         .clk(clk), .rst_n(rst_n), .cal(cal), .conv(conv), .q(lfsr[0]),
-        .run(o1[0]), .samp(o1[1]), .step(o1[2]), .rstc(o1[3]), .calm(o1[4]), .force_d1(o1[5]),
-        .fval(o1[6]), .value(o1[18:7]), .code(o1[28:19]), .ovr(o1[29]), .valid(o1[30]),
-        .beta(o1[47:31]), .ready(o1[48]), .cal_err(o1[49]), .busy(o1[50]));
+        .run1(o1[0]), .samp1(o1[1]), .step1(o1[2]), .cal1(o1[3]), .run2(o1[4]), .step2(o1[5]),
+        .rst2(o1[6]), .d2(o1[7]), .value(o1[19:8]), .code(o1[29:20]), .ovr(o1[30]), .valid(o1[31]),
+        .beta(o1[48:32]), .ready(o1[49]), .cal_err(o1[50]), .busy(o1[51]));
 
     // the given beta at start-up (CAL_AT_RESET = 0), q pseudo-random
     selra_ctrl #(.CAL_AT_RESET(1'b0)) c3 (
         .clk(clk), .rst_n(rst_n), .cal(cal), .conv(conv), .q(lfsr[2]),
-        .run(o3[0]), .samp(o3[1]), .step(o3[2]), .rstc(o3[3]), .calm(o3[4]), .force_d1(o3[5]),
-        .fval(o3[6]), .value(o3[18:7]), .code(o3[28:19]), .ovr(o3[29]), .valid(o3[30]),
-        .beta(o3[47:31]), .ready(o3[48]), .cal_err(o3[49]), .busy(o3[50]));
+        .run1(o3[0]), .samp1(o3[1]), .step1(o3[2]), .cal1(o3[3]), .run2(o3[4]), .step2(o3[5]),
+        .rst2(o3[6]), .d2(o3[7]), .value(o3[19:8]), .code(o3[29:20]), .ovr(o3[30]), .valid(o3[31]),
+        .beta(o3[48:32]), .ready(o3[49]), .cal_err(o3[50]), .busy(o3[51]));
 
     // never reset: shows that the count sees unknown outputs
     logic never = 1'b1;
     selra_ctrl c2 (
         .clk(clk), .rst_n(never), .cal(cal), .conv(conv), .q(lfsr[1]),
-        .run(o2[0]), .samp(o2[1]), .step(o2[2]), .rstc(o2[3]), .calm(o2[4]), .force_d1(o2[5]),
-        .fval(o2[6]), .value(o2[18:7]), .code(o2[28:19]), .ovr(o2[29]), .valid(o2[30]),
-        .beta(o2[47:31]), .ready(o2[48]), .cal_err(o2[49]), .busy(o2[50]));
+        .run1(o2[0]), .samp1(o2[1]), .step1(o2[2]), .cal1(o2[3]), .run2(o2[4]), .step2(o2[5]),
+        .rst2(o2[6]), .d2(o2[7]), .value(o2[19:8]), .code(o2[29:20]), .ovr(o2[30]), .valid(o2[31]),
+        .beta(o2[48:32]), .ready(o2[49]), .cal_err(o2[50]), .busy(o2[51]));
 
-    function automatic integer n_unknown(input logic [50:0] v);
+    function automatic integer n_unknown(input logic [51:0] v);
         integer n;
         n = 0;
-        for (int i = 0; i < 51; i++) if (v[i] !== 1'b0 && v[i] !== 1'b1) n = n + 1;
+        for (int i = 0; i < 52; i++) if (v[i] !== 1'b0 && v[i] !== 1'b1) n = n + 1;
         return n;
     endfunction
 
@@ -78,15 +78,15 @@ module tb_reset;
         for (cyc = 0; cyc < 6000 && step_n < 8; cyc++) begin
             @(posedge clk);
             if (c0.st == c0.S_SRCH) saw_search = 1;
-            if (o0[30] === 1'b1) saw_conv = 1;
+            if (o0[31] === 1'b1) saw_conv = 1;
             case (step_n)
-                0: if (o0[48] === 1'b1) begin step_n = 1; t_step = cyc; end
+                0: if (o0[49] === 1'b1) begin step_n = 1; t_step = cyc; end
                 1: if (cyc == t_step + 100) begin cal = 1'b1; step_n = 2; end
                 2: begin
                     cal = 1'b0;
-                    if (o0[50] === 1'b1) begin saw_cal_again = 1; step_n = 3; end
+                    if (o0[51] === 1'b1) begin saw_cal_again = 1; step_n = 3; end
                 end
-                3: if (o0[48] === 1'b1 && o0[50] === 1'b0) begin step_n = 4; t_step = cyc; end
+                3: if (o0[49] === 1'b1 && o0[51] === 1'b0) begin step_n = 4; t_step = cyc; end
                 4: begin
                     if (cyc == t_step + 100) conv = 1'b0;
                     if (cyc == t_step + 200) begin conv = 1'b1; cal = 1'b1; step_n = 5; end
@@ -98,22 +98,21 @@ module tb_reset;
                         $display("reset asserted in the search at cycle %0d", cyc);
                         @(negedge clk) rst_n = 1'b0;
                         #30;
-                        if (!(o0[0] === 1'b1 && o0[3] === 1'b1 && o0[1] === 1'b0 && o0[2] === 1'b0 &&
-                              o0[30] === 1'b0 && o0[47:31] === 17'd120149 && o0[48] === 1'b0 &&
-                              o0[50] === 1'b0 && o0[49] === 1'b0)) in_reset_ok = 0;
+                        if (!(o0[7:0] === 8'b0100_0000 && o0[31] === 1'b0 && o0[48:32] === 17'd120149 &&
+                              o0[49] === 1'b0 && o0[51] === 1'b0 && o0[50] === 1'b0)) in_reset_ok = 0;
                         repeat (3) @(posedge clk);
                         @(negedge clk) rst_n = 1'b1;
                         step_n = 6;
                     end
                 end
-                6: if (o0[48] === 1'b1) begin step_n = 7; t_step = cyc; end
+                6: if (o0[49] === 1'b1) begin step_n = 7; t_step = cyc; end
                 7: if (cyc == t_step + 200) step_n = 8;
                 default: ;
             endcase
         end
         judging = 0;
         $display("unknown_outputs = %0d", unknown);
-        $display("samples = %0d (rising and falling edges over %0d cycles, 3 controllers x 51 output bits)",
+        $display("samples = %0d (rising and falling edges over %0d cycles, 3 controllers x 52 output bits)",
                  samples, cyc);
         $display("unknown outputs of the controller that was never reset = %0d", unknown_never);
         check(unknown == 0, "no unknown output after reset");

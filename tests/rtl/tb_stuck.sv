@@ -1,8 +1,7 @@
-// Test (d): a stuck comparator (q always 1 in one controller, always 0 in another) through the whole
-// controller. Each estimation's bracket fails; after five estimations cal_err rises, the designed
-// beta (120149 / 2^16 = 1.8333) stays in use and ready rises, and the conversions that follow read
-// as overload (value 4095, code 1023 for q = 1; value 0, code 0 for q = 0; ovr high). No output bit
-// may be X or Z at any clock after reset is released.
+// ----------------------------------------------------------------------
+// tb_stuck.sv    Stuck comparator through the whole controller
+// ----------------------------------------------------------------------
+
 `timescale 1ns / 1ps
 
 module tb_stuck;
@@ -11,7 +10,7 @@ module tb_stuck;
     logic clk = 1'b0, rst_n = 1'b0;
     always #125 clk = ~clk;
 
-    wire [1:0]  run, samp, step, rstc, calm, force_d1, fval, ovr, valid, ready, cal_err, busy;
+    wire [1:0]  run1, samp1, step1, cal1, run2, step2, rst2, d2, ovr, valid, ready, cal_err, busy;
     wire [11:0] value0, value1;
     wire [9:0]  code0, code1;
     wire [16:0] beta0, beta1;
@@ -24,14 +23,14 @@ module tb_stuck;
 
     selra_ctrl ctrl0 (
         .clk(clk), .rst_n(rst_n), .cal(1'b0), .conv(1'b1), .q(1'b1),
-        .run(run[0]), .samp(samp[0]), .step(step[0]), .rstc(rstc[0]), .calm(calm[0]),
-        .force_d1(force_d1[0]), .fval(fval[0]), .value(value0), .code(code0), .ovr(ovr[0]),
+        .run1(run1[0]), .samp1(samp1[0]), .step1(step1[0]), .cal1(cal1[0]), .run2(run2[0]),
+        .step2(step2[0]), .rst2(rst2[0]), .d2(d2[0]), .value(value0), .code(code0), .ovr(ovr[0]),
         .valid(valid[0]), .beta(beta0), .ready(ready[0]), .cal_err(cal_err[0]), .busy(busy[0]));
 
     selra_ctrl ctrl1 (
         .clk(clk), .rst_n(rst_n), .cal(1'b0), .conv(1'b1), .q(1'b0),
-        .run(run[1]), .samp(samp[1]), .step(step[1]), .rstc(rstc[1]), .calm(calm[1]),
-        .force_d1(force_d1[1]), .fval(fval[1]), .value(value1), .code(code1), .ovr(ovr[1]),
+        .run1(run1[1]), .samp1(samp1[1]), .step1(step1[1]), .cal1(cal1[1]), .run2(run2[1]),
+        .step2(step2[1]), .rst2(rst2[1]), .d2(d2[1]), .value(value1), .code(code1), .ovr(ovr[1]),
         .valid(valid[1]), .beta(beta1), .ready(ready[1]), .cal_err(cal_err[1]), .busy(busy[1]));
 
     integer unknown = 0;
@@ -44,7 +43,7 @@ module tb_stuck;
 
     always @(posedge clk) if (rst_n) begin
         for (int i = 0; i < 2; i++) begin
-            if ($isunknown({run[i], samp[i], step[i], rstc[i], calm[i], force_d1[i], fval[i], ovr[i],
+            if ($isunknown({run1[i], samp1[i], step1[i], cal1[i], run2[i], step2[i], rst2[i], d2[i], ovr[i],
                             valid[i], ready[i], cal_err[i], busy[i], value[i], code[i], beta[i]}))
                 unknown = unknown + 1;
         end
@@ -57,6 +56,7 @@ module tb_stuck;
         end
     end
 
+    // q stuck at 1 and at 0: no bracket, five estimations, cal_err, 11/6 kept, overload codes
     integer c;
     initial begin
         repeat (2) @(posedge clk);

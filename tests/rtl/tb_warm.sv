@@ -16,7 +16,7 @@ module warm_case #(
     input logic clk,
     input logic rst_n
 );
-    wire run, samp, step, rstc, calm, frc, fval, ovr, valid, ready, cal_err, busy, q;
+    wire run1, samp1, step1, cal1, run2, step2, rst2, d2, ovr, valid, ready, cal_err, busy, q;
     wire [11:0] value;
     wire [9:0]  code;
     wire [16:0] beta;
@@ -25,15 +25,15 @@ module warm_case #(
         .WAIT_CYCLES(WAIT_CYCLES), .RESUME_CYCLES(RESUME_CYCLES), .WARM(WARM), .M(M), .N_EST(N_EST)
     ) c (
         .clk(clk), .rst_n(rst_n), .cal(1'b0), .conv(1'b1), .q(q),
-        .run(run), .samp(samp), .step(step), .rstc(rstc), .calm(calm), .force_d1(frc),
-        .fval(fval), .value(value), .code(code), .ovr(ovr), .valid(valid), .beta(beta),
+        .run1(run1), .samp1(samp1), .step1(step1), .cal1(cal1),
+        .run2(run2), .step2(step2), .rst2(rst2), .d2(d2), .value(value), .code(code), .ovr(ovr), .valid(valid), .beta(beta),
         .ready(ready), .cal_err(cal_err), .busy(busy));
     selra_resmodel #(.BETA(1.81), .OFFSET(0.013)) mdl (
-        .clk(clk), .run(run), .samp(samp), .step(step), .rstc(rstc), .calm(calm),
-        .force_d1(frc), .fval(fval), .vin(0.37), .inv_force(INV), .q(q));
+        .clk(clk), .run1(run1), .samp1(samp1), .step1(step1), .cal1(cal1),
+        .run2(run2), .step2(step2), .rst2(rst2), .d2(d2), .vin(0.37), .inv_force(INV), .q(q));
     selra_seqlog log (
-        .clk(clk), .rst_n(rst_n), .run(run), .samp(samp), .step(step), .rstc(rstc),
-        .calm(calm), .force_d1(frc), .fval(fval));
+        .clk(clk), .rst_n(rst_n), .run1(run1), .samp1(samp1), .step1(step1), .cal1(cal1),
+        .run2(run2), .step2(step2), .rst2(rst2), .d2(d2));
 
     localparam int SW = $clog2(M + 1) + 1;      // as the controller sizes S_n
 
@@ -44,7 +44,7 @@ module warm_case #(
     initial for (int n = 1; n <= 15; n++) s_ref[n] = 0;
 
     always @(posedge clk) if (rst_n) begin
-        if (c.conv_end === 1'b1 && calm === 1'b1) begin
+        if (c.conv_end === 1'b1 && cal1 === 1'b1) begin
             s_before = c.s_acc;
             if (c.warm) begin
                 warm_seen = warm_seen + 1;
