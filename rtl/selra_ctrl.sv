@@ -303,7 +303,8 @@ module selra_ctrl #(
 
     // Each holds from this falling edge to the next one, across this cycle's phi2. run2 falls one
     // half cycle before run1 at a stop, while phi1 still blocks phi2, and rises one half cycle
-    // after it at a resume.
+    // after it at a resume. rst_n lowers run1 and run2 together at once: a phase under way ends
+    // early and none starts.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             run2  <= 1'b0;

@@ -118,7 +118,8 @@ extracted netlists (capacitance only).
 
 ## 8. Controller (rtl/) and the d_cosim top
 
-1. **force is a Verilog keyword.** The forced-decision port is force_d1.
+1. **force is a Verilog keyword.** The forced-decision port was force_d1. The forced value now reaches the
+   DAC in d2, and the signal inside the controller is named forced.
 2. **Inputs pass through x in d_cosim.** ngspice's Icarus interface sets a changing input to x for an
    instant, so 0 -> x -> 1 is two rising edges. The d_cosim top copies each input into a register that
    takes only 0 and 1.
@@ -130,6 +131,13 @@ extracted netlists (capacitance only).
 5. **Reset raced the clock.** The deck released reset at 1.000 us, when the clock also rises. At ff_cold
    the clock crossed the bridge's threshold first and the controller started a cycle later than at the other
    corners. Reset and the conversion request now rise mid clock-low (0.4 us after the supply passes 90%).
+6. **A stop hung on an input.** With CAL_AT_RESET = 0 the end of the start-up wait chose between an
+   estimation (phases run) and BETA_DEF's weights (phases stop) by the cal input. Once run2 is registered
+   on the falling edge, it would have read cal half a cycle before the rising edge that acts on it. A
+   request that changed in between would drop one phi2 of a running sequence, or leave run2 high after
+   run1 fell (the runt phi2 of a stop). BETA_DEF's weights now load first and the request waits in
+   cal_pend. Both stops (after the last pair, before the default weights)
+   are decided from registers alone (halt), which the falling edge and the next rising edge share.
 
 ## 9. Whole converter (conv)
 
