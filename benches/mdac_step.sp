@@ -11,21 +11,24 @@
 *-----------------------------------------------------------------------
 * Schedule
 *-----------------------------------------------------------------------
-* Clock rise k at tk + k*tc; the controller's levels change dc after it.
+* Clock rise k at tk + k*tc and fall k tf later. The controller's
+* registers change dc after the edge of their group: run1, samp1, step1,
+* cal1 after the rise, run2, step2, rst2, d2 after the fall.
 *   k0..k6    sample cycles at +0.34 V: bias and common mode settle
 *   k7..k12   +0.02 V: sample, stretched step (D +1), steps D -1, -1, -1
 *   k13..k18  -0.02 V: sample, stretched step (D -1), steps D +1, +1, +1
 *   k19..k21  +0.68 V: sample, steps D +1, +1
 *   k22..k24  -0.68 V: sample, steps D -1, -1
 *   k25       reset
-* A stretched step masks the next clock rise (k9, k15), so its phi2
-* lasts a period longer. The output common mode needs about 2.5 us of
-* running phases after power-up to come within 5 mV; reset cycles pin
-* the outputs and do not settle it. Each sample cycle's phi1 clears X
-* and the outputs as a reset cycle would, so no reset cycle is spent
-* between conversions.
+* A stretched step masks the next clock rise and fall (k9, k15), so its
+* phi2 lasts a period longer and no register changes in the masked
+* cycle. The output common mode needs about 2.5 us of running phases
+* after power-up to come within 5 mV; reset cycles pin the outputs and
+* do not settle it. Each sample cycle's phi1 clears X and the outputs as
+* a reset cycle would, so no reset cycle is spent between conversions.
 .param tc = 250n
 .param tk = 250n
+.param tf = 125n
 .param dc = 1n
 .param te = 0.5n
 
@@ -72,46 +75,57 @@ cinn vinn 0 100f
 *-----------------------------------------------------------------------
 * Controls
 *-----------------------------------------------------------------------
-vsamp sampsrc 0 pwl(0 0
+* rising-edge group
+vsamp1 samp1src 0 pwl(0 0
 + {tk+dc} 0 {tk+dc+te} {vdd} {tk+8*tc+dc} {vdd} {tk+8*tc+dc+te} 0
 + {tk+13*tc+dc} 0 {tk+13*tc+dc+te} {vdd} {tk+14*tc+dc} {vdd} {tk+14*tc+dc+te} 0
 + {tk+19*tc+dc} 0 {tk+19*tc+dc+te} {vdd} {tk+20*tc+dc} {vdd} {tk+20*tc+dc+te} 0
 + {tk+22*tc+dc} 0 {tk+22*tc+dc+te} {vdd} {tk+23*tc+dc} {vdd} {tk+23*tc+dc+te} 0)
-vstep stepsrc 0 pwl(0 0
+vstep1 step1src 0 pwl(0 0
 + {tk+8*tc+dc} 0 {tk+8*tc+dc+te} {vdd} {tk+13*tc+dc} {vdd} {tk+13*tc+dc+te} 0
 + {tk+14*tc+dc} 0 {tk+14*tc+dc+te} {vdd} {tk+19*tc+dc} {vdd} {tk+19*tc+dc+te} 0
 + {tk+20*tc+dc} 0 {tk+20*tc+dc+te} {vdd} {tk+22*tc+dc} {vdd} {tk+22*tc+dc+te} 0
 + {tk+23*tc+dc} 0 {tk+23*tc+dc+te} {vdd} {tk+25*tc+dc} {vdd} {tk+25*tc+dc+te} 0)
-vrstc rstcsrc 0 pwl(0 {vdd}
-+ {tk+dc} {vdd} {tk+dc+te} 0 {tk+25*tc+dc} 0 {tk+25*tc+dc+te} {vdd})
+
+* falling-edge group
+vstep2 step2src 0 pwl(0 0
++ {tk+8*tc+tf+dc} 0 {tk+8*tc+tf+dc+te} {vdd} {tk+13*tc+tf+dc} {vdd} {tk+13*tc+tf+dc+te} 0
++ {tk+14*tc+tf+dc} 0 {tk+14*tc+tf+dc+te} {vdd} {tk+19*tc+tf+dc} {vdd} {tk+19*tc+tf+dc+te} 0
++ {tk+20*tc+tf+dc} 0 {tk+20*tc+tf+dc+te} {vdd} {tk+22*tc+tf+dc} {vdd} {tk+22*tc+tf+dc+te} 0
++ {tk+23*tc+tf+dc} 0 {tk+23*tc+tf+dc+te} {vdd} {tk+25*tc+tf+dc} {vdd} {tk+25*tc+tf+dc+te} 0)
+* phi2 resets X and the outputs until k0, and from k25
+vrst2 rst2src 0 pwl(0 {vdd}
++ {tk+tf+dc} {vdd} {tk+tf+dc+te} 0 {tk+25*tc+tf+dc} 0 {tk+25*tc+tf+dc+te} {vdd})
 * forced decision of each step
-vfval fvalsrc 0 pwl(0 {vdd}
-+ {tk+10*tc+dc} {vdd} {tk+10*tc+dc+te} 0
-+ {tk+16*tc+dc} 0 {tk+16*tc+dc+te} {vdd}
-+ {tk+23*tc+dc} {vdd} {tk+23*tc+dc+te} 0)
+vd2 d2src 0 pwl(0 {vdd}
++ {tk+10*tc+tf+dc} {vdd} {tk+10*tc+tf+dc+te} 0
++ {tk+16*tc+tf+dc} 0 {tk+16*tc+tf+dc+te} {vdd}
++ {tk+23*tc+tf+dc} {vdd} {tk+23*tc+tf+dc+te} 0)
+
+* phases running throughout, cal mode off
 vrun runsrc 0 {vdd}
-rrun runsrc run 100
-rsamp sampsrc samp 100
-rstep stepsrc step 100
-rrstc rstcsrc rstc 100
-rfval fvalsrc fval 100
-* every step forced: force follows step
-rforce stepsrc force 100
-rcalm calm 0 100
+rrun1 runsrc run1 100
+rrun2 runsrc run2 100
+rsamp1 samp1src samp1 100
+rstep1 step1src step1 100
+rcal1 cal1 0 100
+rstep2 step2src step2 100
+rrst2 rst2src rst2 100
+rd2 d2src d2 100
 * bias on
 rpd pd 0 10k
 
 *-----------------------------------------------------------------------
 * Converter
 *-----------------------------------------------------------------------
-xadc vdd 0 vinp vinn vcm vrefp vrefn clk pd run samp step rstc calm force fval q qb selra_adc
+xadc vdd 0 vinp vinn vcm vrefp vrefn clk pd run1 run2 samp1 step1 cal1 step2 rst2 d2 q qb selra_adc
 
 *-----------------------------------------------------------------------
 * Run
 *-----------------------------------------------------------------------
 .control
 set num_threads=1
-save xadc.outp xadc.outn xadc.phi2 xadc.phi2e xadc.phi1e samp xadc.rp xadc.rn
+save xadc.outp xadc.outn xadc.phi2 xadc.phi2e xadc.phi1e samp1 xadc.rp xadc.rn
 * To 60 ns past k25. A 5 ns maximum step moved the settling tail by
 * half a millivolt 50 ns into the step; 1 ns follows it
 tran 0.1n 6.56u 0 1n
@@ -120,7 +134,7 @@ let vocm = (v(xadc.outp) + v(xadc.outn)) / 2
 let p2 = v(xadc.phi2)
 let p2e = v(xadc.phi2e)
 let p1e = v(xadc.phi1e)
-let samp_l = v(samp)
+let samp_l = v(samp1)
 let rp_g = v(xadc.rp)
 let rn_g = v(xadc.rn)
 * record for benches/step_post.tcl, which prints the figures

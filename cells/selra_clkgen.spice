@@ -2,29 +2,29 @@
 * selra_clkgen.spice    Non-overlapping two-phase clock generator
 *-----------------------------------------------------------------------
 
-.subckt selra_clkgen vdd vss clk run phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb strobe strobeb
+.subckt selra_clkgen vdd vss clk run1 run2 phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb strobe strobeb
 
 * a = clk with its rising edge delayed by Td; phi1e = a & run1 & !fb2, phi2e = !a & run2 & !fb1; the late
 * phases follow the early ones by an RC; fb1, fb2 (the late phases delayed) set the non-overlap gap.
 * Delays are RC products of kit passives read by kit gates: Td 12 ns (ff, cold) to 23 ns (ss, cold).
-* run is latched on both clock levels (run1 for phi1, run2 for phi2 and the strobe), so phases start and
-* stop whole whichever edge the controller changes it after.
+* run1 and run2 come from the controller's registers on the rising and the falling clock edge, each held
+* for a whole period across the phase it gates, so phases start and stop whole without a latch here.
 
 * ---- phase request a: clk with its rising edge delayed by Td ----
-* clk enters the delay only while a run latch is high (en = run1 | run2): with run low the RC, the phase
+* clk enters the delay only while run1 or run2 is high (en = run1 | run2): with both low the RC, the phase
 * gates and the strobe stay still, which saves power and simulation time while the phases are stopped
 xen r1b r2b vss vss vdd vdd en sky130_fd_sc_hd__nand2_1
 x1 clk en vss vss vdd vdd ckb sky130_fd_sc_hd__nand2_1
 * Td: about 71 kohm (0.35 um wide, 222 squares) into about 208 fF (10 x 10 um MIM): RC about 15 ns, read
-* by the NOR2's series PMOS well below vdd/2, so phi2e falls about 14.6 ns after clk rises at tt (11 ns
+* by the NOR2's series PMOS well below vdd/2, so phi2e falls about 14.4 ns after clk rises at tt (10.9 ns
 * at ff, cold); fully recharged within the 125 ns clk-low phase
 xrd ckb nrc vss sky130_fd_pr__res_high_po w=0.35 l=72
 xcd nrc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 x2 ckb nrc vss vss vdd vdd a sky130_fd_sc_hd__nor2_1
 
-* ---- run latches ----
-x3 run clk vss vss vdd vdd run1 r1b sky130_fd_sc_hd__dlxbp_1
-x4 run clk vss vss vdd vdd run2 r2b sky130_fd_sc_hd__dlxbn_1
+* ---- run inverters ----
+x3 run1 vss vss vdd vdd r1b sky130_fd_sc_hd__inv_1
+x4 run2 vss vss vdd vdd r2b sky130_fd_sc_hd__inv_1
 
 * ---- phase 1 ----
 * p1 = NOT fb2 AND NOT r1b AND a
@@ -38,7 +38,7 @@ xce1 n1l vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 x8 n1l vss vss vdd vdd phi1 sky130_fd_sc_hd__inv_1
 x9 phi1 vss vss vdd vdd phi1b sky130_fd_sc_hd__inv_1
 * gap: about 50 kohm (154 squares) into about 54 fF: RC about 2.7 ns, read well below vdd/2 by the
-* other phase's NOR3 series PMOS: 3.6 ns at tt, at least 2.7 ns at ff, cold
+* other phase's NOR3 series PMOS: 3.1 ns at tt, at least 2.3 ns at ff, cold
 xrg1 phi1 fb1 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xcg1 fb1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
@@ -64,6 +64,7 @@ cw2 a vss 2f   $ estimated wire load (a feeds both phase gates)
 cw3 r1b vss 1f   $ estimated wire load
 cw4 r2b vss 1f   $ estimated wire load
 cw5 run2 vss 1f   $ estimated wire load
+cw11 run1 vss 1f   $ estimated wire load
 cw6 p1 vss 0.5f   $ estimated wire load
 cw7 p2 vss 0.5f   $ estimated wire load
 cw8 fb1 vss 1f   $ estimated wire load (feedback across the cell)

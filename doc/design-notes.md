@@ -27,8 +27,25 @@ extracted netlists (capacitance only).
    resistors were rescaled (l = 72, 30, 50 um); Td is 12.5 ns at ff_cold and 23.1 ns at ss_cold.
 2. **Clock generator busy while the phases were stopped.** With run low the clock still drove the delay RC,
    the phase gates and the latches, about 106 time points a stopped cycle in conv. The clock now enters the
-   delay only while a run latch is high (a NAND2 on run1 or run2); the phases, the strobe and the RC stay
-   still with run low, which also saves the generator's power between conversions.
+   delay only while run1 or run2 is high (a NAND2 on their inverses); the phases, the strobe and the RC stay
+   still with both low, which also saves the generator's power between conversions.
+3. **Kit latches in the analog netlist (design review H1).** The two run latches of the generator and the six
+   latches of selra_swdrv carried 890 of conv's 3,023 equations, and their storage nodes swing less charge
+   than ngspice's default tolerance (section 9, item 2). run1 and run2 now come from the controller's
+   registers on the rising and the falling edge, and the generator keeps two kit inverters for r1b and r2b.
+   clk_timing models those registers as kit flip-flops with their buffers and 20 fF wires, and stops and
+   resumes the phases in the order of design review J3. Least over the five corners: clk_fall_margin 3.24 ns
+   and clk_pulse_min 96.8 ns, with no phase lost or added (clk_phase_count 0).
+4. **Gaps read under the wrong loads.** The former clk_timing loaded every output with 30 fF and a kit
+   inverter. With the switch drivers, the CMFB's switch gates and estimated wires in their place, the early
+   phases carry about 10 fF and phi1eb, phi2eb nothing, so each phase rises sooner after the other's
+   feedback falls: gap21 reads 3.1 ns at tt and 2.3 ns at ff_cold and ff_hot, against 3.6 and 2.7 ns before.
+   30 fF back on phi1e and phi2e alone restored 0.23 ns of it. The rows (2 ns) are met at every corner and
+   crossing, so the RC delays are kept.
+5. **A slow timing bench.** With the kit flip-flops and the switch drivers the bench has 2,307 equations and
+   took 2.5 min at a 0.1 ns maximum step; a 0.5 ns maximum step misread gap21 by 0.2 ns. With reltol 3e-4,
+   trtol 1 and a 2 ns maximum step, every crossing lies within 20 ps of a run at a 0.05 ns maximum step with
+   the default tolerances (tt and ff_cold), and a corner takes about 30 s.
 
 ## 3. Bias (selra_bias)
 
