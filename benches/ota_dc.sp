@@ -1,29 +1,20 @@
-* ota_dc: open-loop DC gain of selra_ota over the residue swing, common mode held by selra_cmfb
-*
-* The OTA is closed in unity-gain feedback through a DC path: outn -> (series level source) -> kit resistor
-* -> inp, and outp -> (series level source) -> kit resistor -> inn. The series sources add +-vod/2, so the
-* differential output follows vod while both inputs stay at vcm = 0.85 V, as in the MDAC. No current flows
-* in the feedback resistors at DC, so they do not load the outputs. The open-loop gain at a level is the
-* incremental ratio dVout/dVin between two levels 20 mV apart (differential) around it, from the settled
-* ends of the clock phases.
-* Levels: vod = -0.70 .. +0.70 V differential (each output vcm -+0.35 V: 0.50 .. 1.20 V), nine centres.
-* The common-mode loop is the real selra_cmfb, clocked at 4 MHz by phases with 0.3 ns edges through
-* 1 kohm; the OTA is biased by selra_bias. The outputs carry the MDAC's capacitor load (MIM) and the
-* comparator input; vcm comes from a 50 ohm reference, decoupled as in the IP.
-* Prints: gain_min_db (least over the sweep), gain_mid_db (vod = 0), gain_edge_db (least of the two
-* ends), vocm_v (output common mode at vod = 0), isup_ua (supply current at vod = 0).
-
+*-----------------------------------------------------------------------
+* ota_dc.sp    Open-loop DC gain of the OTA over the swing
+*-----------------------------------------------------------------------
 .include ../cells/selra_cmfb.spice
 .param tclk=250n
 .param thold=1u
 .param tstart=6u
+* output common mode against vcm, set by the control block for each sweep
+.param dcm=0
 
 * ---- supply and references ----
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
 vpd pds 0 0
 rpd pds pd 1k
-vvcm vcms 0 0.85
+* vcm feeds the CMFB alone; dcm moves it, and with it the output common mode
+vvcm vcms 0 {0.85 + dcm}
 rvcm vcms vcm 50
 * vcm decoupling inside the IP: 2 pF MIM
 xcdvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
@@ -52,9 +43,12 @@ xccp outp 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xccn outn 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 * ---- feedback through the DC path: level sources in series, 20 kohm res_high_po to the gates ----
+* Each output drives the other side's input through a series level source and a kit resistor, which
+* carries no current at DC and so does not load the outputs. The inputs stay at 0.85 V, as X does in the
+* MDAC, while the differential output follows the levels: vlp = vod/2, vln = -vod/2, less dcm on both.
 * level k (k = 0..17) holds until tstart + (k+1)*thold (level 0 from 0, level k from tstart + k*thold),
 * 2 ns edges; the control block below uses tstart = 6 us and thold = 1 us as numbers;
-* vod of level k = centre(k/2) -+ 10 mV, centres -0.700 -0.525 ... +0.700 V; vlp = vod/2, vln = -vod/2
+* vod of level k = centre(k/2) -+ 10 mV, centres -0.700 -0.525 ... +0.700 V
 vlp fbp outn pwl(
 + 0 -0.3550
 + {tstart+1*thold-2n} -0.3550 {tstart+1*thold} -0.3450
@@ -93,8 +87,10 @@ vln fbn outp pwl(
 + {tstart+15*thold-2n} -0.2575 {tstart+15*thold} -0.2675
 + {tstart+16*thold-2n} -0.2675 {tstart+16*thold} -0.3450
 + {tstart+17*thold-2n} -0.3450 {tstart+17*thold} -0.3550 )
-xrfp fbp inp 0 sky130_fd_pr__res_high_po w=1 l=60
-xrfn fbn inn 0 sky130_fd_pr__res_high_po w=1 l=60
+vcp fbpc fbp {-dcm}
+vcn fbnc fbn {-dcm}
+xrfp fbpc inp 0 sky130_fd_pr__res_high_po w=1 l=60
+xrfn fbnc inn 0 sky130_fd_pr__res_high_po w=1 l=60
 
 * Start Newton's method near the typical bias lines and the common mode. Without these node sets it failed
 * at ss_cold on the self-biased bias cell and ngspice fell back to its transient start.
@@ -102,56 +98,93 @@ xrfn fbn inn 0 sky130_fd_pr__res_high_po w=1 l=60
 .nodeset v(outp)=0.85 v(outn)=0.85 v(cmfb)=0.68
 .control
 set num_threads=1
-tran 0.5n 24u 0 2n
-let vo = v(outp) - v(outn)
-let vi = v(inp) - v(inn)
-let vc = (v(outp) + v(outn))/2
-let isup = -i(vsup)
-* settled values: averages over the last 23 ns of three phases of each level's last two clock periods
-* (phi1 ends at 125 ns, phi2 at 260 ns of the period; the level steps at the period boundary). Within a
-* phase the CMFB's caps are static loads, so these are the OTA's own DC operating points; averaging over
-* whole periods would add the per-phase charge that the refresh caps draw (a switched-capacitor load).
-let voa = vector(18)
-let via = vector(18)
-let k = 0
-while k < 18
-  let tend = 7e-6 + k*1e-6
-  let ta = tend - 400e-9
-  let tb = tend - 377e-9
-  meas tran mvo1 avg vo from=$&ta to=$&tb
-  meas tran mvi1 avg vi from=$&ta to=$&tb
-  let ta = tend - 265e-9
-  let tb = tend - 242e-9
-  meas tran mvo2 avg vo from=$&ta to=$&tb
-  meas tran mvi2 avg vi from=$&ta to=$&tb
-  let ta = tend - 150e-9
-  let tb = tend - 127e-9
-  meas tran mvo3 avg vo from=$&ta to=$&tb
-  meas tran mvi3 avg vi from=$&ta to=$&tb
-  let voa[k] = (mvo1 + mvo2 + mvo3)/3
-  let via[k] = (mvi1 + mvi2 + mvi3)/3
-  let k = k + 1
+
+* Three sweeps: the output common mode where the CMFB holds it, then moved
+* by +5 mV and -5 mV, the step_cm_spread limit each way. Variables made by
+* set outlive each run's plot; let vectors do not.
+set run = 0
+foreach shift 0 5e-3 -5e-3
+  alterparam dcm = $shift
+  reset
+  tran 0.5n 24u 0 2n
+  let vo = v(outp) - v(outn)
+  let vi = v(inp) - v(inn)
+  let vc = (v(outp) + v(outn))/2
+  let isup = -i(vsup)
+
+  * settled values: averages over the last 23 ns of three phases of each level's last two clock periods
+  * (phi1 ends at 125 ns, phi2 at 260 ns of the period; the level steps at the period boundary). Within a
+  * phase the CMFB's caps are static loads, so these are the OTA's own DC operating points; averaging over
+  * whole periods would add the per-phase charge that the refresh caps draw (a switched-capacitor load).
+  let voa = vector(18)
+  let via = vector(18)
+  let k = 0
+  while k < 18
+    let tend = 7e-6 + k*1e-6
+    let ta = tend - 400e-9
+    let tb = tend - 377e-9
+    meas tran mvo1 avg vo from=$&ta to=$&tb
+    meas tran mvi1 avg vi from=$&ta to=$&tb
+    let ta = tend - 265e-9
+    let tb = tend - 242e-9
+    meas tran mvo2 avg vo from=$&ta to=$&tb
+    meas tran mvi2 avg vi from=$&ta to=$&tb
+    let ta = tend - 150e-9
+    let tb = tend - 127e-9
+    meas tran mvo3 avg vo from=$&ta to=$&tb
+    meas tran mvi3 avg vi from=$&ta to=$&tb
+    let voa[k] = (mvo1 + mvo2 + mvo3)/3
+    let via[k] = (mvi1 + mvi2 + mvi3)/3
+    let k = k + 1
+  end
+  let gain = vector(9)
+  let k = 0
+  while k < 9
+    let gain[k] = 20*log10((voa[2*k+1] - voa[2*k]) / (via[2*k+1] - via[2*k]))
+    let k = k + 1
+  end
+  print voa via gain
+  let gmin = vecmin(gain)
+  let gedge = gain[0]
+  if gain[8] < gedge
+    let gedge = gain[8]
+  end
+  meas tran mvc avg vc from=14.498u to=14.998u
+  meas tran mis avg isup from=14.498u to=14.998u
+
+  * least gain of the three sweeps
+  if $run = 0
+    set gall = "$&gmin"
+  end
+  let gprev = $gall
+  if gmin < gprev
+    set gall = "$&gmin"
+  end
+
+  * nominal sweep; then the moved ones with their common mode at mid-swing
+  if $run = 0
+    let gmid = gain[4]
+    let isua = mis*1e6
+    echo "gain_mid_db = $&gmid"
+    echo "gain_edge_db = $&gedge"
+    echo "vocm_v = $&mvc"
+    echo "isup_ua = $&isua"
+  end
+  if $run = 1
+    echo "gain_min_cmhi_db = $&gmin"
+    echo "vocm_hi_v = $&mvc"
+  end
+  if $run = 2
+    echo "gain_min_cmlo_db = $&gmin"
+    echo "vocm_lo_v = $&mvc"
+  end
+  let rnext = $run + 1
+  set run = "$&rnext"
 end
-let gain = vector(9)
-let k = 0
-while k < 9
-  let gain[k] = 20*log10((voa[2*k+1] - voa[2*k]) / (via[2*k+1] - via[2*k]))
-  let k = k + 1
+
+* a sweep that did not run leaves the count short of three: no gain_min_db
+if $run = 3
+  echo "gain_min_db = $gall"
 end
-print voa via gain
-let gmin = vecmin(gain)
-let gmid = gain[4]
-let gedge = gain[0]
-if gain[8] < gedge
-  let gedge = gain[8]
-end
-meas tran mvc avg vc from=14.498u to=14.998u
-meas tran mis avg isup from=14.498u to=14.998u
-let isua = mis*1e6
-echo "gain_min_db = $&gmin"
-echo "gain_mid_db = $&gmid"
-echo "gain_edge_db = $&gedge"
-echo "vocm_v = $&mvc"
-echo "isup_ua = $&isua"
 .endc
 .end

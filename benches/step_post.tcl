@@ -50,8 +50,9 @@ proc steppost::read_wave {path} {
             close $fh
             fail "$path line $line_no: [llength $w] fields, expected $n"
         }
+        # plain decimals only: Tcl would take nan, inf and hex as numbers
         foreach x $w {
-            if {![string is double -strict $x]} {
+            if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $x]} {
                 close $fh
                 fail "$path line $line_no: '$x' is not a number"
             }
@@ -357,6 +358,9 @@ proc steppost::settling {data tr te tn} {
 #   fit_rms_mv, fit_max_mv   residuals of that fit
 #   hold_shift_mv  largest move of the residue from the end of a step's phi2
 #                  to the end of the next phi1
+#   cm_spread_mv   largest less least output common mode at the end of phi2,
+#                  over every step after the first conversion, which starts
+#                  while the common mode still settles from power-up
 #   settle_err_mv, slew_ns, tau_ns   worst over the stretched steps, as
 #                  settling defines them; _sN_ gives each step
 
@@ -373,12 +377,14 @@ proc steppost::main {path} {
     set steps {}
     set prev {}
     set index 0
+    set conv 0
     foreach p $ps {
         lassign $p tr te kind d th
         if {$kind eq "amplify"} {
             if {$prev eq {} || [lindex $prev 2] eq "other"} {
                 fail "step at [format %.4g $tr] s follows no sample or step"
             }
+            if {[lindex $prev 2] eq "transfer"} { incr conv }
             if {$th eq {} || $th < [lindex $prev 1]} {
                 fail "no hold phase before the step at [format %.4g $tr] s"
             }
@@ -387,7 +393,7 @@ proc steppost::main {path} {
             set yend [value_at $t $v [expr {$te - $read_lead}]]
             set cm [value_at $t [dict get $data vocm] $te]
             set shift [expr {[lindex $prev 2] eq "amplify" ? $y - $yprev : ""}]
-            lappend steps [dict create index $index tr $tr te $te d $d y $y yend $yend shift $shift cm $cm]
+            lappend steps [dict create index $index tr $tr te $te d $d y $y yend $yend shift $shift cm $cm conv $conv]
         }
         set prev $p
         incr index
@@ -431,6 +437,21 @@ proc steppost::main {path} {
     lappend out [format "fit_rms_mv = %.4f" [expr {1000 * $rms}]]
     lappend out [format "fit_max_mv = %.4f" [expr {1000 * $worst}]]
     lappend out [format "hold_shift_mv = %.4f" [expr {1000 * $shift}]]
+
+    # output common mode at the end of every step after the first conversion
+    set hi {}
+    set lo {}
+    foreach s $steps {
+        if {[dict get $s conv] < 2} continue
+        if {$hi eq {} || [dict get $s cm] > [dict get $hi cm]} { set hi $s }
+        if {$lo eq {} || [dict get $s cm] < [dict get $lo cm]} { set lo $s }
+    }
+    if {$hi eq {}} { fail "no step after the first conversion" }
+    foreach s [list $hi $lo] w {highest least} {
+        lappend out [format "note: %s common mode %.4f V at the end of phi2, residue %+.4f V" \
+            $w [dict get $s cm] [dict get $s yend]]
+    }
+    lappend out [format "cm_spread_mv = %.4f" [expr {1000 * ([dict get $hi cm] - [dict get $lo cm])}]]
     lappend out [format "phase_ns = %.3f" [expr {1e9 * $tn}]]
 
     set k 0

@@ -18,10 +18,12 @@ box 0 0 0 0
 
 # left: MDAC nets from the OTA up, then the array's p side
 # right: the array's n side
+# The feedback outputs run innermost, each with a vcm join outside it, so
+# that fbp and fbn see the same neighbours and neither runs beside cmfb.
 array set xv {
-    vcm -29.0  fbp -29.8  cmfb -30.6  vdd -31.4
+    fbp -29.0  vcm -29.8  cmfb -30.6  vdd -31.4
     vssl -32.27 cfbp -33.07 csbp -33.87 cstp -34.67 xp -35.47
-    fbn 29.8
+    fbn 29.0  vcmr 29.8
     vssr 31.575 cfbn 32.375 csbn 33.175 cstn 33.975 xn 34.775
 }
 set xedge_l -36.2
@@ -78,8 +80,10 @@ set pattern {
 }
 array set top {A xp C xn B cstp D cstn}
 array set bot {A cfbp C cfbn B csbp D csbn}
-# each row reaches one top-plate net in the gap above, one in the gap below
-array set up {0 A 1 B 2 D 3 C}
+# each row reaches one top-plate net in the gap above, one in the gap below.
+# Gaps top to bottom: xp; xn, cstn; cstp, cstn; cstp, xp; xn. Each X net
+# shares a gap with its own side's Cs only, as the other side's X does.
+array set up {0 A 1 D 2 D 3 A}
 # bottom-plate tracks inside a row: p side high, n side mid, dummies low
 array set tb {cfbp 0.9 csbp 0.9 cfbn 0 csbn 0 vss -0.9}
 
@@ -332,6 +336,8 @@ foreach n {cfbn csbn cstn xn fbn} {
     land $n $track(m_mid,$n) metal2
     reach m_mid $n $xv($n)
 }
+land vcmr $track(m_mid,vcm) metal2
+reach m_mid vcm $xv(vcmr)
 
 # rails
 foreach {n j} {m_low vssl m_low vssr c_low vssl} {
@@ -348,8 +354,11 @@ foreach n {vcm fbp cmfb} {
     land $n $track(c_mid,$n) metal2
     reach c_mid $n $xv($n)
 }
-land fbn $track(c_mid,fbn) metal2
-reach c_mid fbn $xv(fbn)
+foreach n {fbn vcmr} {
+    set net [expr {$n eq "vcmr" ? "vcm" : $n}]
+    land $n $track(c_mid,$net) metal2
+    reach c_mid $net $xv($n)
+}
 
 # OTA ports: metal2 stubs from its track ends to the joins
 foreach {n c j side} {inn ch4 xp l inp ch4 xn r cmfb ch3 cmfb l vss ch6 vssl l vdd ch1 vdd l} {
@@ -358,6 +367,10 @@ foreach {n c j side} {inn ch4 xp l inp ch4 xn r cmfb ch3 cmfb l vss ch6 vssl l v
     hwire metal2 $y $x0 $xv($j) 0.3
     land $j $y metal2
 }
+# cmfb's two stubs repeated on the right, ending open: fbn then crosses
+# cmfb where fbp does, and both couple to it alike
+hwire metal2 [expr {$yo + $ot(ch3,cmfb)}] $xo_r [expr {-$xv(cmfb)}] 0.3
+reach c_mid cmfb [expr {-$xv(cmfb)}]
 foreach n {vbn vbnc vbp vbpc} c {ch5 ch2 ch0 ch1} {
     set y [expr {$yo + $ot($c,$n)}]
     hwire metal2 $y [expr {$xo_l + 0.2}] [expr {$xo_l - 1.2}] 0.3

@@ -283,25 +283,27 @@ via1 $xpad $yr
 reach chr s1 [expr {-$xpad}]
 reach chr s2 $xpad
 
-# ---- joins between channels, 1-side nets left, 2-side nets right ----
-set xl -22.6
-set xr 22.6
-foreach {net chans} {
-    vss {ch6 ch5 ch4 ch3} s1 {chr ch6 ch5} f1 {ch5 ch2 ch1} n1 {ch4 ch3} outn {ch3 ch2}
+# ---- joins between channels, side 1 left, side 2 mirrored right ----
+# Both rails share the innermost column on each side (their channels do
+# not overlap), so that s, f and n of the two sides see the same joins.
+foreach {k net1 net2 chans} {
+    0 vss  vss  {ch6 ch5 ch4 ch3}
+    0 vdd  vdd  {ch2 ch1}
+    1 s1   s2   {chr ch6 ch5}
+    2 f1   f2   {ch5 ch2 ch1}
+    3 n1   n2   {ch4 ch3}
+    4 outn outp {ch3 ch2}
 } {
-    join3 $xl $net $chans
-    set xj($net) $xl
-    set xl [expr {$xl - 0.8}]
+    set xl [expr {-22.6 - 0.8 * $k}]
+    set xr [expr {22.6 + 0.8 * $k}]
+    join3 $xl $net1 $chans
+    join3 $xr $net2 $chans
+    if {$net1 ne "vdd"} { set xj($net1) $xl }
+    if {$net2 ne "vss"} { set xj($net2) $xr }
 }
-foreach {net chans} {
-    vdd {ch2 ch1} s2 {chr ch6 ch5} f2 {ch5 ch2 ch1} n2 {ch4 ch3} outp {ch3 ch2}
-} {
-    join3 $xr $net $chans
-    set xj($net) $xr
-    set xr [expr {$xr + 0.8}]
-}
-set xmin [expr {$xl - 0.4}]
-set xmax [expr {$xr + 0.4}]
+# edges: one free column beyond the outputs' joins
+set xmin [expr {$xl - 1.2}]
+set xmax [expr {$xr + 1.2}]
 
 # ---- degeneration resistor, 1.41 um wide, across the bottom ----
 box [snap5 [expr {-$rl / 2.0 - 2.645}]]um [snap5 [expr {$yr - 1.27}]]um \

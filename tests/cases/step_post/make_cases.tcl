@@ -83,11 +83,19 @@ proc vres_at {segs t} {
 # powerup (a phi1 glitch and both references on before the first clock,
 # as the drivers may wake), kick {N V} (step N's held residue moved by V
 # more), fine (grid in the stretched phases),
-# coarse (grid elsewhere).
-# Returns the largest hold shift and the stretched steps, {tr y0 y1 sr tau}.
+# coarse (grid elsewhere), cm K (output common mode 0.85 V + K vres),
+# cm_first V (common mode V higher through the first conversion's steps).
+# Returns the largest hold shift, the stretched steps, {tr y0 y1 sr tau},
+# and the common mode at the end of every step's phi2 after the first
+# conversion.
 proc make_record {path schedule args} {
     global tc tk td gap lead ramp vdd b c g hold_share
-    set opts [dict merge {swap 0 both -1 powerup 0 kick {-1 0} fine 0.5e-9 coarse 10e-9} $args]
+    set opts [dict merge {swap 0 both -1 powerup 0 kick {-1 0} fine 0.5e-9 coarse 10e-9 cm 0.0 cm_first 0.0} $args]
+    set kcm [dict get $opts cm]
+    set ends {}
+    set nconv 0
+    set first_from {}
+    set first_to {}
     set logic [dict create p2 {} p2e {} p1e {} samp_l {} rp_g {} rn_g {}]
     set edges {}
     set segs [list [list 0.0 const 0.0]]
@@ -154,6 +162,12 @@ proc make_record {path schedule args} {
                     lappend edges [list $off [expr {$tr + 0.3e-9}] 1]
                 }
                 incr nstep
+                if {$prev_kind eq "sample"} { incr nconv }
+                if {$nconv >= 2} { lappend ends $te }
+                if {$nconv == 1} {
+                    if {$first_from eq {}} { set first_from $t0 }
+                    set first_to [expr {$te + 2e-9}]
+                }
                 if {$kind eq "step"} {
                     lappend segs [list $tr exp $yh $y1 3e-9]
                 } else {
@@ -193,14 +207,21 @@ proc make_record {path schedule args} {
     puts $fh "time vres vocm p2 p2e p1e samp_l rp_g rn_g"
     foreach x $grid {
         if {$x < 0 || $x > $tend} continue
-        set row [list $x [format %.10g [vres_at $segs $x]] 0.85]
+        set y [vres_at $segs $x]
+        set cm [expr {0.85 + $kcm * $y}]
+        if {$first_from ne {} && $x >= $first_from && $x <= $first_to} {
+            set cm [expr {$cm + [dict get $opts cm_first]}]
+        }
+        set row [list $x [format %.10g $y] [format %.10g $cm]]
         foreach col {p2 p2e p1e samp_l rp_g rn_g} {
             lappend row [format %.6g [level_at [dict get $logic $col] $x]]
         }
         puts $fh [join $row " "]
     }
     close $fh
-    return [list $shift $known]
+    set cms {}
+    foreach te $ends { lappend cms [expr {0.85 + $kcm * [vres_at $segs $te]}] }
+    return [list $shift $known $cms]
 }
 
 # logic level at t from a list of {edge_time level}, ramp wide edges
@@ -266,6 +287,12 @@ proc expect_fit {ex name} {
     puts $ex [format "%s fit_rms_mv 0 0.001" $name]
 }
 
+# largest less least common mode at the ends of the steps, 0.5% and 1 uV
+proc expect_cm {ex name cms} {
+    set spread [expr {1000 * ([tcl::mathfunc::max {*}$cms] - [tcl::mathfunc::min {*}$cms])}]
+    puts $ex [format "%s cm_spread_mv %.5f %.5f" $name $spread [expr {0.005 * $spread + 0.001}]]
+}
+
 proc expect_settling {ex name known} {
     global tn
     set w_err 0; set w_slew 0; set w_tau 0
@@ -285,22 +312,28 @@ proc expect_settling {ex name known} {
     puts $ex [format "%s tau_ns %.4f %.4f" $name [expr {1e9 * $w_tau}] [expr {0.005 * 1e9 * $w_tau}]]
 }
 
-# case_a: the slow stretched step first (down), the fast one second (up)
+# case_a: the slow stretched step first (down), the fast one second (up);
+# the common mode falls as the residue rises, highest at the last steps,
+# and the first conversion's steps, left out, sit higher still
 file mkdir [file join $dir case_a]
 set sched [concat $warm [conv_a {*}$slow] [conv_b {*}$fast] $tail]
-lassign [make_record [file join $dir case_a step_wave.txt] $sched kick {2 0.003}] shift known
+lassign [make_record [file join $dir case_a step_wave.txt] $sched kick {2 0.003} cm -0.02 cm_first 0.01] shift known cms
 expect_fit $ex case_a
 expect_settling $ex case_a $known
 puts $ex [format "case_a hold_shift_mv %.5f 0.001" [expr {1000 * $shift}]]
+expect_cm $ex case_a $cms
 
 # case_b: the same steps in the other order, so each worst comes from the
-# other; power-up phases that must not count as steps
+# other; power-up phases that must not count as steps; the common mode
+# rises with the residue, so its highest comes before its least, and the
+# first conversion's steps, left out, sit lower still
 file mkdir [file join $dir case_b]
 set sched [concat $warm [conv_a {*}$fast] [conv_b {*}$slow] $tail]
-lassign [make_record [file join $dir case_b step_wave.txt] $sched powerup 1 kick {5 -0.0025}] shift known
+lassign [make_record [file join $dir case_b step_wave.txt] $sched powerup 1 kick {5 -0.0025} cm 0.012 cm_first -0.01] shift known cms
 expect_fit $ex case_b
 expect_settling $ex case_b $known
 puts $ex [format "case_b hold_shift_mv %.5f 0.001" [expr {1000 * $shift}]]
+expect_cm $ex case_b $cms
 
 # case_swapped: rp and rn exchanged: the decisions' sign flips the D term
 file mkdir [file join $dir case_swapped]
@@ -349,6 +382,15 @@ set fh [open [file join $dir fail_garbled step_wave.txt] w]
 puts $fh [join [lreplace [lrange $lines 0 450] 400 400 [join $bad " "]] \n]
 close $fh
 puts $ex "fail_garbled exit 1"
+
+# a common mode that is not a number, as a failed run can write
+foreach {name bad} {fail_garbled_cm 0.8.5 fail_nan_cm nan} {
+    file mkdir [file join $dir $name]
+    set fh [open [file join $dir $name step_wave.txt] w]
+    puts $fh [join [lreplace $lines 400 400 [join [lreplace [lindex $lines 400] 2 2 $bad] " "]] \n]
+    close $fh
+    puts $ex "$name exit 1"
+}
 
 file mkdir [file join $dir fail_columns]
 set fh [open [file join $dir fail_columns step_wave.txt] w]

@@ -78,6 +78,30 @@ extracted netlists (capacitance only).
 4. **Blocks of a bench in a kind-analog configuration.** A bench block listed there without a layout fails
    the row ("no layout yet"); the bias, the comparator and the kit inverters enter those configurations by
    spice.include.
+5. **Output common mode followed the residue.** In mdac_step at ss_cold the first drawn core's output common
+   mode at the end of phi2 ran from 0.840 V with the residue at +0.55 V to 0.877 V at -0.55 V (21 mV over
+   the steps after the first conversion, 1.2 mV on the schematic), and the largest residual of the step's
+   line was 0.40 mV against 0.01 mV. The CMFB senses the outputs through C1 onto the floating cmfb node, so
+   a coupling from one output alone shifts the common mode in proportion to the differential output. fbp's
+   side join ran for about 50 um between the vcm and cmfb joins: fbp coupled 7.11 fF to cmfb against 2.08
+   fF from fbn, and carried 41.5 fF against 30.3 fF. In the MIM array the xn tracks shared two gaps with the
+   cstp tracks (6.42 fF from cstp to xn, none from cstn to xp), so cstp carried 49.4 fF against 40.6 fF.
+   Fix: each feedback output runs innermost with a vcm join outside it (a second vcm join on the right),
+   cmfb's two stubs are repeated open on the right, each X net shares its array gaps only with its own
+   side's Cs, and the OTA's rails take the innermost column on both sides. fbp and fbn now carry 37.9 and
+   36.5 fF (2.55 and 2.22 fF of it to cmfb), cstp and cstn 50.3 and 49.2 fF. At ss_cold the spread is 1.3
+   mV and the largest residual 0.25 mV; at every corner 1.3 to 2.3 mV and 0.20 to 0.27 mV (rows
+   step_cm_spread and step_fit).
+6. **Step residuals above the schematic's, left open.** After item 5 the drawn core's residuals are still 3
+   to 28 times the schematic's (0.20 to 0.27 mV largest against 0.01 to 0.07 mV). They are even in the
+   residue and follow the step's place, not its size: at ss_cold the first steps after the transfer lie
+   0.24 and 0.25 mV above the line at +0.68 and -0.68 V, the third steps 0.18 and 0.19 mV below it. Runs of
+   the same extracted netlist at ss_cold, edited by hand: averaging every capacitance with its mirror
+   across the two sides left them unchanged (0.177 against 0.180 mV rms), 8 fF more on xp alone moved them
+   by 0.01 mV, and removing the OTA's inner parasitics changed nothing; removing every parasitic of X and
+   the Cs top plates reversed their sign (0.119 mV rms) and removing those of the outputs and bottom plates
+   doubled them (0.369 mV rms). The cause is therefore not an unequal capacitance between the sides, and it
+   is not found yet. The step_fit row (0.34 mV) holds with 21% margin at the worst corner (ff_cold).
 
 ## 7. MDAC benches (mdac_loop, mdac_step)
 
@@ -115,6 +139,18 @@ extracted netlists (capacitance only).
    the converter carries it (0.05 mV residuals against 1.3 mV for the end-of-phi2 fit).
 6. **Power-up phase counted as a step.** In 4 of 10 mismatch samples the drivers woke with a reference gate
    high before the first clock; phases before the first sample are skipped.
+7. **No figure held the common mode.** mdac_step read the output common mode for its notes only, so the
+   drawn core's 21 mV spread (section 6, item 5) passed every row. step_post.tcl now prints cm_spread_mv,
+   the largest less the least common mode at the end of phi2 over every step after the first conversion,
+   and the row step_cm_spread holds it at 5 mV on the extracted core. The first conversion is left out
+   because it starts 2.4 us after power-up while the common mode still settles: over every step the
+   schematic read 22.5 mV at ss_hot (0.871 V at the first step, 0.849 V from the second conversion on),
+   after the first conversion 1.0 mV. The later conversions reach residues of both signs up to 0.66 V.
+8. **ota_dc held the gain at one common mode.** It swept the outputs around the common mode that the CMFB
+   holds, while the converter's moves by up to the step_cm_spread limit. The sweep now runs three times,
+   with the CMFB's vcm at 0.85 V, 0.855 V and 0.845 V and the inputs kept at 0.85 V, and gain_min_db is the
+   least of the three: 58.68 dB at ss_hot on the extracted OTA (at vcm + 5 mV) against 58.72 dB at vcm
+   alone. The bench takes 51 to 60 s a corner.
 
 ## 8. Controller (rtl/) and the d_cosim top
 
