@@ -13,7 +13,7 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := $(BUILD)/layout
 
-.PHONY: all conv layout plot test signoff conv-tt crossings ramp100u conv_mc clean
+.PHONY: all conv layout plot test signoff conv-tt crossings ramp100u conv_mc step_mc clean
 
 # what the benches need: the controller's d_cosim image and the drawn core
 all: conv layout
@@ -63,6 +63,10 @@ ramp100u: conv layout
 # the whole converter under mismatch at tt, three fixed seeds, outside CI; writes doc/conv_mc.md
 conv_mc: conv layout
 	$(TCLSH) runs/long.tcl conv_mc
+
+# one multiply step of the extracted core under mismatch at tt, 30 fixed seeds, outside CI; writes doc/step_mc.md
+step_mc: layout
+	$(TCLSH) runs/long.tcl step_mc
 
 clean:
 	rm -rf $(BUILD)

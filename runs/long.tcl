@@ -1,37 +1,40 @@
 #!/usr/bin/env tclsh
 # ----------------------------------------------------------------------
-# long.tcl    Whole-converter runs too long for CI
+# long.tcl    Runs too long for CI, each recorded in doc/
 # ----------------------------------------------------------------------
 
-# usage, from the project root: tclsh runs/long.tcl ramp100u | conv_mc
+# usage, from the project root: tclsh runs/long.tcl ramp100u | conv_mc | step_mc
 source [file join [file dirname [info script]] simrun.tcl]
 set config_in  signoff/selra.toml
 set config_out build/runs/selra_long.toml
 set out_root   build/runs
 
-# name, document, title, what it shows, signoff sim arguments
+# name, document, title, what it shows, signoff sim arguments, bench and the time limit it gets (min)
 set runs {
     ramp100u doc/ramp100u.md "Selra on a 100 us supply ramp"
         "The supply ramps from 0 to vdd in 100 us and reset is released as it passes 90% (design review R5), so the start-up wait, the estimation and the first conversions run while the supply still rises; the converter must estimate beta and decode the levels as on the 10 ns ramp."
-        {conv --corner tt --samples 0 --at tramp=100u}
+        {conv --corner tt --samples 0 --at tramp=100u} {conv 180}
     conv_mc doc/conv_mc.md "Selra under mismatch"
         "The whole converter at the typical corner for three fixed-seed mismatch samples: every device, MIM unit included, takes its own draw."
-        {conv --corner tt --samples 3 -j 4}
+        {conv --corner tt --samples 3 -j 4} {conv 180}
+    step_mc doc/step_mc.md "Selra MDAC offset under mismatch"
+        "One multiply step of the extracted MDAC core (mdac_step) at the typical corner for 30 fixed-seed mismatch samples, three times the sign-off's ten, so that the offset's sigma is known to about 13% rather than a quarter. The rows step_offset_mean and step_offset_sigma give the mean and the sigma of offset_mv over the samples, and step_beta_mc the range of beta_eff."
+        {mdac_step --corner tt --samples 30 -j 3} {mdac_step 30}
 }
 
 # ----------------------------------------------------------------------
 # Configuration
 # ----------------------------------------------------------------------
 
-# The sign-off configuration with conv's time limit raised: an included file can't change a bench, so
-# the copy is written in full into the build folder. Paths in it stay relative to the project root.
-proc long_config {in out} {
+# The sign-off configuration with one bench's time limit raised: an included file can't change a bench,
+# so the copy is written in full into the build folder. Paths in it stay relative to the project root.
+proc long_config {in out bench minutes} {
     set fh [open $in r]
     set text [read $fh]
     close $fh
-    set re {(\[\[bench\]\]\nname = "conv"\n(?:[^\[\n][^\n]*\n)*?)minutes = [0-9]+\n}
-    if {![regsub $re $text "\\1minutes = 180\n" text]} {
-        puts stderr "long.tcl: no minutes key in the conv bench of $in"
+    set re [format {(\[\[bench\]\]\nname = "%s"\n(?:[^\[\n][^\n]*\n)*?)minutes = [0-9]+\n} $bench]
+    if {![regsub $re $text "\\1minutes = $minutes\n" text]} {
+        puts stderr "long.tcl: no minutes key in the $bench bench of $in"
         exit 1
     }
     file mkdir [file dirname $out]
@@ -44,7 +47,8 @@ proc long_config {in out} {
 # Run and document
 # ----------------------------------------------------------------------
 
-proc run_one {config out_root name doc title what simargs} {
+proc run_one {config out_root name doc title what simargs limit} {
+    lassign $limit bench minutes
     set out [file join $out_root $name]
     file delete -force $out
     set cmd [list signoff sim $config {*}$simargs --out $out]
@@ -60,7 +64,7 @@ proc run_one {config out_root name doc title what simargs} {
     puts $fh "## 1. Command and output"
     puts $fh ""
     puts $fh "The run below exited with $rc after [expr {$secs / 60}] min [expr {$secs % 60}] s. It used the sign-off configuration"
-    puts $fh "with conv's time limit raised to 180 min ($config). Its command and everything it printed follow."
+    puts $fh "with $bench's time limit raised to $minutes min ($config). Its command and everything it printed follow."
     puts $fh ""
     puts $fh "```"
     puts $fh [join $cmd " "]
@@ -83,14 +87,14 @@ proc run_one {config out_root name doc title what simargs} {
 
 set which [lindex $argv 0]
 set found 0
-foreach {name doc title what simargs} $runs {
+foreach {name doc title what simargs limit} $runs {
     if {$name ne $which} continue
     set found 1
-    long_config $config_in $config_out
-    set rc [run_one $config_out $out_root $name $doc $title $what $simargs]
+    long_config $config_in $config_out {*}$limit
+    set rc [run_one $config_out $out_root $name $doc $title $what $simargs $limit]
 }
 if {!$found} {
-    puts stderr "long.tcl: unknown run '$which' (ramp100u, conv_mc)"
+    puts stderr "long.tcl: unknown run '$which' (ramp100u, conv_mc, step_mc)"
     exit 1
 }
 exit 0
