@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------
 
 set tclsh [info nameofexecutable]
-set suites {tests/rtl/run.tcl tests/post/run.tcl tests/loop/run.tcl tests/step/run.tcl}
+set suites {tests/rtl/run.tcl tests/post/run.tcl tests/loop/run.tcl tests/step/run.tcl tests/pairs/run.tcl}
 set passed 0
 set failed 0
 foreach s $suites {

@@ -90,12 +90,14 @@ extracted netlists (capacitance only).
    cmfb's two stubs are repeated open on the right, each X net shares its array gaps only with its own
    side's Cs, and the OTA's rails take the innermost column on both sides. fbp and fbn now carry 37.9 and
    36.5 fF (2.55 and 2.22 fF of it to cmfb), cstp and cstn 50.3 and 49.2 fF. At ss_cold the spread is 1.3
-   mV and the largest residual 0.25 mV; at every corner 1.3 to 2.3 mV and 0.20 to 0.27 mV (rows
-   step_cm_spread and step_fit).
+   mV and the largest residual 0.25 mV; at every corner 1.3 to 2.3 mV and 0.20 to 0.27 mV. The rows
+   step_cm_spread (5 mV) and step_fit (0.34 mV) hold them; the first drawn core misses both at every
+   corner (21 to 29 mV, 0.40 to 0.62 mV).
 6. **Step residuals above the schematic's, left open.** After item 5 the drawn core's residuals are still 3
    to 28 times the schematic's (0.20 to 0.27 mV largest against 0.01 to 0.07 mV). They are even in the
-   residue and follow the step's place, not its size: at ss_cold the first steps after the transfer lie
-   0.24 and 0.25 mV above the line at +0.68 and -0.68 V, the third steps 0.18 and 0.19 mV below it. Runs of
+   residue: at ss_cold the first steps after the transfer lie 0.24 and 0.25 mV above the line at +0.68
+   and -0.68 V, and the third steps of the other conversions 0.18 and 0.19 mV below it at -0.43 and +0.43
+   V. Runs of
    the same extracted netlist at ss_cold, edited by hand: averaging every capacitance with its mirror
    across the two sides left them unchanged (0.177 against 0.180 mV rms), 8 fF more on xp alone moved them
    by 0.01 mV, and removing the OTA's inner parasitics changed nothing; removing every parasitic of X and
@@ -151,6 +153,70 @@ extracted netlists (capacitance only).
    with the CMFB's vcm at 0.85 V, 0.855 V and 0.845 V and the inputs kept at 0.85 V, and gain_min_db is the
    least of the three: 58.68 dB at ss_hot on the extracted OTA (at vcm + 5 mV) against 58.72 dB at vcm
    alone. The bench takes 51 to 60 s a corner.
+9. **beta_eff is not the chain's radix.** conv's estimate lay from 0.009% below to 0.158% above mdac_step's
+   beta_eff on the first drawn core, and 0.105% above it on the schematic at ss_hot (1.833588 against
+   1.831655). The cause is where beta_eff is read. Its six normal steps all have D = sign(y) and |y| from
+   0.42 to 0.68 V, two of them first steps after a transfer, so beta_eff is the slope of the held-to-held
+   line at large residues. The forced pair visits residues of every size below 0.6 V, and its estimate
+   follows the line there and the first step's own reference term. The hold shift follows the decision of
+   the step just made, so it is part of g below and moves neither figure. For the held-to-held step
+
+       y' = b y + k y^3 + c + g D       (first step after the transfer: g1 in place of g)
+
+   the estimate of a pair is, to first order, beta = b + 3 k <y^2>_pair + 0.67 beta (g1 - g) / g, with
+   <y^2>_pair = 0.103 V^2 for the residues that the pair visits (the pair's estimate of a model stage moves
+   by 3 k times 0.098 to 0.106 V^2 for k from -0.001 to -0.004 /V^2), while beta_eff = b + 3 k <y^2>_step
+   with <y^2>_step = 0.308 V^2. On the schematic at ss_hot mdac_step's steps fit this cubic to
+   0.005 mV rms (0.032 mV for the line) with b = 1.833897 and k = -0.002426 /V^2, so
+
+       beta_pair - beta_eff = 3 k (0.103 - 0.308) V^2 = +0.00149  (1.833147 against 1.831655, 0.081%)
+
+   and the forced pair of that model stage and the forced pair run on the circuit return the same
+   estimate, 1.833147; conv, whose last decisions differ, gave 1.833588. On the first drawn core the
+   common mode's movement with the residue (section 6, item 5) bent the line far more at large residues,
+   and the first step subtracted 0.13 to 0.43 mV less than the later steps. The pair's own line and first
+   step then give conv's estimate within 0.013% at every corner.
+
+   The runs, each of one forced pair as the estimation runs it (runs/step_pair.sp: cal-mode samples, D1
+   forced to +1 in A and -1 in B, thirteen later decisions by the comparator, fifteen decisions), are listed
+   in the table below with mdac_step at the same corner. The pair's line is fitted over its later steps;
+   the first step's term is its reference term less the later steps' (negative: it subtracts less); the
+   model is the pair's estimate for that line and first step. The first drawn core is layout/ as of commit
+   25e5a15.
+
+   | core | corner | beta_eff | pair's line | first step (mV) | pair (circuit) | model | conv |
+   |---|---|---|---|---|---|---|---|
+   | schematic | tt | 1.832523 | 1.833732 | -0.03 | 1.833586 | 1.833586 | |
+   | schematic | ss_cold | 1.831666 | 1.832384 | -0.05 | 1.832355 | 1.832355 | |
+   | schematic | ss_hot | 1.831655 | 1.833640 | -0.14 | 1.833147 | 1.833586 | 1.833588 |
+   | schematic | ff_cold | 1.832587 | 1.832864 | +0.04 | 1.832943 | 1.832943 | |
+   | schematic | ff_hot | 1.835598 | 1.834456 | +0.06 | 1.834612 | 1.834612 | |
+   | first drawn | tt | 1.841934 | 1.843586 | -0.25 | 1.843807 | 1.843572 | 1.843338 |
+   | first drawn | ss_cold | 1.841223 | 1.841061 | -0.13 | 1.841061 | 1.841020 | 1.841064 |
+   | first drawn | ss_hot | 1.841474 | 1.844588 | -0.43 | 1.844809 | 1.844368 | 1.844376 |
+   | first drawn | ff_cold | 1.842591 | 1.844865 | -0.34 | 1.845475 | 1.844839 | 1.845016 |
+   | first drawn | ff_hot | 1.844367 | 1.845648 | -0.25 | 1.846256 | 1.845818 | 1.845688 |
+   | repaired | tt | 1.844291 | 1.843870 | +0.09 | 1.843770 | 1.843572 | |
+   | repaired | ss_cold | 1.842739 | 1.841422 | +0.00 | 1.841304 | 1.841265 | |
+   | repaired | ss_hot | 1.844957 | 1.845119 | +0.05 | 1.844809 | 1.844809 | |
+   | repaired | ff_cold | 1.846150 | 1.845404 | +0.21 | 1.845366 | 1.845244 | |
+   | repaired | ff_hot | 1.847594 | 1.846103 | +0.18 | 1.846256 | 1.846063 | |
+
+   On the schematic the gap is +0.08% at ss_hot and -0.05% at ff_hot, where the line bends up (k > 0). On
+   the repaired core the pair lies 0.008 to 0.078% below beta_eff: the slope at mdac_step's large residues
+   is now above the pair's line, and mdac_step's first steps carry the even error of section 6, item 6
+   (its cubic fits leave 0.13 to 0.18 mV rms there). conv has not been run on the repaired core. The model of the converter must therefore carry the stage as the
+   cubic above with the first step's own reference term, not one beta_eff. Each runs in 2 to 2.5 min a
+   corner; from the project root:
+
+       signoff sim runs/selra_pairs.toml step_pair --corner ss_hot [--schematic]
+       signoff sim signoff/selra.toml mdac_step --corner ss_hot --samples 0 [--schematic]
+       tclsh runs/step_pair.tcl -step build/signoff/selra/spec/mdac_step/ss_hot
+
+   The first gives the pair's figures (beta_pair, beta_later, ref_first_excess_mv, beta_model_first) and
+   each step in its notes; the last fits mdac_step's record with the cubic and prints the pair's estimate
+   of that stage (beta_model_step). For the first drawn core, the two layout scripts of commit 25e5a15 are
+   built into their own folder and a copy of signoff/selra.toml names that folder in its layout keys.
 
 ## 8. Controller (rtl/) and the d_cosim top
 
