@@ -79,7 +79,7 @@ extracted netlists (capacitance only).
    the row ("no layout yet"); the bias, the comparator and the kit inverters enter those configurations by
    spice.include.
 5. **Output common mode followed the residue.** In mdac_step at ss_cold the first drawn core's output common
-   mode at the end of phi2 ran from 0.840 V with the residue at +0.55 V to 0.877 V at -0.55 V (21 mV over
+   mode at the end of phi2 ran from 0.840 V with the residue at +0.55 V to 0.861 V at -0.66 V (21 mV over
    the steps after the first conversion, 1.2 mV on the schematic), and the largest residual of the step's
    line was 0.40 mV against 0.01 mV. The CMFB senses the outputs through C1 onto the floating cmfb node, so
    a coupling from one output alone shifts the common mode in proportion to the differential output. fbp's
