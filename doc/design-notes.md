@@ -152,7 +152,7 @@ extracted netlists (capacitance only).
    holds, while the converter's moves by up to the step_cm_spread limit. The sweep now runs three times,
    with the CMFB's vcm at 0.85 V, 0.855 V and 0.845 V and the inputs kept at 0.85 V, and gain_min_db is the
    least of the three: 58.68 dB at ss_hot on the extracted OTA (at vcm + 5 mV) against 58.72 dB at vcm
-   alone. The bench takes 51 to 60 s a corner.
+   alone. The bench takes 51 to 60 s a corner (21 s at tt with one sweep).
 9. **beta_eff is not the chain's radix.** conv's estimate lay from 0.009% below to 0.158% above mdac_step's
    beta_eff on the first drawn core, and 0.105% above it on the schematic at ss_hot (1.833588 against
    1.831655). The cause is where beta_eff is read. Its six normal steps all have D = sign(y) and |y| from
