@@ -9,7 +9,8 @@
 *-----------------------------------------------------------------------
 * Schedule
 *-----------------------------------------------------------------------
-* Clock rise k at tk + k*tc; the controller's levels change dc after it.
+* Clock rise k at tk + k*tc, fall tf later; the controller's rising-edge
+* group changes dc after a rise, its falling-edge group dc after a fall.
 * Every sample is in cal mode: the bottom plates take vcm, as in the
 * estimation's pairs.
 *   k0..k6    sample cycles: bias and common mode settle
@@ -19,6 +20,7 @@
 *   k37       reset
 .param tc = 250n
 .param tk = 250n
+.param tf = 125n
 .param dc = 1n
 .param te = 0.5n
 
@@ -53,42 +55,61 @@ cinn vinn 0 100f
 *-----------------------------------------------------------------------
 * Controls
 *-----------------------------------------------------------------------
-vsamp sampsrc 0 pwl(0 0
+* rising-edge group
+vsamp1 samp1src 0 pwl(0 0
 + {tk+dc} 0 {tk+dc+te} {vdd} {tk+8*tc+dc} {vdd} {tk+8*tc+dc+te} 0
 + {tk+22*tc+dc} 0 {tk+22*tc+dc+te} {vdd} {tk+23*tc+dc} {vdd} {tk+23*tc+dc+te} 0)
-vstep stepsrc 0 pwl(0 0
+vstep1 step1src 0 pwl(0 0
 + {tk+8*tc+dc} 0 {tk+8*tc+dc+te} {vdd} {tk+22*tc+dc} {vdd} {tk+22*tc+dc+te} 0
 + {tk+23*tc+dc} 0 {tk+23*tc+dc+te} {vdd} {tk+37*tc+dc} {vdd} {tk+37*tc+dc+te} 0)
-vrstc rstcsrc 0 pwl(0 {vdd}
-+ {tk+dc} {vdd} {tk+dc+te} 0 {tk+37*tc+dc} 0 {tk+37*tc+dc+te} {vdd})
+
+* falling-edge group
+vstep2 step2src 0 pwl(0 0
++ {tk+8*tc+tf+dc} 0 {tk+8*tc+tf+dc+te} {vdd} {tk+22*tc+tf+dc} {vdd} {tk+22*tc+tf+dc+te} 0
++ {tk+23*tc+tf+dc} 0 {tk+23*tc+tf+dc+te} {vdd} {tk+37*tc+tf+dc} {vdd} {tk+37*tc+tf+dc+te} 0)
+* phi2 resets X and the outputs until k0, and from k37
+vrst2 rst2src 0 pwl(0 {vdd}
++ {tk+tf+dc} {vdd} {tk+tf+dc+te} 0 {tk+37*tc+tf+dc} 0 {tk+37*tc+tf+dc+te} {vdd})
+
 * the first step of each conversion forced, D +1 in A and -1 in B
 vforce forcesrc 0 pwl(0 0
 + {tk+8*tc+dc} 0 {tk+8*tc+dc+te} {vdd} {tk+9*tc+dc} {vdd} {tk+9*tc+dc+te} 0
 + {tk+23*tc+dc} 0 {tk+23*tc+dc+te} {vdd} {tk+24*tc+dc} {vdd} {tk+24*tc+dc+te} 0)
 vfval fvalsrc 0 pwl(0 {vdd}
 + {tk+22*tc+dc} {vdd} {tk+22*tc+dc+te} 0)
-vrun runsrc 0 {vdd}
-rrun runsrc run 100
-rsamp sampsrc samp 100
-rstep stepsrc step 100
-rrstc rstcsrc rstc 100
 rforce forcesrc force 100
 rfval fvalsrc fval 100
-rcalm runsrc calm 100
+
+* The controller's decision register, of kit cells: d2 = force ? fval : q, taken at the falling edge
+* from the comparator's SR latch, then buffered across to the analog block
+xdsel q fval force 0 0 vdd vdd dsel sky130_fd_sc_hd__mux2_1
+xdreg clk dsel vdd 0 0 vdd vdd d2q sky130_fd_sc_hd__dfrtn_1
+xdbuf d2q 0 0 vdd vdd d2 sky130_fd_sc_hd__buf_2
+cwd2 d2 0 20f
+
+* phases running throughout, cal mode throughout
+vrun runsrc 0 {vdd}
+rrun1 runsrc run1 100
+rrun2 runsrc run2 100
+rcal1 runsrc cal1 100
+rsamp1 samp1src samp1 100
+rstep1 step1src step1 100
+rstep2 step2src step2 100
+rrst2 rst2src rst2 100
 * bias on
 rpd pd 0 10k
 
 *-----------------------------------------------------------------------
 * Converter
 *-----------------------------------------------------------------------
-xadc vdd 0 vinp vinn vcm vrefp vrefn clk pd run samp step rstc calm force fval q qb selra_adc
+xadc vdd 0 vinp vinn vcm vrefp vrefn clk pd run1 run2 samp1 step1 cal1 step2 rst2 d2 q qb selra_adc
 
 *-----------------------------------------------------------------------
 * Run
 *-----------------------------------------------------------------------
 .control
 set num_threads=1
-save xadc.outp xadc.outn xadc.phi2 xadc.phi2e xadc.phi1e samp xadc.rp xadc.rn
+save xadc.outp xadc.outn xadc.phi2 xadc.phi2e xadc.phi1e samp1 xadc.rp xadc.rn
 * to 60 ns past k37, with mdac_step's 1 ns maximum step
 tran 0.1n 9.56u 0 1n
 let vres = v(xadc.outp) - v(xadc.outn)
@@ -96,7 +117,7 @@ let vocm = (v(xadc.outp) + v(xadc.outn)) / 2
 let p2 = v(xadc.phi2)
 let p2e = v(xadc.phi2e)
 let p1e = v(xadc.phi1e)
-let samp_l = v(samp)
+let samp_l = v(samp1)
 let rp_g = v(xadc.rp)
 let rn_g = v(xadc.rn)
 * record for runs/step_pair.tcl, in mdac_step's columns
