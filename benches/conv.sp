@@ -80,19 +80,19 @@ ad2s [dl3 dl2 dl1 dl0 dwin ddone] [l3 l2 l1 l0 win done] d2a
 set num_threads=1
 save vsrc vcmsrc vrpsrc vrnsrc vsup#branch vcms#branch vrps#branch vrns#branch win done
 
-* Gear integration, a 4 ns maximum step and a charge tolerance of 1 fC, chosen by measurement. The default
-* 10 fC exceeds the whole charge swing of a kit latch's storage node, so the truncation check could not
-* see such a node jump: held latches flipped in one time step with their gate low, with the trapezoidal
-* rule and with gear at 1 to 20 ns maximum steps. With 1 fC, and with reltol 1e-4 instead, every code of a
-* whole ff_cold run is the same (design notes).
-option method=gear chgtol=1e-15
+* Gear integration with ngspice's default charge tolerance, a 4 ns maximum step and KLU, chosen by whole
+* runs at every corner (doc/numerics.md, make numerics): each decoded value lies within one 12-bit code of
+* the tightest setting's (1 fC, 4 ns) and each estimate within 2^-10 of it. The comparator's NOR latch, the
+* one held node below 10 fC, kept its state in every run. A 20 ns step broke an estimate at ff_cold and
+* trtol 7 moved a value by 105 codes at tt.
+option method=gear klu
 
 * schedule, cycles of 250 ns (the run stops when done rises)
-*   reset 1.6, start-up wait 24
+*   reset 1.6 stopped, start-up wait 24
 *   two estimations of one pair each: 2 x 32 active, 2 x 88 stopped
 *   resume 4, weights 37 stopped, resume 4
 *   ten conversions: 160
-* 258 active and 213 stopped cycles, 118 us
+* 256 active and 215 stopped cycles, 118 us
 stop when v(done) > 0.9
 tran 2n 250u 0 4n
 

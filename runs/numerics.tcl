@@ -8,12 +8,14 @@ source [file join $here simrun.tcl]
 source [file join $here .. benches conv_post.tcl]
 
 namespace eval numerics {
-    # name, charge tolerance, maximum step, what it is
+    # name, charge tolerance, maximum step, further control lines, what it is
     variable settings {
-        c1f_4n   1e-15 4n  "1 fC and 4 ns, the tightest"
-        c1f_20n  1e-15 20n "1 fC and 20 ns"
-        c10f_4n  1e-14 4n  "ngspice's default 10 fC and 4 ns"
-        c10f_20n 1e-14 20n "ngspice's default 10 fC and 20 ns"
+        c1f_4n       1e-15 4n  {}             "1 fC and 4 ns, the tightest"
+        c1f_20n      1e-15 20n {}             "1 fC and 20 ns"
+        c10f_4n      1e-14 4n  {}             "ngspice's default 10 fC and 4 ns"
+        c10f_20n     1e-14 20n {}             "ngspice's default 10 fC and 20 ns"
+        c10f_4n_tr7  1e-14 4n  {set xtrtol=7} "10 fC and 4 ns, trtol 7 (ngspice lowers it to 1 with XSPICE devices)"
+        c10f_4n_klu  1e-14 4n  {option klu}   "10 fC and 4 ns, KLU"
     }
     variable reference c1f_4n
     variable corners   {tt ss_cold ss_hot ff_cold ff_hot}
@@ -96,7 +98,9 @@ proc numerics::compare {ref_path cand_path} {
     }
     if {$dv > $code_tol} { lappend why "a value moved by $dv codes" }
     if {$db > $beta_tol} { lappend why [format "an estimate moved by %.6f" $db] }
-    return [list [expr {[llength $why] == 0}] $dv $db $nbits [join $why "; "]]
+    set ok [expr {[llength $why] == 0}]
+    if {[llength $why] > 3} { set why [concat [lrange $why 0 1] "[expr {[llength $why] - 3}] more" [lindex $why end]] }
+    return [list $ok $dv $db $nbits [join $why "; "]]
 }
 
 # ----------------------------------------------------------------------
@@ -105,14 +109,14 @@ proc numerics::compare {ref_path cand_path} {
 
 # conv's deck with one setting: the option line and the transient's maximum step replaced, the analog top
 # included from the project root, and ngspice's resource use printed after the run
-proc numerics::write_deck {tag chgtol step path} {
+proc numerics::write_deck {tag chgtol step extra path} {
     variable deck_in
     set fh [open $deck_in r]
     set text [read $fh]
     close $fh
     set root [pwd]
     set edits [list \
-        {(?n)^option method=gear.*$} "option method=gear chgtol=$chgtol" \
+        {(?n)^option method=gear.*$} [string trim "option method=gear chgtol=$chgtol\n$extra"] \
         {(?n)^(tran \S+ \S+ 0 )\S+$} "\\1$step" \
         {(?n)^\.include \.\./} ".include $root/" \
         {(?n)^\.endc$} "rusage all\n.endc"]
@@ -134,7 +138,7 @@ proc numerics::write_config {path} {
     set text [read $fh]
     close $fh
     append text "\n# ---- conv at each numerical setting (runs/numerics.tcl) ----\n"
-    foreach {tag chgtol step what} $settings {
+    foreach {tag chgtol step extra what} $settings {
         append text "\n\[\[bench\]\]\nname = \"conv_$tag\"\ndeck = \"$root/conv_$tag.sp\"\n"
         append text "post = \"tclsh benches/conv_post.tcl\"\nminutes = 120\n"
     }
@@ -155,9 +159,9 @@ proc numerics::run {tags} {
     file mkdir $root
     set config [file join $root selra_numerics.toml]
     write_config $config
-    foreach {tag chgtol step what} $settings {
+    foreach {tag chgtol step extra what} $settings {
         if {[llength $tags] > 0 && $tag ni $tags} continue
-        write_deck $tag $chgtol $step [file join $root conv_$tag.sp]
+        write_deck $tag $chgtol $step $extra [file join $root conv_$tag.sp]
         set out [file join $root $tag]
         file delete -force $out
         set cmd [list signoff sim $config conv_$tag --corner [join $corners ,] --samples 0 -j 5 --out $out]
@@ -217,7 +221,7 @@ proc numerics::report {} {
     set rows {}
     set holds [dict create]
     set worst [dict create]
-    foreach {tag chgtol step what} $settings {
+    foreach {tag chgtol step extra what} $settings {
         dict set holds $tag 1
         dict set worst $tag 0.0
         foreach c $corners {
@@ -246,7 +250,7 @@ proc numerics::report {} {
 
     # the fastest setting that holds at every corner
     set chosen {}
-    foreach {tag chgtol step what} $settings {
+    foreach {tag chgtol step extra what} $settings {
         if {![dict get $holds $tag]} continue
         if {$chosen eq {} || [dict get $worst $tag] < [dict get $worst $chosen]} { set chosen $tag }
     }
@@ -267,7 +271,7 @@ proc numerics::report {} {
     puts $fh ""
     puts $fh "| setting | charge tolerance | maximum step | what | longest run | holds at every corner |"
     puts $fh "|---|---|---|---|---|---|"
-    foreach {tag chgtol step what} $settings {
+    foreach {tag chgtol step extra what} $settings {
         set w [dict get $worst $tag]
         puts $fh [format "| %s | %s C | %s | %s | %s | %s |" $tag $chgtol $step $what \
             [expr {$w > 0 ? [format "%.0f s (%.1f min)" $w [expr {$w / 60.0}]] : "-"}] \

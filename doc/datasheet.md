@@ -19,11 +19,13 @@ The analog top selra_adc has the pins below.
 | vcm, vrefp, vrefn | in | references 0.85, 1.20 and 0.50 V, decoupled inside |
 | clk | in | 4 MHz conversion clock |
 | pd | in | bias power-down, high for off |
-| run, samp, step, rstc, calm, force, fval | in | controls from the controller |
+| run1, samp1, step1, cal1 | in | controller registers on the rising edge: phi1 side runs, sample cycle, step cycle, cal mode |
+| run2, step2, rst2, d2 | in | controller registers on the falling edge: phi2 side and strobe run, step cycle, reset in phi2, decision for this phi2 |
 | q, qb | out | the comparator's latched decision (q high: residue positive) |
 
-The controller selra_ctrl has the pins below. Every output is a register clocked on the rising edge of clk;
-rst_n is asynchronous and active low.
+The controller selra_ctrl has the pins below. run2, step2, rst2 and d2 are registers clocked on the falling
+edge of clk; every other output is a register clocked on the rising edge. rst_n is asynchronous and active
+low. It sets every control to 0 except rst2, which it sets to 1, so the phases are stopped during reset.
 
 | pin | direction | description |
 |---|---|---|
@@ -31,11 +33,13 @@ rst_n is asynchronous and active low.
 | rst_n | in | reset, active low |
 | cal | in | requests an estimation, served at the end of the conversion under way |
 | conv | in | conversions run back to back while conv and ready are high |
-| q | in | comparator decision, sampled on the falling edge |
-| run | out | analog phases run; low during a search and while the weights are derived |
-| samp, step, rstc | out | cycle type: sample (cycle 0), step (cycles 1 to 14), reset (cycle 15 or waiting) |
-| calm | out | cal mode: the bottom plates sample vcm |
-| force_d1, fval | out | in cycle 1 of a cal conversion, D_1 is forced to fval (1: conversion A, 0: B) |
+| q | in | comparator decision, taken on the falling edge into d2 |
+| run1 | out | phases may run in this cycle (phi1 side of the clock generator); low during a search and while the weights are derived |
+| samp1, step1 | out | this cycle is the sample cycle (cycle 0) or a step cycle (cycles 1 to 14) |
+| cal1 | out | cal mode: the bottom plates sample vcm |
+| run2 | out | phi2 side and comparator strobe may run; falls half a cycle before run1 at a stop and rises half a cycle after it at a resume |
+| step2, rst2 | out | this cycle's phi2 multiplies (cycles 1 to 14) or resets X and the outputs (cycle 15 and waiting) |
+| d2 | out | decision for this cycle's phi2: q taken at the falling edge, or in cycle 1 of a cal conversion the forced value (1: conversion A, 0: B) |
 | value[11:0], code[9:0], ovr | out | result of each conversion outside cal mode |
 | valid | out | one-clock pulse at the edge that ends cycle 15 of such a conversion |
 | beta[16:0] | out | beta in use x 2^16 (11/6 until the first estimation ends) |
@@ -53,7 +57,7 @@ The controller's parameters are listed below.
 | M | 8 | forced pairs summed into S_n (1 to 64) |
 | N_EST | 5 | estimations before cal_err is raised |
 | BETA_DEF | 120149 | designed beta, 11/6 x 2^16 |
-| CAL_AT_RESET | 1 | 0: load BETA_DEF's weights after the start-up wait without estimating |
+| CAL_AT_RESET | 1 | 0: load BETA_DEF's weights after the start-up wait without estimating; a cal request made earlier is served once they are loaded |
 
 ## 3. Operating conditions
 
@@ -70,10 +74,19 @@ The converter is specified over the conditions below.
 ## 4. Timing
 
 A cycle starts at the clock's rising edge. The comparator decides at that edge, at least 10 ns before phi2
-ends; phi2 ends Td after the edge (12.5 ns at ff_cold to 23.1 ns at ss_cold), phi1 follows the
-non-overlap gap and ends with the falling edge, and the early phases fall 1.2 to 2.3 ns before the late
-ones. The controller samples q on the falling edge. D_k (k = 1 to 15) is q sampled in cycle k; in a cal
-conversion D_1 is the forced value.
+ends; phi2 ends Td after the edge (12.0 ns at ff_cold to 22.8 ns at ss_cold), phi1 follows the
+non-overlap gap and ends a few ns after the falling edge, and the early phases fall 1.2 to 2.4 ns before
+the late ones. phi2 starts about 3 ns after the falling edge, once phi1 has fallen.
+
+The controller times every control against these phases. run1, samp1, step1 and cal1 change at the rising
+edge, at least 12 ns before phi1 starts. run2, step2, rst2 and d2 change at the falling edge and must
+settle before phi2e rises; the margin is at least 3.2 ns at every corner (clk_timing, with kit flip-flops
+as the controller's registers). Each control then holds for a whole period across the phase it gates. d2
+is q taken at the falling edge, or the forced value in cycle 1 of a cal conversion, and both the DAC and
+the decoder use it: D_k (k = 1 to 15) is d2 of cycle k. At a stop of the phases, run2 falls at the
+falling edge of cycle 15 (or of the last start-up wait cycle) and run1 at the next rising edge, so the
+phases stop after phi1 of cycle 15, which clears the MDAC. At a resume run1 rises first and run2 follows
+at the next falling edge.
 
 An estimation makes WARM conversions and M pairs in cal mode (16 cycles each) and then searches for the
 root of e(beta) = sum_n S_n beta^(15 - n) in 1.5 to 2.0 with the analog phases stopped (88 cycles). An
