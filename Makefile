@@ -68,7 +68,7 @@ conv_mc: conv layout
 step_mc: layout
 	$(TCLSH) runs/long.tcl step_mc
 
-# conv at four numerical settings, five corners each, outside CI; writes doc/numerics.md
+# conv at six numerical settings, five corners each, outside CI; writes doc/numerics.md
 numerics: conv layout
 	$(TCLSH) runs/numerics.tcl run
 	$(TCLSH) runs/numerics.tcl report

@@ -5,8 +5,8 @@ Selra design review table
 1. Findings
 ===========
 
-The table below lists every finding of the reviews held on the plan and on the first landing, with the
-failing case, its severity, what the design does about it (or why nothing), and the test or run that
+The table below lists every finding of the reviews held on the plan, on the first landing, on the corners
+and layout landing (H) and on the retiming plan (J), with the failing case, its severity, what the design does about it (or why nothing), and the test or run that
 covers it. Tests are run by ``make test``; benches and rows by ``signoff run signoff/selra.toml`` unless a
 make target is named. Work that belongs to the model, the logic bench and the controller's flow is named
 as such and listed in signoff/pending.
@@ -105,10 +105,10 @@ as such and listed in signoff/pending.
    * - F1
      - A held kit latch flipped in one time step and voided conv rows
      - serious
-     - gear integration, a 4 ns maximum step and a 1 fC charge tolerance, chosen by measurement (design
-       notes 9.1 to 9.3)
-     - the ss_hot window to the end of the first pair and a whole ff_cold run, the same codes with chgtol
-       1e-15 and with reltol 1e-4 (design notes 9.2); conv at every corner
+     - gear integration and a 1 fC charge tolerance held the kit latches (design notes 9.1 to 9.3); since
+       H1 no kit latch is left in the analog netlist, and conv's numerics were chosen again by whole runs
+       (gear, the default tolerance, a 4 ns maximum step, KLU)
+     - ``make numerics`` (doc/numerics.md, doc/numerics_repaired.md); conv at every corner
    * - F2
      - The 2^-12 rule is finer than a single pair's quantisation
      - serious
@@ -169,3 +169,59 @@ as such and listed in signoff/pending.
      - moderate
      - the Icarus tests run M = 1, 8 and 64 with S_1 = +M; the logic bench and the model belong to later work
      - tests/rtl tb_pairs; ctrl_tb and model (pending)
+   * - H1
+     - CI took 41 min and 235 CPU-minutes; the eight kit latches of the switch drivers and the clock
+       generator carried 890 of conv's 3,023 equations and forced a 1 fC charge tolerance
+     - serious
+     - the controller retimes every control from registers on both clock edges (run1, samp1, step1, cal1 on
+       the rising edge; run2, step2, rst2, d2 on the falling edge); selra_swdrv and selra_clkgen hold kit
+       gates only (2,115 equations); conv's numerics chosen again by whole runs (design notes 9.9 to 9.11)
+     - tests/rtl tb_retime; clk_timing; ``make numerics`` (doc/numerics.md, doc/numerics_repaired.md);
+       conv's run time per corner and CI's time (README; rows conv_runtime and signoff_cpu of
+       signoff/pending while missed)
+   * - H2
+     - conv's beta lay up to 0.16% above mdac_step's beta_eff, with no cause shown
+     - moderate
+     - beta_eff is the slope of the step's held-to-held line at residues of 0.42 to 0.68 V, bent there by
+       gain against swing; a forced pair follows the line over smaller residues and its first step's own
+       reference term. The stage is y' = b y + k y^3 + c + g D with g1 for the first step (design notes 7.9)
+     - runs/step_pair.sp with runs/selra_pairs.toml and runs/step_pair.tcl (outside CI); tests/pairs;
+       goals beta_step_agree_*_pct
+   * - H3
+     - The drawn core's output common mode moved 21 to 34 mV with the residue and one step was 11 times
+       less linear than on the schematic
+     - serious
+     - each feedback output runs innermost with a vcm join outside it, cmfb's stubs are repeated on both
+       sides, each X net shares its array gaps only with its own side's Cs, the OTA's rails are mirrored
+       (design notes 6.5); the residual fit error, still above the schematic's, is left open (6.6)
+     - rows step_cm_spread (5 mV) and step_fit (0.34 mV) at every corner on the extracted core; ota_dc
+       swept at vcm and vcm +-5 mV (row ota_gain)
+   * - H4
+     - The MDAC offset sigma rose on extraction (5.19 to 6.42 mV over 30 samples)
+     - minor
+     - after the H3 repair, 30 fixed-seed samples on the extracted core: sigma 6.55 mV, mean +0.04 mV
+     - ``make step_mc`` (doc/step_mc.md)
+   * - H5
+     - The falling-edge controls have about 3 ns before phi2e rises at ff_cold
+     - moderate
+     - held by a project row: the controller's registers modelled as kit flip-flops behind a kit clock
+       buffer, with kit output buffers and 20 fF of wire; no change to the clock generator was needed
+     - clk_timing (clk_fall_margin, at least 1 ns at every corner)
+   * - J1
+     - The retiming alone is worth 1.7 times, not 2.7
+     - serious
+     - measured on whole runs: conv at the landed 1 fC tolerance took 17 to 19 min a corner once retimed;
+       the default tolerance with KLU, which held at every corner, brought it under 10 min
+     - ``make numerics`` (doc/numerics.md); conv's run time in CI
+   * - J2
+     - The comparator's NOR latch still holds each decision on about 3 fF
+     - serious
+     - the tolerance was chosen by whole runs at every corner against the 1 fC setting, compared on decoded
+       values and estimates: the latch kept its state in every run at the chosen setting
+     - ``make numerics`` (doc/numerics.md, doc/numerics_repaired.md)
+   * - J3
+     - A stop let a runt phi2e through, so the phases no longer stopped whole
+     - moderate
+     - run2 falls at the falling edge of the last running cycle and run1 at the next rising edge; at a resume
+       run1 rises first; every control resets to its idle value
+     - tests/rtl tb_stop; clk_timing (clk_phase_count 0 and clk_pulse_min over three stops and resumes)

@@ -20,16 +20,20 @@ tests (tests/).
  vinp, vinn --> [selra_mdac: 2 x (Cs 5 + Cf 6 MIM units), selra_tg switches, selra_ota, selra_cmfb] --> outp, outn
  vcm, vrefp, vrefn (decoupled in selra_adc) --^        ^ switch gates                                  |
                                                         |                                               v
- clk 4 MHz --> selra_clkgen --phi1, phi1e, phi2, phi2e--> selra_swdrv <---- q ---- selra_comp (preamp, StrongARM, SR latch)
-               (strobe at the clock's rising edge) -----------------------------------^  ^ strobe     | q
-                                                        ^ run samp step rstc calm force fval            |
- selra_bias (beta multiplier, start-up, cascoded mirrors) --> vbn vbnc vbp vbpc vbref vbcmp             v
-                                                        |                                               |
-              rtl/selra_ctrl.sv: sequencer, selra_est (estimation engine), selra_dec (decoder) <--------+
+ clk 4 MHz --> selra_clkgen --phi1, phi1e, phi2, phi2e--> selra_swdrv (kit gates)    selra_comp (preamp, StrongARM, SR latch)
+                 ^      |                                 ^                                ^                  |
+                 |      +------ strobe (rising edge) -----|--------------------------------+                  | q
+                 |                                        |                                                   |
+            run1, run2       samp1 step1 cal1 (rising edge), step2 rst2 d2 (falling edge)                     |
+                 |                                        |                                                   |
+              rtl/selra_ctrl.sv: registers on both clock edges, selra_est (engine), selra_dec (decoder) <-----+
                                  --> value[11:0], code[9:0], ovr, valid, beta[16:0], ready, cal_err, busy
+
+ selra_bias (beta multiplier, start-up, cascoded mirrors) --> vbn vbnc vbp vbpc vbref vbcmp (OTA, CMFB, comparator)
 ```
 
-selra_adc (cells/selra_adc.spice) joins the analog blocks; the controller drives it. selra_ota and
+selra_adc (cells/selra_adc.spice) joins the analog blocks; the controller drives it from registers on both
+clock edges, so the analog netlist holds no latch but the comparator's own. selra_ota and
 selra_mdac are drawn (layout/selra_ota.tcl, layout/selra_mdac.tcl); every other block is a schematic.
 
 ## 2. Results
@@ -106,6 +110,8 @@ line `N passed, M failed` and exits non-zero on any failure.
 | `make crossings` | each block's shortest bench at the crossing corners, outside CI (doc/crossings.md) |
 | `make ramp100u` | the whole converter on a 100 us supply ramp, outside CI (doc/ramp100u.md) |
 | `make conv_mc` | the whole converter under mismatch, three seeds at tt, outside CI (doc/conv_mc.md) |
+| `make step_mc` | one multiply step of the extracted core under mismatch, 30 seeds at tt, outside CI (doc/step_mc.md) |
+| `make numerics` | the whole converter at six numerical settings and five corners, outside CI (doc/numerics.md) |
 | `signoff sim signoff/selra.toml BENCH --corner tt` | one bench at one corner while designing |
 
 ## 5. Repository
@@ -118,7 +124,7 @@ The folders of the repository hold the following.
 | layout/ | Magic Tcl: selra_ota.tcl, selra_mdac.tcl (the MDAC core), selra_plot.tcl (the layout picture) |
 | rtl/ | selra_ctrl.sv (sequencer), selra_est.sv (estimation engine), selra_dec.sv (decoder) |
 | benches/ | ngspice decks (ota_dc, mdac_loop, mdac_step, bias_startup, comp_offset, tg_ron, clk_timing, conv), the d_cosim top conv_ctrl.sv, and the Tcl measurements conv_post.tcl, loop_pm.tcl, step_post.tcl |
-| runs/ | the runs outside CI: crossings (configuration and script) and the long whole-converter runs |
+| runs/ | the runs outside CI: crossings (configuration and script), the long runs (long.tcl), conv's numerical settings (numerics.tcl), and one forced pair of the estimation (step_pair.sp, step_pair.tcl, selra_pairs.toml) |
 | signoff/ | selra.toml (cells, benches, project rows, goals, faults), selra_ota.toml and selra_mdac.toml (the drawn cells), selra.limits.toml (the locked rows, copied unchanged), pending |
-| tests/ | rtl/, post/, loop/, step/ (the project's tests), cases/ (inputs the project writes), faults/ (planted faults), fixtures/ (files from elsewhere: none yet) |
-| doc/ | datasheet.md, design-notes.md (each design failure, its cause and fix), design_review.rst (the review table), crossings.md and the long runs' records, selra_mdac_layout.png |
+| tests/ | rtl/, post/, loop/, step/, clk/, pairs/, numerics/ (the project's tests), cases/ (inputs the project writes), faults/ (planted faults), fixtures/ (files from elsewhere: none yet) |
+| doc/ | datasheet.md, design-notes.md (each design failure, its cause and fix), design_review.rst (the review table), the generated records of the runs outside CI (crossings.md, ramp100u.md, conv_mc.md, step_mc.md, numerics.md, numerics_repaired.md), selra_mdac_layout.png |

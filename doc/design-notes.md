@@ -186,10 +186,11 @@ extracted netlists (capacitance only).
    with <y^2>_step = 0.308 V^2. On the schematic at ss_hot mdac_step's steps fit this cubic to
    0.005 mV rms (0.032 mV for the line) with b = 1.833897 and k = -0.002426 /V^2, so
 
-       beta_pair - beta_eff = 3 k (0.103 - 0.308) V^2 = +0.00149  (1.833147 against 1.831655, 0.081%)
+       beta_pair - beta_eff = 3 k (0.103 - 0.308) V^2 = +0.00149  (1.833145 against 1.831655, 0.081%)
 
-   and the forced pair of that model stage and the forced pair run on the circuit return the same
-   estimate, 1.833147; conv, whose last decisions differ, gave 1.833588. On the first drawn core the
+   and the forced pair run on the circuit returned 1.833147. The forced pair of the model stage returned
+   1.833586 and conv 1.833588: their last decisions differ from the circuit pair's, and one late decision
+   moves a single pair's estimate by about 6e-4. On the first drawn core the
    common mode's movement with the residue (section 6, item 5) bent the line far more at large residues,
    and the first step subtracted 0.13 to 0.43 mV less than the later steps. The pair's own line and first
    step then give conv's estimate within 0.013% at every corner.
@@ -213,16 +214,17 @@ extracted netlists (capacitance only).
    | first drawn | ss_hot | 1.841474 | 1.844588 | -0.43 | 1.844809 | 1.844368 | 1.844376 |
    | first drawn | ff_cold | 1.842591 | 1.844865 | -0.34 | 1.845475 | 1.844839 | 1.845016 |
    | first drawn | ff_hot | 1.844367 | 1.845648 | -0.25 | 1.846256 | 1.845818 | 1.845688 |
-   | repaired | tt | 1.844291 | 1.843870 | +0.09 | 1.843770 | 1.843572 | |
-   | repaired | ss_cold | 1.842739 | 1.841422 | +0.00 | 1.841304 | 1.841265 | |
-   | repaired | ss_hot | 1.844957 | 1.845119 | +0.05 | 1.844809 | 1.844809 | |
-   | repaired | ff_cold | 1.846150 | 1.845404 | +0.21 | 1.845366 | 1.845244 | |
-   | repaired | ff_hot | 1.847594 | 1.846103 | +0.18 | 1.846256 | 1.846063 | |
+   | repaired | tt | 1.844291 | 1.843870 | +0.09 | 1.843770 | 1.843572 | 1.843765 |
+   | repaired | ss_cold | 1.842739 | 1.841422 | +0.00 | 1.841304 | 1.841265 | 1.841507 |
+   | repaired | ss_hot | 1.844957 | 1.845119 | +0.05 | 1.844809 | 1.844809 | 1.844803 |
+   | repaired | ff_cold | 1.846150 | 1.845404 | +0.21 | 1.845366 | 1.845244 | 1.845230 |
+   | repaired | ff_hot | 1.847594 | 1.846103 | +0.18 | 1.846256 | 1.846063 | 1.846252 |
 
    On the schematic the gap is +0.08% at ss_hot and -0.05% at ff_hot, where the line bends up (k > 0). On
    the repaired core the pair lies 0.008 to 0.078% below beta_eff: the slope at mdac_step's large residues
    is now above the pair's line, and mdac_step's first steps carry the even error of section 6, item 6
-   (its cubic fits leave 0.13 to 0.18 mV rms there). conv has not been run on the repaired core. The model of the converter must therefore carry the stage as the
+   (its cubic fits leave 0.13 to 0.18 mV rms there). conv on the repaired core (at the deck's numerics, section 9, item 10) lies within 0.011% of the
+   circuit pair at every corner. The model of the converter must therefore carry the stage as the
    cubic above with the first step's own reference term, not one beta_eff. Each runs in 2 to 2.5 min a
    corner; from the project root:
 
@@ -293,7 +295,9 @@ extracted netlists (capacitance only).
    negative overload, and ff_hot ended with cal_err. It is not used.
 4. **KLU crawled at ff_cold.** With KLU, Newton took 24 iterations a time point at ff_cold (5.8 with the
    default solver) and 2 us took 96 s against 26 s. At ss_hot KLU was 25% faster. The deck keeps the
-   default solver, so that no corner depends on KLU's pivoting.
+   default solver, so that no corner depends on KLU's pivoting. Since the
+   retiming (item 9) it no longer crawls: a whole run at ff_cold took 552 s with KLU and 668 s without, with
+   the same time points (four runs at once), and the deck uses it.
 5. **What moves after the start-up wait and after a stopped search (F3).** A run at ff_hot with a 64-cycle
    wait and 40 resume cycles, read at the end of phi1 of every cycle, gave the table below.
 
@@ -311,7 +315,7 @@ extracted netlists (capacitance only).
    the same pair codes at tt and ff_cold. The start-up wait stays at 24 cycles (twice the bias and
    common-mode settling that bias_startup measures), RESUME at 4 cycles, and the bench runs without a WARM
    conversion; the controller's default keeps one.
-6. **Run time, left open.** A whole run is 258 active and 213 stopped cycles (118 us). At tt with the default
+6. **Run time before the retiming.** A whole run was 258 active and 213 stopped cycles (118 us). At tt with the default
    charge tolerance an active cycle takes about 420 time points and a stopped one 106 (the 4 ns maximum
    step); in an active cycle about 330 points fall in the 40 ns around the clock's two edges, where each of
    the eight phase edges switches a dozen kit gates and the switches they drive. About 70% of the time is
@@ -330,10 +334,41 @@ extracted netlists (capacitance only).
    kind of machine took 32 to 36 min a corner and 226 CPU-minutes. The budgets are 12 min a corner and 100
    CPU-minutes. Both stay on the pending list. On a machine with two cores the sign-off would need about
    113 min of the 120 at which such a CI run stops. What is left is the circuit itself: the switch drivers'
-   kit latches and gates, half of the devices, set the points around each edge.
-7. **beta of the chain against one step, left open.** conv's estimate lies 0.07 to 0.16% above the
-   held-to-held slope that mdac_step measures at tt, ss_hot, ff_cold and ff_hot, and 0.01% below it at
-   ss_cold (extracted). The decoded levels stay within 0.62 LSB of the line with conv's beta, so the chain's
-   radix is the one that decodes; the difference is taken into the 0.25% bound of the G3 goals.
+   kit latches and gates, half of the devices, set the points around each edge. Item 9 removed the latches.
+7. **beta of the chain against one step.** On the first drawn core conv's estimate lay 0.07 to 0.16% above
+   the held-to-held slope that mdac_step measures at tt, ss_hot, ff_cold and ff_hot, and 0.01% below it at
+   ss_cold. The cause is where beta_eff is read (section 7, item 9): it is the slope of the step's line at
+   large residues, while a forced pair follows the line over smaller ones. On the repaired core conv's
+   estimate lies @@G3@@ (conv in CI against mdac_step, both extracted); the G3 goals hold the difference
+   within 0.25%.
 8. **MDAC offset after extraction.** Its sigma over 10 samples rose from 4.55 mV (schematic) to 7.04 mV
-   (extracted); with the comparator, mean plus three sigma is 25.6 mV against 32 mV.
+   (extracted); with the comparator, mean plus three sigma is 25.6 mV against 32 mV. After the H3 repair (section 6, item 5), 30
+   samples on the extracted core give 6.55 mV (doc/step_mc.md).
+9. **Kit latches out of the analog netlist.** The eight kit latches of selra_swdrv and selra_clkgen carried
+   890 of conv's 3,023 equations, and their storage nodes, which swing about 5 fC, forced the 1 fC charge
+   tolerance of item 2. The controller now drives every control from its own registers (run1, samp1,
+   step1, cal1 at the rising edge; run2, step2, rst2, d2 at the falling edge), selra_swdrv is phase gating
+   of kit gates and selra_clkgen holds none: 2,115 equations. At the landed 1 fC tolerance and 4 ns step
+   a whole run then took 994 to 1,134 s a corner on the first drawn core (five at once, with other
+   simulations on the machine), against 27 to 39 min before: the retiming alone is worth about 1.8 times.
+   err_lsb read 0.38, 0.13, 0.32, 0.62 and 0.62 LSB at tt, ss_cold, ss_hot, ff_cold and ff_hot (0.38,
+   0.13, 0.32, 0.62 and 0.40 with the kit latches), and beta lay within 0.00014 of the landed estimates.
+10. **Numerics chosen again by whole runs.** With no kit latch left, conv ran at every corner at six
+   settings, five runs at once, and each was compared with the tightest (1 fC, 4 ns) on decoded 12-bit
+   values and estimates (doc/numerics.md, on the first drawn core; make numerics). The default 10 fC with
+   a 4 ns step held at every corner: values within one code, estimates within 2^-10 (0.0002 at tt), the
+   last decisions of a few conversions different. A 20 ns step with 10 fC failed at ff_cold: the eleventh
+   decision of the first A conversion moved, the two single-pair estimates then differed by 0.00105, more
+   than 2^-10, and the run ended with cal_err. trtol 7 ran in 7 min but moved a value by 105 codes at tt
+   and failed the estimation at ff_cold. KLU with 10 fC and 4 ns took the same points as without and held
+   at every corner; it cut the factor time by 43% (552 against 668 s in all at ff_cold, four runs at
+   once). The deck runs gear, the default tolerance, a 4 ns maximum step and KLU. On the repaired core
+   (doc/numerics_repaired.md) this setting again held at every corner against 1 fC and 4 ns, in 453 to
+   507 s a corner against 967 to 1,066 s, five at once with two other simulations on the machine. In
+   every one of these runs the comparator's NOR latch, which holds each decision on about 5 fC from the
+   rising edge to the falling edge, kept its state: no decoded value moved by more than one code.
+11. **Run time after the retiming.** A whole run is 256 active and 215 stopped cycles (118 us). At tt on the
+   repaired core (doc/numerics_repaired.md) ngspice took 124,163 accepted and 39,606 rejected time points
+   (24%) over 2,115 equations, 3.6 Newton iterations a point: about 63 points a stopped cycle (the 4 ns
+   step) and 430 an active one, most of them around the eight phase edges. Device evaluation took 69% of
+   the 487 s, factoring 15%, solving 4% and the truncation check 3%. conv's run time in CI is @@CI@@.
