@@ -191,7 +191,7 @@ proc steppost::fit {points} {
             lset r $i [expr {[lindex $r $i] + [lindex $row $i] * $y1}]
         }
     }
-    set x [solve3 $m $r]
+    set x [solve $m $r]
     lassign $x b c g
     set ss 0.0
     set worst 0.0
@@ -204,11 +204,12 @@ proc steppost::fit {points} {
     return [list $b $c $g [expr {sqrt($ss / [llength $points])}] $worst]
 }
 
-# Gaussian elimination with partial pivoting, 3 x 3
-proc steppost::solve3 {m r} {
-    for {set k 0} {$k < 3} {incr k} {
+# Gaussian elimination with partial pivoting, n x n
+proc steppost::solve {m r} {
+    set n [llength $r]
+    for {set k 0} {$k < $n} {incr k} {
         set p $k
-        for {set i [expr {$k + 1}]} {$i < 3} {incr i} {
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
             if {abs([lindex $m $i $k]) > abs([lindex $m $p $k])} { set p $i }
         }
         if {abs([lindex $m $p $k]) < 1e-12} { fail "the fit is singular" }
@@ -216,18 +217,18 @@ proc steppost::solve3 {m r} {
             set tmp [lindex $m $k]; lset m $k [lindex $m $p]; lset m $p $tmp
             set tmp [lindex $r $k]; lset r $k [lindex $r $p]; lset r $p $tmp
         }
-        for {set i [expr {$k + 1}]} {$i < 3} {incr i} {
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
             set f [expr {[lindex $m $i $k] / [lindex $m $k $k]}]
-            for {set j $k} {$j < 3} {incr j} {
+            for {set j $k} {$j < $n} {incr j} {
                 lset m $i $j [expr {[lindex $m $i $j] - $f * [lindex $m $k $j]}]
             }
             lset r $i [expr {[lindex $r $i] - $f * [lindex $r $k]}]
         }
     }
-    set x [lrepeat 3 0.0]
-    for {set i 2} {$i >= 0} {incr i -1} {
+    set x [lrepeat $n 0.0]
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
         set s [lindex $r $i]
-        for {set j [expr {$i + 1}]} {$j < 3} {incr j} {
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
             set s [expr {$s - [lindex $m $i $j] * [lindex $x $j]}]
         }
         lset x $i [expr {$s / [lindex $m $i $i]}]

@@ -94,31 +94,7 @@ proc pair::fit_cubic {points} {
             lset r $i [expr {[lindex $r $i] + [lindex $row $i] * $y1}]
         }
     }
-    # Gaussian elimination with partial pivoting
-    for {set k 0} {$k < 4} {incr k} {
-        set p $k
-        for {set i [expr {$k + 1}]} {$i < 4} {incr i} {
-            if {abs([lindex $m $i $k]) > abs([lindex $m $p $k])} { set p $i }
-        }
-        if {abs([lindex $m $p $k]) < 1e-15} { fail "the cubic fit is singular" }
-        set tmp [lindex $m $k]; lset m $k [lindex $m $p]; lset m $p $tmp
-        set tmp [lindex $r $k]; lset r $k [lindex $r $p]; lset r $p $tmp
-        for {set i [expr {$k + 1}]} {$i < 4} {incr i} {
-            set f [expr {[lindex $m $i $k] / [lindex $m $k $k]}]
-            for {set j $k} {$j < 4} {incr j} {
-                lset m $i $j [expr {[lindex $m $i $j] - $f * [lindex $m $k $j]}]
-            }
-            lset r $i [expr {[lindex $r $i] - $f * [lindex $r $k]}]
-        }
-    }
-    set x [lrepeat 4 0.0]
-    for {set i 3} {$i >= 0} {incr i -1} {
-        set acc [lindex $r $i]
-        for {set j [expr {$i + 1}]} {$j < 4} {incr j} {
-            set acc [expr {$acc - [lindex $m $i $j] * [lindex $x $j]}]
-        }
-        lset x $i [expr {$acc / [lindex $m $i $i]}]
-    }
+    set x [steppost::solve $m $r]
     lassign $x b k c g
     set ss 0.0
     set worst 0.0

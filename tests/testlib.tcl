@@ -25,6 +25,26 @@ proc testlib::run_tcl {script args} {
     return [list $rc $out]
 }
 
+# Reads a table of expected answers, one line a row, keyed by its first word; returns {order expect}, the
+# keys in their first order and a dict of each key's rows. A missing table fails the suite.
+proc testlib::read_expect {path} {
+    if {![file readable $path]} {
+        result 0 [file tail $path] "missing"
+        finish
+    }
+    set expect [dict create]
+    set order {}
+    set fh [open $path r]
+    while {[gets $fh line] >= 0} {
+        if {[string match "#*" $line] || [string trim $line] eq ""} continue
+        set c [lindex $line 0]
+        if {$c ni $order} { lappend order $c }
+        dict lappend expect $c [lrange $line 1 end]
+    }
+    close $fh
+    return [list $order $expect]
+}
+
 # Prints the closing count and exits 1 if any case failed.
 proc testlib::finish {} {
     variable passed

@@ -33,21 +33,7 @@ if {![regexp {(?w)^\.control$.*?^\.endc$} $text control]} {
 # Expected answers
 # ----------------------------------------------------------------------
 
-set expect_path [file join $cases expect.txt]
-if {![file readable $expect_path]} {
-    result 0 expect.txt "missing"
-    testlib::finish
-}
-set expect [dict create]
-set order {}
-set fh [open $expect_path r]
-while {[gets $fh line] >= 0} {
-    if {[string match "#*" $line] || [string trim $line] eq ""} continue
-    set c [lindex $line 0]
-    if {$c ni $order} { lappend order $c }
-    dict lappend expect $c [lrange $line 1 end]
-}
-close $fh
+lassign [testlib::read_expect [file join $cases expect.txt]] order expect
 
 # ----------------------------------------------------------------------
 # Each case through ngspice
