@@ -46,29 +46,36 @@ takes part. No figure comes from the model yet (it is not built). Runs are bench
 
 | figure | limit | result | worst corner | run | source |
 |---|---|---|---|---|---|
-| Six levels from the two-point line (conv_tt) | at most 2 LSB | 0.38 LSB | tt | conv | extracted |
-| Six levels from the two-point line at every corner (conv_all) | at most 2 LSB | 0.62 LSB (tt 0.38, ss_cold 0.13, ss_hot 0.32, ff_hot 0.40) | ff_cold | conv | extracted |
+| Six levels from the two-point line (conv_tt) | at most 2 LSB | 0.18 LSB | tt | conv | extracted |
+| Six levels from the two-point line at every corner (conv_all) | at most 2 LSB | 0.59 LSB (tt 0.18, ss_cold 0.12, ss_hot 0.16, ff_cold 0.34) | ff_hot | conv | extracted |
 | Power, supply and references over whole conversions | at most 0.6 mW | 0.223 mW | tt | conv | extracted |
-| beta estimated on transistors (two agreeing single-pair estimates, mean) | reported | 1.8433 (tt), 1.8411 (ss_cold), 1.8444 (ss_hot), 1.8450 (ff_cold), 1.8457 (ff_hot) | | conv | extracted |
-| Overload: +0.75 V and -0.75 V codes and flags; the next level after each | 1023 / 0, flags; on the line | 1023 / 0, both flags at every corner; next level within 0.62 LSB | ff_cold | conv | extracted |
-| beta_eff of one multiply step | reported | 1.8419 (tt), 1.8412 (ss_cold), 1.8415 (ss_hot), 1.8426 (ff_cold), 1.8444 (ff_hot) | | mdac_step | extracted |
-| conv's beta against mdac_step's beta_eff (design review G3) | at most 0.25% | 0.158% | ss_hot | conv, mdac_step | extracted |
-| OTA DC gain, least over +-0.35 V a side | at least 55 dB | 58.7 dB (63.1 at tt) | ss_hot | ota_dc | extracted |
+| beta estimated on transistors (two agreeing single-pair estimates, mean) | reported | 1.8438 (tt), 1.8415 (ss_cold), 1.8448 (ss_hot), 1.8452 (ff_cold), 1.8463 (ff_hot) | | conv | extracted |
+| Overload: +0.75 V and -0.75 V codes and flags; the next level after each | 1023 / 0, flags; on the line | 1023 / 0, both flags at every corner; next level within 0.59 LSB | ff_hot | conv | extracted |
+| beta_eff of one multiply step | reported | 1.8443 (tt), 1.8427 (ss_cold), 1.8450 (ss_hot), 1.8461 (ff_cold), 1.8475 (ff_hot) | | mdac_step | extracted |
+| conv's beta against mdac_step's beta_eff (design review G3) | at most 0.25% | 0.069% (conv 0.010 to 0.069% below beta_eff) | ff_hot | conv, mdac_step | extracted |
+| OTA DC gain, least over +-0.35 V a side, common mode at vcm and vcm +-5 mV | at least 55 dB | 58.7 dB (63.1 at tt) | ss_hot | ota_dc | extracted |
 | MDAC loop phase margin, worst state | at least 60 deg | 81.2 deg (transfer) | ss_cold | mdac_loop | extracted |
-| CMFB loop phase margin, worst state | at least 45 deg | 83.3 deg (transfer) | ss_cold | mdac_loop | extracted |
-| Slewing of the largest step | at most 40 ns | 13.6 ns | ss_cold | mdac_step | extracted |
+| CMFB loop phase margin, worst state | at least 45 deg | 83.8 deg | ss_cold | mdac_loop | extracted |
+| Slewing of the largest step | at most 40 ns | 14.2 ns | ss_cold | mdac_step | extracted |
 | Time constant of the linear tail | at most 12 ns | 9.5 ns | ss_cold | mdac_step | extracted |
-| Residue error at the end of phi2 | at most 0.5 mV | 0.008 mV | ss_cold | mdac_step | extracted |
-| beta_eff under mismatch, 10 fixed-seed samples | 1.70 to 1.95 | 1.8407 to 1.8428 | tt | mdac_step | extracted |
-| MDAC plus comparator offset, mean + 3 sigma | at most 32 mV | 25.6 mV (MDAC sigma 7.0 mV, comparator 4.2 mV) | tt | mdac_step, comp_offset | extracted, schematic |
-| Bias start-up after the supply passes 95% (10 ns and 100 us ramps) | at most 5 us | 0.82 us | ss_hot, 10 ns | bias_startup | schematic |
+| Residue error at the end of phi2 | at most 0.5 mV | 0.006 mV | ss_cold | mdac_step | extracted |
+| Output common mode at the end of phi2, spread over the steps after the first conversion (H3) | at most 5 mV | 2.28 mV (1.28 at ss_cold) | ff_hot | mdac_step | extracted |
+| Largest residual of the step's held-to-held line (H3) | at most 0.34 mV | 0.296 mV (0.218 at ss_hot) | ff_cold | mdac_step | extracted |
+| beta_eff under mismatch, 10 fixed-seed samples | 1.70 to 1.95 | 1.8429 to 1.8451 | tt | mdac_step | extracted |
+| MDAC plus comparator offset, mean + 3 sigma | at most 32 mV | 23.3 mV (MDAC sigma 6.4 mV, comparator 4.2 mV) | tt | mdac_step, comp_offset | extracted, schematic |
+| Bias start-up after the supply passes 95% (10 ns and 100 us ramps) | at most 5 us | 0.83 us | ss_hot, 10 ns | bias_startup | schematic |
 | Comparator offset, sigma of 20 mismatch samples | reported | 4.19 mV | tt | comp_offset | schematic |
 | Cs-to-X switch on-resistance, 0.70 to 1.00 V (R3) | at most 9 kohm | 4.14 / 3.00 kohm | ss_cold / ss_hot | tg_ron | schematic |
-| Non-overlap gaps phi1 to phi2 / phi2 to phi1 | at least 2 ns | 2.72 / 2.69 ns | ff_cold | clk_timing | schematic |
+| Non-overlap gaps phi1 to phi2 / phi2 to phi1 | at least 2 ns | 2.35 / 2.30 ns | ff_cold / ff_hot | clk_timing | schematic |
 | Comparator strobe ahead of the end of phi2e (R8) | at least 10 ns | 10.7 ns | ff_cold | clk_timing | schematic |
-| Every row of each block's shortest bench at the four crossing corners | each row's limit | all met; least margins: mdac_pm 80.5 deg, ota_gain 59.4 dB, clk_gap21 2.78 ns | xc_ss_cold_low, xc_ff_hot_low_vdd | make crossings (doc/crossings.md) | extracted, schematic |
-| Whole converter on a 100 us supply ramp, reset released at 90% (R5) | at most 2 LSB | 0.38 LSB, beta 1.843353 (1.843338 on the 10 ns ramp) | tt | make ramp100u (doc/ramp100u.md) | extracted |
-| Whole converter under mismatch, three fixed seeds | at most 2 LSB | 0.35 to 0.41 LSB, beta 1.8430 to 1.8439, overload codes and flags in every sample | tt | make conv_mc (doc/conv_mc.md) | extracted |
+| Falling-edge controls settled before phi2e rises, kit flip-flops as the controller's registers (H5) | at least 1 ns | 3.24 ns | ff_cold | clk_timing | schematic |
+| Phases lost or added over three stops and resumes (J3) | 0 | 0 at every corner | | clk_timing | schematic |
+| Shortest phase pulse over the stops and resumes (J3) | at least 80 ns | 96.8 ns | ss_cold | clk_timing | schematic |
+| Every row of each block's shortest bench at the four crossing corners | each row's limit | all met; least margins: step_fit 0.324 mV, mdac_pm 80.5 deg (xc_ss_cold_low); ota_gain 59.4 dB, clk_gap21 2.35 ns, clk_strobe_lead 10.7 ns (xc_ff_hot_low_vdd) | xc_ss_cold_low, xc_ff_hot_low_vdd | make crossings (doc/crossings.md) | extracted, schematic |
+| Whole converter on a 100 us supply ramp, reset released at 90% (R5) | at most 2 LSB | 0.18 LSB, beta 1.843765 (the same on the 10 ns ramp) | tt | make ramp100u (doc/ramp100u.md) | extracted |
+| Whole converter under mismatch, three fixed seeds | at most 2 LSB | 0.28 to 0.38 LSB, beta 1.8426 to 1.8442, overload codes and flags in every sample | tt | make conv_mc (doc/conv_mc.md) | extracted |
+| MDAC offset under mismatch, 30 fixed seeds (H4) | reported | sigma 6.55 mV, mean +0.04 mV, beta_eff 1.8433 to 1.8454 | tt | make step_mc (doc/step_mc.md) | extracted |
+| conv's settings against the tightest (1 fC, 4 ns): decoded values, estimates | within 1 code, 2^-10 | within at every corner; 7.6 to 8.5 min a corner against 16 to 18 | | make numerics (doc/numerics.md, doc/numerics_repaired.md) | extracted |
 | MDAC core area and width | at most 0.02 mm2 | 0.0122 mm2 (72.9 x 168.0 um); fits an 80 um column slot | | selra_mdac.toml (LVS) | layout |
 | DRC errors (KLayout and Magic) / LVS of selra_ota and selra_mdac | 0 / match | 0 / match | | selra_ota.toml, selra_mdac.toml | layout |
 | Radix estimation, the paper's known case | 1.72208 within 2^-12 | 1.722076 | | tests/rtl tb_est_paper | RTL |
@@ -76,15 +83,14 @@ takes part. No figure comes from the model yet (it is not built). Runs are bench
 | Controller bench, reset test, flow | 0 failures, 0 unknown, slack >= 0, 0 violations | not built as sign-off benches; the controller's own Icarus tests pass (make test) | | ctrl_tb, ctrl_flow | RTL |
 
 Not yet met or not yet built: see signoff/pending, which CI prints. The runs outside CI are recorded in
-doc/crossings.md, doc/ramp100u.md and doc/conv_mc.md.
+doc/ (crossings.md, ramp100u.md, conv_mc.md, step_mc.md, numerics.md, numerics_repaired.md).
 
-The whole-converter bench conv is 258 active and 213 stopped clock cycles. In CI on a clean clone, with
-five conv runs at once on eight cores, it took 27 to 31 min a corner (about 147 CPU-minutes for the five),
-and the whole CI run 198 CPU-minutes (in a later CI run 32 to 36 min and 226 CPU-minutes), against budgets
-of 12 min a corner and 100 CPU-minutes: the tight charge tolerance that keeps held kit latches from
-flipping in the simulation costs about 1.6 times the default, and every looser setting tried changed codes
-at some corner (doc/design-notes.md, section 9). Both budgets are open rows of signoff/pending. conv's
-time limit in signoff/selra.toml is 80 min.
+The whole-converter bench conv is 256 active and 215 stopped clock cycles. In CI on a clean clone with an
+empty home, on eight cores with five conv runs at once beside the other benches, it took 452 to 515 s a
+corner (7.5 to 8.6 min, budget 12 min), and the whole CI run took 768 s (12.8 min) and 89.6 CPU-minutes
+(budget 100). conv's time limit in signoff/selra.toml is 30 min. The run time fell from 27 to 39 min a
+corner when the controller took over the retiming that eight kit latches had done in the analog netlist,
+and the numerics were chosen again by whole runs (doc/design-notes.md, section 9, items 9 to 11).
 
 ## 3. Tools
 

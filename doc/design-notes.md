@@ -339,7 +339,7 @@ extracted netlists (capacitance only).
    the held-to-held slope that mdac_step measures at tt, ss_hot, ff_cold and ff_hot, and 0.01% below it at
    ss_cold. The cause is where beta_eff is read (section 7, item 9): it is the slope of the step's line at
    large residues, while a forced pair follows the line over smaller ones. On the repaired core conv's
-   estimate lies @@G3@@ (conv in CI against mdac_step, both extracted); the G3 goals hold the difference
+   estimate lies 0.010 to 0.069% below beta_eff (conv in CI against mdac_step, both extracted); the G3 goals hold the difference
    within 0.25%.
 8. **MDAC offset after extraction.** Its sigma over 10 samples rose from 4.55 mV (schematic) to 7.04 mV
    (extracted); with the comparator, mean plus three sigma is 25.6 mV against 32 mV. After the H3 repair (section 6, item 5), 30
@@ -371,4 +371,7 @@ extracted netlists (capacitance only).
    repaired core (doc/numerics_repaired.md) ngspice took 124,163 accepted and 39,606 rejected time points
    (24%) over 2,115 equations, 3.6 Newton iterations a point: about 63 points a stopped cycle (the 4 ns
    step) and 430 an active one, most of them around the eight phase edges. Device evaluation took 69% of
-   the 487 s, factoring 15%, solving 4% and the truncation check 3%. conv's run time in CI is @@CI@@.
+   the 487 s, factoring 15%, solving 4% and the truncation check 3%. In CI on a clean clone
+   (eight cores, five conv runs at once beside the other benches) conv took 452 to 515 s a corner, the
+   whole CI run 768 s and 89.6 CPU-minutes (5,330 s user, 46 s system). The budgets of 12 min a corner and
+   100 CPU-minutes are met; on a machine with two cores the same work needs at least 45 min.
