@@ -145,10 +145,10 @@ as such and listed in signoff/pending.
      - conv ran past signoff's 30 minutes on a slower machine
      - serious
      - fewer active cycles (no WARM conversion in the bench, ten conversions, measured waits), quiet
-       stopped cycles, estimations capped at two, the bench's limit at twice its measured time. Still open
-       and listed (conv_runtime, signoff_cpu): 27 to 36 min a corner against 12 min, 198 to 226 CPU-minutes
-       against 100 (design notes 9.6)
-     - conv run time with five runs at once and the CI run's CPU time (README)
+       stopped cycles, estimations capped at two, the bench's limit at over twice its measured time; then
+       the retiming of H1 and numerics chosen by whole runs: 7.5 to 8.6 min a corner, 89.6 CPU-minutes for
+       the whole CI run (design notes 9.6, 9.9 to 9.11)
+     - conv's run time with five runs at once and the CI run's CPU time (README)
    * - G1
      - A third estimation pushes conv past 30 minutes
      - serious
@@ -177,8 +177,8 @@ as such and listed in signoff/pending.
        the rising edge; run2, step2, rst2, d2 on the falling edge); selra_swdrv and selra_clkgen hold kit
        gates only (2,115 equations); conv's numerics chosen again by whole runs (design notes 9.9 to 9.11)
      - tests/rtl tb_retime; clk_timing; ``make numerics`` (doc/numerics.md, doc/numerics_repaired.md);
-       conv's run time per corner and CI's time (README; rows conv_runtime and signoff_cpu of
-       signoff/pending while missed)
+       conv's run time per corner and CI's time in the README (7.5 to 8.6 min a corner; CI 12.8 min and
+       89.6 CPU-minutes on eight cores)
    * - H2
      - conv's beta lay up to 0.16% above mdac_step's beta_eff, with no cause shown
      - moderate

@@ -107,23 +107,26 @@ The table below gives each figure with its run and its source.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit | run | source |
 |---|---|---|---|---|---|---|---|---|
-| six levels from the two-point line, LSB | 0.38 | 0.13 | 0.32 | 0.62 | 0.40 | 2 | conv | extracted |
-| beta estimated | 1.8433 | 1.8411 | 1.8444 | 1.8450 | 1.8457 | | conv | extracted |
-| beta_eff of one step | 1.8419 | 1.8412 | 1.8415 | 1.8426 | 1.8444 | | mdac_step | extracted |
-| power, mW | 0.223 | 0.171 | 0.279 | 0.253 | 0.304 | 0.6 at tt | conv | extracted |
-| OTA DC gain, least over +-0.35 V, dB | 63.1 | 62.7 | 58.7 | 64.1 | 61.7 | 55 | ota_dc | extracted |
-| MDAC loop phase margin, worst state, deg | 82.2 | 81.2 | 81.7 | 82.2 | 82.5 | 60 | mdac_loop | extracted |
-| CMFB loop phase margin, worst state, deg | 85.6 | 83.3 | 87.2 | 87.1 | 87.2 | 45 | mdac_loop | extracted |
-| slewing of the largest step, ns | 10.0 | 13.6 | 6.0 | 8.9 | 6.8 | 40 | mdac_step | extracted |
+| six levels from the two-point line, LSB | 0.18 | 0.12 | 0.16 | 0.34 | 0.59 | 2 | conv | extracted |
+| beta estimated | 1.8438 | 1.8415 | 1.8448 | 1.8452 | 1.8463 | | conv | extracted |
+| beta_eff of one step | 1.8443 | 1.8427 | 1.8450 | 1.8461 | 1.8475 | | mdac_step | extracted |
+| power, mW | 0.223 | 0.171 | 0.278 | 0.253 | 0.303 | 0.6 at tt | conv | extracted |
+| OTA DC gain, least over +-0.35 V, dB | 63.1 | 62.7 | 58.7 | 64.1 | 61.5 | 55 | ota_dc | extracted |
+| MDAC loop phase margin, worst state, deg | 82.2 | 81.2 | 81.8 | 82.2 | 82.5 | 60 | mdac_loop | extracted |
+| CMFB loop phase margin, worst state, deg | 86.2 | 83.8 | 87.8 | 87.7 | 87.8 | 45 | mdac_loop | extracted |
+| slewing of the largest step, ns | 9.8 | 14.2 | 5.3 | 8.7 | 6.7 | 40 | mdac_step | extracted |
 | time constant of the linear tail, ns | 7.8 | 9.5 | 7.2 | 6.1 | 6.7 | 12 | mdac_step | extracted |
-| bias start-up, 10 ns ramp, us | 0.66 | 0.67 | 0.82 | 0.70 | 0.66 | 5 | bias_startup | schematic |
+| output common-mode spread over the steps, mV | 1.84 | 1.28 | 2.13 | 2.21 | 2.28 | 5 | mdac_step | extracted |
+| largest residual of the step's line, mV | 0.224 | 0.254 | 0.218 | 0.296 | 0.222 | 0.34 | mdac_step | extracted |
+| falling-edge controls ahead of phi2e, ns | 4.53 | 6.63 | 3.75 | 3.24 | 3.35 | 1 | clk_timing | schematic |
+| bias start-up, 10 ns ramp, us | 0.69 | 0.70 | 0.83 | 0.71 | 0.68 | 5 | bias_startup | schematic |
 
 Every conversion at +0.75 V read 1023 and every one at -0.75 V read 0, with the over-range flag, and the
 level converted next landed on the line (conv). Under 10 fixed-seed mismatch samples at tt, beta_eff lies
-between 1.8407 and 1.8428 and the MDAC offset has a sigma of 7.0 mV (mdac_step, extracted); the
+between 1.8429 and 1.8451 and the MDAC offset has a sigma of 6.4 mV (mdac_step, extracted); the
 comparator's offset sigma is 4.19 mV over 20 samples (comp_offset, schematic); together, mean plus three
-sigma, 25.6 mV against the 32 mV that half the redundancy allows. Power at tt by block: OTA 128 uW, bias
-49 uW, comparator about 38 uW, clock generator 11 uW (block benches, schematic).
+sigma, 23.3 mV against the 32 mV that half the redundancy allows. Power at tt by block: OTA 128 uW, bias
+49 uW, comparator about 38 uW, clock generator 8 uW and switch drivers 2 uW (block benches, schematic).
 
 ## 6. Layout
 
