@@ -199,7 +199,8 @@ as such and listed in signoff/pending.
    * - H4
      - The MDAC offset sigma rose on extraction (5.19 to 6.42 mV over 30 samples)
      - minor
-     - after the H3 repair, 30 fixed-seed samples on the extracted core: sigma 6.55 mV, mean +0.04 mV
+     - after the H3 repair, 30 fixed-seed samples on the extracted core: sigma 6.16 mV, mean +0.03 mV (5.19
+       mV on the schematic before)
      - ``make step_mc`` (doc/step_mc.md)
    * - H5
      - The falling-edge controls have about 3 ns before phi2e rises at ff_cold

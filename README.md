@@ -74,7 +74,7 @@ takes part. No figure comes from the model yet (it is not built). Runs are bench
 | Every row of each block's shortest bench at the four crossing corners | each row's limit | all met; least margins: step_fit 0.324 mV, mdac_pm 80.5 deg (xc_ss_cold_low); ota_gain 59.4 dB, clk_gap21 2.35 ns, clk_strobe_lead 10.7 ns (xc_ff_hot_low_vdd) | xc_ss_cold_low, xc_ff_hot_low_vdd | make crossings (doc/crossings.md) | extracted, schematic |
 | Whole converter on a 100 us supply ramp, reset released at 90% (R5) | at most 2 LSB | 0.18 LSB, beta 1.843765 (the same on the 10 ns ramp) | tt | make ramp100u (doc/ramp100u.md) | extracted |
 | Whole converter under mismatch, three fixed seeds | at most 2 LSB | 0.28 to 0.38 LSB, beta 1.8426 to 1.8442, overload codes and flags in every sample | tt | make conv_mc (doc/conv_mc.md) | extracted |
-| MDAC offset under mismatch, 30 fixed seeds (H4) | reported | sigma 6.55 mV, mean +0.04 mV, beta_eff 1.8433 to 1.8454 | tt | make step_mc (doc/step_mc.md) | extracted |
+| MDAC offset under mismatch, 30 fixed seeds (H4) | reported | sigma 6.16 mV, mean +0.03 mV, beta_eff 1.8429 to 1.8455 | tt | make step_mc (doc/step_mc.md) | extracted |
 | conv's settings against the tightest (1 fC, 4 ns): decoded values, estimates | within 1 code, 2^-10 | within at every corner; 7.6 to 8.5 min a corner against 16 to 18 | | make numerics (doc/numerics.md, doc/numerics_repaired.md) | extracted |
 | MDAC core area and width | at most 0.02 mm2 | 0.0122 mm2 (72.9 x 168.0 um); fits an 80 um column slot | | selra_mdac.toml (LVS) | layout |
 | DRC errors (KLayout and Magic) / LVS of selra_ota and selra_mdac | 0 / match | 0 / match | | selra_ota.toml, selra_mdac.toml | layout |

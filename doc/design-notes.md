@@ -343,7 +343,7 @@ extracted netlists (capacitance only).
    within 0.25%.
 8. **MDAC offset after extraction.** Its sigma over 10 samples rose from 4.55 mV (schematic) to 7.04 mV
    (extracted); with the comparator, mean plus three sigma is 25.6 mV against 32 mV. After the H3 repair (section 6, item 5), 30
-   samples on the extracted core give 6.55 mV (doc/step_mc.md).
+   samples on the extracted core give 6.16 mV, mean +0.03 mV (doc/step_mc.md).
 9. **Kit latches out of the analog netlist.** The eight kit latches of selra_swdrv and selra_clkgen carried
    890 of conv's 3,023 equations, and their storage nodes, which swing about 5 fC, forced the 1 fC charge
    tolerance of item 2. The controller now drives every control from its own registers (run1, samp1,
