@@ -35,6 +35,19 @@ proc numerics::fail {msg} {
     exit 1
 }
 
+proc numerics::read_text {path} {
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+proc numerics::write_text {path text} {
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+}
+
 # ----------------------------------------------------------------------
 # Comparison of two records
 # ----------------------------------------------------------------------
@@ -111,9 +124,7 @@ proc numerics::compare {ref_path cand_path} {
 # included from the project root, and ngspice's resource use printed after the run
 proc numerics::write_deck {tag chgtol step extra path} {
     variable deck_in
-    set fh [open $deck_in r]
-    set text [read $fh]
-    close $fh
+    set text [read_text $deck_in]
     set root [pwd]
     set edits [list \
         {(?n)^option method=gear.*$} [string trim "option method=gear chgtol=$chgtol\n$extra"] \
@@ -125,26 +136,20 @@ proc numerics::write_deck {tag chgtol step extra path} {
             fail "$deck_in: expected one line matching $re"
         }
     }
-    set fh [open $path w]
-    puts -nonewline $fh $text
-    close $fh
+    write_text $path $text
 }
 
 proc numerics::write_config {path} {
     variable config_in
     variable settings
     variable root
-    set fh [open $config_in r]
-    set text [read $fh]
-    close $fh
+    set text [read_text $config_in]
     append text "\n# ---- conv at each numerical setting (runs/numerics.tcl) ----\n"
     foreach {tag chgtol step extra what} $settings {
         append text "\n\[\[bench\]\]\nname = \"conv_$tag\"\ndeck = \"$root/conv_$tag.sp\"\n"
         append text "post = \"tclsh benches/conv_post.tcl\"\nminutes = 120\n"
     }
-    set fh [open $path w]
-    puts -nonewline $fh $text
-    close $fh
+    write_text $path $text
 }
 
 # ----------------------------------------------------------------------
@@ -180,9 +185,7 @@ proc numerics::run_figures {dir} {
     set fig [dict create seconds {} points {} rejected {} equations {} err_lsb {} beta {} record {}]
     set log [file join $dir run.log]
     if {[file readable $log]} {
-        set fh [open $log r]
-        set text [read $fh]
-        close $fh
+        set text [read_text $log]
         foreach {key re} {
             seconds   {Total elapsed time \(seconds\) = ([0-9.eE+-]+)}
             points    {Accepted timepoints = ([0-9]+)}
@@ -194,9 +197,7 @@ proc numerics::run_figures {dir} {
     }
     set post [file join $dir post.log]
     if {[file readable $post]} {
-        set fh [open $post r]
-        set text [read $fh]
-        close $fh
+        set text [read_text $post]
         foreach key {err_lsb beta} {
             if {[regexp -line "^$key = (\\S+)" $text -> v]} { dict set fig $key $v }
         }

@@ -1,5 +1,6 @@
-# tests/testlib.tcl: what the project's Tcl test runners share: the pass/fail count, running a measurement
-# script with its exit code, and the closing line "N passed, M failed" with the exit status.
+# ----------------------------------------------------------------------
+# testlib.tcl    Counting, running and closing of the Tcl tests
+# ----------------------------------------------------------------------
 
 namespace eval testlib {
     namespace export result
@@ -25,23 +26,33 @@ proc testlib::run_tcl {script args} {
     return [list $rc $out]
 }
 
-# Reads a table of expected answers, one line a row, keyed by its first word; returns {order expect}, the
-# keys in their first order and a dict of each key's rows. A missing table fails the suite.
-proc testlib::read_expect {path} {
+# The rows of a table of expected answers, comments and blank lines left out. A missing table fails the
+# suite.
+proc testlib::expect_lines {path} {
     if {![file readable $path]} {
         result 0 [file tail $path] "missing"
         finish
     }
-    set expect [dict create]
-    set order {}
+    set rows {}
     set fh [open $path r]
     while {[gets $fh line] >= 0} {
         if {[string match "#*" $line] || [string trim $line] eq ""} continue
+        lappend rows $line
+    }
+    close $fh
+    return $rows
+}
+
+# The same rows keyed by their first word: {order expect}, the keys in their first order and a dict of
+# each key's rows.
+proc testlib::read_expect {path} {
+    set expect [dict create]
+    set order {}
+    foreach line [expect_lines $path] {
         set c [lindex $line 0]
         if {$c ni $order} { lappend order $c }
         dict lappend expect $c [lrange $line 1 end]
     }
-    close $fh
     return [list $order $expect]
 }
 

@@ -9,13 +9,7 @@ namespace import testlib::result
 set cases [file join $root tests cases numerics]
 set script [file join $root runs numerics.tcl]
 
-if {![file readable [file join $cases expect.txt]]} {
-    result 0 expect.txt missing
-    testlib::finish
-}
-set fh [open [file join $cases expect.txt] r]
-while {[gets $fh line] >= 0} {
-    if {[string match "#*" $line] || [string trim $line] eq ""} continue
+foreach line [testlib::expect_lines [file join $cases expect.txt]] {
     lassign $line ref cand want_exit want_within want_dv want_db
     set name "$ref/$cand"
     lassign [testlib::run_tcl $script compare [file join $cases $ref.txt] [file join $cases $cand.txt]] rc out
@@ -42,5 +36,4 @@ while {[gets $fh line] >= 0} {
         result [expr {abs($db - $want_db) < 2e-6}] "$name beta_diff" "$db, expected $want_db"
     }
 }
-close $fh
 testlib::finish

@@ -9,13 +9,7 @@ namespace import testlib::result
 set cases [file join $root tests cases conv_post]
 set post [file join $root benches conv_post.tcl]
 
-if {![file readable [file join $cases expect.txt]]} {
-    result 0 expect.txt missing
-    testlib::finish
-}
-set fh [open [file join $cases expect.txt] r]
-while {[gets $fh line] >= 0} {
-    if {[string match "#*" $line] || [string trim $line] eq ""} continue
+foreach line [testlib::expect_lines [file join $cases expect.txt]] {
     set extra [lassign $line name want_exit want_err]
     set path [file join $cases $name.txt]
     if {$name eq "missing"} { set path [file join $cases no_such_file.txt] }
@@ -48,5 +42,4 @@ while {[gets $fh line] >= 0} {
         }
     }
 }
-close $fh
 testlib::finish
