@@ -230,12 +230,20 @@ extracted netlists (capacitance only).
 
        signoff sim runs/selra_pairs.toml step_pair --corner ss_hot [--schematic]
        signoff sim signoff/selra.toml mdac_step --corner ss_hot --samples 0 [--schematic]
-       tclsh runs/step_pair.tcl -step build/signoff/selra/spec/mdac_step/ss_hot
+       tclsh runs/step_pair.tcl -step build/signoff/selra.sim.mdac_step/spec/mdac_step/ss_hot
 
    The first gives the pair's figures (beta_pair, beta_later, ref_first_excess_mv, beta_model_first) and
    each step in its notes; the last fits mdac_step's record with the cubic and prints the pair's estimate
    of that stage (beta_model_step). For the first drawn core, the two layout scripts of commit 25e5a15 are
    built into their own folder and a copy of signoff/selra.toml names that folder in its layout keys.
+
+10. **mdac_step on the retimed controls depends on its power-up state.** The bench now drives run1, samp1,
+   step1, cal1 1 ns after a rising edge and run2, step2, rst2, d2 1 ns after the falling edge of the same
+   cycle, as the controller's registers do. On the first drawn core at tt beta_eff moved from 1.841934 to
+   1.841890 (-24 ppm): the removed latch inputs had loaded phi1 and phi2 with about 5.3 fF and clk with
+   3.5 fF, and with those loads put back as capacitors beta_eff read 1.841936. A run that started rst2 at 0
+   rather than 1 moved beta_eff by +92 ppm, so the phases before the first sample matter; rst2 starts at 1,
+   the controller's reset value. The bench's run time fell from 90 to 63 s at tt.
 
 ## 8. Controller (rtl/) and the d_cosim top
 
