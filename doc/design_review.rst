@@ -146,7 +146,7 @@ as such and listed in signoff/pending.
      - serious
      - fewer active cycles (no WARM conversion in the bench, ten conversions, measured waits), quiet
        stopped cycles, estimations capped at two, the bench's limit at over twice its measured time; then
-       the retiming of H1 and numerics chosen by whole runs: 7.5 to 8.6 min a corner, 89.6 CPU-minutes for
+       the retiming of H1 and numerics chosen by whole runs: 7.5 to 8.7 min a corner, 92.8 CPU-minutes at most for
        the whole CI run (design notes 9.6, 9.9 to 9.11)
      - conv's run time with five runs at once and the CI run's CPU time (README)
    * - G1
@@ -177,8 +177,8 @@ as such and listed in signoff/pending.
        the rising edge; run2, step2, rst2, d2 on the falling edge); selra_swdrv and selra_clkgen hold kit
        gates only (2,115 equations); conv's numerics chosen again by whole runs (design notes 9.9 to 9.11)
      - tests/rtl tb_retime; clk_timing; ``make numerics`` (doc/numerics.md, doc/numerics_repaired.md);
-       conv's run time per corner and CI's time in the README (7.5 to 8.6 min a corner; CI 12.8 min and
-       89.6 CPU-minutes on eight cores)
+       conv's run time per corner and CI's time in the README (7.5 to 8.7 min a corner; CI 13.2 min and
+       92.8 CPU-minutes at most on eight cores)
    * - H2
      - conv's beta lay up to 0.16% above mdac_step's beta_eff, with no cause shown
      - moderate

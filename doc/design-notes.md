@@ -380,6 +380,7 @@ extracted netlists (capacitance only).
    (24%) over 2,115 equations, 3.6 Newton iterations a point: about 63 points a stopped cycle (the 4 ns
    step) and 430 an active one, most of them around the eight phase edges. Device evaluation took 69% of
    the 487 s, factoring 15%, solving 4% and the truncation check 3%. In CI on a clean clone
-   (eight cores, five conv runs at once beside the other benches) conv took 452 to 515 s a corner, the
-   whole CI run 768 s and 89.6 CPU-minutes (5,330 s user, 46 s system). The budgets of 12 min a corner and
+   (eight cores, five conv runs at once beside the other benches) conv took 452 to 521 s a corner over two
+   such runs, the whole CI run 768 and 794 s and 89.6 and 92.8 CPU-minutes (the second 5,520 s user, 49 s
+   system). The budgets of 12 min a corner and
    100 CPU-minutes are met; on a machine with two cores the same work needs at least 45 min.
