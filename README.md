@@ -88,9 +88,8 @@ doc/ (crossings.md, ramp100u.md, conv_mc.md, step_mc.md, numerics.md, numerics_r
 The whole-converter bench conv is 256 active and 215 stopped clock cycles. In CI on a clean clone with an
 empty home, on eight cores with five conv runs at once beside the other benches, it took 452 to 521 s a
 corner over two such runs (7.5 to 8.7 min, budget 12 min), and the whole CI run took 768 and 794 s (12.8
-and 13.2 min) and 89.6 and 92.8 CPU-minutes
-(budget 100). conv's time limit in signoff/selra.toml is 30 min. The run time fell from 27 to 39 min a
-corner when the controller took over the retiming that eight kit latches had done in the analog netlist,
+and 13.2 min) and 89.6 and 92.8 CPU-minutes (budget 100). conv's time limit in signoff/selra.toml is 30
+min. The run time fell from 27 to 39 min a corner when the controller took over the retiming that eight kit latches had done in the analog netlist,
 and the numerics were chosen again by whole runs (doc/design-notes.md, section 9, items 9 to 11).
 
 ## 3. Tools
