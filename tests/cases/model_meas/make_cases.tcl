@@ -266,41 +266,48 @@ puts $ex "sine_bin_range     sndr exit 1"
 write_codes $dir sine_as_ramp [ramp_header $n] $base
 puts $ex "sine_as_ramp       sndr exit 1"
 
-# ramps: 16 samples a code, 48 samples of each end code (16448 codes)
+# ramps: the ideal one at the model's 16 samples a code with 48 of each end code (16448 codes); the shaped
+# ones at 8 a code with 24 of each end code (8224 codes), which keeps every designed INL a whole sample
 puts $ex "# ramp of equal codes"
 set t [ramp_design 48 16]
 write_codes $dir ramp_ideal [ramp_header 16448] [ramp_codes $t 48]
 expect $ex ramp_ideal inl [ramp_exact $t] {inl_lsb dnl_lsb missing_codes} 0.001
 
 puts $ex "# quadratic bow of 0.75 LSB"
-set t [ramp_design 48 16 bow]
-write_codes $dir ramp_bow [ramp_header 16448] [ramp_codes $t 48]
+set t [ramp_design 24 8 bow]
+set c [ramp_codes $t 24]
+write_codes $dir ramp_bow [ramp_header [llength $c]] $c
 expect $ex ramp_bow inl [ramp_exact $t] {inl_lsb inl_max_lsb inl_min_lsb dnl_lsb missing_codes} 0.001
 
 puts $ex "# S-shapes: +0.75 LSB low, -0.5 LSB high, and +0.5 low, -0.75 high"
-set t [ramp_design 48 16 s_a]
-write_codes $dir ramp_s_a [ramp_header 16448] [ramp_codes $t 48]
+set t [ramp_design 24 8 s_a]
+set c [ramp_codes $t 24]
+write_codes $dir ramp_s_a [ramp_header [llength $c]] $c
 expect $ex ramp_s_a inl [ramp_exact $t] {inl_lsb inl_max_lsb inl_min_lsb} 0.001
-set t [ramp_design 48 16 s_b]
-write_codes $dir ramp_s_b [ramp_header 16448] [ramp_codes $t 48]
+set t [ramp_design 24 8 s_b]
+set c [ramp_codes $t 24]
+write_codes $dir ramp_s_b [ramp_header [llength $c]] $c
 expect $ex ramp_s_b inl [ramp_exact $t] {inl_lsb inl_max_lsb inl_min_lsb} 0.001
 
 puts $ex "# code 300 wide (+0.5), 700 narrow (-0.75), 900 wide (+0.25); then the same mirrored to codes 723, 323, 123"
-set t [ramp_design 48 16]
-for {set k 301} {$k <= 700} {incr k} { dict incr t $k 8 }
-for {set k 701} {$k <= 900} {incr k} { dict incr t $k -4 }
-write_codes $dir ramp_dnl_a [ramp_header 16448] [ramp_codes $t 48]
+set t [ramp_design 24 8]
+for {set k 301} {$k <= 700} {incr k} { dict incr t $k 4 }
+for {set k 701} {$k <= 900} {incr k} { dict incr t $k -2 }
+set c [ramp_codes $t 24]
+write_codes $dir ramp_dnl_a [ramp_header [llength $c]] $c
 expect $ex ramp_dnl_a inl [ramp_exact $t] {inl_lsb inl_max_lsb inl_min_lsb dnl_lsb dnl_max_lsb dnl_min_lsb} 0.001
-set t [ramp_design 48 16]
-for {set k 124} {$k <= 323} {incr k} { dict incr t $k 4 }
-for {set k 324} {$k <= 723} {incr k} { dict incr t $k -8 }
-write_codes $dir ramp_dnl_b [ramp_header 16448] [ramp_codes $t 48]
+set t [ramp_design 24 8]
+for {set k 124} {$k <= 323} {incr k} { dict incr t $k 2 }
+for {set k 324} {$k <= 723} {incr k} { dict incr t $k -4 }
+set c [ramp_codes $t 24]
+write_codes $dir ramp_dnl_b [ramp_header [llength $c]] $c
 expect $ex ramp_dnl_b inl [ramp_exact $t] {inl_lsb inl_max_lsb inl_min_lsb dnl_lsb dnl_max_lsb dnl_min_lsb} 0.001
 
 puts $ex "# code 500 missing (DNL -1), code 501 twice as wide"
-set t [ramp_design 48 16]
-dict incr t 501 -16
-write_codes $dir ramp_missing_code [ramp_header 16448] [ramp_codes $t 48]
+set t [ramp_design 24 8]
+dict incr t 501 -8
+set c [ramp_codes $t 24]
+write_codes $dir ramp_missing_code [ramp_header [llength $c]] $c
 expect $ex ramp_missing_code inl [ramp_exact $t] {inl_lsb inl_min_lsb dnl_lsb dnl_max_lsb dnl_min_lsb missing_codes} 0.001
 
 # refused ramps: 4 samples a code, the coarsest accepted; the first case passes
