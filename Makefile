@@ -13,10 +13,10 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := $(BUILD)/layout
 
-.PHONY: all conv layout plot test signoff conv-tt crossings ramp100u conv_mc step_mc numerics clean
+.PHONY: all conv model model-tt layout plot test signoff conv-tt crossings ramp100u conv_mc step_mc numerics clean
 
-# what the benches need: the controller's d_cosim image and the drawn core
-all: conv layout
+# what the benches need: the controller's d_cosim image, the real-number model and the drawn core
+all: conv model layout
 
 conv: $(BUILD)/conv_ctrl.vvp
 
@@ -24,6 +24,24 @@ conv: $(BUILD)/conv_ctrl.vvp
 $(BUILD)/conv_ctrl.vvp: benches/conv_ctrl.sv $(RTL_ALL)
 	@mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ -s conv_ctrl benches/conv_ctrl.sv $(RTL_ALL)
+
+# ---- real-number model: the front end in model/, the product RTL unchanged ----
+MODEL := $(wildcard model/*.sv)
+MODEL_TT := $(BUILD)/model_tt
+
+model: $(BUILD)/model.vvp
+
+$(BUILD)/model.vvp: $(MODEL) $(RTL_ALL)
+	@mkdir -p $(BUILD)
+	$(IVERILOG) -g2012 -Wall -o $@ -s selra_model $(MODEL) $(RTL_ALL)
+
+# the model on the committed tt test case, timed, with the records' figures
+model-tt: model
+	rm -rf $(MODEL_TT) && mkdir -p $(MODEL_TT)
+	/usr/bin/time -f "model tt: %e s" vvp -n $(BUILD)/model.vvp +params=tests/cases/model/tt_params.txt +outdir=$(MODEL_TT)
+	$(TCLSH) benches/conv_post.tcl $(MODEL_TT)/levels.txt
+	$(TCLSH) benches/model_meas.tcl sndr $(MODEL_TT)/sine_codes.txt
+	$(TCLSH) benches/model_meas.tcl inl $(MODEL_TT)/ramp_codes.txt
 
 # ---- layout: Magic in batch, run inside the build folder so every cell is written there ----
 layout: $(LAYOUT)/selra_mdac.mag

@@ -384,3 +384,38 @@ extracted netlists (capacitance only).
    such runs, the whole CI run 768 and 794 s and 89.6 and 92.8 CPU-minutes (the second 5,520 s user, 49 s
    system). The budgets of 12 min a corner and
    100 CPU-minutes are met; on a machine with two cores the same work needs at least 45 min.
+
+## 10. Real-number model (model/)
+
+The model runs the unchanged controller on a real-number front end (model/selra_afe.sv). Each step solves
+the charge equation at X,
+
+    y' = y + (beta_c - 1)(ys - h_k D Vref) - (beta_c + p) G(y') + (1 + p) G(y) + c0
+
+with ys the voltage that Cs tracked (y plus its tracking noise), then applies slewing and the linear tail
+over the amplify phase. The finite gain of the transfer phase is left out. It is a linear gain error of
+the whole converter, which the endpoint line of the INL and the two-point line of err_lsb remove. G is interpolated linearly between the
+OTA points and extended along the end segments.
+
+1. **The hold-phase term.** In the hold phase the OTA holds y with X at -G(y), and that charge is still on
+   Cf and Cp when Cs is switched onto X. For a linear OTA of gain A0 the charge balance
+   Cf y' + (Cf + Cs + Cp) y'/A0 = (Cf + Cs) y - Cs D Vref + (Cf + Cp) y/A0 gives the held-to-held slope
+   (A0 beta + 1 + p)/(A0 + beta + p), which for p = 0 differs from the textbook A0 beta/(A0 + beta) by
+   1/(A0 + beta). An ngspice run of an ideal flip-around stage (tests/cases/model/flip_around.sp: VCVS of
+   gain 1000, Cs 5 pF, Cf 6 pF, ideal switches) gave a slope of 1.830976482 on two successive steps,
+   against 1.830976543 from the model and 1.829978373 for the textbook. The model's test compares the two
+   within 1e-5 and holds the difference from the textbook at 1/(A0 + beta) within 1e-5 for A0 of 1000 and
+   300, so a model without the term fails.
+2. **The ideal stage lost charge in ngspice.** With 1e15 ohm open switches the two plates of Cs, which float
+   between the phases, made the matrix singular, and the first residue came out at 1.253 V instead of
+   0.582 V. The open switches are 1e12 ohm, which leaks about 1e-7 of Cf's charge over the run.
+3. **Icarus reads "\r" in a comparison as the letter r.** The parameter reader split "corner" into "co" and
+   "ne". The word splitter compares character codes.
+4. **Icarus 13 crashes on a string method of an array element.** words[1].atoreal() and .atoi() ended
+   vvp with a segmentation fault. The word is passed through a function argument (to_real) or copied
+   before $sscanf.
+5. **The first whole run took 35 s.** The idle controllers of the other runs still evaluated their reset
+   branch at every clock edge, and the stage searched the OTA table twice per Newton pass. Each run now
+   has its own clock in the top, enabled while the clock is low, and the implicit equation is solved on one
+   segment of G at a time, which is exact within a segment. The run on the tt test case took 21.8 to
+   22.8 s of one core, with 16 ramp conversions per LSB (16,466 conversions) after the 4,096 of the sine.
