@@ -5,7 +5,7 @@
 
 set tclsh [info nameofexecutable]
 set suites {tests/rtl/run.tcl tests/post/run.tcl tests/loop/run.tcl tests/step/run.tcl tests/clk/run.tcl
-            tests/pairs/run.tcl tests/numerics/run.tcl}
+            tests/pairs/run.tcl tests/numerics/run.tcl tests/modelbench/run.tcl}
 set passed 0
 set failed 0
 foreach s $suites {

@@ -384,3 +384,41 @@ extracted netlists (capacitance only).
    such runs, the whole CI run 768 and 794 s and 89.6 and 92.8 CPU-minutes (the second 5,520 s user, 49 s
    system). The budgets of 12 min a corner and
    100 CPU-minutes are met; on a machine with two cores the same work needs at least 45 min.
+
+## 11. Model bench (benches/model.tcl)
+
+The command bench `model` simulates the blocks on transistors at its corner and sample, writes the model's
+parameter file, runs the model and measures its records. The block simulations run one after another in
+the run's folder, each from a committed deck that includes the run's header, its netlist and
+cells/selra_adc.spice. The parameters are taken as the table below lists.
+
+| parameter | deck | how it is measured |
+|---|---|---|
+| step lines, beta_eff | benches/mdac_step.sp as it stands | normal steps of step_post.tcl's procedures: held input, decision, held output; a step is flagged first when the phase before it is the sample transfer; beta_eff is the slope of step_post's held-to-held line |
+| phase_ns, slew_ns, tau_ns, slew_step_v | the same record | median step phase; of the two stretched steps, the one with the lower S / (slew + tau), its slewing time, time constant and size |
+| ota lines | benches/model_ota.sp | ota_dc's circuit, one sweep of 19 output levels from -0.72 to +0.72 V, each level's vcm set on the line cm = cm0 + s y fitted to mdac_step's common mode at the end of phi2 (steps after the first conversion); settled output and input averaged at three phase ends |
+| comp_offset_mv | benches/comp_offset.sp as it stands | its offset_mv (the whole deck, 15 s at tt) |
+| sigma_samp_uv | benches/model_noise.sp (a) | .noise of one side: 1 kohm column source, both input switches onto one bottom node, 11 MIM units, X switch to vcm; rms across the 11 units over 1 kHz to 10 GHz, times sqrt(2) |
+| sigma_track_uv | benches/model_noise.sp (b) | .noise of one side: Cs (5 units) on a 50 ohm source through its output switch, top plate on vcm; rms across Cs, times sqrt(2) |
+| sigma_amp_uv | benches/model_noise.sp (c) | .noise of the drawn selra_mdac in the amplify state (its extracted OTA, Cf in feedback, Cs on the references, the CMFB in phi2, the comparator on the outputs); differential output rms |
+| cp_over_cf | extracted netlist and deck (c) | capacitors on xp and xn of the extracted selra_mdac except those to the same side's Cf bottom plate and Cs top plate (the xp-xn coupling counted twice), plus half the input pair's cgg from the operating point of deck (c), over 300 fF |
+
+The noise figures are estimates from .noise: ngspice has no periodic noise analysis. Note that the held OTA's
+own noise during tracking is not in sigma_track_uv, since network (b) drives Cs from a source. At tt the
+block simulations took 52 s (step), 21 s (OTA), 15 s (comparator) and 19 s (noise).
+
+1. **.noise made no plot and printed no error.** With the output written as `v(a, b)` and a source that had
+   no AC value, ngspice ran each .noise, made no plot, wrote no spectrum and ended with exit code 1. Each
+   input source now has `ac 1` and the output pair has no blank. The bench fails on a non-zero exit code
+   and on a missing or short spectrum.
+2. **Density plots were not at fixed names.** `setplot noise1` found no plot after the 22 operating points
+   of the CMFB bisection. Each .noise leaves its totals plot current, so the deck takes the density plot
+   with `setplot previous`.
+3. **Kit poly resistors cannot bias the amplify state.** X and the CMFB node need DC paths of 10 to 100
+   Gohm. A res_high_po of that value is some 10^7 um long, and the kit's model puts its poly-to-substrate
+   capacitance (hundreds of pF) on X. Deck (c) uses mdac_loop's paths as noiseless resistors
+   (`noisy=0`), so that they add no noise that the circuit does not have.
+4. **Sampling noise read across Cs alone.** With Cs and Cf on separate input switches, the voltage across
+   Cs read 116 uV on one side at tt, because the loop from Cs through both switches to Cf adds its own
+   kT/C. Only the charge that X holds is sampled, so both switches now drive one bottom node, and the 11
+   units read 80 uV on one side (113 uV differential).
