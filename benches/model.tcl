@@ -394,6 +394,17 @@ proc modelbench::need {figs names what} {
     }
 }
 
+# The model's print-out, refused unless it finished with every figure and
+# no cal_err: a converter that failed its estimation prints nothing
+proc modelbench::model_result {text} {
+    set mod [figures $text]
+    need $mod {beta beta_m8 cal_err model_done beta_c c0_mv h h1 fit_rms_mv beta_eff_model
+               dbeta_parasitics_pct dbeta_gain_pct dbeta_settling_pct dbeta_quant_pct} "the model"
+    if {[dict get $mod model_done] != 1} { fail "the model did not finish" }
+    if {[dict get $mod cal_err] != 0} { fail "the model's controller raised cal_err or never became ready" }
+    return $mod
+}
+
 # ----------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------
@@ -539,11 +550,7 @@ proc modelbench::main {} {
     }
     lappend times model [expr {([clock milliseconds] - $t0) / 1000.0}]
     write_text model_run.log $out
-    set mod [figures $out]
-    need $mod {beta beta_m8 cal_err model_done beta_c c0_mv h h1 fit_rms_mv beta_eff_model
-               dbeta_parasitics_pct dbeta_gain_pct dbeta_settling_pct dbeta_quant_pct} "the model"
-    if {[dict get $mod model_done] != 1} { fail "the model did not finish" }
-    if {[dict get $mod cal_err] != 0} { fail "the model's controller raised cal_err or never became ready" }
+    set mod [model_result $out]
     set meas [file join $root benches model_meas.tcl]
     if {[catch {exec tclsh $meas sndr [file join $dir sine_codes.txt] 2>@1} out]} { fail "model_meas sndr: $out" }
     set sndr [figures $out]

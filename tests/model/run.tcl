@@ -170,6 +170,12 @@ if {$model_vvp ne ""} {
     }
     result [expr {$sum ne "" && abs($sum - $beta) <= 1e-5}] tt_decomposition "11/6 plus the four parts $sum, beta $beta"
 
+    # a stage outside the search window: the model reports cal_err, which the bench refuses (S1)
+    set sdir [file join $build steep]
+    file mkdir $sdir
+    lassign [run timeout $limit_s vvp -n $model_vvp +params=[file join $cases steep_params.txt] +outdir=$sdir] rc out
+    result [expr {[figure $out cal_err] eq "1"}] steep_cal_err "slope 2.05: cal_err [figure $out cal_err], exit $rc"
+
     # the records: conv_post reads levels.txt; sine and ramp hold their counts of codes 0..1023
     lassign [run [info nameofexecutable] [file join $root benches conv_post.tcl] [file join $tdir levels.txt]] rc out
     set err [figure $out err_lsb]

@@ -100,6 +100,10 @@ proc probe {kind path} {
             show lines_step $nstep
             show lines_ota $nota
         }
+        result {
+            set mod [modelbench::model_result [modelbench::read_text $path]]
+            foreach k {beta beta_m8 cal_err} { show $k [dict get $mod $k] }
+        }
         default { error "unknown kind $kind" }
     }
 }

@@ -34,38 +34,46 @@ proc ota_g {v} {
 # File
 # ----------------------------------------------------------------------
 
-set c [expr {$offset_mv * 1e-3 * (1.0 - $beta_eff)}]
-set g [expr {-$dac_gain * ($beta_eff - 1.0) * $vref}]
-set fh [open [file join [file dirname [info script]] tt_params.txt] w]
-puts $fh "# ----------------------------------------------------------------------"
-puts $fh "# tt_params.txt    Model parameters at tt, a test case"
-puts $fh "# ----------------------------------------------------------------------"
-puts $fh ""
-puts $fh "# Written by tt_params.tcl: typed in from printed figures, not a block simulation."
-puts $fh ""
-puts $fh [format "%-15s %s" corner tt]
-puts $fh [format "%-15s %s" sample 0]
-puts $fh [format "%-15s %s" vref 0.70]
-puts $fh [format "%-15s %s" beta_eff $beta_eff]
-puts $fh [format "%-15s %s" cp_over_cf 0.12]
-puts $fh [format "%-15s %s" phase_ns 131.51]
-puts $fh [format "%-15s %s" slew_step_v 0.57]
-puts $fh [format "%-15s %s" slew_ns 9.78]
-puts $fh [format "%-15s %s" tau_ns 7.822]
-puts $fh [format "%-15s %s" comp_offset_mv 0.89]
-puts $fh [format "%-15s %s" sigma_samp_uv 140]
-puts $fh [format "%-15s %s" sigma_track_uv 190]
-puts $fh [format "%-15s %s" sigma_amp_uv 120]
-puts $fh ""
-puts $fh "# Y D FIRST Y1"
-foreach s $inputs {
-    lassign $s y d f
-    puts $fh [format "step  %+.6f %+d %d %+.6f" $y $d $f [expr {$beta_eff * $y + $c + $g * $d}]]
+# one parameter file: the tt case, or the same with every step's slope set to beta
+proc write_case {name title beta_eff} {
+    global offset_mv dac_gain vref inputs
+    set c [expr {$offset_mv * 1e-3 * (1.0 - $beta_eff)}]
+    set g [expr {-$dac_gain * ($beta_eff - 1.0) * $vref}]
+    set fh [open [file join [file dirname [info script]] $name] w]
+    puts $fh "# ----------------------------------------------------------------------"
+    puts $fh "# $name    $title"
+    puts $fh "# ----------------------------------------------------------------------"
+    puts $fh ""
+    puts $fh "# Written by tt_params.tcl: typed in from printed figures, not a block simulation."
+    puts $fh ""
+    puts $fh [format "%-15s %s" corner tt]
+    puts $fh [format "%-15s %s" sample 0]
+    puts $fh [format "%-15s %s" vref 0.70]
+    puts $fh [format "%-15s %s" beta_eff $beta_eff]
+    puts $fh [format "%-15s %s" cp_over_cf 0.12]
+    puts $fh [format "%-15s %s" phase_ns 131.51]
+    puts $fh [format "%-15s %s" slew_step_v 0.57]
+    puts $fh [format "%-15s %s" slew_ns 9.78]
+    puts $fh [format "%-15s %s" tau_ns 7.822]
+    puts $fh [format "%-15s %s" comp_offset_mv 0.89]
+    puts $fh [format "%-15s %s" sigma_samp_uv 140]
+    puts $fh [format "%-15s %s" sigma_track_uv 190]
+    puts $fh [format "%-15s %s" sigma_amp_uv 120]
+    puts $fh ""
+    puts $fh "# Y D FIRST Y1"
+    foreach s $inputs {
+        lassign $s y d f
+        puts $fh [format "step  %+.6f %+d %d %+.6f" $y $d $f [expr {$beta_eff * $y + $c + $g * $d}]]
+    }
+    puts $fh ""
+    puts $fh "# VO VI"
+    for {set i -7} {$i <= 7} {incr i} {
+        set v [expr {$i / 10.0}]
+        puts $fh [format "ota   %+.2f %+.6e" $v [ota_g $v]]
+    }
+    close $fh
 }
-puts $fh ""
-puts $fh "# VO VI"
-for {set i -7} {$i <= 7} {incr i} {
-    set v [expr {$i / 10.0}]
-    puts $fh [format "ota   %+.2f %+.6e" $v [ota_g $v]]
-}
-close $fh
+
+write_case tt_params.txt "Model parameters at tt, a test case" $beta_eff
+# a stage of slope 2.05, outside the search window 1.70..1.95: the estimation must give up
+write_case steep_params.txt "A stage outside the search window, a test case" 2.05

@@ -285,6 +285,40 @@ params_case params_fail_decision.txt {} {"step 0.1 0 0 0.2"} 6 10
 refused params_fail_decision
 
 # ----------------------------------------------------------------------
+# The model's print-out
+# ----------------------------------------------------------------------
+
+# the figures the model prints, less those in drop, with those in change replaced
+proc result_text {drop change} {
+    set lines {"note: a model run's print-out"}
+    foreach {k v} {beta_c 1.846300 c0_mv 0.0083 h 0.999990 h1 1.000200 fit_rms_mv 0.1464
+                   beta_eff_model 1.844281 beta 1.844900 dbeta_parasitics_pct 0.7063
+                   dbeta_gain_pct -0.0792 dbeta_settling_pct -0.0000 dbeta_quant_pct -0.0078
+                   beta_m8 1.845400 cal_err 0 model_done 1} {
+        if {$k in $drop} continue
+        if {[dict exists $change $k]} { set v [dict get $change $k] }
+        lappend lines "$k = $v"
+    }
+    return "[join $lines \n]\n"
+}
+
+put result_ok.txt [result_text {} {}]
+known result_ok beta 1.8449 1e-9
+known result_ok beta_m8 1.8454 1e-9
+known result_ok cal_err 0 0
+put result_fail_cal_err.txt [result_text {} {cal_err 1}]
+refused result_fail_cal_err
+put result_fail_not_done.txt [result_text {} {model_done 0}]
+refused result_fail_not_done
+put result_fail_no_done.txt [result_text {model_done} {}]
+refused result_fail_no_done
+put result_fail_no_beta.txt [result_text {beta} {}]
+refused result_fail_no_beta
+put result_fail_garbled.txt [result_text {} {beta 1.84x}]
+refused result_fail_garbled
+refused result_fail_missing
+
+# ----------------------------------------------------------------------
 # Expected answers
 # ----------------------------------------------------------------------
 
