@@ -419,6 +419,10 @@ OTA points and extended along the end segments.
    has its own clock in the top, enabled while the clock is low, and the implicit equation is solved on one
    segment of G at a time, which is exact within a segment. The run on the tt test case took 21.8 to
    22.8 s of one core, with 16 ramp conversions per LSB (16,466 conversions) after the 4,096 of the sine.
+6. **The ramp missed an end code under mismatch.** A ramp to +-0.7035 V (2.5 LSB past full scale) never
+   reached code 0 or code 1023 in 4 of the 10 mismatch samples at tt, where the MDAC and comparator offsets
+   move the transfer by several LSB, and the INL measurement refused the record. The ramp now runs to
+   +-0.725 V (18 LSB past full scale, about three sigma of the offsets), 16,970 conversions.
 
 ## 11. Model bench (benches/model.tcl)
 
