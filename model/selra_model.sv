@@ -72,7 +72,11 @@ module selra_model;
                       ready_1, cal_err_1, u_ctrl1.calm, u_ctrl1.conv_bits, $realtime / 1000.0,
                       u_ctrl1.calm ? -1 : cur_level, u_ctrl1.calm && u_ctrl1.warm);
             n_conv1 = n_conv1 + 1;
-            if (!u_ctrl1.calm) n_norm1 = n_norm1 + 1;
+            if (!u_ctrl1.calm) begin
+                $display("note: level %+.2f V: value %0d, code %0d", levels[cur_level], u_ctrl1.fin_value,
+                         u_ctrl1.fin_code);
+                n_norm1 = n_norm1 + 1;
+            end
         end
         if (fd_levels != 0 && u_ctrl1.est_done === 1'b1) begin
             $fdisplay(fd_levels, "est %0d beta %.6f ok %0d", n_est1, $itor(u_ctrl1.est_beta) / 65536.0, u_ctrl1.est_ok);
