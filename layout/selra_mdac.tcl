@@ -327,7 +327,7 @@ foreach {name w ox tnet bnet} {
 # capacitors, capm centres mirrored. Each top plate rises to a metal4 run
 # onto its feedback join; each bottom-plate strip falls to a metal4 run
 # onto its side's vss join.
-set wl 8.5
+set wl 9
 set oyl [expr {$ycap + 4.1 + 3.1 + $wl / 2.0 + 0.2}]
 set ylt [expr {$oyl + $wl / 2.0 + 1.6}]
 set ylb [expr {$oyl - $wl / 2.0 - 1.6}]
