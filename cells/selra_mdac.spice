@@ -19,11 +19,6 @@
 xota vdd vss xn xp outp outn cmfb vbn vbnc vbp vbpc selra_ota
 xcmfb vdd vss fbp fbn vcm vbref cmfb phi1 phi1b phi2 phi2b selra_cmfb
 
-* ---- output loads ----
-* about 170 fF a side: the amplify phase's noise falls as 1/C; tau holds by the lighter degeneration
-xclp fbp vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcln fbn vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-
 * ---- capacitor array: Cf between X and cfb, Cs between cst and csb ----
 xcap xp cfbp cstp csbp xn cfbn cstn csbn selra_caps
 

@@ -17,10 +17,10 @@ xm1 f1 inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=4 ad=1.74 as=2.61 pd=1
 xm2 f2 inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=4 ad=1.74 as=2.61 pd=1.16 ps=13.7
 
 * ---- degeneration ----
-* 2 Rs = 3.5 kohm (221 ohm of heads): half the first 6.9 kohm, so gm_eff rises and the current sources' noise
-* falls against it, with the MDAC's output loads holding the crossover; 1.0 kohm made the step's residuals
-* 0.39 mV at ss_cold. 1.41 um is a drawn width of the kit
-xrs s1 s2 vss sky130_fd_pr__res_high_po w=1.41 l=14.3
+* 2 Rs = 6.9 kohm: gm_eff about 110 uS sets GBW near 40 MHz into 0.4 pF with the tail high for slewing;
+* the bias resistor's kind, so the constant-gm bias holds gm_eff; 1.41 um is a drawn width of the kit,
+* l = 28.65 keeps the 6.9 kohm of the first w=1 l=20
+xrs s1 s2 vss sky130_fd_pr__res_high_po w=1.41 l=28.65
 
 * ---- split tail ----
 * 3 NMOS units a side, Vds about 0.25 V like the bias unit

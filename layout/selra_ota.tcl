@@ -192,7 +192,7 @@ box 0 0 0 0
 
 # ---- rows and channels, bottom up ----
 # degeneration resistor across the bottom; its ends reach the s1 and s2 joins
-set rl 14.3
+set rl 28.65
 set yr 1.5
 set y [expr {$yr + 1.6}]
 set y [channel ch6 $y {vss s1 s2}]

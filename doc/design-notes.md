@@ -74,6 +74,26 @@ extracted netlists (capacitance only).
    self-biased bias cell, as in mdac_loop (section 7, item 2). The deck now sets nodes on the bias lines,
    the outputs and the CMFB node. Every corner converges by Newton's method and the gains are unchanged
    (58.7 dB at ss_hot, 62.7 dB at ss_cold).
+6. **Amplify-phase noise above its budget.** The model bench reads a differential output noise of 840 uV
+   at tt and 1031 uV at ss_hot (extracted core), and the model's SNDR falls to about 55 dB at ss_hot. On
+   the schematic the CMFB-controlled bottom sources and the top PMOS sources give two thirds of the noise
+   power: near weak inversion their gm is several times the degenerated pair's gm_eff (about 110 uS).
+   Attempts on the schematic's noise deck, against 996 uV at tt: bottom sources at W=20 L=2 gave 963 uV;
+   at W=10 L=4, 839 uV, but in triode at ss_hot (Vds 0.22 V, Vdsat 0.36 V); NMOS cascodes at W=10
+   L=0.5, 993 uV; 2 Rs of 3.5 and 1.9 kohm, 906 and 859 uV. Output load capacitance acts most directly.
+7. **Attempt: 2 Rs = 1.0 kohm and 150 fF MIM loads on fbp and fbn.** DRC 0 and LVS match for the OTA and
+   the MDAC core (area 13,225 um2). At ss_cold sigma_amp fell from 772 to 502 uV and the model's SNDR
+   read 58.50 dB, tau 8.16 ns, slewing 21.2 ns, phase margins 78.9 and 86.9 deg, but the step's largest
+   residual rose from 0.25 to 0.39 mV against 0.34 mV. Each change alone, at ss_cold: the loads with the
+   6.9 kohm degeneration gave a residual of 0.23 mV and tau 13.2 ns (above 12 ns); the 1.0 kohm
+   degeneration without loads gave 0.46 mV and tau 6.0 ns. The residual follows the degeneration.
+8. **Attempt: 2 Rs = 3.5 kohm and 170 fF loads.** At tt sigma_amp was 613 uV (2.7 dB below 840 uV) and
+   the SNDR 57.64 dB, at ss_hot 754 uV (2.7 dB below 1031 uV) and 56.65 dB. tau was 10.6 ns at ss_cold,
+   the gains 60.5 to 66.0 dB, the phase margins 81.3 and 87.1 deg at ss_cold. The step's largest residual
+   was 0.28 to 0.32 mV at ss_cold, tt, ss_hot and ff_hot but 0.37 mV at ff_cold, above the 0.34 mV row.
+   Neither attempt keeps every row, so the cells stay at 6.9 kohm without loads. Open: a degeneration
+   between 3.5 and 6.9 kohm with loads sized to tau, or the source devices' gm/Id with the bias units and
+   the vbref replica, to be weighed against the residuals at ff_cold.
 
 ## 5. Switches (selra_tg)
 
@@ -121,6 +141,10 @@ extracted netlists (capacitance only).
    the Cs top plates reversed their sign (0.119 mV rms) and removing those of the outputs and bottom plates
    doubled them (0.369 mV rms). The cause is therefore not an unequal capacitance between the sides, and it
    is not found yet. The step_fit row (0.34 mV) holds with 21% margin at the worst corner (ff_cold).
+7. **Output loads.** The two MIM loads of section 4, items 7 and 8, were drawn above the CMFB capacitors,
+   capm centres mirrored, each top plate on a metal4 run onto its feedback join and each bottom-plate
+   strip on a metal4 run onto its side's vss join: DRC 0 and LVS match. They were removed with the
+   attempts.
 
 ## 7. MDAC benches (mdac_loop, mdac_step)
 
