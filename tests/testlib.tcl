@@ -56,6 +56,26 @@ proc testlib::read_expect {path} {
     return [list $order $expect]
 }
 
+# One expected answer of a case against a measurement's exit code and print-out: {exit N} wants that
+# exit code and no figure (and the pattern reason in the print-out, where given); {FIGURE VALUE TOL}
+# wants the figure within TOL of VALUE.
+proc testlib::check_item {c fig val tol rc out {reason ""}} {
+    if {$fig eq "exit"} {
+        set clean [expr {![regexp -line {^\w+ = } $out] && ($reason eq "" || [regexp $reason $out])}]
+        result [expr {$rc == $val && $clean}] "$c exit" "exit $rc, expected $val with no figure: $out"
+        return
+    }
+    if {$rc != 0} {
+        result 0 "$c $fig" "measurement failed: $out"
+        return
+    }
+    if {![regexp -line "^$fig = (\\S+)$" $out -> got]} {
+        result 0 "$c $fig" "not printed"
+        return
+    }
+    result [expr {abs($got - $val) <= $tol}] "$c $fig" "$got, known $val +- $tol"
+}
+
 # Prints the closing count and exits 1 if any case failed.
 proc testlib::finish {} {
     variable passed

@@ -26,21 +26,7 @@ foreach c $order {
     lassign [testlib::run_tcl $meas $mode [file join $cases $c.txt]] rc out
     foreach item $rows {
         lassign $item m fig val tol
-        if {$fig eq "exit"} {
-            # a refused record prints its reason and no figure
-            set clean [expr {![regexp -line {^\w+ = } $out] && [regexp {model_meas: } $out]}]
-            result [expr {$rc == $val && $clean}] "$c exit" "exit $rc, expected $val with no figure: $out"
-            continue
-        }
-        if {$rc != 0} {
-            result 0 "$c $fig" "measurement failed: $out"
-            continue
-        }
-        if {![regexp -line "^$fig = (\\S+)$" $out -> got]} {
-            result 0 "$c $fig" "not printed"
-            continue
-        }
-        result [expr {abs($got - $val) <= $tol}] "$c $fig" "$got, known $val +- $tol"
+        testlib::check_item $c $fig $val $tol $rc $out {model_meas: }
     }
 
     # every line of a measured record is a figure or a note

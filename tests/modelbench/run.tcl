@@ -20,20 +20,7 @@ foreach c $order {
     lassign [testlib::run_tcl $probe $kind $path] rc out
     foreach item [dict get $expect $c] {
         lassign $item fig val tol
-        if {$fig eq "exit"} {
-            set clean [expr {![regexp -line {^\w+ = } $out]}]
-            result [expr {$rc == $val && $clean}] "$c exit" "exit $rc, expected $val with no figure"
-            continue
-        }
-        if {$rc != 0} {
-            result 0 "$c $fig" "measurement failed: $out"
-            continue
-        }
-        if {![regexp -line "^$fig = (\\S+)$" $out -> got]} {
-            result 0 "$c $fig" "not printed"
-            continue
-        }
-        result [expr {abs($got - $val) <= $tol}] "$c $fig" "$got, known $val +- $tol"
+        testlib::check_item $c $fig $val $tol $rc $out
     }
 }
 testlib::finish
