@@ -46,31 +46,7 @@ proc modelbench::is_number {x} {
 #           step is the sample transfer
 #   all     {y yend cm conv stretched} for every step
 proc modelbench::step_list {pulses times vres vocm} {
-    set lead $steppost::read_lead
-    set steps {}
-    set prev {}
-    set index 0
-    set conv 0
-    foreach p $pulses {
-        lassign $p tr te kind d th
-        if {$kind eq "amplify"} {
-            if {$prev eq {} || [lindex $prev 2] eq "other"} {
-                fail "step at [format %.4g $tr] s follows no sample or step"
-            }
-            set first [expr {[lindex $prev 2] eq "transfer"}]
-            if {$first} { incr conv }
-            if {$th eq {} || $th < [lindex $prev 1]} {
-                fail "no hold phase before the step at [format %.4g $tr] s"
-            }
-            set y [steppost::value_at $times $vres [expr {$th - $lead}]]
-            set yend [steppost::value_at $times $vres [expr {$te - $lead}]]
-            set cm [steppost::value_at $times $vocm $te]
-            lappend steps [dict create index $index tr $tr te $te d $d y $y yend $yend cm $cm \
-                               conv $conv first $first]
-        }
-        set prev $p
-        incr index
-    }
+    set steps [steppost::step_records $pulses $times $vres $vocm]
     if {[llength $steps] == 0} { fail "no step in the record" }
     set held [dict create]
     foreach s $steps { dict set held [dict get $s index] [dict get $s y] }

@@ -365,6 +365,42 @@ proc steppost::settling {data tr te tn} {
 #   settle_err_mv, slew_ns, tau_ns   worst over the stretched steps, as
 #                  settling defines them; _sN_ gives each step
 
+# Steps of the record: each amplify phase follows a transfer or another step;
+# its input is the residue held at the end of the phi1 between them. From the
+# phi2 pulses {tr te kind d th} and the record's columns, a dict a step:
+# index tr te d y yend shift cm conv first (first: the phase before is the
+# sample transfer; conv counts the transfers so far)
+proc steppost::step_records {pulses times vres vocm} {
+    variable read_lead
+    set steps {}
+    set prev {}
+    set index 0
+    set conv 0
+    foreach p $pulses {
+        lassign $p tr te kind d th
+        if {$kind eq "amplify"} {
+            if {$prev eq {} || [lindex $prev 2] eq "other"} {
+                fail "step at [format %.4g $tr] s follows no sample or step"
+            }
+            set first [expr {[lindex $prev 2] eq "transfer"}]
+            if {$first} { incr conv }
+            if {$th eq {} || $th < [lindex $prev 1]} {
+                fail "no hold phase before the step at [format %.4g $tr] s"
+            }
+            set yprev [value_at $times $vres [expr {[lindex $prev 1] - $read_lead}]]
+            set y [value_at $times $vres [expr {$th - $read_lead}]]
+            set yend [value_at $times $vres [expr {$te - $read_lead}]]
+            set cm [value_at $times $vocm $te]
+            set shift [expr {[lindex $prev 2] eq "amplify" ? $y - $yprev : ""}]
+            lappend steps [dict create index $index tr $tr te $te d $d y $y yend $yend shift $shift cm $cm \
+                               conv $conv first $first]
+        }
+        set prev $p
+        incr index
+    }
+    return $steps
+}
+
 proc steppost::main {path} {
     variable vref
     variable read_lead
@@ -373,32 +409,8 @@ proc steppost::main {path} {
     set v [dict get $data vres]
     set ps [pulses $data]
 
-    # steps: each amplify phase follows a transfer or another step; its
-    # input is the residue held at the end of the phi1 between them
-    set steps {}
-    set prev {}
-    set index 0
-    set conv 0
-    foreach p $ps {
-        lassign $p tr te kind d th
-        if {$kind eq "amplify"} {
-            if {$prev eq {} || [lindex $prev 2] eq "other"} {
-                fail "step at [format %.4g $tr] s follows no sample or step"
-            }
-            if {[lindex $prev 2] eq "transfer"} { incr conv }
-            if {$th eq {} || $th < [lindex $prev 1]} {
-                fail "no hold phase before the step at [format %.4g $tr] s"
-            }
-            set yprev [value_at $t $v [expr {[lindex $prev 1] - $read_lead}]]
-            set y [value_at $t $v [expr {$th - $read_lead}]]
-            set yend [value_at $t $v [expr {$te - $read_lead}]]
-            set cm [value_at $t [dict get $data vocm] $te]
-            set shift [expr {[lindex $prev 2] eq "amplify" ? $y - $yprev : ""}]
-            lappend steps [dict create index $index tr $tr te $te d $d y $y yend $yend shift $shift cm $cm conv $conv]
-        }
-        set prev $p
-        incr index
-    }
+    set steps [step_records $ps $t $v [dict get $data vocm]]
+
     # a step's output, held: the input of the step in the very next phase
     set held {}
     foreach s $steps { dict set held [dict get $s index] [dict get $s y] }
