@@ -555,6 +555,13 @@ proc modelbench::main {} {
     lappend out "note: cp_over_cf is an estimate: extracted capacitors on X besides Cs and Cf, and the input pair's gate capacitance from the operating point"
     lappend out [format "note: OTA swept with the output common mode on the step's line %.4f V %+.4f y, within %.2f mV of it" \
         $cm0 $cms [expr {1000 * $cmdev}]]
+    # input-referred: the sampled noise as it stands, each step's noise divided by beta once a step
+    set b [dict get $mod beta]
+    set w 0.0
+    for {set k 1} {$k <= 14} {incr k} { set w [expr {$w + $b ** (-2 * $k)}] }
+    set noise_in [expr {sqrt($sigma_samp ** 2 + ((($b - 1) * $sigma_track) ** 2 + $sigma_amp ** 2) * $w)}]
+    lappend out "note: noise_in_uv is the input-referred sum of the three .noise estimates over the 14 steps"
+    lappend out [format "noise_in_uv = %.1f" $noise_in]
     foreach k {sndr_db sfdr_db thd_db enob} { lappend out "$k = [dict get $sndr $k]" }
     foreach k {inl_lsb dnl_lsb missing_codes} { lappend out "$k = [dict get $inl $k]" }
     foreach k {beta beta_m8} { lappend out "$k = [dict get $mod $k]" }
