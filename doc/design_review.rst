@@ -8,7 +8,7 @@ Selra design review table
 The table below lists every finding of the reviews held on the plan, on the first landing, on the corners
 and layout landing (H) and on the retiming plan (J), with the failing case, its severity, what the design does about it (or why nothing), and the test or run that
 covers it. Tests are run by ``make test``; benches and rows by ``signoff run signoff/selra.toml`` unless a
-make target is named. Work that belongs to the model, the logic bench and the controller's flow is named
+make target is named. Work that belongs to the logic bench and the controller's flow is named
 as such and listed in signoff/pending.
 
 .. list-table::
@@ -54,8 +54,11 @@ as such and listed in signoff/pending.
    * - R6
      - Noise budget wrong, per-step noise missing
      - serious
-     - budget corrected in the plan; the estimate from .noise belongs to the model
-     - model (pending)
+     - budget corrected in the plan; the model bench estimates the sampling, tracking and amplify-phase
+       noise from .noise at each corner and sample, and the model adds it to every conversion. The
+       amplify phase's estimate (0.77 to 1.03 mV at the output, about 0.5 mV at the input) is five times
+       the 100 uV that the plan gave the OTA; the attempts on the OTA are in design notes 4.6 to 4.9
+     - model (sndr_db, noise_in_uv, sigma_amp_uv) at every corner; row sndr
    * - R7
      - Corners missed the worst cases
      - moderate
@@ -74,13 +77,15 @@ as such and listed in signoff/pending.
    * - R10
      - The model's beta came from another estimator
      - moderate
-     - the model runs the same controller RTL on the same noiseless sequence
-     - model (pending; goals beta_agree_*)
+     - the model runs the same controller RTL with conv's settings on the same noiseless sequence, and
+       prints the M = 8 estimate with noise apart (beta_m8)
+     - model (beta) at every corner; goals beta_agree_*_pct
    * - R11
      - Bandwidth budgeted at typical only; no agreement budget
      - moderate
-     - settling rows at every corner on the extracted core
-     - mdac_step (step_slew, step_tau, step_settle); model (pending)
+     - settling rows at every corner on the extracted core; the model prints its beta's parts (capacitor
+       ratio and parasitics, gain, settling, quantisation) at every corner (design notes 10)
+     - mdac_step (step_slew, step_tau, step_settle); model (dbeta_*_pct); goals beta_agree_*_pct
    * - R12
      - Whole-converter bench too slow
      - moderate
@@ -89,14 +94,16 @@ as such and listed in signoff/pending.
    * - R13
      - Transistor error budget ignored the two-point line
      - moderate
-     - weights with 6 guard bits; the per-level model check belongs to the model
-     - tests/rtl tb_weights; conv (err_lsb); model (pending)
+     - weights with 6 guard bits; the model converts conv's eight levels at every corner
+     - tests/rtl tb_weights; conv (err_lsb); model (err_lsb)
    * - S1
      - A dead converter, or one whose estimation failed, passes every conv row
      - serious
      - conv_post prints no figure on cal_err, ready low, no estimation, levels out of step, or a slope 2%
        off
-     - tests/post (cal_err, not_ready, no_est, skipped, swapped_levels, flat, slope_low); model (pending)
+     - tests/post (cal_err, not_ready, no_est, skipped, swapped_levels, flat, slope_low); the model bench
+       prints no figure on cal_err, an unfinished model run, a missing figure or a failed block simulation
+       (tests/modelbench result_*; tests/model steep_cal_err)
    * - S2
      - Positive overload wraps the 10-bit code; the flag can miss overload
      - serious
@@ -163,12 +170,14 @@ as such and listed in signoff/pending.
      - The designed beta decodes nearly as well as the estimate, so conv hardly tests the estimator
      - serious
      - goals hold conv's beta against mdac_step's beta_eff at each corner
-     - goals beta_step_agree_*_pct; model and logic bench with beta_eff 1.78 and 1.89 (pending)
+     - goals beta_step_agree_*_pct; tests/model g3 (stages at 1.78 and 1.89: the estimate's INL 0.13 LSB,
+       the designed 11/6's INL span 27.1 to 27.7 LSB); the logic bench (ctrl_tb, pending)
    * - G4
      - M = 8 is checked by nothing that can fail
      - moderate
-     - the Icarus tests run M = 1, 8 and 64 with S_1 = +M; the logic bench and the model belong to later work
-     - tests/rtl tb_pairs; ctrl_tb and model (pending)
+     - the Icarus tests run M = 1, 8 and 64 with S_1 = +M; the model runs the controller's own M = 8 with
+       noise and prints beta_m8 beside the noiseless beta
+     - tests/rtl tb_pairs; model (beta_m8) at every corner; ctrl_tb (pending)
    * - H1
      - CI took 41 min and 235 CPU-minutes; the eight kit latches of the switch drivers and the clock
        generator carried 890 of conv's 3,023 equations and forced a 1 fC charge tolerance
@@ -186,7 +195,8 @@ as such and listed in signoff/pending.
        gain against swing; a forced pair follows the line over smaller residues and its first step's own
        reference term. The stage is y' = b y + k y^3 + c + g D with g1 for the first step (design notes 7.9)
      - runs/step_pair.sp with runs/selra_pairs.toml and runs/step_pair.tcl (outside CI); tests/pairs;
-       goals beta_step_agree_*_pct
+       goals beta_step_agree_*_pct; the model carries the OTA's transfer and the first step's own reference
+       term (h1) and is held to conv by the goals beta_agree_*_pct
    * - H3
      - The drawn core's output common mode moved 21 to 34 mV with the residue and one step was 11 times
        less linear than on the schematic
@@ -195,7 +205,8 @@ as such and listed in signoff/pending.
        sides, each X net shares its array gaps only with its own side's Cs, the OTA's rails are mirrored
        (design notes 6.5); the residual fit error, still above the schematic's, is left open (6.6)
      - rows step_cm_spread (5 mV) and step_fit (0.34 mV) at every corner on the extracted core; ota_dc
-       swept at vcm and vcm +-5 mV (row ota_gain)
+       swept at vcm and vcm +-5 mV (row ota_gain); the model bench sweeps the OTA with its output common
+       mode on the line that the step's record gives (cm0_v, cm_slope)
    * - H4
      - The MDAC offset sigma rose on extraction (5.19 to 6.42 mV over 30 samples)
      - minor
