@@ -19,6 +19,11 @@
 xota vdd vss xn xp outp outn cmfb vbn vbnc vbp vbpc selra_ota
 xcmfb vdd vss fbp fbn vcm vbref cmfb phi1 phi1b phi2 phi2b selra_cmfb
 
+* ---- output loads ----
+* about 135 fF a side: the amplify phase's noise falls as 1/C; the OTA's fourth tail unit holds tau
+xclp fbp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcln fbn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
 * ---- capacitor array: Cf between X and cfb, Cs between cst and csb ----
 xcap xp cfbp cstp csbp xn cfbn cstn csbn selra_caps
 

@@ -4,7 +4,7 @@
 
 .subckt selra_ota vdd vss inp inn outp outn cmfb vbn vbnc vbp vbpc
 
-* Currents in I0 units of selra_bias (4.4 uA at tt): tail 2 x 3, bottom 2 x 5, top 2 x 8; 71 uA at tt.
+* Currents in I0 units of selra_bias (4.4 uA at tt): tail 2 x 4, bottom 2 x 4, top 2 x 8; 71 uA at tt.
 * Every mirror device is a whole number of selra_bias units at the unit's density and Vds (NMOS source
 * and cascode unit W=8 L=1, PMOS source unit W=16 L=1, PMOS cascode unit W=8 L=0.5).
 * Junction areas: strips 0.29 um long; even finger counts put the inner strips on the drain.
@@ -23,9 +23,10 @@ xm2 f2 inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=4 ad=1.74 as=2.61 pd=1
 xrs s1 s2 vss sky130_fd_pr__res_high_po w=1.41 l=28.65
 
 * ---- split tail ----
-* 3 NMOS units a side, Vds about 0.25 V like the bias unit
-xmt1 s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=1.74 ps=18.3
-xmt2 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=1.74 ps=18.3
+* 4 NMOS units a side, Vds about 0.25 V like the bias unit; the fourth unit raises gm_eff against the
+* MDAC's output loads
+xmt1 s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=2.32 ps=18.9
+xmt2 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=2.32 ps=18.9
 
 * ---- top PMOS sources ----
 * 8 units at 0.25 uA/um: Vdsat 0.14 V at ss_hot, where a 1.20 V output leaves 0.51 V for two devices
@@ -43,8 +44,9 @@ xmnc1 outn vbnc n1 vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.96 pd=
 xmnc2 outp vbnc n2 vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.96 pd=2.9 ps=19.5
 
 * ---- bottom sources, gate from the CMFB ----
-* 5 units, nominal gate vbref; the top sources (8 units) exceed the whole tail (6 units) that one input
-* device takes while slewing, so both cascodes stay on
-xmb1 n1 cmfb vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.96 pd=2.9 ps=19.5
-xmb2 n2 cmfb vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.96 pd=2.9 ps=19.5
+* 4 units, the top's 8 less the tail's 4, so the nominal gate is vbref; fewer units than 5 also lower
+* their noise current. The top sources equal the whole tail (8 units) that one input device takes while
+* slewing, so that side's PMOS cascode just turns off
+xmb1 n1 cmfb vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=2.32 ps=18.9
+xmb2 n2 cmfb vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=2.32 ps=18.9
 .ends selra_ota

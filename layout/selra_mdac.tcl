@@ -323,6 +323,26 @@ foreach {name w ox tnet bnet} {
     }
 }
 
+# Output loads: one MIM from each feedback output to vss above the CMFB
+# capacitors, capm centres mirrored. Each top plate rises to a metal4 run
+# onto its feedback join; each bottom-plate strip falls to a metal4 run
+# onto its side's vss join.
+set wl 8
+set oyl [expr {$ycap + 4.1 + 3.1 + $wl / 2.0 + 0.2}]
+set ylt [expr {$oyl + $wl / 2.0 + 1.6}]
+set ylb [expr {$oyl - $wl / 2.0 - 1.6}]
+foreach {name ox fb vj} {clp -16.0 fbp vssl cln 17.46 fbn vssr} {
+    mim $name $wl $ox $oyl
+    set xt [expr {$ox - 0.73}]
+    set xs [expr {$ox + $wl / 2.0 + 0.67}]
+    vwire metal4 $xt [expr {$oyl + $wl / 2.0 - 0.3}] [expr {$ylt + 0.2}] 0.4
+    hwire metal4 $ylt $xt $xv($fb) 0.4
+    land $fb $ylt metal4
+    vwire metal4 $xs [expr {$ylb - 0.2}] [expr {$oyl - $wl / 2.0}] 0.4
+    hwire metal4 $ylb $xs $xv($vj) 0.4
+    land $vj $ylb metal4
+}
+
 # ======================================================================
 # Joins and ports
 # ======================================================================

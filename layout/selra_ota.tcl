@@ -216,9 +216,9 @@ set y [expr {$yp1 + 4.655 + 0.4}]
 set y [channel ch0 $y {vbp}]
 set ytop $y
 
-# ---- tail sources: 3 units a side, drains s1 / s2 ----
-mos mt1 sky130_fd_pr__nfet_01v8 4 1 6 -4.44 $yn4
-mos mt2 sky130_fd_pr__nfet_01v8 4 1 6 4.44 $yn4
+# ---- tail sources: 4 units a side, drains s1 / s2 ----
+mos mt1 sky130_fd_pr__nfet_01v8 4 1 8 -5.73 $yn4
+mos mt2 sky130_fd_pr__nfet_01v8 4 1 8 5.73 $yn4
 foreach {d s} {mt1 s1 mt2 s2} {
     stripes $d ch6 vss $s
     ties $d ch6 vss
@@ -236,8 +236,8 @@ foreach {d g s f} {m1a inp s1 f1 m2a inn s2 f2 m2b inn s2 f2 m1b inp s1 f1} {
 }
 
 # ---- bottom sources under common-mode control ----
-mos mb1 sky130_fd_pr__nfet_01v8 4 1 10 -7.02 $yn2
-mos mb2 sky130_fd_pr__nfet_01v8 4 1 10 7.02 $yn2
+mos mb1 sky130_fd_pr__nfet_01v8 4 1 8 -5.73 $yn2
+mos mb2 sky130_fd_pr__nfet_01v8 4 1 8 5.73 $yn2
 foreach {d n} {mb1 n1 mb2 n2} {
     stripes $d ch4 vss $n
     ties $d ch4 vss
