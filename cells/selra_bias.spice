@@ -1,8 +1,10 @@
-* selra_bias: constant-gm (beta multiplier) bias of Selra with start-up, cascoded mirrors and power-down.
-* Ports: vdd vss pd vbn vbnc vbp vbpc vbref vbcmp (order of architecture.md).
-* pd high: every current off, vbn vbnc vbref vbcmp at vss, vbp vbpc at vdd. pd low: the start-up restarts the core.
-*
-* Units (every mirror shares them, so the OTA and the comparator mirror these devices):
+*-----------------------------------------------------------------------
+* selra_bias.spice    Constant-gm bias with start-up and power-down
+*-----------------------------------------------------------------------
+
+.subckt selra_bias vdd vss pd vbn vbnc vbp vbpc vbref vbcmp
+
+* Every mirror of the OTA, the CMFB and the comparator shares these units:
 *   I0 = dVgs/R per unit branch (beta multiplier, K = 4, R = 12 kohm res_high_po): 4.4 uA at tt,
 *        3.5 uA at ss_cold, 6.0 uA at ss_hot (bias_startup, schematic); about 27 uA in all at tt
 *   NMOS source unit  nfet_01v8 W=8 L=1 (2 fingers)  0.5 uA/um: gm/Id about 19, Vdsat about 0.1 V
@@ -19,16 +21,16 @@
 *   vbp   gate of the PMOS source unit (W=16 L=1 at I0, Vsd held at about 0.24 V by its cascode)
 *   vbpc  PMOS cascode gate for units of W=8 L=0.5 at 0.5 uA/um
 *   vbref gate of a replica NMOS source unit (W=8 L=1 at I0, cascoded): the nominal gate voltage of the
-*         OTA's CMFB-controlled bottom sources, which are five units (W=40 L=1 at 5 x I0)
+*         OTA's CMFB-controlled bottom sources, which are four units (W=32 L=1 at 4 x I0)
 *   vbcmp gate of a diode nfet_01v8 W=1.75 L=1 at I0 (2.5 uA/um at tt, the density of W=4 L=1 per
 *         10 uA; no cascode): the comparator preamp tail nfet_01v8 W=8 L=1 mirrors it 1.75:8, about
 *         20 uA at tt (23 uA with its drain held at vdd in bias_startup)
 * Junction areas: a finger's diffusion strip is 0.29 um long; outer strips count 2*(Wf+0.29) of perimeter,
 * shared inner strips 0.58; even finger counts put the inner strips on the drain.
 
-.subckt selra_bias vdd vss pd vbn vbnc vbp vbpc vbref vbcmp
-
 * ---- power-down control ----
+* pd high turns every current off and holds vbn, vbnc, vbref and vbcmp at vss, vbp and vbpc at vdd;
+* pd low lets the start-up restart the core
 * pdb = not pd; minimum devices, it only drives the gates of the PMOS clamps
 xmpi pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmni pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -9,11 +9,11 @@
 * MIM top plate (c0) on the cmfb / vbref side: the bottom plate's substrate capacitance hangs on the
 * driven nodes. Switches are mid-rail, low-Vt: transmission gates (nfet W=0.42 L=0.15, pfet W=0.84
 * L=0.35, one device on over 0.5 to 1.2 V at 1.71 V) on the output / vcm side, a lone nfet (Vgs >= 0.9 V
-* at ss_cold, 0.5 fF channel, about 0.4 mV of injection on 0.6 pF, cancelling between edges) on the
+* at ss_cold, 0.5 fF channel, about 0.5 mV of injection on 0.5 pF, cancelling between edges) on the
 * cmfb / vbref side. Drawn inside layout/selra_mdac.tcl; the extraction carries the wiring.
 
 * ---- sensing caps ----
-* C1 = 30 fF: small beside Cf (300 fF) on the outputs; against 0.6 pF of gates on cmfb they pass about a
+* C1 = 30 fF: small beside Cf (300 fF) on the outputs; against 0.5 pF of gates on cmfb they pass about a
 * tenth of an output common-mode step, and the OTA's common-mode gain makes up the loop
 xc1p cmfb outp sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 xc1n cmfb outn sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9

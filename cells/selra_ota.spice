@@ -17,7 +17,7 @@ xm1 f1 inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=4 ad=1.74 as=2.61 pd=1
 xm2 f2 inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=4 ad=1.74 as=2.61 pd=1.16 ps=13.7
 
 * ---- degeneration ----
-* 2 Rs = 6.9 kohm: gm_eff about 110 uS sets GBW near 40 MHz into 0.4 pF with the tail high for slewing;
+* 2 Rs = 6.9 kohm: gm_eff is set mostly by Rs, which keeps the step's residuals (3.5 kohm raised them);
 * the bias resistor's kind, so the constant-gm bias holds gm_eff; 1.41 um is a drawn width of the kit,
 * l = 28.65 keeps the 6.9 kohm of the first w=1 l=20
 xrs s1 s2 vss sky130_fd_pr__res_high_po w=1.41 l=28.65
@@ -34,12 +34,12 @@ xmp1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 nf=16 ad=18.6 as=20.9 pd=4
 xmp2 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 nf=16 ad=18.6 as=20.9 pd=4.64 ps=37.2
 
 * ---- PMOS cascodes ----
-* 5 units; L=0.5 keeps the folding node's Cgs and its pole far above the GBW
+* 5 units at 4 I0; L=0.5 keeps the folding node's Cgs and its pole far above the GBW
 xmpc1 outn vbpc f1 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=5 ad=6.96 as=6.96 pd=17.7 ps=17.7
 xmpc2 outp vbpc f2 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=5 ad=6.96 as=6.96 pd=17.7 ps=17.7
 
 * ---- NMOS cascodes ----
-* 5 units; a 0.50 V output leaves them 0.22 V at ss_hot
+* 5 units at 4 I0, below the unit's density, for headroom at a 0.50 V output at ss_hot
 xmnc1 outn vbnc n1 vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.96 pd=2.9 ps=19.5
 xmnc2 outp vbnc n2 vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.96 pd=2.9 ps=19.5
 

@@ -94,6 +94,29 @@ extracted netlists (capacitance only).
    Neither attempt keeps every row, so the cells stay at 6.9 kohm without loads. Open: a degeneration
    between 3.5 and 6.9 kohm with loads sized to tau, or the source devices' gm/Id with the bias units and
    the vbref replica, to be weighed against the residuals at ff_cold.
+9. **Attempt: four tail units, four bottom units and 135 fF loads (kept).** The tails xmt1 and xmt2 are four units
+   a side (W=32 nf=8), which raises the pair's gm, and the bottom sources xmb1 and xmb2 four units
+   (W=32 nf=8), so the folding branch carries 4 I0 at the density of the vbref replica and the bias cell
+   is unchanged. The top sources still set the OTA's current (16 I0, 71 uA at tt), and the lower bottom
+   current lowers those devices' noise current. The degeneration stays at 6.9 kohm, and MIM loads of
+   w = l = 8 um (about 135 fF) sit on fbp and fbn. The top sources now equal the whole tail that one
+   input device takes while slewing, so that side's PMOS cascode just turns off, and the slew current
+   is 4 I0 instead of 3. The model bench, mdac_step, mdac_loop and ota_dc at every corner on the drawn
+   core gave the figures below.
+
+   | Corner  | sigma_amp (uV) | sndr (dB) | ota_gain (dB) | mdac_pm / cmfb_pm (deg) | slew (ns) | tau (ns) | settle (mV) | cm_spread (mV) | step_fit (mV) |
+   |---------|----------------|-----------|---------------|-------------------------|-----------|----------|-------------|----------------|---------------|
+   | tt      | 657            | 57.37     | 65.31         | 82.85 / 88.71           | 7.35      | 9.38     | 0.006       | 1.85           | 0.210         |
+   | ss_cold | 583            | 57.95     | 64.90         | 81.84 / 87.14           | 9.22      | 11.37    | 0.014       | 1.32           | 0.233         |
+   | ss_hot  | 800            | 56.46     | 60.64         | 82.23 / 90.20           | 4.84      | 8.39     | 0.002       | 2.02           | 0.203         |
+   | ff_cold | 633            | 57.63     | 66.39         | 82.76 / 88.98           | 6.60      | 7.28     | 0.003       | 2.23           | 0.252         |
+   | ff_hot  | 772            | 56.58     | 63.84         | 83.07 / 89.28           | 4.36      | 7.99     | 0.004       | 2.32           | 0.199         |
+
+   Against item 6, sigma_amp fell from 840 to 657 uV at tt (2.1 dB) and from 1031 to 800 uV at ss_hot
+   (2.2 dB), and every corner meets the 56 dB sndr row, the least margin being 0.46 dB at ss_hot. The
+   largest tau is 11.37 ns at ss_cold against 12 ns. ota_dc reads a supply current of 121.2 uA at tt
+   with the bias cell, against 121.1 uA with three tail units. The OTA and the MDAC core pass DRC and LVS (areas 3,811 and 13,188
+   um2). The power row was not run again.
 
 ## 5. Switches (selra_tg)
 
@@ -144,7 +167,9 @@ extracted netlists (capacitance only).
 7. **Output loads.** The two MIM loads of section 4, items 7 and 8, were drawn above the CMFB capacitors,
    capm centres mirrored, each top plate on a metal4 run onto its feedback join and each bottom-plate
    strip on a metal4 run onto its side's vss join: DRC 0 and LVS match. They were removed with the
-   attempts.
+   attempts and are drawn again the same way at w = l = 8 um for section 4, item 9, where the tail and
+   bottom-source rows of the OTA are eight fingers a device instead of six and ten, each pair abutting at
+   the centre line.
 
 ## 7. MDAC benches (mdac_loop, mdac_step)
 
