@@ -114,9 +114,11 @@ extracted netlists (capacitance only).
 
    Against item 6, sigma_amp fell from 840 to 657 uV at tt (2.1 dB) and from 1031 to 800 uV at ss_hot
    (2.2 dB), and every corner meets the 56 dB sndr row, the least margin being 0.46 dB at ss_hot. The
-   largest tau is 11.37 ns at ss_cold against 12 ns. ota_dc reads a supply current of 121.2 uA at tt
-   with the bias cell, against 121.1 uA with three tail units. The OTA and the MDAC core pass DRC and LVS (areas 3,811 and 13,188
-   um2). The power row was not run again.
+   largest tau is 11.37 ns at ss_cold against 12 ns. With ten mismatch samples at tt, mdac_step's
+   beta_eff lies from 1.8440 to 1.8454 (step_beta_mc met), and the MDAC offset has a sigma of 5.05 mV
+   and a mean of -2.39 mV. ota_dc reads a supply current of 121.2 uA at tt with the bias cell, against
+   121.1 uA with three tail units. The OTA and the MDAC core pass DRC and LVS (areas 3,811 and 13,188
+   um2). The power row and the offset goal were not run again.
 
 ## 5. Switches (selra_tg)
 
