@@ -17,7 +17,7 @@ xm1 f1 inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=4 ad=1.74 as=2.61 pd=1
 xm2 f2 inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=4 ad=1.74 as=2.61 pd=1.16 ps=13.7
 
 * ---- degeneration ----
-* 2 Rs = 6.9 kohm: gm_eff is set mostly by Rs, which keeps the step's residuals (3.5 kohm raised them);
+* 2 Rs = 6.9 kohm: lighter degeneration (3.5 kohm) raised the step's residuals above their row;
 * the bias resistor's kind, so the constant-gm bias holds gm_eff; 1.41 um is a drawn width of the kit,
 * l = 28.65 keeps the 6.9 kohm of the first w=1 l=20
 xrs s1 s2 vss sky130_fd_pr__res_high_po w=1.41 l=28.65
