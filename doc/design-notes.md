@@ -512,3 +512,11 @@ block simulations took 52 s (step), 21 s (OTA), 15 s (comparator) and 19 s (nois
    Cs read 116 uV on one side at tt, because the loop from Cs through both switches to Cf adds its own
    kT/C. Only the charge that X holds is sampled, so both switches now drive one bottom node, and the 11
    units read 80 uV on one side (113 uV differential).
+5. **The model's planted fault.** The fault that the model must catch is a drawn slip that moves the
+   amplify phase's noise. Three were tried on a copy at ss_hot and ff_hot before the one kept. Output loads
+   whose top plates were left unlanded floated, and ngspice stopped the step deck on a singular matrix,
+   so the bench failed without a figure. Loads drawn at 4.85 um (the array's unit) read 55.97 and 56.27 dB,
+   and at 3 um 55.80 and 56.05 dB: the loads carry about 0.7 dB, too little for a fault. The degeneration
+   resistor drawn twice as long (tests/faults/ota_degeneration_long.patch, 2 Rs of 13.8 kohm) raised
+   sigma_amp from 800 to 967 uV at ss_hot and read 55.47 and 55.55 dB, so the sndr row fails at both hot
+   corners. LVS of the drawn OTA reports the same slip as a resistor of L = 57.3 against 28.65 um.
