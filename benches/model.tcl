@@ -12,8 +12,8 @@ namespace eval modelbench {
     variable cf       300e-15
     # OTA sweep: output levels from vo_lo in vo_step, each held thold
     variable vo_lo    -0.72
-    variable vo_step  0.08
-    variable nlevel   19
+    variable vo_step  0.12
+    variable nlevel   13
     variable tstart   6e-6
     variable thold    1e-6
     # noise band, Hz
@@ -464,7 +464,12 @@ proc modelbench::main {} {
     lassign [ota_table $log $cm0 $cms $nlevel] ota cmdev
 
     # comparator offset
+    # passes 1 and 2 of comp_offset.sp, which give the offset; its decision-time and input-capacitance
+    # passes are left out
     set text [read_text [file join $root benches comp_offset.sp]]
+    set cut [string first {echo "offset_mv = $&offset_mv"} $text]
+    if {$cut < 0} { fail "comp_offset.sp has no offset_mv line" }
+    set text "[string range $text 0 [expr {$cut - 1}]]echo \"offset_mv = \$&offset_mv\"\n.endc\n.end\n"
     set lines [split $text \n]
     set text [join [linsert $lines 1 $includes] \n]
     write_text model_comp.sp $text

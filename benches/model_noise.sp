@@ -104,10 +104,10 @@ rdcsn outn xmdac.cmfb 20g noisy=0
 set num_threads=1
 optran 1 1 1 100u 100m 0
 
-* CMFB source for an output common mode of vcm, 22 halvings
+* CMFB source for an output common mode of vcm, 14 halvings (73 uV)
 set lo = 0.2
 set hi = 1.4
-repeat 22
+repeat 14
   let tmp = ($lo + $hi) / 2
   set mid = "$&tmp"
   alter vcmfb = $mid

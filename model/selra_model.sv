@@ -9,7 +9,7 @@ module selra_model;
     localparam int  N_LEVELS  = 10;
     localparam int  N_SINE    = 4096;
     localparam int  J_SINE    = 127;
-    localparam int  RAMP_OVER = 16;         // ramp conversions per LSB of the 10-bit code
+    localparam int  RAMP_OVER = 8;          // ramp conversions per LSB of the 10-bit code
     // 25 mV past full scale, so that offsets of three sigma still reach both end codes
     localparam real RAMP_END  = 0.725;
     localparam int  CAL_LIMIT = 20000;      // cycles to ready, then the run counts as cal_err

@@ -143,8 +143,8 @@ proc ota_case {name order dev_at dev} {
     }
     put $name "[join $lines \n]\n"
 }
-ota_case ota_low_worst.log {0 1 2 3 4 5 6 7 8 9 10} 0 0.0030
-ota_case ota_high_worst.log {10 9 8 7 6 5 4 3 2 1 0} 10 -0.0020
+ota_case ota_low_worst.txt {0 1 2 3 4 5 6 7 8 9 10} 0 0.0030
+ota_case ota_high_worst.txt {10 9 8 7 6 5 4 3 2 1 0} 10 -0.0020
 foreach c {ota_low_worst ota_high_worst} {
     known $c n_points 11 0
     known $c vo_first -0.70 1e-9
@@ -154,11 +154,11 @@ foreach c {ota_low_worst ota_high_worst} {
 }
 known ota_low_worst cm_dev_mv 3.0 1e-3
 known ota_high_worst cm_dev_mv 2.0 1e-3
-ota_case ota_fail_short.log {0 1 2 3 4 5 6 7 8 9} -1 0
+ota_case ota_fail_short.txt {0 1 2 3 4 5 6 7 8 9} -1 0
 refused ota_fail_short
-ota_case ota_fail_twice.log {0 1 2 3 4 5 6 7 8 9 9} -1 0
+ota_case ota_fail_twice.txt {0 1 2 3 4 5 6 7 8 9 9} -1 0
 refused ota_fail_twice
-put ota_fail_garbled.log "ota_level 0 -0.7 nan 0.85\n"
+put ota_fail_garbled.txt "ota_level 0 -0.7 nan 0.85\n"
 refused ota_fail_garbled
 
 # ----------------------------------------------------------------------

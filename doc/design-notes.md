@@ -474,6 +474,11 @@ OTA points and extended along the end segments.
    reached code 0 or code 1023 in 4 of the 10 mismatch samples at tt, where the MDAC and comparator offsets
    move the transfer by several LSB, and the INL measurement refused the record. The ramp now runs to
    +-0.725 V (18 LSB past full scale, about three sigma of the offsets), 16,970 conversions.
+7. **The model bench ran over its 30 CPU-minutes.** In CI its 15 runs took 113 to 142 s each, 31.6 min in
+   all: step 49 to 56 s, OTA transfer 21 to 23 s, comparator 16 to 18 s, noise 2 to 22 s (the CMFB
+   bisection's operating points, some by gmin stepping), model 23 to 24 s. The ramp now has 8 conversions
+   per LSB (8,485, INL read to 1/8 LSB; 0.1756 against 0.1925 LSB at ss_cold at 16 and 8), the OTA sweep
+   13 levels 0.12 V apart, and the bisection 14 halvings (73 uV of the source). The comparator deck stops after the passes that give the offset.
 
 ## 11. Model bench (benches/model.tcl)
 
@@ -486,7 +491,7 @@ cells/selra_adc.spice. The parameters are taken as the table below lists.
 |---|---|---|
 | step lines, beta_eff | benches/mdac_step.sp as it stands | normal steps of step_post.tcl's procedures: held input, decision, held output; a step is flagged first when the phase before it is the sample transfer; beta_eff is the slope of step_post's held-to-held line |
 | phase_ns, slew_ns, tau_ns, slew_step_v | the same record | median step phase; of the two stretched steps, the one with the lower S / (slew + tau), its slewing time, time constant and size |
-| ota lines | benches/model_ota.sp | ota_dc's circuit, one sweep of 19 output levels from -0.72 to +0.72 V, each level's vcm set on the line cm = cm0 + s y fitted to mdac_step's common mode at the end of phi2 (steps after the first conversion); settled output and input averaged at three phase ends |
+| ota lines | benches/model_ota.sp | ota_dc's circuit, one sweep of 13 output levels from -0.72 to +0.72 V, each level's vcm set on the line cm = cm0 + s y fitted to mdac_step's common mode at the end of phi2 (steps after the first conversion); settled output and input averaged at three phase ends |
 | comp_offset_mv | benches/comp_offset.sp as it stands | its offset_mv (the whole deck, 15 s at tt) |
 | sigma_samp_uv | benches/model_noise.sp (a) | .noise of one side: 1 kohm column source, both input switches onto one bottom node, 11 MIM units, X switch to vcm; rms across the 11 units over 1 kHz to 10 GHz, times sqrt(2) |
 | sigma_track_uv | benches/model_noise.sp (b) | .noise of one side: Cs (5 units) on a 50 ohm source through its output switch, top plate on vcm; rms across Cs, times sqrt(2) |
@@ -501,7 +506,7 @@ block simulations took 52 s (step), 21 s (OTA), 15 s (comparator) and 19 s (nois
    no AC value, ngspice ran each .noise, made no plot, wrote no spectrum and ended with exit code 1. Each
    input source now has `ac 1` and the output pair has no blank. The bench fails on a non-zero exit code
    and on a missing or short spectrum.
-2. **Density plots were not at fixed names.** `setplot noise1` found no plot after the 22 operating points
+2. **Density plots were not at fixed names.** `setplot noise1` found no plot after the operating points
    of the CMFB bisection. Each .noise leaves its totals plot current, so the deck takes the density plot
    with `setplot previous`.
 3. **Kit poly resistors cannot bias the amplify state.** X and the CMFB node need DC paths of 10 to 100
@@ -520,3 +525,7 @@ block simulations took 52 s (step), 21 s (OTA), 15 s (comparator) and 19 s (nois
    resistor drawn twice as long (tests/faults/ota_degeneration_long.patch, 2 Rs of 13.8 kohm) raised
    sigma_amp from 800 to 967 uV at ss_hot and read 55.47 and 55.55 dB, so the sndr row fails at both hot
    corners. LVS of the drawn OTA reports the same slip as a resistor of L = 57.3 against 28.65 um.
+6. **Test inputs lost in a clean clone.** The OTA cases of tests/modelbench were written as .log files,
+   which the repository ignores, so a clean clone had none: the five known-answer cases failed in CI, and
+   the refused ones passed only because their file was missing. The cases are .txt files now, and each
+   refused case was run by hand to print its own reason (10 levels read, a level read twice, nan).
