@@ -52,24 +52,32 @@ sign-off (`signoff run signoff/selra.toml`) makes all of them.
 
 | figure | limit | result | worst corner | run | source |
 |---|---|---|---|---|---|
-| Six levels from the two-point line (conv_tt) | at most 2 LSB | 0.18 LSB | tt | conv | extracted |
-| Six levels from the two-point line at every corner (conv_all) | at most 2 LSB | 0.59 LSB (tt 0.18, ss_cold 0.12, ss_hot 0.16, ff_cold 0.34) | ff_hot | conv | extracted |
-| Power, supply and references over whole conversions | at most 0.6 mW | 0.223 mW | tt | conv | extracted |
-| beta estimated on transistors (two agreeing single-pair estimates, mean) | reported | 1.8438 (tt), 1.8415 (ss_cold), 1.8448 (ss_hot), 1.8452 (ff_cold), 1.8463 (ff_hot) | | conv | extracted |
-| Overload: +0.75 V and -0.75 V codes and flags; the next level after each | 1023 / 0, flags; on the line | 1023 / 0, both flags at every corner; next level within 0.59 LSB | ff_hot | conv | extracted |
-| beta_eff of one multiply step | reported | 1.8443 (tt), 1.8427 (ss_cold), 1.8450 (ss_hot), 1.8461 (ff_cold), 1.8475 (ff_hot) | | mdac_step | extracted |
-| conv's beta against mdac_step's beta_eff (design review G3) | at most 0.25% | 0.069% (conv 0.010 to 0.069% below beta_eff) | ff_hot | conv, mdac_step | extracted |
-| OTA DC gain, least over +-0.35 V a side, common mode at vcm and vcm +-5 mV | at least 55 dB | 58.7 dB (63.1 at tt) | ss_hot | ota_dc | extracted |
-| MDAC loop phase margin, worst state | at least 60 deg | 81.2 deg (transfer) | ss_cold | mdac_loop | extracted |
-| CMFB loop phase margin, worst state | at least 45 deg | 83.8 deg | ss_cold | mdac_loop | extracted |
-| Slewing of the largest step | at most 40 ns | 14.2 ns | ss_cold | mdac_step | extracted |
-| Time constant of the linear tail | at most 12 ns | 9.5 ns | ss_cold | mdac_step | extracted |
-| Residue error at the end of phi2 | at most 0.5 mV | 0.006 mV | ss_cold | mdac_step | extracted |
-| Output common mode at the end of phi2, spread over the steps after the first conversion (H3) | at most 5 mV | 2.28 mV (1.28 at ss_cold) | ff_hot | mdac_step | extracted |
-| Largest residual of the step's held-to-held line (H3) | at most 0.34 mV | 0.296 mV (0.218 at ss_hot) | ff_cold | mdac_step | extracted |
-| beta_eff under mismatch, 10 fixed-seed samples | 1.70 to 1.95 | 1.8429 to 1.8451 | tt | mdac_step | extracted |
-| MDAC plus comparator offset, mean + 3 sigma | at most 32 mV | 23.3 mV (MDAC sigma 6.4 mV, comparator 4.2 mV) | tt | mdac_step, comp_offset | extracted, schematic |
-| Bias start-up after the supply passes 95% (10 ns and 100 us ramps) | at most 5 us | 0.83 us | ss_hot, 10 ns | bias_startup | schematic |
+| SNDR of the 10-bit code, -1 dBFS coherent sine, 4,096 points, after the M = 8 estimation with noise (noise estimated from .noise) | at least 56 dB | 56.49 dB (tt 57.36, ss_cold 57.97, ff_cold 57.63, ff_hot 56.59) | ss_hot | model | model |
+| SNDR at typical (stretch) | at least 59 dB | 57.36 dB, missed (a stretch row gates nothing) | tt | model | model |
+| INL over every code, endpoint line, 10 fixed-seed mismatch samples | at most 1 LSB | 0.23 LSB (0.06 to 0.23) | tt | model | model |
+| Input-referred noise, sum of the three .noise estimates over the steps | reported | 394 to 542 uV (tt 448) | ss_hot | model | model |
+| Model's beta against conv's (goals beta_agree_*) | at most 0.2% | 0.085% (tt 0.066, ss_cold 0.075, ss_hot 0.048, ff_cold 0.079) | ff_hot | model, conv | model, extracted |
+| Model's beta, conv's noiseless sequence | reported | 1.8458 (tt), 1.8433 (ss_cold), 1.8465 (ss_hot), 1.8478 (ff_cold), 1.8487 (ff_hot) | | model | model |
+| Model's beta with M = 8 and noise (G4) | reported | 0.010 to 0.026% below the noiseless beta at every corner | ss_hot | model | model |
+| conv's eight levels on the model, two-point line (R13) | at most 2 LSB | 0.25 LSB | ss_cold | model | model |
+| Six levels from the two-point line (conv_tt) | at most 2 LSB | 0.19 LSB | tt | conv | extracted |
+| Six levels from the two-point line at every corner (conv_all) | at most 2 LSB | 0.31 LSB (tt 0.19, ss_cold 0.16, ss_hot 0.28, ff_cold 0.16) | ff_hot | conv | extracted |
+| Power, supply and references over whole conversions | at most 0.6 mW | 0.222 mW | tt | conv | extracted |
+| beta estimated on transistors (two agreeing single-pair estimates, mean) | reported | 1.8446 (tt), 1.8419 (ss_cold), 1.8456 (ss_hot), 1.8464 (ff_cold), 1.8471 (ff_hot) | | conv | extracted |
+| Overload: +0.75 V and -0.75 V codes and flags; the next level after each | 1023 / 0, flags; on the line | 1023 / 0, both flags at every corner; next level within 0.31 LSB | ff_hot | conv | extracted |
+| beta_eff of one multiply step | reported | 1.8449 (tt), 1.8430 (ss_cold), 1.8456 (ss_hot), 1.8472 (ff_cold), 1.8484 (ff_hot) | | mdac_step | extracted |
+| conv's beta against mdac_step's beta_eff (design review G3) | at most 0.25% | 0.068% (conv 0.001 to 0.068% below beta_eff) | ff_hot | conv, mdac_step | extracted |
+| OTA DC gain, least over +-0.35 V a side, common mode at vcm and vcm +-5 mV | at least 55 dB | 60.6 dB (65.3 at tt) | ss_hot | ota_dc | extracted |
+| MDAC loop phase margin, worst state | at least 60 deg | 81.8 deg | ss_cold | mdac_loop | extracted |
+| CMFB loop phase margin, worst state | at least 45 deg | 87.1 deg | ss_cold | mdac_loop | extracted |
+| Slewing of the largest step | at most 40 ns | 9.2 ns | ss_cold | mdac_step | extracted |
+| Time constant of the linear tail | at most 12 ns | 11.4 ns | ss_cold | mdac_step | extracted |
+| Residue error at the end of phi2 | at most 0.5 mV | 0.014 mV | ss_cold | mdac_step | extracted |
+| Output common mode at the end of phi2, spread over the steps after the first conversion (H3) | at most 5 mV | 2.32 mV (1.32 at ss_cold) | ff_hot | mdac_step | extracted |
+| Largest residual of the step's held-to-held line (H3) | at most 0.34 mV | 0.252 mV (0.199 at ff_hot) | ff_cold | mdac_step | extracted |
+| beta_eff under mismatch, 10 fixed-seed samples | 1.70 to 1.95 | 1.8440 to 1.8454 | tt | mdac_step | extracted |
+| MDAC plus comparator offset, mean + 3 sigma | at most 32 mV | 23.0 mV (MDAC sigma 5.05 mV, mean -2.39 mV; comparator 4.19 mV) | tt | mdac_step, comp_offset | extracted, schematic |
+| Bias start-up after the supply passes 95% (10 ns and 100 us ramps) | at most 5 us | 0.69 us | ss_hot, 10 ns | bias_startup | schematic |
 | Comparator offset, sigma of 20 mismatch samples | reported | 4.19 mV | tt | comp_offset | schematic |
 | Cs-to-X switch on-resistance, 0.70 to 1.00 V (R3) | at most 9 kohm | 4.14 / 3.00 kohm | ss_cold / ss_hot | tg_ron | schematic |
 | Non-overlap gaps phi1 to phi2 / phi2 to phi1 | at least 2 ns | 2.35 / 2.30 ns | ff_cold / ff_hot | clk_timing | schematic |
@@ -85,7 +93,6 @@ sign-off (`signoff run signoff/selra.toml`) makes all of them.
 | MDAC core area and width | at most 0.02 mm2 | 0.0122 mm2 (72.9 x 168.0 um); fits an 80 um column slot | | selra_mdac.toml (LVS) | layout |
 | DRC errors (KLayout and Magic) / LVS of selra_ota and selra_mdac | 0 / match | 0 / match | | selra_ota.toml, selra_mdac.toml | layout |
 | Radix estimation, the paper's known case | 1.72208 within 2^-12 | 1.722076 | | tests/rtl tb_est_paper | RTL |
-| SNDR, INL, model-to-transistor beta agreement | 56 dB, 1 LSB, 0.2% | not built | | model | model |
 | Controller bench, reset test, flow | 0 failures, 0 unknown, slack >= 0, 0 violations | not built as sign-off benches; the controller's own Icarus tests pass (make test) | | ctrl_tb, ctrl_flow | RTL |
 
 Not yet met or not yet built: see signoff/pending, which CI prints. The runs outside CI are recorded in

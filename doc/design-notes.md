@@ -479,6 +479,32 @@ OTA points and extended along the end segments.
    bisection's operating points, some by gmin stepping), model 23 to 24 s. The ramp now has 8 conversions
    per LSB (8,485, INL read to 1/8 LSB; 0.1756 against 0.1925 LSB at ss_cold at 16 and 8), the OTA sweep
    13 levels 0.12 V apart, and the bisection 14 halvings (73 uV of the source). The comparator deck stops after the passes that give the offset.
+   Alone on the machine a run at tt then took 114 s (step 60, OTA 21, comparator 14, noise 6, model 14),
+   so the 15 runs take about 28.5 CPU-minutes. In the next CI run, beside conv and the other benches, the
+   runs took 113 to 175 s of wall time each (33.7 min summed), because more runs than cores were at work.
+8. **The beta agreement and its parts.** The model bench prints its beta from conv's noiseless sequence
+   and splits it from the designed 11/6 into four parts, each the change of the slope of the line that
+   the forced pair's own steps follow: the fitted capacitor ratio with the extracted parasitics and the
+   reference terms (ideal OTA, full settling), then the OTA's transfer, then the settling, and last the
+   pair's quantisation (its estimate less that slope). The table below gives the CI run of the
+   lower-noise OTA (section 4, item 9) at each corner, in % of 11/6, with conv's beta on the extracted
+   core beside it.
+
+   | corner | conv | model | model - conv | parasitics | gain | settling | quantisation | beta_eff | M = 8 with noise |
+   |---|---|---|---|---|---|---|---|---|---|
+   | tt | 1.844574 | 1.845795 | +0.066% | +0.731 | -0.065 | -0.000 | +0.015 | 1.844850 | 1.845551 |
+   | ss_cold | 1.841949 | 1.843323 | +0.075% | +0.606 | -0.067 | -0.001 | +0.006 | 1.842961 | 1.843018 |
+   | ss_hot | 1.845596 | 1.846481 | +0.048% | +0.784 | -0.083 | -0.000 | +0.015 | 1.845621 | 1.845993 |
+   | ff_cold | 1.846359 | 1.847809 | +0.079% | +0.843 | -0.061 | -0.000 | +0.007 | 1.847172 | 1.847626 |
+   | ff_hot | 1.847137 | 1.848709 | +0.085% | +0.906 | -0.068 | -0.000 | +0.001 | 1.848390 | 1.848404 |
+
+   The goals beta_agree_*_pct hold the model within 0.2% of conv; the worst is 0.085% at ff_hot. The
+   model lies 0.02 to 0.05% above the step's beta_eff, which it is fitted to, and conv 0.00 to 0.07% below
+   it. The model's stage bends only through the OTA's transfer, whose gain falls at large swings, so its
+   pair follows a slope a little above the large-residue line; the drawn core's residuals (section 6, item
+   6, fit_rms_mv 0.13 to 0.16 mV against the model stage) bend the other way and are not carried. Settling
+   adds nothing at this phase length (tau 7 to 11 ns in 129 to 134 ns). The M = 8 estimate with noise lies
+   0.010 to 0.026% below the noiseless one at every corner.
 
 ## 11. Model bench (benches/model.tcl)
 
