@@ -90,7 +90,7 @@ sign-off (`signoff run signoff/selra.toml`) makes all of them.
 | Whole converter under mismatch, three fixed seeds | at most 2 LSB | 0.28 to 0.38 LSB, beta 1.8426 to 1.8442, overload codes and flags in every sample | tt | make conv_mc (doc/conv_mc.md) | extracted |
 | MDAC offset under mismatch, 30 fixed seeds (H4) | reported | sigma 6.16 mV, mean +0.03 mV, beta_eff 1.8429 to 1.8455 | tt | make step_mc (doc/step_mc.md) | extracted |
 | conv's settings against the tightest (1 fC, 4 ns): decoded values, estimates | within 1 code, 2^-10 | within at every corner; 7.6 to 8.5 min a corner against 16 to 18 | | make numerics (doc/numerics.md, doc/numerics_repaired.md) | extracted |
-| MDAC core area and width | at most 0.02 mm2 | 0.0122 mm2 (72.9 x 168.0 um); fits an 80 um column slot | | selra_mdac.toml (LVS) | layout |
+| MDAC core area and width | at most 0.02 mm2 | 0.0132 mm2 (72.9 x 180.9 um, with the 135 fF output loads); fits an 80 um column slot | | selra_mdac.toml (LVS) | layout |
 | DRC errors (KLayout and Magic) / LVS of selra_ota and selra_mdac | 0 / match | 0 / match | | selra_ota.toml, selra_mdac.toml | layout |
 | Radix estimation, the paper's known case | 1.72208 within 2^-12 | 1.722076 | | tests/rtl tb_est_paper | RTL |
 | Controller bench, reset test, flow | 0 failures, 0 unknown, slack >= 0, 0 violations | not built as sign-off benches; the controller's own Icarus tests pass (make test) | | ctrl_tb, ctrl_flow | RTL |
@@ -98,12 +98,16 @@ sign-off (`signoff run signoff/selra.toml`) makes all of them.
 Not yet met or not yet built: see signoff/pending, which CI prints. The runs outside CI are recorded in
 doc/ (crossings.md, ramp100u.md, conv_mc.md, step_mc.md, numerics.md, numerics_repaired.md).
 
-The whole-converter bench conv is 256 active and 215 stopped clock cycles. In CI on a clean clone with an
-empty home, on eight cores with five conv runs at once beside the other benches, it took 452 to 521 s a
-corner over two such runs (7.5 to 8.7 min, budget 12 min), and the whole CI run took 768 and 794 s (12.8
-and 13.2 min) and 89.6 and 92.8 CPU-minutes (budget 100). conv's time limit in signoff/selra.toml is 30
-min. The run time fell from 27 to 39 min a corner when the controller took over the retiming that eight kit latches had done in the analog netlist,
-and the numerics were chosen again by whole runs (doc/design-notes.md, section 9, items 9 to 11).
+The whole-converter bench conv is 256 active and 215 stopped clock cycles. In the last CI run on a clean
+clone with an empty home, on eight cores with five conv runs at once beside the model bench's fifteen runs
+and the other benches, it took 605 to 668 s a corner (10.1 to 11.1 min, budget 12 min). The model bench took
+113 to 175 s a run there (114 s alone at tt, about 28.5 CPU-minutes for its 15 runs, budget 30). The whole
+CI run took 24.3 min on eight cores and the sign-offs 153.7 CPU-minutes, over the budget of 100, which
+stands in signoff/pending (signoff_cpu). On a machine of two cores that is about 80 min of the 120 at which
+CI stops. conv's time limit in signoff/selra.toml is 30 min and the model bench's 8 min. The run time of conv
+fell from 27 to 39 min a corner when the controller took over the retiming that eight kit latches had done
+in the analog netlist, and the numerics were chosen again by whole runs (doc/design-notes.md, section 9,
+items 9 to 11).
 
 ## 3. Tools
 

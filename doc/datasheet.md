@@ -5,8 +5,8 @@
 Selra is a 10-bit, 250 kS/s non-binary cyclic ADC for column-parallel image-sensor readout on SKY130
 (1.8 V devices). One flip-around MDAC of gain beta = 1 + Cs/Cf = 1.833 resolves one decision a 4 MHz
 cycle, and a foreground radix estimation finds the effective beta at power-up and on request. The MDAC
-core is drawn; every figure below names the run that made it and whether it comes from the extracted core
-or from schematics alone. No figure comes from the real-number model, which is not built yet.
+core is drawn; every figure below names the run that made it and whether it comes from the extracted core,
+from schematics alone or from the real-number model, whose parameters are measured on the extracted core.
 
 ## 2. Pins
 
@@ -107,25 +107,35 @@ The table below gives each figure with its run and its source.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit | run | source |
 |---|---|---|---|---|---|---|---|---|
-| six levels from the two-point line, LSB | 0.18 | 0.12 | 0.16 | 0.34 | 0.59 | 2 | conv | extracted |
-| beta estimated | 1.8438 | 1.8415 | 1.8448 | 1.8452 | 1.8463 | | conv | extracted |
-| beta_eff of one step | 1.8443 | 1.8427 | 1.8450 | 1.8461 | 1.8475 | | mdac_step | extracted |
-| power, mW | 0.223 | 0.171 | 0.278 | 0.253 | 0.303 | 0.6 at tt | conv | extracted |
-| OTA DC gain, least over +-0.35 V, dB | 63.1 | 62.7 | 58.7 | 64.1 | 61.5 | 55 | ota_dc | extracted |
-| MDAC loop phase margin, worst state, deg | 82.2 | 81.2 | 81.8 | 82.2 | 82.5 | 60 | mdac_loop | extracted |
-| CMFB loop phase margin, worst state, deg | 86.2 | 83.8 | 87.8 | 87.7 | 87.8 | 45 | mdac_loop | extracted |
-| slewing of the largest step, ns | 9.8 | 14.2 | 5.3 | 8.7 | 6.7 | 40 | mdac_step | extracted |
-| time constant of the linear tail, ns | 7.8 | 9.5 | 7.2 | 6.1 | 6.7 | 12 | mdac_step | extracted |
-| output common-mode spread over the steps, mV | 1.84 | 1.28 | 2.13 | 2.21 | 2.28 | 5 | mdac_step | extracted |
-| largest residual of the step's line, mV | 0.224 | 0.254 | 0.218 | 0.296 | 0.222 | 0.34 | mdac_step | extracted |
+| SNDR, -1 dBFS sine, 10-bit code, dB | 57.36 | 57.97 | 56.49 | 57.63 | 56.59 | 56 | model | model |
+| THD, dB | -79.8 | -81.3 | -80.4 | -81.3 | -80.3 | | model | model |
+| INL, endpoint line, LSB | 0.18 | 0.13 | 0.13 | 0.19 | 0.19 | 1 (10 samples at tt: 0.23) | model | model |
+| input-referred noise, estimate from .noise, uV | 448 | 394 | 542 | 432 | 525 | | model | model |
+| beta, model (conv's sequence) | 1.8458 | 1.8433 | 1.8465 | 1.8478 | 1.8487 | | model | model |
+| model's beta against conv's, % | 0.066 | 0.075 | 0.048 | 0.079 | 0.085 | 0.2 | model, conv | model, extracted |
+| six levels from the two-point line, LSB | 0.19 | 0.16 | 0.28 | 0.16 | 0.31 | 2 | conv | extracted |
+| beta estimated | 1.8446 | 1.8419 | 1.8456 | 1.8464 | 1.8471 | | conv | extracted |
+| beta_eff of one step | 1.8449 | 1.8430 | 1.8456 | 1.8472 | 1.8484 | | mdac_step | extracted |
+| power, mW | 0.222 | 0.170 | 0.277 | 0.252 | 0.303 | 0.6 at tt | conv | extracted |
+| OTA DC gain, least over +-0.35 V, dB | 65.3 | 64.9 | 60.6 | 66.4 | 63.8 | 55 | ota_dc | extracted |
+| MDAC loop phase margin, worst state, deg | 82.9 | 81.8 | 82.2 | 82.8 | 83.1 | 60 | mdac_loop | extracted |
+| CMFB loop phase margin, worst state, deg | 88.7 | 87.1 | 90.2 | 89.0 | 89.3 | 45 | mdac_loop | extracted |
+| slewing of the largest step, ns | 7.4 | 9.2 | 4.8 | 6.6 | 4.4 | 40 | mdac_step | extracted |
+| time constant of the linear tail, ns | 9.4 | 11.4 | 8.4 | 7.3 | 8.0 | 12 | mdac_step | extracted |
+| output common-mode spread over the steps, mV | 1.85 | 1.32 | 2.02 | 2.23 | 2.32 | 5 | mdac_step | extracted |
+| largest residual of the step's line, mV | 0.210 | 0.233 | 0.203 | 0.252 | 0.199 | 0.34 | mdac_step | extracted |
 | falling-edge controls ahead of phi2e, ns | 4.53 | 6.63 | 3.75 | 3.24 | 3.35 | 1 | clk_timing | schematic |
-| bias start-up, 10 ns ramp, us | 0.69 | 0.70 | 0.83 | 0.71 | 0.68 | 5 | bias_startup | schematic |
+| bias start-up, 10 ns ramp, us | 0.57 | 0.60 | 0.69 | 0.59 | 0.55 | 5 | bias_startup | schematic |
+
+The model's figures come from the real-number model (model/) on parameters that its bench measured on
+the extracted core at the same corner (model bench); its noise is an estimate from .noise, because ngspice
+has no periodic noise analysis.
 
 Every conversion at +0.75 V read 1023 and every one at -0.75 V read 0, with the over-range flag, and the
 level converted next landed on the line (conv). Under 10 fixed-seed mismatch samples at tt, beta_eff lies
-between 1.8429 and 1.8451 and the MDAC offset has a sigma of 6.4 mV (mdac_step, extracted); the
+between 1.8440 and 1.8454 and the MDAC offset has a sigma of 5.05 mV and a mean of -2.39 mV (mdac_step, extracted); the
 comparator's offset sigma is 4.19 mV over 20 samples (comp_offset, schematic); together, mean plus three
-sigma, 23.3 mV against the 32 mV that half the redundancy allows. Power at tt by block: OTA 128 uW, bias
+sigma, 23.0 mV against the 32 mV that half the redundancy allows. Power at tt by block: OTA 128 uW, bias
 49 uW, comparator about 38 uW, clock generator 8 uW and switch drivers 2 uW (block benches, schematic).
 
 ## 6. Layout
@@ -133,7 +143,7 @@ sigma, 23.3 mV against the 32 mV that half the redundancy allows. Power at tt by
 The MDAC core (selra_mdac with selra_ota inside) is drawn in Magic Tcl from the kit's device generators:
 22 MIM units and 2 inner dummies common-centroid in a ring of 24 dummies, each side's Cs and Cf
 interleaved, the X nets on the MIM top plates, and the OTA's input pair split four ways in an A B B A row.
-It measures 72.9 x 168.0 um (12,248 um2, 0.0122 mm2), against the 0.02 mm2 budget; the width fits a
+It measures 72.9 x 180.9 um (13,188 um2, 0.0132 mm2, with two 135 fF MIM output loads), against the 0.02 mm2 budget; the width fits a
 column slot of 80 um (one converter for eight pixel columns of 10 um). The OTA alone is 53.9 x 70.7 um.
 DRC (KLayout and Magic's full rules) reports no error and LVS matches (signoff/selra_ota.toml,
 signoff/selra_mdac.toml).
