@@ -56,8 +56,10 @@ as such and listed in signoff/pending.
      - serious
      - budget corrected in the plan; the model bench estimates the sampling, tracking and amplify-phase
        noise from .noise at each corner and sample, and the model adds it to every conversion. The
-       amplify phase's estimate (0.77 to 1.03 mV at the output, about 0.5 mV at the input) is five times
-       the 100 uV that the plan gave the OTA; the attempts on the OTA are in design notes 4.6 to 4.9
+       amplify phase's first estimate (0.77 to 1.03 mV at the output) was about five times the OTA's
+       budget and cost the sndr row at the hot corners; the third recorded attempt (four tail units a side,
+       135 fF MIM output loads, design notes 4.6 to 4.9) brought it to 0.58 to 0.80 mV and the SNDR to
+       56.49 dB at worst (ss_hot)
      - model (sndr_db, noise_in_uv, sigma_amp_uv) at every corner; row sndr
    * - R7
      - Corners missed the worst cases
