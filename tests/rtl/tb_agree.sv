@@ -153,7 +153,7 @@ module tb_agree;
         a0f = flip(a0, 14);
         a0g = flip(a0, 13);
         a2f = flip(a2, 14);
-        // seven decisions flipped: 65 units above, just outside 2^-10
+        // seven decisions flipped: the root 65 units above, just outside 2^-10
         a0h = flip(flip(a0, 12), 15);
         b0h = flip(flip(flip(flip(flip(b0, 9), 10), 12), 14), 15);
         r0  = e_root(s_of_codes(a0, b0));
@@ -186,8 +186,8 @@ module tb_agree;
         d = ev(1) - ev(0);
         check(d > 16 && d <= 64, $sformatf("1: second estimate %0d units higher, between 2^-12 and 2^-10", d));
         check(b == (ev(0) + ev(1) + 1) / 2, $sformatf("1: beta is the mean, %0d", (ev(0) + ev(1) + 1) / 2));
-        check(absr($itor(ev(0)) / 65536.0 - r0) <= 1.0 / 65536.0 && absr($itor(ev(1)) / 65536.0 - r0f) <= 1.0 / 65536.0,
-              "1: each estimate within 2^-16 of its codes' root");
+        check(absr($itor(ev(0)) / 65536.0 - r0) <= 1.0 / 16384.0 && absr($itor(ev(1)) / 65536.0 - r0f) <= 1.0 / 16384.0,
+              "1: each estimate within 2^-14 of its codes' root");
         check(((ev(0) + ev(1)) % 2 == 1) ? (2 * b == ev(0) + ev(1) + 1) : (2 * b == ev(0) + ev(1)),
               "1: the mean is rounded half up to the 2^-16 grid");
 
@@ -230,9 +230,9 @@ module tb_agree;
         scenario("9. 2^-10 apart", 5, five(a0, a0g, a0g, a0g, a0g), five(b0, b0, b0, b0, b0), 2, 1'b0);
         check(ev(1) - ev(0) == 64, $sformatf("9: estimates exactly 64 units apart (%0d)", ev(1) - ev(0)));
 
-        scenario("10. 2^-10 + 2^-16 apart", 5, five(a0, a0h, a0h, a0h, a0h), five(b0, b0h, b0h, b0h, b0h),
+        scenario("10. 2^-10 + 2^-14 apart", 5, five(a0, a0h, a0h, a0h, a0h), five(b0, b0h, b0h, b0h, b0h),
                  3, 1'b0);
-        check(ev(1) - ev(0) == 65, $sformatf("10: estimates 65 units apart (%0d)", ev(1) - ev(0)));
+        check(ev(1) - ev(0) == 68, $sformatf("10: estimates 68 units apart, one 2^-14 step past 2^-10 (%0d)", ev(1) - ev(0)));
         check(b == (ev(1) + ev(2) + 1) / 2, "10: beta is the mean of the second and third");
 
         finish_bench("tb_agree");

@@ -83,8 +83,8 @@ module tb_conv_ctrl;
         // clock periods from the first edge after reset release
         $display("clocks from reset release: first conversion's sample %0d, done %0d (%.2f us)",
                  t_first - 1, t_done - 1, (t_done - 1) * 0.25);
-        check(t_first - 1 == 24 + 2 * 32 + 88 + 4 + 125 + 4 && t_done == t_first + 10 * 16 + 1,
-              "first sample after 24 + 2 x 32 + 88 + 4 + 125 + 4 clocks, done 161 clocks later");
+        check(t_first - 1 == 24 + 2 * 32 + 171 + 4 + 227 + 4 && t_done == t_first + 10 * 16 + 1,
+              "first sample after 24 + 2 x 32 + 171 + 4 + 227 + 4 clocks, done 161 clocks later");
         repeat (4) @(posedge clk);
 
         // read the file back

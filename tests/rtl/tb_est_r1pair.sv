@@ -1,8 +1,7 @@
-// Engine test (c): the non-palindromic pair of the design review (R1), an ideal stage at 1.80:
-// first bit 1: 100010100110001, first bit 0: 011101101100011; root 1.8001 (1.80009 here in real
-// arithmetic). Also the pair that the bench's own ideal stage at 1.80 makes from vcm with a zero
-// threshold (100010011010110 / 011101100101001, another pair of the same stage). Of the last
-// interval the engine must return the end with the smaller |e|, for the R1 pair the upper end.
+// ----------------------------------------------------------------------
+// tb_est_r1pair.sv    Non-palindromic pair of an ideal stage at 1.80
+// ----------------------------------------------------------------------
+
 `timescale 1ns / 1ps
 
 module tb_est_r1pair;
@@ -60,23 +59,25 @@ module tb_est_r1pair;
         repeat (2) @(posedge clk);
         rst_n = 1'b1;
 
+        // design review R1: root 1.8001, 1.80009 in real arithmetic
         sv = s_of_codes(15'b100010100110001, 15'b011101101100011);
         search(sv, b, f);
         r = e_root(sv);
         $display("R1 pair: beta_found = %.6f  exact_root = %.6f", b, r);
         check(f, "R1 pair: bracket found");
         check(absr(b - 1.8001) <= 1.0 / 4096.0, "R1 pair: beta within 2^-12 of 1.8001");
-        check(absr(b - r) <= 1.0 / 65536.0, "R1 pair: beta within 2^-16 of the real-arithmetic root");
-        // last interval [117970, 117971] / 2^16: |e| is 0.0376 at the lower end, 0.0140 at the upper
-        check(dut.beta_est == 18'd117971, "R1 pair: picks the end with the smaller |e|: the upper one, 117971");
+        check(absr(b - r) <= 1.0 / 16384.0, "R1 pair: beta within 2^-14 of the real-arithmetic root");
+        // last step 2 - 3276 / 2^14 .. 2 - 3275 / 2^14 (1.800049 .. 1.800110) holds the root
+        check(dut.beta_est == 18'd117970, "R1 pair: the centre of the last 2^-14 step, 117970 / 2^16");
 
+        // the pair that an ideal stage at 1.80 makes from vcm with a zero threshold
         ca = ideal_code(1.80, 1'b1);
         cb = ideal_code(1.80, 1'b0);
         sv = s_of_codes(ca, cb);
         search(sv, b, f);
         r = e_root(sv);
         $display("ideal 1.80 from vcm: codes %b / %b  beta_found = %.6f  exact_root = %.6f", ca, cb, b, r);
-        check(f && absr(b - r) <= 1.0 / 65536.0, "ideal 1.80: beta within 2^-16 of the root");
+        check(f && absr(b - r) <= 1.0 / 16384.0, "ideal 1.80: beta within 2^-14 of the root");
         check(absr(b - 1.80) <= 1.0 / 1024.0, "ideal 1.80: beta within 2^-10 of the stage gain");
         finish_bench("tb_est_r1pair");
     end

@@ -73,7 +73,7 @@ module tb_est_swapped;
         repeat (2) @(posedge clk);
         rst_n = 1'b1;
 
-        // the paper's pair in swapped slots: e falls, the bracket e(1.5) < 0 < e(2.0) fails
+        // the paper's pair in swapped slots: e falls through the window, so no bracket rises
         sv = s_of_codes(15'b011100000000000, 15'b100010000000000);
         $display("swapped pair: e(1.5) = %.4f  e(2.0) = %.1f", e_val(sv, 1.5), e_val(sv, 2.0));
         search(sv, f, b);

@@ -119,9 +119,9 @@ module tb_noncal;
                  u0.t_ready - 1, u0.weight_error());
         $display("1.75: %s; ready at clock %0d; weights off by at most %0d", u1.log.text(0, 5),
                  u1.t_ready - 1, u1.weight_error());
-        check(u0.log.text(0, 5) == "W24 S37 W4 C C " && u1.log.text(0, 5) == "W24 S37 W4 C C ",
-              "sequence: wait 24, weights 37 with the phases stopped, RESUME 4, conversions");
-        check(u0.t_ready - 1 == 24 + 37 && u1.t_ready - 1 == 24 + 37, "ready 61 clocks after reset release");
+        check(u0.log.text(0, 5) == "W24 S56 W4 C C " && u1.log.text(0, 5) == "W24 S56 W4 C C ",
+              "sequence: wait 24, weights 56 with the phases stopped, RESUME 4, conversions");
+        check(u0.t_ready - 1 == 24 + 56 && u1.t_ready - 1 == 24 + 56, "ready 80 clocks after reset release");
         check(u0.n_est == 0 && u0.n_busy == 0 && u0.n_calm == 0 && u1.n_est == 0 && u1.n_busy == 0 &&
               u1.n_calm == 0, "no estimation: no search, busy and calm low");
         check(u0.ready === 1'b1 && u0.cal_err === 1'b0 && u0.beta == 17'd120149 &&
@@ -159,7 +159,7 @@ module tb_noncal;
         repeat (8) @(posedge clk);
         $display("on request: %s; beta %.6f, cal_err %b", u0.log.text(from, from + 14), $itor(u0.beta) / 65536.0,
                  u0.cal_err);
-        check(u0.log.text(from, from + 14) == "C A B A B S88 W4 A B A B S125 W4 C " && u0.log.bad == 0,
+        check(u0.log.text(from, from + 14) == "C A B A B S171 W4 A B A B S227 W4 C " && u0.log.bad == 0,
               "on request: WARM and pairs follow the conversion under way; two estimations, RESUME, conversions");
         check(u0.n_est == 2 && u0.cal_err === 1'b0 && absr($itor(u0.beta) / 65536.0 - 11.0 / 6.0) < 1.0 / 1024.0,
               "a cal request estimates: two estimations, beta near 11/6, cal_err low");
@@ -187,7 +187,7 @@ module tb_noncal;
         $display("conv top: done at clock %0d", t_done - 1);
         check(fd != 0 && n_est == 0 && n_conv == 3 && n_other == 0 && top.n_norm >= 3,
               "conv top, CAL_AT_RESET 0, NCONV 3: no est line, three conversions outside cal mode");
-        check(t_done - 1 == 24 + 37 + 4 + 3 * 16 + 1, "conv top: done 114 clocks after reset release");
+        check(t_done - 1 == 24 + 56 + 4 + 3 * 16 + 1, "conv top: done 133 clocks after reset release");
         finish_bench("tb_noncal");
     end
 endmodule

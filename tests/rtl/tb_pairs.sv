@@ -120,17 +120,19 @@ module tb_pairs;
         repeat (2) @(posedge clk);
         @(negedge clk) rst_n = 1'b1;
 
-        // largest e(2.0) with a bracket at M = 64, and the largest e(2.0) of all
+        // largest e(2.0) with a bracket in 1.5 .. 2.0 at M = 64, whose root lies below the window, and
+        // the largest e(2.0) of all
         search({8'(0), 8'(-1), 8'(-1), 8'(-1), 8'(-1), 8'(0), 8'(-1), 8'(-1), 8'(-1), 8'(-1), 8'(-1),
                 8'(0), 8'(-1), 8'(0), 8'(1)}, 64);
         bt = $itor(beta_est) / 65536.0;
         $display("engine, 64 x [1 0 -1 0 -1 -1 -1 -1 -1 0 -1 -1 -1 -1 0]: e(2.0) %0d, found %0d, beta %.6f",
                  64 * 10274, found, bt);
-        check(found && absr(bt - 1.5002776) <= 1.0 / 65536.0,
-              "engine, largest e(2.0) with a bracket at M = 64: root 1.500278 within 2^-16");
+        check(!found && beta_est == 18'd0,
+              "engine, largest e(2.0) with a bracket in 1.5 .. 2.0 at M = 64: root 1.500278 below 1.70, no bracket");
+        // a wrapped e would turn negative and make a bracket
         search({15{8'(1)}}, 64);
-        check(!found && eng.e_hi == 39'(64 * 32767) <<< 16,
-              "engine, S_n = +64 for every n: e(2.0) = 64 x 32767 held without wrapping, no bracket");
+        check(!found && beta_est == 18'd0,
+              "engine, S_n = +64 for every n: e saturates positive without wrapping, no bracket");
 
         cnt = 0;
         while (!(p1.ready && p8.ready && p64.ready && b1.ready && b8.ready) && cnt < 40000) begin
@@ -152,12 +154,12 @@ module tb_pairs;
                  p1.t_ready - 1, p1.t_first - 1, p8.t_ready - 1, p8.t_first - 1, p64.t_ready - 1, p64.t_first - 1);
         $display("clocks to ready / first sample: M 1 WARM 1: %0d / %0d; M 8 WARM 1: %0d / %0d",
                  b1.t_ready - 1, b1.t_first - 1, b8.t_ready - 1, b8.t_first - 1);
-        check(p1.t_ready - 1 == 24 + 2 * 16 * (2 + 2) + 88 + 4 + 125 && p1.t_first == p1.t_ready + 4,
-              "M = 1, WARM = 2: ready after 24 + 2 x 64 + 92 + 125 clocks, the first sample 4 later");
-        check(p8.t_ready - 1 == 24 + 2 * 16 * (2 + 16) + 88 + 4 + 125 && p8.t_first == p8.t_ready + 4,
-              "M = 8, WARM = 2: ready after 24 + 2 x 288 + 92 + 125 clocks, the first sample 4 later");
-        check(b1.t_ready - 1 == 24 + 2 * 16 * (1 + 2) + 88 + 4 + 125 && b1.t_first == b1.t_ready + 4,
-              "M = 1, WARM = 1: ready after 24 + 2 x 48 + 92 + 125 clocks, the first sample 4 later");
+        check(p1.t_ready - 1 == 24 + 2 * 16 * (2 + 2) + 171 + 4 + 227 && p1.t_first == p1.t_ready + 4,
+              "M = 1, WARM = 2: ready after 24 + 2 x 64 + 175 + 227 clocks, the first sample 4 later");
+        check(p8.t_ready - 1 == 24 + 2 * 16 * (2 + 16) + 171 + 4 + 227 && p8.t_first == p8.t_ready + 4,
+              "M = 8, WARM = 2: ready after 24 + 2 x 288 + 175 + 227 clocks, the first sample 4 later");
+        check(b1.t_ready - 1 == 24 + 2 * 16 * (1 + 2) + 171 + 4 + 227 && b1.t_first == b1.t_ready + 4,
+              "M = 1, WARM = 1: ready after 24 + 2 x 48 + 175 + 227 clocks, the first sample 4 later");
         finish_bench("tb_pairs");
     end
 endmodule

@@ -79,8 +79,8 @@ module tb_warm;
                 .INV(1'b1))                                                        k3 (.clk(clk), .rst_n(rst_n));
 
     // Expected events up to the first conversion: the wait, then each estimation's WARM conversions
-    // (alternating, the last a B) and pairs, the search (88 clocks, 12 when the bracket fails) with
-    // RESUME before a repeat, the last search with the 37 clocks of weights, RESUME.
+    // (alternating, the last a B) and pairs, the search (171 clocks, 184 when the bracket fails) with
+    // RESUME before a repeat, the last search with the 56 clocks of weights, RESUME.
     function automatic string expected(input integer wait_c, input integer resume, input integer warm,
                                        input integer m, input integer n_est, input integer srch);
         string s;
@@ -88,7 +88,7 @@ module tb_warm;
         for (int e = 0; e < n_est; e++) begin
             for (int w = warm; w >= 1; w--) s = {s, (w % 2 == 1) ? "B " : "A "};
             for (int p = 0; p < m; p++) s = {s, "A B "};
-            s = {s, $sformatf("S%0d W%0d ", (e < n_est - 1) ? srch : srch + 37, resume)};
+            s = {s, $sformatf("S%0d W%0d ", (e < n_est - 1) ? srch : srch + 56, resume)};
         end
         return {s, "C "};
     endfunction
@@ -124,14 +124,14 @@ module tb_warm;
         end
         repeat (40) @(posedge clk);
 
-        judge("WARM 0, M 2, WAIT 10, RESUME 6", k0.log.text(0, n_events(0, 2, 2)), expected(10, 6, 0, 2, 2, 88),
+        judge("WARM 0, M 2, WAIT 10, RESUME 6", k0.log.text(0, n_events(0, 2, 2)), expected(10, 6, 0, 2, 2, 171),
               k0.log.bad, k0.warm_seen, 0, k0.warm_moved, k0.s_bad, k0.searches, 2, k0.valid_cal, 0, k0.cal_err);
-        judge("WARM 1, M 1 (conv bench)", k1.log.text(0, n_events(1, 1, 2)), expected(24, 4, 1, 1, 2, 88),
+        judge("WARM 1, M 1 (conv bench)", k1.log.text(0, n_events(1, 1, 2)), expected(24, 4, 1, 1, 2, 171),
               k1.log.bad, k1.warm_seen, 2, k1.warm_moved, k1.s_bad, k1.searches, 2, k1.valid_cal, 0, k1.cal_err);
-        judge("WARM 2, M 8", k2.log.text(0, n_events(2, 8, 2)), expected(24, 4, 2, 8, 2, 88),
+        judge("WARM 2, M 8", k2.log.text(0, n_events(2, 8, 2)), expected(24, 4, 2, 8, 2, 171),
               k2.log.bad, k2.warm_seen, 4, k2.warm_moved, k2.s_bad, k2.searches, 2, k2.valid_cal, 0, k2.cal_err);
         judge("WARM 3, M 2, RESUME 1, forced level inverted", k3.log.text(0, n_events(3, 2, 3)),
-              expected(7, 1, 3, 2, 3, 12), k3.log.bad, k3.warm_seen, 9, k3.warm_moved, k3.s_bad, k3.searches, 3,
+              expected(7, 1, 3, 2, 3, 184), k3.log.bad, k3.warm_seen, 9, k3.warm_moved, k3.s_bad, k3.searches, 3,
               k3.valid_cal, 1, k3.cal_err);
         finish_bench("tb_warm");
     end

@@ -1,7 +1,7 @@
-// Weights of the decoder as derived by the engine: W_n = round(2^17 (beta - 1) beta^-n), n = 1..15,
-// 6 guard bits below the 12-bit LSB. For beta = 1.5, 1.70, 1.72208, 11/6 and 1.95 (each as its 1.16
-// word) every W_n must be within 1 unit (1/64 LSB) of the formula in real arithmetic. Known answers:
-// beta = 1.5 gives W_1 = 43691 (1/3) and W_2 = 29127 (2/9); beta = 11/6 gives W_1 = 59578 (5/11).
+// ----------------------------------------------------------------------
+// tb_weights.sv    Decoder weights W_n = round(2^17 (beta - 1) beta^-n)
+// ----------------------------------------------------------------------
+
 `timescale 1ns / 1ps
 
 module tb_weights;
@@ -41,6 +41,7 @@ module tb_weights;
         end
     endtask
 
+    // every W_n within 1 unit (1/64 LSB) of the formula in real arithmetic
     task automatic judge(input integer b);
         real bb, ideal;
         integer worst, e;
@@ -63,6 +64,7 @@ module tb_weights;
     initial begin
         repeat (2) @(posedge clk);
         rst_n = 1'b1;
+        // 1/3 and 2/9 at beta 1.5, 5/11 at 11/6
         derive(98304);  judge(98304);
         check(wgot[1] == 43691 && wgot[2] == 29127, "beta 1.5: W_1 = 43691, W_2 = 29127");
         derive(111412); judge(111412);
@@ -71,7 +73,7 @@ module tb_weights;
         check(wgot[1] == 59578, "beta 11/6: W_1 = 59578");
         derive(127795); judge(127795);
         $display("weight_clocks = %0d (edge sampling wstart to edge sampling w_done)", clocks);
-        check(clocks == 36, "weights take 36 clocks (19 division steps, 1 set-up, 15 weights, done)");
+        check(clocks == 55, "weights take 55 clocks (24 division steps, 1 set-up, 29 products and weights, done)");
         finish_bench("tb_weights");
     end
 endmodule
