@@ -48,7 +48,7 @@ module selra_ctrl #(
     localparam int PCW = (M > 1) ? $clog2(M) : 1;
     localparam int WCW = (WARM > 0) ? $clog2(WARM + 1) : 1;
     localparam int ECW = $clog2(N_EST + 1);
-    localparam int CW  = 16;
+    localparam int CW  = $clog2(((WAIT_CYCLES > RESUME_CYCLES) ? WAIT_CYCLES : RESUME_CYCLES) + 1);
 
     localparam logic [17:0] B_MIN = 18'd111412;         // ceil(1.70 * 2^16)
     localparam logic [17:0] B_MAX = 18'd127795;         // floor(1.95 * 2^16)
@@ -101,14 +101,12 @@ module selra_ctrl #(
     assign wleft_dec = wleft - 1'b1;
     assign fval_warm = !wleft_dec[0];
 
-    // A adds its bits, B subtracts them
-    logic [15*SW-1:0] s_upd;
-    always_comb begin
-        for (int n = 1; n <= 15; n++) begin
-            if (fval) s_upd[n*SW-1 -: SW] = s_acc[n*SW-1 -: SW] + SW'(conv_bits[15-n]);
-            else      s_upd[n*SW-1 -: SW] = s_acc[n*SW-1 -: SW] - SW'(conv_bits[15-n]);
-        end
-    end
+    // A adds its bits, B subtracts them. s_acc turns by one S_n at each decision of a pair, so that
+    // it is in order again after the fifteenth and one adder serves all fifteen.
+    logic          s_turn;
+    logic [SW-1:0] s_head;
+    assign s_turn = d_vld && calm && !warm;
+    assign s_head = fval ? s_acc[SW-1:0] + SW'(d2) : s_acc[SW-1:0] - SW'(d2);
 
     // ------------------------------------------------------------------
     // Engine and decoder
@@ -163,12 +161,13 @@ module selra_ctrl #(
     // Acceptance
     // ------------------------------------------------------------------
 
-    logic        est_ok, est_agree;
-    logic [17:0] est_diff;
+    logic               est_ok, est_agree;
+    logic signed [18:0] est_dev;
     logic [18:0] est_sum;
     assign est_ok    = est_found && (est_beta >= B_MIN) && (est_beta <= B_MAX);
-    assign est_diff  = (est_beta >= prev_beta) ? est_beta - prev_beta : prev_beta - est_beta;
-    assign est_agree = est_ok && prev_ok && (est_diff <= B_TOL);
+    assign est_dev   = $signed({1'b0, est_beta}) - $signed({1'b0, prev_beta});
+    assign est_agree = est_ok && prev_ok && (est_dev <= $signed({1'b0, B_TOL})) &&
+                       (est_dev >= -$signed({1'b0, B_TOL}));
 
     // mean, half a step rounded up
     assign est_sum   = {1'b0, est_beta} + {1'b0, prev_beta} + 19'd1;
@@ -334,11 +333,9 @@ module selra_ctrl #(
             pair      <= '0;
             est_n     <= '0;
             prev_ok   <= 1'b0;
-            prev_beta <= '0;
             s_acc     <= '0;
             dsh       <= '0;
             new_err   <= 1'b0;
-            new_beta  <= BETA_DEF;
             est_go    <= 1'b0;
             wgt_go    <= 1'b0;
             run1      <= 1'b0;
@@ -385,10 +382,8 @@ module selra_ctrl #(
             end
 
             // WARM codes dropped
-            if (conv_end && calm && !warm) begin
-                s_acc <= s_upd;
-                if (!fval) pair <= pair + 1'b1;
-            end
+            if (s_turn) s_acc <= {s_head, s_acc[15*SW-1:SW]};
+            if (conv_end && calm && !warm && !fval) pair <= pair + 1'b1;
 
             if (n_st == S_SRCH && st != S_SRCH) begin
                 est_go <= 1'b1;
@@ -397,21 +392,18 @@ module selra_ctrl #(
 
             if (est_again) begin
                 prev_ok   <= est_ok;
-                prev_beta <= est_beta;
                 pair      <= '0;
                 s_acc     <= '0;
             end
 
             if (est_fin) begin
-                wgt_go   <= 1'b1;
-                new_err  <= !est_agree;
-                new_beta <= est_agree ? est_sum[17:1] : BETA_DEF;
+                wgt_go  <= 1'b1;
+                new_err <= !est_agree;
             end
 
             if (def_fin) begin
-                wgt_go   <= 1'b1;
-                new_err  <= 1'b0;
-                new_beta <= BETA_DEF;
+                wgt_go  <= 1'b1;
+                new_err <= 1'b0;
             end
 
             if (st == S_WGT && w_done) begin
@@ -421,6 +413,13 @@ module selra_ctrl #(
                 busy    <= 1'b0;
             end
         end
+    end
+
+    // estimates, written before they are read
+    always_ff @(posedge clk) begin
+        if (est_again) prev_beta <= est_beta;
+        if (est_fin)   new_beta  <= est_agree ? est_sum[17:1] : BETA_DEF;
+        if (def_fin)   new_beta  <= BETA_DEF;
     end
 
 endmodule
