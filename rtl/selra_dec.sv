@@ -29,10 +29,13 @@ module selra_dec (
     // Weights
     // ------------------------------------------------------------------
 
-    // No reset: every weight is loaded before the first conversion that is published.
+    // reset to zero: the benches read what a conversion before the first weights decodes to
     logic [15:1][16:0] wr;
 
-    always_ff @(posedge clk) if (w_vld && w_idx != 4'd0) wr[w_idx] <= w_val;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)                       wr         <= '0;
+        else if (w_vld && w_idx != 4'd0) wr[w_idx] <= w_val;
+    end
 
     // ------------------------------------------------------------------
     // Accumulation, 2^17 + sum D_n W_n
