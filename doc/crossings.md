@@ -61,24 +61,24 @@ that hold one figure at several locked corners are shown once.
 
 | row | limit | xc_ss_cold_low | xc_ff_hot_low_vdd | xc_ff_cold_high | xc_ff_hot_high |
 |---|---|---|---|---|---|
-| ota_gain | at least 55 | 62.0093 dB | 59.3765 dB | 64.6437 dB | 62.7911 dB |
-| mdac_pm | at least 60 | 80.54 deg | 82.29 deg | 82.43 deg | 82.72 deg |
-| cmfb_pm | at least 45 | 87.35 deg | 87.9 deg | 84.6 deg | 84.81 deg |
+| ota_gain | at least 55 | 64.2687 dB | 61.3079 dB | 66.9326 dB | 65.0225 dB |
+| mdac_pm | at least 60 | 80.9 deg | 82.82 deg | 83.25 deg | 83.52 deg |
+| cmfb_pm | at least 45 | 89.91 deg | 89.63 deg | 87.63 deg | 87.91 deg |
 | clk_gap12 | at least 2 | 3.073 ns | 2.386 ns | 3.869 ns | 3.9499 ns |
 | clk_gap21 | at least 2 | 3.097 ns | 2.345 ns | 3.8107 ns | 3.805 ns |
 | clk_strobe_lead | at least 10 | 12.43 ns | 10.726 ns | 18.009 ns | 18.395 ns |
 | clk_fall_margin | at least 1 | 4.082 ns | 3.437 ns | 5.465 ns | 5.683 ns |
 | clk_phase_count | at most 0 | 0 | 0 | 0 | 0 |
 | clk_pulse_min | at least 80 | 107.544 ns | 110.507 ns | 100.776 ns | 100.498 ns |
-| step_slew | at most 40 | 9.94 ns | 5.923 ns | 13.623 ns | 11.01 ns |
-| step_tau | at most 12 | 6.6416 ns | 6.9312 ns | 8.8062 ns | 9.5246 ns |
-| step_settle | at most 0.5 | 0.003 mV | 0.0016 mV | 0.00541 mV | 0.00792 mV |
-| step_cm_spread | at most 5 | 1.8449 mV | 2.4047 mV | 1.608 mV | 1.6755 mV |
-| step_fit | at most 0.34 | 0.3243 mV | 0.2163 mV | 0.2164 mV | 0.1873 mV |
-| beta_step_tt | no limit | 1.845968 | 1.845678 | 1.843458 | 1.844287 |
+| step_slew | at most 40 | 5.679 ns | 4.205 ns | 9.597 ns | 6.869 ns |
+| step_tau | at most 12 | 7.7417 ns | 8.1701 ns | 10.7597 ns | 11.626 ns |
+| step_settle | at most 0.5 | 0.00325 mV | 0.00236 mV | 0.00929 mV | 0.01649 mV |
+| step_cm_spread | at most 5 | 1.8143 mV | 2.3668 mV | 1.6705 mV | 1.7126 mV |
+| step_fit | at most 0.34 | 0.2937 mV | 0.2104 mV | 0.1952 mV | 0.1624 mV |
+| beta_step_tt | no limit | 1.846341 | 1.846514 | 1.844254 | 1.845003 |
 | xc_tg_ron_x | at most 9 | 4.13927 kohm | 1.61535 kohm | 0.820043 kohm | 0.913684 kohm |
 | xc_comp_tdec | at most 10 | 1.0121 ns | 0.8355 ns | 0.5559 ns | 0.6634 ns |
-| bias_start | at most 5 | 0.940052 us | 0.823097 us | 0.504028 us | 0.470275 us |
+| bias_start | at most 5 | 0.790594 us | 0.67573 us | 0.443665 us | 0.362304 us |
 
 ## 4. Runs
 
@@ -86,19 +86,19 @@ Each run's command, what it printed and its table of rows follow.
 
 ### 4.1 xc_ss_cold_low
 
-**ota_dc, mdac_loop, comp_offset, tg_ron, clk_timing, mdac_step** (exit 0, 95 s). The command and what it printed:
+**ota_dc, mdac_loop, comp_offset, tg_ron, clk_timing, mdac_step** (exit 0, 93 s). The command and what it printed:
 
 ```
 signoff sim runs/selra_crossings.toml ota_dc mdac_loop comp_offset tg_ron clk_timing mdac_step --corner xc_ss_cold_low --samples 0 -j 2 --out build/crossings/xc_ss_cold_low/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+mdac_step
-ota_dc xc_ss_cold_low: mvo1=-0.70953..0.70953, mvi1=-0.00046745..0.00046745, mvo2=-0.70953..0.70953, mvi2=-0.00046745..0.00046745, mvo3=-0.70953..0.70953, mvi3=-0.00046745..0.00046745, mvc=0.84597..0.85597, mis=0.00013548..0.00013548, gain_mid_db=64.269, gain_edge_db=62.034, vocm_v=0.85097, isup_ua=135.48, gain_min_cmhi_db=62.053, vocm_hi_v=0.85597, gain_min_cmlo_db=62.009, vocm_lo_v=0.84597, gain_min_db=62.009
-mdac_loop xc_ss_cold_low: cmfb_op_transfer=0.6369, cmfb_op_hold=0.63625, cmfb_op_amplify=0.6369, cmfb_op_reset=0.63563, pm_transfer_dm_deg=80.54, ugf_transfer_dm_mhz=40.567, pm_transfer_cm_deg=87.35, ugf_transfer_cm_mhz=44.329, pm_hold_dm_deg=92.21, ugf_hold_dm_mhz=27.068, pm_hold_cm_deg=99.8, ugf_hold_cm_mhz=25.807, pm_amplify_dm_deg=87.34, ugf_amplify_dm_mhz=23.139, pm_amplify_cm_deg=90.47, ugf_amplify_cm_mhz=36.523, pm_deg=80.54, cm_pm_deg=87.35
+ota_dc xc_ss_cold_low: mvo1=-0.70964..0.70964, mvi1=-0.00036325..0.00036325, mvo2=-0.70964..0.70964, mvi2=-0.00036325..0.00036325, mvo3=-0.70964..0.70964, mvi3=-0.00036325..0.00036325, mvc=0.84643..0.85644, mis=0.00013559..0.00013559, gain_mid_db=66.434, gain_edge_db=64.283, vocm_v=0.85143, isup_ua=135.59, gain_min_cmhi_db=64.291, vocm_hi_v=0.85644, gain_min_cmlo_db=64.269, vocm_lo_v=0.84643, gain_min_db=64.269
+mdac_loop xc_ss_cold_low: cmfb_op_transfer=0.63901, cmfb_op_hold=0.63776, cmfb_op_amplify=0.63901, cmfb_op_reset=0.63664, pm_transfer_dm_deg=80.9, ugf_transfer_dm_mhz=34.979, pm_transfer_cm_deg=89.91, ugf_transfer_cm_mhz=33.073, pm_hold_dm_deg=90.23, ugf_hold_dm_mhz=24.825, pm_hold_cm_deg=98.03, ugf_hold_cm_mhz=20.72, pm_amplify_dm_deg=86.73, ugf_amplify_dm_mhz=19.69, pm_amplify_cm_deg=90.5, ugf_amplify_cm_mhz=27.09, pm_deg=80.9, cm_pm_deg=89.91
 tg_ron xc_ss_cold_low: ron_x_kohm=4.1393, ron_mid_kohm=9.0698, ron_sig_kohm=4.1393, ron_ref_kohm=2.064
 clk_timing xc_ss_cold_low: tpr=3.1405e-07..3.3199e-06, tpf=4.2589e-07..3.4274e-06, tclf=4.2527e-07..3.1753e-06, tclr=5.5027e-07..3.3003e-06, t1f=4.2743e-07..3.1774e-06, t1ef=4.2589e-07..3.1759e-06, t2r=4.3277e-07..3.1828e-06, t2er=4.3051e-07..3.1805e-06, tsr=5.5056e-07..3.3006e-06, t2f=5.6453e-07..3.3145e-06, t2ef=5.63e-07..3.313e-06, t1r=5.6987e-07..3.3199e-06, t1er=5.6763e-07..3.3176e-06, vb=-2.7443e-08..1.71, va=-5.1448e-07..1.71, tx=6.7634e-07..2.4264e-06, iavg=-3.5334e-06, idavg=-1.1664e-06, td_ns=14.272, tde_ns=12.736, strobe_lead_ns=13.962, strobe_lead_e_ns=12.43, gap21_ns=3.097, gap21e_ns=4.6316, gap12_ns=3.073, gap12e_ns=4.612, early1_ns=1.538, early2_ns=1.532, fall_margin_ns=4.082, pulse_min_ns=107.54 and 15 more
-mdac_step xc_ss_cold_low: beta_eff=1.846, offset_mv=-0.0024, dac_gain=1.0002, fit_rms_mv=0.2281, fit_max_mv=0.3243, hold_shift_mv=1.2632, cm_spread_mv=1.8449, phase_ns=129.91, settle_err_s1_mv=0.003, slew_s1_ns=9.94, tau_s1_ns=6.6416, settle_err_s2_mv=-0.00147, slew_s2_ns=8.021, tau_s2_ns=6.6211, settle_err_mv=0.003, slew_ns=9.94, tau_ns=6.6416
+mdac_step xc_ss_cold_low: beta_eff=1.8463, offset_mv=-0.0065, dac_gain=0.99999, fit_rms_mv=0.2119, fit_max_mv=0.2937, hold_shift_mv=1.3303, cm_spread_mv=1.8143, phase_ns=129.91, settle_err_s1_mv=0.00325, slew_s1_ns=5.679, tau_s1_ns=7.7417, settle_err_s2_mv=-0.00213, slew_s2_ns=5.67, tau_s2_ns=7.7219, settle_err_mv=0.00325, slew_ns=5.679, tau_ns=7.7417
 comp_offset xc_ss_cold_low: t0=5.0364e-08..5.0364e-08, ttog=5.5519e-06..8.3016e-06, vp1=0.84999..0.85004, vn1=0.84996..0.85001, vp0=0.84899..0.84999, vn0=0.85001..0.85101, pa=1.1961, na=1.2816, pb=1.2814, nb=1.1963, ia=0.84499, ja=0.85501, ib=0.85499, jb=0.84501, iavg=-2.3147e-05, offset_mv=0.036, toggle_lag_ns=1.2184, pre_gain=8.5303, i_ua=23.147, p_uw=39.581, tc2=5.5037e-07, tq2=5.5138e-07, tc5=1.3004e-06, tq5=1.3011e-06, tdec_rise_ns=1.0121, tdec_fall_ns=0.722, tdec_ns=1.0121, qp0=7.666e-16, qpmax=7.6948e-16, qpmin=7.6652e-16 and 5 more
-row ota_gain, met on the schematic: 62.0093 dB (at least 55) at xc_ss_cold_low
-row mdac_pm, met on the schematic: 80.54 deg (at least 60) at xc_ss_cold_low
-row cmfb_pm, met on the schematic: 87.35 deg (at least 45) at xc_ss_cold_low
+row ota_gain, met on the schematic: 64.2687 dB (at least 55) at xc_ss_cold_low
+row mdac_pm, met on the schematic: 80.9 deg (at least 60) at xc_ss_cold_low
+row cmfb_pm, met on the schematic: 89.91 deg (at least 45) at xc_ss_cold_low
 row tg_ron_x_ss_cold, met: 4.13927 kohm (at most 9) at xc_ss_cold_low
 row tg_ron_x_ss_hot, met: 4.13927 kohm (at most 9) at xc_ss_cold_low
 row clk_gap12, met on the schematic: 3.073 ns (at least 2) at xc_ss_cold_low
@@ -107,16 +107,16 @@ row clk_strobe_lead, met on the schematic: 12.43 ns (at least 10) at xc_ss_cold_
 row clk_fall_margin, met on the schematic: 4.082 ns (at least 1) at xc_ss_cold_low
 row clk_phase_count, met on the schematic: 0 (at most 0) at xc_ss_cold_low
 row clk_pulse_min, met on the schematic: 107.544 ns (at least 80) at xc_ss_cold_low
-row step_slew, met on the schematic: 9.94 ns (at most 40) at xc_ss_cold_low
-row step_tau, met on the schematic: 6.6416 ns (at most 12) at xc_ss_cold_low
-row step_settle, met on the schematic: 0.003 mV (at most 0.5) at xc_ss_cold_low
-row step_cm_spread, met on the schematic: 1.8449 mV (at most 5) at xc_ss_cold_low
-row step_fit, met on the schematic: 0.3243 mV (at most 0.34) at xc_ss_cold_low
-row beta_step_tt, measured on the schematic: 1.845968 (no limit) at xc_ss_cold_low
-row beta_step_ss_cold, measured on the schematic: 1.845968 (no limit) at xc_ss_cold_low
-row beta_step_ss_hot, measured on the schematic: 1.845968 (no limit) at xc_ss_cold_low
-row beta_step_ff_cold, measured on the schematic: 1.845968 (no limit) at xc_ss_cold_low
-row beta_step_ff_hot, measured on the schematic: 1.845968 (no limit) at xc_ss_cold_low
+row step_slew, met on the schematic: 5.679 ns (at most 40) at xc_ss_cold_low
+row step_tau, met on the schematic: 7.7417 ns (at most 12) at xc_ss_cold_low
+row step_settle, met on the schematic: 0.00325 mV (at most 0.5) at xc_ss_cold_low
+row step_cm_spread, met on the schematic: 1.8143 mV (at most 5) at xc_ss_cold_low
+row step_fit, met on the schematic: 0.2937 mV (at most 0.34) at xc_ss_cold_low
+row beta_step_tt, measured on the schematic: 1.846341 (no limit) at xc_ss_cold_low
+row beta_step_ss_cold, measured on the schematic: 1.846341 (no limit) at xc_ss_cold_low
+row beta_step_ss_hot, measured on the schematic: 1.846341 (no limit) at xc_ss_cold_low
+row beta_step_ff_cold, measured on the schematic: 1.846341 (no limit) at xc_ss_cold_low
+row beta_step_ff_hot, measured on the schematic: 1.846341 (no limit) at xc_ss_cold_low
 row xc_tg_ron_x, met: 4.13927 kohm (at most 9) at xc_ss_cold_low
 row xc_comp_tdec, met on the schematic: 1.0121 ns (at most 10) at xc_ss_cold_low
 Not a sign-off. Schematic of selra_bias, selra_comp, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__clkbuf_2, sky130_fd_sc_hd__dfrtp_1 and 5 more; runs in build/crossings/xc_ss_cold_low/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+mdac_step/spec
@@ -126,9 +126,9 @@ The rows of this run, as signoff sim judged them:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| OTA open-loop DC gain, least over a +-0.35 V residue swing on each output; extracted; every corner | at least 55 | 62.009 | dB | xc_ss_cold_low | 62.009 | 62.009 | met on the schematic |
-| MDAC differential loop phase margin, worst of every closed-loop state (sample transfer, hold, amplify, reset); extracted; every corner | at least 60 | 80.54 | deg | xc_ss_cold_low | 80.54 | 80.54 | met on the schematic |
-| Switched-capacitor common-mode feedback loop phase margin, worst of every closed-loop state; every corner | at least 45 | 87.35 | deg | xc_ss_cold_low | 87.35 | 87.35 | met on the schematic |
+| OTA open-loop DC gain, least over a +-0.35 V residue swing on each output; extracted; every corner | at least 55 | 64.269 | dB | xc_ss_cold_low | 64.269 | 64.269 | met on the schematic |
+| MDAC differential loop phase margin, worst of every closed-loop state (sample transfer, hold, amplify, reset); extracted; every corner | at least 60 | 80.9 | deg | xc_ss_cold_low | 80.9 | 80.9 | met on the schematic |
+| Switched-capacitor common-mode feedback loop phase margin, worst of every closed-loop state; every corner | at least 45 | 89.91 | deg | xc_ss_cold_low | 89.91 | 89.91 | met on the schematic |
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; slow and cold | at most 9 | 4.1393 | kohm | xc_ss_cold_low | 4.1393 | 4.1393 | met |
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; slow and hot | at most 9 | 4.1393 | kohm | xc_ss_cold_low | 4.1393 | 4.1393 | met |
 | Non-overlap gap from phi1 (late) falling to phi2 rising, at the 50% crossings; schematic; every corner (least at ff_cold) | at least 2 | 3.073 | ns | xc_ss_cold_low | 3.073 | 3.073 | met on the schematic |
@@ -137,25 +137,25 @@ The rows of this run, as signoff sim judged them:
 | Setup of the falling-edge controls: from the latest of step2, rst2 and d2 reaching 90% of its swing at the switch drivers' inputs (kit flip-flops, buffers and 20 fF wires for the controller) to phi2e rising through 50%, least over the cycles where they change; schematic; every corner (least at ff_cold). It holds the 1 ns margin of architecture.md's Retiming paragraph | at least 1 | 4.082 | ns | xc_ss_cold_low | 4.082 | 4.082 | met on the schematic |
 | Rising edges of phi1, phi1e, phi2, phi2e and strobe over a run with three starts and three stops in the order of architecture.md's Stopping and resuming paragraph, summed as \|n - expected\| over the five; schematic; every corner. A stop or a resume that loses a phase or adds a runt shows here | at most 0 | 0 |  | xc_ss_cold_low | 0 | 0 | met on the schematic |
 | Shortest high time of any phi1, phi1e, phi2, phi2e or strobe pulse over the same run; schematic; every corner. The shortest normal phase is phi1 at ss_cold, about 97 ns (a period less Td and the gap), so a pulse shorter than 80 ns is not a phase but a runt of a stop or a resume | at least 80 | 107.54 | ns | xc_ss_cold_low | 107.54 | 107.54 | met on the schematic |
-| Slewing time of the largest step (0.57 V, up and down): from phi2 rising until the output's local time constant stays within 10% of tau; extracted MDAC core; every corner. Budgeted at the slow corners with cap high, where the bias current is least: ss_cold binds | at most 40 | 9.94 | ns | xc_ss_cold_low | 9.94 | 9.94 | met on the schematic |
-| Time constant of the largest step's linear tail, fitted between 5% and 0.5% of the step; extracted MDAC core; every corner. Budgeted at the slow corners with cap high (GBW at least 30 MHz): ss_cold binds | at most 12 | 6.6416 | ns | xc_ss_cold_low | 6.6416 | 6.6416 | met on the schematic |
-| Residue error at the end of a normal phi2 against the same step held a period longer, largest step, differential; extracted MDAC core; every corner. 0.5 mV: settling has 0.2 LSB of the INL budget (0.27 mV at the input), and an error in the first step's residue reaches the input divided by beta; this also keeps beta_eff inside the 0.05% settling share of the beta agreement (0.6 mV at this step) | at most 0.5 | 0.003 | mV | xc_ss_cold_low | 0.003 | 0.003 | met on the schematic |
-| Output common mode at the end of phi2, largest less least over every step after the first conversion (residues of both signs up to 0.66 V); the first starts while the common mode still settles from power-up; extracted MDAC core; every corner. The schematic core holds 0.9 to 2.1 mV; the first drawn core reached 21 to 29 mV, with fbp coupling 5 fF more than fbn to the CMFB node. 5 mV keeps every operating point inside the common modes that ota_dc sweeps (vcm and vcm +-5 mV) | at most 5 | 1.8449 | mV | xc_ss_cold_low | 1.8449 | 1.8449 | met on the schematic |
-| Largest residual of the held-to-held line y' = beta_eff y + c + g D over the normal steps; extracted MDAC core; every corner. Gain against swing has 0.3 LSB of the INL budget (0.41 mV at the input); step n's residue error reaches the input divided by beta^n, at most 1/(beta - 1) = 1.2 times one step's error summed over the steps, so 0.41 mV x (beta - 1) = 0.34 mV | at most 0.34 | 0.3243 | mV | xc_ss_cold_low | 0.3243 | 0.3243 | met on the schematic |
-| Effective gain of one multiply step on transistors; extracted MDAC core; typical | no limit | 1.846 |  | xc_ss_cold_low | 1.846 | 1.846 | measured on the schematic (stretch) |
-| Effective gain of one multiply step on transistors; extracted MDAC core; slow and cold | no limit | 1.846 |  | xc_ss_cold_low | 1.846 | 1.846 | measured on the schematic (stretch) |
-| Effective gain of one multiply step on transistors; extracted MDAC core; slow and hot | no limit | 1.846 |  | xc_ss_cold_low | 1.846 | 1.846 | measured on the schematic (stretch) |
-| Effective gain of one multiply step on transistors; extracted MDAC core; fast and cold | no limit | 1.846 |  | xc_ss_cold_low | 1.846 | 1.846 | measured on the schematic (stretch) |
-| Effective gain of one multiply step on transistors; extracted MDAC core; fast and hot | no limit | 1.846 |  | xc_ss_cold_low | 1.846 | 1.846 | measured on the schematic (stretch) |
+| Slewing time of the largest step (0.57 V, up and down): from phi2 rising until the output's local time constant stays within 10% of tau; extracted MDAC core; every corner. Budgeted at the slow corners with cap high, where the bias current is least: ss_cold binds | at most 40 | 5.679 | ns | xc_ss_cold_low | 5.679 | 5.679 | met on the schematic |
+| Time constant of the largest step's linear tail, fitted between 5% and 0.5% of the step; extracted MDAC core; every corner. Budgeted at the slow corners with cap high (GBW at least 30 MHz): ss_cold binds | at most 12 | 7.7417 | ns | xc_ss_cold_low | 7.7417 | 7.7417 | met on the schematic |
+| Residue error at the end of a normal phi2 against the same step held a period longer, largest step, differential; extracted MDAC core; every corner. 0.5 mV: settling has 0.2 LSB of the INL budget (0.27 mV at the input), and an error in the first step's residue reaches the input divided by beta; this also keeps beta_eff inside the 0.05% settling share of the beta agreement (0.6 mV at this step) | at most 0.5 | 0.00325 | mV | xc_ss_cold_low | 0.00325 | 0.00325 | met on the schematic |
+| Output common mode at the end of phi2, largest less least over every step after the first conversion (residues of both signs up to 0.66 V); the first starts while the common mode still settles from power-up; extracted MDAC core; every corner. The schematic core holds 0.9 to 2.1 mV; the first drawn core reached 21 to 29 mV, with fbp coupling 5 fF more than fbn to the CMFB node. 5 mV keeps every operating point inside the common modes that ota_dc sweeps (vcm and vcm +-5 mV) | at most 5 | 1.8143 | mV | xc_ss_cold_low | 1.8143 | 1.8143 | met on the schematic |
+| Largest residual of the held-to-held line y' = beta_eff y + c + g D over the normal steps; extracted MDAC core; every corner. Gain against swing has 0.3 LSB of the INL budget (0.41 mV at the input); step n's residue error reaches the input divided by beta^n, at most 1/(beta - 1) = 1.2 times one step's error summed over the steps, so 0.41 mV x (beta - 1) = 0.34 mV | at most 0.34 | 0.2937 | mV | xc_ss_cold_low | 0.2937 | 0.2937 | met on the schematic |
+| Effective gain of one multiply step on transistors; extracted MDAC core; typical | no limit | 1.8463 |  | xc_ss_cold_low | 1.8463 | 1.8463 | measured on the schematic (stretch) |
+| Effective gain of one multiply step on transistors; extracted MDAC core; slow and cold | no limit | 1.8463 |  | xc_ss_cold_low | 1.8463 | 1.8463 | measured on the schematic (stretch) |
+| Effective gain of one multiply step on transistors; extracted MDAC core; slow and hot | no limit | 1.8463 |  | xc_ss_cold_low | 1.8463 | 1.8463 | measured on the schematic (stretch) |
+| Effective gain of one multiply step on transistors; extracted MDAC core; fast and cold | no limit | 1.8463 |  | xc_ss_cold_low | 1.8463 | 1.8463 | measured on the schematic (stretch) |
+| Effective gain of one multiply step on transistors; extracted MDAC core; fast and hot | no limit | 1.8463 |  | xc_ss_cold_low | 1.8463 | 1.8463 | measured on the schematic (stretch) |
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; crossings at 1.71 V | at most 9 | 4.1393 | kohm | xc_ss_cold_low | 4.1393 | 4.1393 | met |
 | Comparator decision time at 2 mV overdrive, strobe to q; schematic; every crossing | at most 10 | 1.0121 | ns | xc_ss_cold_low | 1.0121 | 1.0121 | met on the schematic |
 
-**bias_startup** (exit 0, 18 s). The command and what it printed:
+**bias_startup** (exit 0, 19 s). The command and what it printed:
 
 ```
 signoff sim runs/selra_crossings.toml bias_startup --corner xc_ss_cold_low --samples 0 -j 2 --out build/crossings/xc_ss_cold_low/bias_startup --at tramp=10n
-bias_startup xc_ss_cold_low tramp=10n: ifin=4.9222e-06, ibfin=2.9901e-05, isfin=0.0001056, icfin=2.7046e-05, t95=9.5001e-09, tlast=9.4955e-07, ipd=9.0421e-10, tpdf=2.2011e-05, trel=2.266e-05, ovbn=0.67758, ovbnc=0.94469, ovbp=0.54571, ovbpc=0.30593, ovbref=0.67757, ovbcmp=0.77302, fvbn=7.8808e-07, fvbnc=1.6851e-06, fvbp=1.71, fvbpc=1.71, fvbref=4.9269e-05, fvbcmp=4.7114e-07, settle_us=0.94005, iref_ua=4.9223, ibias_ua=29.901, isup_ua=105.6, icmp_ua=27.046, pd_off_ua=0.00090421, pd_settle_us=0.64976, vbn_v=0.67758, vbnc_v=0.94469 and 11 more
-row bias_start, met on the schematic: 0.940052 us (at most 5) at xc_ss_cold_low tramp=10n
+bias_startup xc_ss_cold_low tramp=10n: ifin=4.9222e-06, ibfin=2.9901e-05, isfin=0.00010572, icfin=2.7046e-05, t95=9.5001e-09, tlast=8.0009e-07, ipd=6.922e-10, tpdf=2.2011e-05, trel=2.2589e-05, ovbn=0.67758, ovbnc=0.94469, ovbp=0.54571, ovbpc=0.30593, ovbref=0.67757, ovbcmp=0.77302, fvbn=8.9369e-07, fvbnc=1.8272e-06, fvbp=1.71, fvbpc=1.71, fvbref=2.1725e-05, fvbcmp=5.72e-07, settle_us=0.79059, iref_ua=4.9223, ibias_ua=29.901, isup_ua=105.72, icmp_ua=27.046, pd_off_ua=0.0006922, pd_settle_us=0.57826, vbn_v=0.67758, vbnc_v=0.94469 and 11 more
+row bias_start, met on the schematic: 0.790594 us (at most 5) at xc_ss_cold_low tramp=10n
 Not a sign-off. Schematic of selra_bias, sky130_fd_sc_hd__inv_1; runs in build/crossings/xc_ss_cold_low/bias_startup/spec
 ```
 
@@ -163,23 +163,23 @@ The rows of this run, as signoff sim judged them:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Bias current within 5% of its final value after the supply passes 95% of its final value, for fast and slow supply ramps | at most 5 | 0.94005 | us | xc_ss_cold_low tramp=10n | 0.94005 | 0.94005 | met on the schematic |
+| Bias current within 5% of its final value after the supply passes 95% of its final value, for fast and slow supply ramps | at most 5 | 0.79059 | us | xc_ss_cold_low tramp=10n | 0.79059 | 0.79059 | met on the schematic |
 
 ### 4.2 xc_ff_hot_low_vdd
 
-**ota_dc, mdac_loop, comp_offset, tg_ron, clk_timing, mdac_step** (exit 0, 97 s). The command and what it printed:
+**ota_dc, mdac_loop, comp_offset, tg_ron, clk_timing, mdac_step** (exit 0, 108 s). The command and what it printed:
 
 ```
 signoff sim runs/selra_crossings.toml ota_dc mdac_loop comp_offset tg_ron clk_timing mdac_step --corner xc_ff_hot_low_vdd --samples 0 -j 2 --out build/crossings/xc_ff_hot_low_vdd/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+mdac_step
-ota_dc xc_ff_hot_low_vdd: mvo1=-0.70948..0.70948, mvi1=-0.00052148..0.00052148, mvo2=-0.70948..0.70948, mvi2=-0.00052148..0.00052148, mvo3=-0.70948..0.70948, mvi3=-0.00052148..0.00052148, mvc=0.84433..0.85433, mis=0.00015642..0.00015642, gain_mid_db=63.895, gain_edge_db=59.435, vocm_v=0.84933, isup_ua=156.42, gain_min_cmhi_db=59.377, vocm_hi_v=0.85433, gain_min_cmlo_db=59.462, vocm_lo_v=0.84433, gain_min_db=59.377
-mdac_loop xc_ff_hot_low_vdd: cmfb_op_transfer=0.47184, cmfb_op_hold=0.47112, cmfb_op_amplify=0.47184, cmfb_op_reset=0.47043, pm_transfer_dm_deg=82.29, ugf_transfer_dm_mhz=37.46, pm_transfer_cm_deg=87.9, ugf_transfer_cm_mhz=40.528, pm_hold_dm_deg=87.77, ugf_hold_dm_mhz=24.341, pm_hold_cm_deg=93.23, ugf_hold_cm_mhz=23.174, pm_amplify_dm_deg=87.46, ugf_amplify_dm_mhz=21.601, pm_amplify_cm_deg=88.7, ugf_amplify_cm_mhz=34.219, pm_deg=82.29, cm_pm_deg=87.9
+ota_dc xc_ff_hot_low_vdd: mvo1=-0.70959..0.70959, mvi1=-0.00041093..0.00041092, mvo2=-0.70959..0.70959, mvi2=-0.00041093..0.00041092, mvo3=-0.70959..0.70959, mvi3=-0.00041093..0.00041093, mvc=0.84444..0.85443, mis=0.00015656..0.00015656, gain_mid_db=65.991, gain_edge_db=61.408, vocm_v=0.84943, isup_ua=156.56, gain_min_cmhi_db=61.308, vocm_hi_v=0.85443, gain_min_cmlo_db=61.473, vocm_lo_v=0.84444, gain_min_db=61.308
+mdac_loop xc_ff_hot_low_vdd: cmfb_op_transfer=0.47326, cmfb_op_hold=0.4719, cmfb_op_amplify=0.47326, cmfb_op_reset=0.47064, pm_transfer_dm_deg=82.82, ugf_transfer_dm_mhz=32.219, pm_transfer_cm_deg=90.4, ugf_transfer_cm_mhz=29.606, pm_hold_dm_deg=87.14, ugf_hold_dm_mhz=22.485, pm_hold_cm_deg=93.44, ugf_hold_cm_mhz=18.683, pm_amplify_dm_deg=87.33, ugf_amplify_dm_mhz=18.3, pm_amplify_cm_deg=89.63, ugf_amplify_cm_mhz=25.03, pm_deg=82.82, cm_pm_deg=89.63
 tg_ron xc_ff_hot_low_vdd: ron_x_kohm=1.6154, ron_mid_kohm=3.3528, ron_sig_kohm=1.8318, ron_ref_kohm=1.7244
 clk_timing xc_ff_hot_low_vdd: tpr=3.1175e-07..3.3165e-06, tpf=4.2566e-07..3.427e-06, tclf=4.2527e-07..3.1753e-06, tclr=5.5027e-07..3.3003e-06, t1f=4.2704e-07..3.177e-06, t1ef=4.2566e-07..3.1757e-06, t2r=4.3107e-07..3.1811e-06, t2er=4.2942e-07..3.1794e-06, tsr=5.5046e-07..3.3005e-06, t2f=5.6255e-07..3.3125e-06, t2ef=5.6119e-07..3.3112e-06, t1r=5.6653e-07..3.3165e-06, t1er=5.649e-07..3.3149e-06, vb=3.8674e-08..1.71, va=-1.4365e-06..1.71, tx=6.7595e-07..2.426e-06, iavg=-4.0092e-06, idavg=-1.203e-06, td_ns=12.284, tde_ns=10.923, strobe_lead_ns=12.086, strobe_lead_e_ns=10.726, gap21_ns=2.345, gap21e_ns=3.706, gap12_ns=2.386, gap12e_ns=3.76, early1_ns=1.373, early2_ns=1.36, fall_margin_ns=3.437, pulse_min_ns=110.51 and 15 more
-mdac_step xc_ff_hot_low_vdd: beta_eff=1.8457, offset_mv=0.06, dac_gain=1.001, fit_rms_mv=0.1372, fit_max_mv=0.2163, hold_shift_mv=2.0369, cm_spread_mv=2.4047, phase_ns=129.93, settle_err_s1_mv=0.00094, slew_s1_ns=5.923, tau_s1_ns=6.9312, settle_err_s2_mv=0.0016, slew_s2_ns=5.41, tau_s2_ns=6.8999, settle_err_mv=0.0016, slew_ns=5.923, tau_ns=6.9312
+mdac_step xc_ff_hot_low_vdd: beta_eff=1.8465, offset_mv=0.032, dac_gain=1.0005, fit_rms_mv=0.1345, fit_max_mv=0.2104, hold_shift_mv=1.8287, cm_spread_mv=2.3668, phase_ns=129.93, settle_err_s1_mv=0.00236, slew_s1_ns=4.205, tau_s1_ns=8.1701, settle_err_s2_mv=0.00013, slew_s2_ns=3.992, tau_s2_ns=8.1459, settle_err_mv=0.00236, slew_ns=4.205, tau_ns=8.1701
 comp_offset xc_ff_hot_low_vdd: t0=5.0302e-08, ttog=5.5526e-06..8.3012e-06, vp1=0.84999..0.85004, vn1=0.84996..0.85001, vp0=0.84899..0.84999, vn0=0.85001..0.85101, pa=1.0863, na=1.1714, pb=1.1713, nb=1.0864, ia=0.84499, ja=0.85501, ib=0.85499, jb=0.84501, iavg=-2.532e-05, offset_mv=0.0356, toggle_lag_ns=0.92504, pre_gain=8.5001, i_ua=25.32, p_uw=43.297, tc2=5.503e-07, tq2=5.5114e-07, tc5=1.3003e-06, tq5=1.301e-06, tdec_rise_ns=0.8355, tdec_fall_ns=0.661, tdec_ns=0.8355, qp0=7.4334e-16, qpmax=7.5857e-16, qpmin=7.4312e-16 and 5 more
-row ota_gain, met on the schematic: 59.3765 dB (at least 55) at xc_ff_hot_low_vdd
-row mdac_pm, met on the schematic: 82.29 deg (at least 60) at xc_ff_hot_low_vdd
-row cmfb_pm, met on the schematic: 87.9 deg (at least 45) at xc_ff_hot_low_vdd
+row ota_gain, met on the schematic: 61.3079 dB (at least 55) at xc_ff_hot_low_vdd
+row mdac_pm, met on the schematic: 82.82 deg (at least 60) at xc_ff_hot_low_vdd
+row cmfb_pm, met on the schematic: 89.63 deg (at least 45) at xc_ff_hot_low_vdd
 row tg_ron_x_ss_cold, met: 1.61535 kohm (at most 9) at xc_ff_hot_low_vdd
 row tg_ron_x_ss_hot, met: 1.61535 kohm (at most 9) at xc_ff_hot_low_vdd
 row clk_gap12, met on the schematic: 2.386 ns (at least 2) at xc_ff_hot_low_vdd
@@ -188,16 +188,16 @@ row clk_strobe_lead, met on the schematic: 10.726 ns (at least 10) at xc_ff_hot_
 row clk_fall_margin, met on the schematic: 3.437 ns (at least 1) at xc_ff_hot_low_vdd
 row clk_phase_count, met on the schematic: 0 (at most 0) at xc_ff_hot_low_vdd
 row clk_pulse_min, met on the schematic: 110.507 ns (at least 80) at xc_ff_hot_low_vdd
-row step_slew, met on the schematic: 5.923 ns (at most 40) at xc_ff_hot_low_vdd
-row step_tau, met on the schematic: 6.9312 ns (at most 12) at xc_ff_hot_low_vdd
-row step_settle, met on the schematic: 0.0016 mV (at most 0.5) at xc_ff_hot_low_vdd
-row step_cm_spread, met on the schematic: 2.4047 mV (at most 5) at xc_ff_hot_low_vdd
-row step_fit, met on the schematic: 0.2163 mV (at most 0.34) at xc_ff_hot_low_vdd
-row beta_step_tt, measured on the schematic: 1.845678 (no limit) at xc_ff_hot_low_vdd
-row beta_step_ss_cold, measured on the schematic: 1.845678 (no limit) at xc_ff_hot_low_vdd
-row beta_step_ss_hot, measured on the schematic: 1.845678 (no limit) at xc_ff_hot_low_vdd
-row beta_step_ff_cold, measured on the schematic: 1.845678 (no limit) at xc_ff_hot_low_vdd
-row beta_step_ff_hot, measured on the schematic: 1.845678 (no limit) at xc_ff_hot_low_vdd
+row step_slew, met on the schematic: 4.205 ns (at most 40) at xc_ff_hot_low_vdd
+row step_tau, met on the schematic: 8.1701 ns (at most 12) at xc_ff_hot_low_vdd
+row step_settle, met on the schematic: 0.00236 mV (at most 0.5) at xc_ff_hot_low_vdd
+row step_cm_spread, met on the schematic: 2.3668 mV (at most 5) at xc_ff_hot_low_vdd
+row step_fit, met on the schematic: 0.2104 mV (at most 0.34) at xc_ff_hot_low_vdd
+row beta_step_tt, measured on the schematic: 1.846514 (no limit) at xc_ff_hot_low_vdd
+row beta_step_ss_cold, measured on the schematic: 1.846514 (no limit) at xc_ff_hot_low_vdd
+row beta_step_ss_hot, measured on the schematic: 1.846514 (no limit) at xc_ff_hot_low_vdd
+row beta_step_ff_cold, measured on the schematic: 1.846514 (no limit) at xc_ff_hot_low_vdd
+row beta_step_ff_hot, measured on the schematic: 1.846514 (no limit) at xc_ff_hot_low_vdd
 row xc_tg_ron_x, met: 1.61535 kohm (at most 9) at xc_ff_hot_low_vdd
 row xc_comp_tdec, met on the schematic: 0.8355 ns (at most 10) at xc_ff_hot_low_vdd
 Not a sign-off. Schematic of selra_bias, selra_comp, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__clkbuf_2, sky130_fd_sc_hd__dfrtp_1 and 5 more; runs in build/crossings/xc_ff_hot_low_vdd/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+mdac_step/spec
@@ -207,9 +207,9 @@ The rows of this run, as signoff sim judged them:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| OTA open-loop DC gain, least over a +-0.35 V residue swing on each output; extracted; every corner | at least 55 | 59.377 | dB | xc_ff_hot_low_vdd | 59.377 | 59.377 | met on the schematic |
-| MDAC differential loop phase margin, worst of every closed-loop state (sample transfer, hold, amplify, reset); extracted; every corner | at least 60 | 82.29 | deg | xc_ff_hot_low_vdd | 82.29 | 82.29 | met on the schematic |
-| Switched-capacitor common-mode feedback loop phase margin, worst of every closed-loop state; every corner | at least 45 | 87.9 | deg | xc_ff_hot_low_vdd | 87.9 | 87.9 | met on the schematic |
+| OTA open-loop DC gain, least over a +-0.35 V residue swing on each output; extracted; every corner | at least 55 | 61.308 | dB | xc_ff_hot_low_vdd | 61.308 | 61.308 | met on the schematic |
+| MDAC differential loop phase margin, worst of every closed-loop state (sample transfer, hold, amplify, reset); extracted; every corner | at least 60 | 82.82 | deg | xc_ff_hot_low_vdd | 82.82 | 82.82 | met on the schematic |
+| Switched-capacitor common-mode feedback loop phase margin, worst of every closed-loop state; every corner | at least 45 | 89.63 | deg | xc_ff_hot_low_vdd | 89.63 | 89.63 | met on the schematic |
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; slow and cold | at most 9 | 1.6154 | kohm | xc_ff_hot_low_vdd | 1.6154 | 1.6154 | met |
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; slow and hot | at most 9 | 1.6154 | kohm | xc_ff_hot_low_vdd | 1.6154 | 1.6154 | met |
 | Non-overlap gap from phi1 (late) falling to phi2 rising, at the 50% crossings; schematic; every corner (least at ff_cold) | at least 2 | 2.386 | ns | xc_ff_hot_low_vdd | 2.386 | 2.386 | met on the schematic |
@@ -218,25 +218,25 @@ The rows of this run, as signoff sim judged them:
 | Setup of the falling-edge controls: from the latest of step2, rst2 and d2 reaching 90% of its swing at the switch drivers' inputs (kit flip-flops, buffers and 20 fF wires for the controller) to phi2e rising through 50%, least over the cycles where they change; schematic; every corner (least at ff_cold). It holds the 1 ns margin of architecture.md's Retiming paragraph | at least 1 | 3.437 | ns | xc_ff_hot_low_vdd | 3.437 | 3.437 | met on the schematic |
 | Rising edges of phi1, phi1e, phi2, phi2e and strobe over a run with three starts and three stops in the order of architecture.md's Stopping and resuming paragraph, summed as \|n - expected\| over the five; schematic; every corner. A stop or a resume that loses a phase or adds a runt shows here | at most 0 | 0 |  | xc_ff_hot_low_vdd | 0 | 0 | met on the schematic |
 | Shortest high time of any phi1, phi1e, phi2, phi2e or strobe pulse over the same run; schematic; every corner. The shortest normal phase is phi1 at ss_cold, about 97 ns (a period less Td and the gap), so a pulse shorter than 80 ns is not a phase but a runt of a stop or a resume | at least 80 | 110.51 | ns | xc_ff_hot_low_vdd | 110.51 | 110.51 | met on the schematic |
-| Slewing time of the largest step (0.57 V, up and down): from phi2 rising until the output's local time constant stays within 10% of tau; extracted MDAC core; every corner. Budgeted at the slow corners with cap high, where the bias current is least: ss_cold binds | at most 40 | 5.923 | ns | xc_ff_hot_low_vdd | 5.923 | 5.923 | met on the schematic |
-| Time constant of the largest step's linear tail, fitted between 5% and 0.5% of the step; extracted MDAC core; every corner. Budgeted at the slow corners with cap high (GBW at least 30 MHz): ss_cold binds | at most 12 | 6.9312 | ns | xc_ff_hot_low_vdd | 6.9312 | 6.9312 | met on the schematic |
-| Residue error at the end of a normal phi2 against the same step held a period longer, largest step, differential; extracted MDAC core; every corner. 0.5 mV: settling has 0.2 LSB of the INL budget (0.27 mV at the input), and an error in the first step's residue reaches the input divided by beta; this also keeps beta_eff inside the 0.05% settling share of the beta agreement (0.6 mV at this step) | at most 0.5 | 0.0016 | mV | xc_ff_hot_low_vdd | 0.0016 | 0.0016 | met on the schematic |
-| Output common mode at the end of phi2, largest less least over every step after the first conversion (residues of both signs up to 0.66 V); the first starts while the common mode still settles from power-up; extracted MDAC core; every corner. The schematic core holds 0.9 to 2.1 mV; the first drawn core reached 21 to 29 mV, with fbp coupling 5 fF more than fbn to the CMFB node. 5 mV keeps every operating point inside the common modes that ota_dc sweeps (vcm and vcm +-5 mV) | at most 5 | 2.4047 | mV | xc_ff_hot_low_vdd | 2.4047 | 2.4047 | met on the schematic |
-| Largest residual of the held-to-held line y' = beta_eff y + c + g D over the normal steps; extracted MDAC core; every corner. Gain against swing has 0.3 LSB of the INL budget (0.41 mV at the input); step n's residue error reaches the input divided by beta^n, at most 1/(beta - 1) = 1.2 times one step's error summed over the steps, so 0.41 mV x (beta - 1) = 0.34 mV | at most 0.34 | 0.2163 | mV | xc_ff_hot_low_vdd | 0.2163 | 0.2163 | met on the schematic |
-| Effective gain of one multiply step on transistors; extracted MDAC core; typical | no limit | 1.8457 |  | xc_ff_hot_low_vdd | 1.8457 | 1.8457 | measured on the schematic (stretch) |
-| Effective gain of one multiply step on transistors; extracted MDAC core; slow and cold | no limit | 1.8457 |  | xc_ff_hot_low_vdd | 1.8457 | 1.8457 | measured on the schematic (stretch) |
-| Effective gain of one multiply step on transistors; extracted MDAC core; slow and hot | no limit | 1.8457 |  | xc_ff_hot_low_vdd | 1.8457 | 1.8457 | measured on the schematic (stretch) |
-| Effective gain of one multiply step on transistors; extracted MDAC core; fast and cold | no limit | 1.8457 |  | xc_ff_hot_low_vdd | 1.8457 | 1.8457 | measured on the schematic (stretch) |
-| Effective gain of one multiply step on transistors; extracted MDAC core; fast and hot | no limit | 1.8457 |  | xc_ff_hot_low_vdd | 1.8457 | 1.8457 | measured on the schematic (stretch) |
+| Slewing time of the largest step (0.57 V, up and down): from phi2 rising until the output's local time constant stays within 10% of tau; extracted MDAC core; every corner. Budgeted at the slow corners with cap high, where the bias current is least: ss_cold binds | at most 40 | 4.205 | ns | xc_ff_hot_low_vdd | 4.205 | 4.205 | met on the schematic |
+| Time constant of the largest step's linear tail, fitted between 5% and 0.5% of the step; extracted MDAC core; every corner. Budgeted at the slow corners with cap high (GBW at least 30 MHz): ss_cold binds | at most 12 | 8.1701 | ns | xc_ff_hot_low_vdd | 8.1701 | 8.1701 | met on the schematic |
+| Residue error at the end of a normal phi2 against the same step held a period longer, largest step, differential; extracted MDAC core; every corner. 0.5 mV: settling has 0.2 LSB of the INL budget (0.27 mV at the input), and an error in the first step's residue reaches the input divided by beta; this also keeps beta_eff inside the 0.05% settling share of the beta agreement (0.6 mV at this step) | at most 0.5 | 0.00236 | mV | xc_ff_hot_low_vdd | 0.00236 | 0.00236 | met on the schematic |
+| Output common mode at the end of phi2, largest less least over every step after the first conversion (residues of both signs up to 0.66 V); the first starts while the common mode still settles from power-up; extracted MDAC core; every corner. The schematic core holds 0.9 to 2.1 mV; the first drawn core reached 21 to 29 mV, with fbp coupling 5 fF more than fbn to the CMFB node. 5 mV keeps every operating point inside the common modes that ota_dc sweeps (vcm and vcm +-5 mV) | at most 5 | 2.3668 | mV | xc_ff_hot_low_vdd | 2.3668 | 2.3668 | met on the schematic |
+| Largest residual of the held-to-held line y' = beta_eff y + c + g D over the normal steps; extracted MDAC core; every corner. Gain against swing has 0.3 LSB of the INL budget (0.41 mV at the input); step n's residue error reaches the input divided by beta^n, at most 1/(beta - 1) = 1.2 times one step's error summed over the steps, so 0.41 mV x (beta - 1) = 0.34 mV | at most 0.34 | 0.2104 | mV | xc_ff_hot_low_vdd | 0.2104 | 0.2104 | met on the schematic |
+| Effective gain of one multiply step on transistors; extracted MDAC core; typical | no limit | 1.8465 |  | xc_ff_hot_low_vdd | 1.8465 | 1.8465 | measured on the schematic (stretch) |
+| Effective gain of one multiply step on transistors; extracted MDAC core; slow and cold | no limit | 1.8465 |  | xc_ff_hot_low_vdd | 1.8465 | 1.8465 | measured on the schematic (stretch) |
+| Effective gain of one multiply step on transistors; extracted MDAC core; slow and hot | no limit | 1.8465 |  | xc_ff_hot_low_vdd | 1.8465 | 1.8465 | measured on the schematic (stretch) |
+| Effective gain of one multiply step on transistors; extracted MDAC core; fast and cold | no limit | 1.8465 |  | xc_ff_hot_low_vdd | 1.8465 | 1.8465 | measured on the schematic (stretch) |
+| Effective gain of one multiply step on transistors; extracted MDAC core; fast and hot | no limit | 1.8465 |  | xc_ff_hot_low_vdd | 1.8465 | 1.8465 | measured on the schematic (stretch) |
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; crossings at 1.71 V | at most 9 | 1.6154 | kohm | xc_ff_hot_low_vdd | 1.6154 | 1.6154 | met |
 | Comparator decision time at 2 mV overdrive, strobe to q; schematic; every crossing | at most 10 | 0.8355 | ns | xc_ff_hot_low_vdd | 0.8355 | 0.8355 | met on the schematic |
 
-**bias_startup** (exit 0, 17 s). The command and what it printed:
+**bias_startup** (exit 0, 28 s). The command and what it printed:
 
 ```
 signoff sim runs/selra_crossings.toml bias_startup --corner xc_ff_hot_low_vdd --samples 0 -j 2 --out build/crossings/xc_ff_hot_low_vdd/bias_startup --at tramp=10n
-bias_startup xc_ff_hot_low_vdd tramp=10n: ifin=5.8016e-06, ibfin=3.5306e-05, isfin=0.00012119, icfin=2.8114e-05, t95=9.5001e-09, tlast=8.326e-07, ipd=3.3831e-08, tpdf=2.2011e-05, trel=2.2562e-05, ovbn=0.593, ovbnc=0.94281, ovbp=0.72669, ovbpc=0.4314, ovbref=0.59298, ovbcmp=0.70416, fvbn=9.169e-07, fvbnc=4.5164e-07, fvbp=1.71, fvbpc=1.71, fvbref=-3.5448e-05, fvbcmp=-4.5146e-08, settle_us=0.8231, iref_ua=5.8016, ibias_ua=35.306, isup_ua=121.19, icmp_ua=28.114, pd_off_ua=0.033831, pd_settle_us=0.55184, vbn_v=0.593, vbnc_v=0.94281 and 11 more
-row bias_start, met on the schematic: 0.823097 us (at most 5) at xc_ff_hot_low_vdd tramp=10n
+bias_startup xc_ff_hot_low_vdd tramp=10n: ifin=5.8016e-06, ibfin=3.5306e-05, isfin=0.00012132, icfin=2.8114e-05, t95=9.5001e-09, tlast=6.8523e-07, ipd=3.3789e-08, tpdf=2.2011e-05, trel=2.2451e-05, ovbn=0.593, ovbnc=0.9428, ovbp=0.72669, ovbpc=0.4314, ovbref=0.59298, ovbcmp=0.70416, fvbn=1.0682e-06, fvbnc=1.7484e-06, fvbp=1.71, fvbpc=1.71, fvbref=3.4435e-05, fvbcmp=9.3116e-08, settle_us=0.67573, iref_ua=5.8016, ibias_ua=35.306, isup_ua=121.32, icmp_ua=28.114, pd_off_ua=0.03379, pd_settle_us=0.44093, vbn_v=0.593, vbnc_v=0.9428 and 11 more
+row bias_start, met on the schematic: 0.67573 us (at most 5) at xc_ff_hot_low_vdd tramp=10n
 Not a sign-off. Schematic of selra_bias, sky130_fd_sc_hd__inv_1; runs in build/crossings/xc_ff_hot_low_vdd/bias_startup/spec
 ```
 
@@ -244,23 +244,23 @@ The rows of this run, as signoff sim judged them:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Bias current within 5% of its final value after the supply passes 95% of its final value, for fast and slow supply ramps | at most 5 | 0.8231 | us | xc_ff_hot_low_vdd tramp=10n | 0.8231 | 0.8231 | met on the schematic |
+| Bias current within 5% of its final value after the supply passes 95% of its final value, for fast and slow supply ramps | at most 5 | 0.67573 | us | xc_ff_hot_low_vdd tramp=10n | 0.67573 | 0.67573 | met on the schematic |
 
 ### 4.3 xc_ff_cold_high
 
-**ota_dc, mdac_loop, comp_offset, tg_ron, clk_timing, mdac_step** (exit 0, 117 s). The command and what it printed:
+**ota_dc, mdac_loop, comp_offset, tg_ron, clk_timing, mdac_step** (exit 0, 272 s). The command and what it printed:
 
 ```
 signoff sim runs/selra_crossings.toml ota_dc mdac_loop comp_offset tg_ron clk_timing mdac_step --corner xc_ff_cold_high --samples 0 -j 2 --out build/crossings/xc_ff_cold_high/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+mdac_step
-ota_dc xc_ff_cold_high: mvo1=-0.70962..0.70962, mvi1=-0.00037715..0.00037715, mvo2=-0.70962..0.70962, mvi2=-0.00037715..0.00037715, mvo3=-0.70962..0.70962, mvi3=-0.00037715..0.00037715, mvc=0.84406..0.85404, mis=9.4408e-05..9.4408e-05, gain_mid_db=65.853, gain_edge_db=64.677, vocm_v=0.84905, isup_ua=94.408, gain_min_cmhi_db=64.707, vocm_hi_v=0.85404, gain_min_cmlo_db=64.644, vocm_lo_v=0.84406, gain_min_db=64.644
-mdac_loop xc_ff_cold_high: cmfb_op_transfer=0.52326, cmfb_op_hold=0.52287, cmfb_op_amplify=0.52326, cmfb_op_reset=0.52246, pm_transfer_dm_deg=82.43, ugf_transfer_dm_mhz=31.036, pm_transfer_cm_deg=84.6, ugf_transfer_cm_mhz=38.16, pm_hold_dm_deg=87.21, ugf_hold_dm_mhz=18.427, pm_hold_cm_deg=90.63, ugf_hold_cm_mhz=19.554, pm_amplify_dm_deg=87.48, ugf_amplify_dm_mhz=16.363, pm_amplify_cm_deg=86.37, ugf_amplify_cm_mhz=29.428, pm_deg=82.43, cm_pm_deg=84.6
+ota_dc xc_ff_cold_high: mvo1=-0.70971..0.70971, mvi1=-0.00029135..0.00029135, mvo2=-0.70971..0.70971, mvi2=-0.00029135..0.00029135, mvo3=-0.70971..0.70971, mvi3=-0.00029135..0.00029135, mvc=0.84379..0.85378, mis=9.4484e-05..9.4485e-05, gain_mid_db=68.074, gain_edge_db=66.96, vocm_v=0.84878, isup_ua=94.484, gain_min_cmhi_db=66.985, vocm_hi_v=0.85378, gain_min_cmlo_db=66.933, vocm_lo_v=0.84379, gain_min_db=66.933
+mdac_loop xc_ff_cold_high: cmfb_op_transfer=0.52325, cmfb_op_hold=0.52256, cmfb_op_amplify=0.52325, cmfb_op_reset=0.52183, pm_transfer_dm_deg=83.25, ugf_transfer_dm_mhz=25.485, pm_transfer_cm_deg=87.78, ugf_transfer_cm_mhz=24.844, pm_hold_dm_deg=86.82, ugf_hold_dm_mhz=16.814, pm_hold_cm_deg=91.05, ugf_hold_cm_mhz=15.008, pm_amplify_dm_deg=87.47, ugf_amplify_dm_mhz=13.527, pm_amplify_cm_deg=87.63, ugf_amplify_cm_mhz=20.199, pm_deg=83.25, cm_pm_deg=87.63
 tg_ron xc_ff_cold_high: ron_x_kohm=0.82004, ron_mid_kohm=1.7257, ron_sig_kohm=1.399, ron_ref_kohm=1.399
 clk_timing xc_ff_cold_high: tpr=3.1897e-07..3.3267e-06, tpf=4.2562e-07..3.4275e-06, tclf=4.2527e-07..3.1753e-06, tclr=5.5027e-07..3.3003e-06, t1f=4.2751e-07..3.1775e-06, t1ef=4.2562e-07..3.1756e-06, t2r=4.34e-07..3.184e-06, t2er=4.3139e-07..3.1814e-06, tsr=5.5043e-07..3.3004e-06, t2f=5.7032e-07..3.3203e-06, t2ef=5.6844e-07..3.3184e-06, t1r=5.7673e-07..3.3267e-06, t1er=5.7413e-07..3.3241e-06, vb=-1.3503e-08..1.89, va=-6.8944e-07..1.89, tx=6.7586e-07..2.4259e-06, iavg=-5.3457e-06, idavg=-1.3057e-06, td_ns=20.047, tde_ns=18.17, strobe_lead_ns=19.887, strobe_lead_e_ns=18.009, gap21_ns=3.8107, gap21e_ns=5.687, gap12_ns=3.869, gap12e_ns=5.761, early1_ns=1.89, early2_ns=1.876, fall_margin_ns=5.465, pulse_min_ns=100.78 and 15 more
-mdac_step xc_ff_cold_high: beta_eff=1.8435, offset_mv=-0.0653, dac_gain=1.0009, fit_rms_mv=0.1559, fit_max_mv=0.2164, hold_shift_mv=1.2349, cm_spread_mv=1.608, phase_ns=134.22, settle_err_s1_mv=0.00541, slew_s1_ns=13.623, tau_s1_ns=8.8062, settle_err_s2_mv=-0.00374, slew_s2_ns=13.239, tau_s2_ns=8.792, settle_err_mv=0.00541, slew_ns=13.623, tau_ns=8.8062
+mdac_step xc_ff_cold_high: beta_eff=1.8443, offset_mv=-0.0522, dac_gain=1.0003, fit_rms_mv=0.1381, fit_max_mv=0.1952, hold_shift_mv=1.1669, cm_spread_mv=1.6705, phase_ns=134.22, settle_err_s1_mv=0.00929, slew_s1_ns=9.597, tau_s1_ns=10.76, settle_err_s2_mv=-0.00833, slew_s2_ns=9.269, tau_s2_ns=10.752, settle_err_mv=0.00929, slew_ns=9.597, tau_ns=10.76
 comp_offset xc_ff_cold_high: t0=5.0302e-08..5.0302e-08, ttog=3.3009e-06..5.8008e-06, vp1=0.85004..0.85099, vn1=0.84901..0.84996, vp0=0.84999..0.84999, vn0=0.85001..0.85001, pa=1.4061, na=1.4786, pb=1.4965, nb=1.3882, ia=0.84599, ja=0.85401, ib=0.85599, jb=0.84401, iavg=-1.5466e-05, offset_mv=0.03555, toggle_lag_ns=0.62539, pre_gain=9.0413, i_ua=15.466, p_uw=29.232, tc2=5.503e-07, tq2=5.5086e-07, tc5=1.3003e-06, tq5=1.3007e-06, tdec_rise_ns=0.5559, tdec_fall_ns=0.396, tdec_ns=0.5559, qp0=7.6582e-16, qpmax=7.7218e-16, qpmin=7.6576e-16 and 5 more
-row ota_gain, met on the schematic: 64.6437 dB (at least 55) at xc_ff_cold_high
-row mdac_pm, met on the schematic: 82.43 deg (at least 60) at xc_ff_cold_high
-row cmfb_pm, met on the schematic: 84.6 deg (at least 45) at xc_ff_cold_high
+row ota_gain, met on the schematic: 66.9326 dB (at least 55) at xc_ff_cold_high
+row mdac_pm, met on the schematic: 83.25 deg (at least 60) at xc_ff_cold_high
+row cmfb_pm, met on the schematic: 87.63 deg (at least 45) at xc_ff_cold_high
 row tg_ron_x_ss_cold, met: 0.820043 kohm (at most 9) at xc_ff_cold_high
 row tg_ron_x_ss_hot, met: 0.820043 kohm (at most 9) at xc_ff_cold_high
 row clk_gap12, met on the schematic: 3.869 ns (at least 2) at xc_ff_cold_high
@@ -269,16 +269,16 @@ row clk_strobe_lead, met on the schematic: 18.009 ns (at least 10) at xc_ff_cold
 row clk_fall_margin, met on the schematic: 5.465 ns (at least 1) at xc_ff_cold_high
 row clk_phase_count, met on the schematic: 0 (at most 0) at xc_ff_cold_high
 row clk_pulse_min, met on the schematic: 100.776 ns (at least 80) at xc_ff_cold_high
-row step_slew, met on the schematic: 13.623 ns (at most 40) at xc_ff_cold_high
-row step_tau, met on the schematic: 8.8062 ns (at most 12) at xc_ff_cold_high
-row step_settle, met on the schematic: 0.00541 mV (at most 0.5) at xc_ff_cold_high
-row step_cm_spread, met on the schematic: 1.608 mV (at most 5) at xc_ff_cold_high
-row step_fit, met on the schematic: 0.2164 mV (at most 0.34) at xc_ff_cold_high
-row beta_step_tt, measured on the schematic: 1.843458 (no limit) at xc_ff_cold_high
-row beta_step_ss_cold, measured on the schematic: 1.843458 (no limit) at xc_ff_cold_high
-row beta_step_ss_hot, measured on the schematic: 1.843458 (no limit) at xc_ff_cold_high
-row beta_step_ff_cold, measured on the schematic: 1.843458 (no limit) at xc_ff_cold_high
-row beta_step_ff_hot, measured on the schematic: 1.843458 (no limit) at xc_ff_cold_high
+row step_slew, met on the schematic: 9.597 ns (at most 40) at xc_ff_cold_high
+row step_tau, met on the schematic: 10.7597 ns (at most 12) at xc_ff_cold_high
+row step_settle, met on the schematic: 0.00929 mV (at most 0.5) at xc_ff_cold_high
+row step_cm_spread, met on the schematic: 1.6705 mV (at most 5) at xc_ff_cold_high
+row step_fit, met on the schematic: 0.1952 mV (at most 0.34) at xc_ff_cold_high
+row beta_step_tt, measured on the schematic: 1.844254 (no limit) at xc_ff_cold_high
+row beta_step_ss_cold, measured on the schematic: 1.844254 (no limit) at xc_ff_cold_high
+row beta_step_ss_hot, measured on the schematic: 1.844254 (no limit) at xc_ff_cold_high
+row beta_step_ff_cold, measured on the schematic: 1.844254 (no limit) at xc_ff_cold_high
+row beta_step_ff_hot, measured on the schematic: 1.844254 (no limit) at xc_ff_cold_high
 row xc_tg_ron_x, met: 0.820043 kohm (at most 9) at xc_ff_cold_high
 row xc_comp_tdec, met on the schematic: 0.5559 ns (at most 10) at xc_ff_cold_high
 Not a sign-off. Schematic of selra_bias, selra_comp, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__clkbuf_2, sky130_fd_sc_hd__dfrtp_1 and 5 more; runs in build/crossings/xc_ff_cold_high/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+mdac_step/spec
@@ -288,9 +288,9 @@ The rows of this run, as signoff sim judged them:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| OTA open-loop DC gain, least over a +-0.35 V residue swing on each output; extracted; every corner | at least 55 | 64.644 | dB | xc_ff_cold_high | 64.644 | 64.644 | met on the schematic |
-| MDAC differential loop phase margin, worst of every closed-loop state (sample transfer, hold, amplify, reset); extracted; every corner | at least 60 | 82.43 | deg | xc_ff_cold_high | 82.43 | 82.43 | met on the schematic |
-| Switched-capacitor common-mode feedback loop phase margin, worst of every closed-loop state; every corner | at least 45 | 84.6 | deg | xc_ff_cold_high | 84.6 | 84.6 | met on the schematic |
+| OTA open-loop DC gain, least over a +-0.35 V residue swing on each output; extracted; every corner | at least 55 | 66.933 | dB | xc_ff_cold_high | 66.933 | 66.933 | met on the schematic |
+| MDAC differential loop phase margin, worst of every closed-loop state (sample transfer, hold, amplify, reset); extracted; every corner | at least 60 | 83.25 | deg | xc_ff_cold_high | 83.25 | 83.25 | met on the schematic |
+| Switched-capacitor common-mode feedback loop phase margin, worst of every closed-loop state; every corner | at least 45 | 87.63 | deg | xc_ff_cold_high | 87.63 | 87.63 | met on the schematic |
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; slow and cold | at most 9 | 0.82004 | kohm | xc_ff_cold_high | 0.82004 | 0.82004 | met |
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; slow and hot | at most 9 | 0.82004 | kohm | xc_ff_cold_high | 0.82004 | 0.82004 | met |
 | Non-overlap gap from phi1 (late) falling to phi2 rising, at the 50% crossings; schematic; every corner (least at ff_cold) | at least 2 | 3.869 | ns | xc_ff_cold_high | 3.869 | 3.869 | met on the schematic |
@@ -299,25 +299,25 @@ The rows of this run, as signoff sim judged them:
 | Setup of the falling-edge controls: from the latest of step2, rst2 and d2 reaching 90% of its swing at the switch drivers' inputs (kit flip-flops, buffers and 20 fF wires for the controller) to phi2e rising through 50%, least over the cycles where they change; schematic; every corner (least at ff_cold). It holds the 1 ns margin of architecture.md's Retiming paragraph | at least 1 | 5.465 | ns | xc_ff_cold_high | 5.465 | 5.465 | met on the schematic |
 | Rising edges of phi1, phi1e, phi2, phi2e and strobe over a run with three starts and three stops in the order of architecture.md's Stopping and resuming paragraph, summed as \|n - expected\| over the five; schematic; every corner. A stop or a resume that loses a phase or adds a runt shows here | at most 0 | 0 |  | xc_ff_cold_high | 0 | 0 | met on the schematic |
 | Shortest high time of any phi1, phi1e, phi2, phi2e or strobe pulse over the same run; schematic; every corner. The shortest normal phase is phi1 at ss_cold, about 97 ns (a period less Td and the gap), so a pulse shorter than 80 ns is not a phase but a runt of a stop or a resume | at least 80 | 100.78 | ns | xc_ff_cold_high | 100.78 | 100.78 | met on the schematic |
-| Slewing time of the largest step (0.57 V, up and down): from phi2 rising until the output's local time constant stays within 10% of tau; extracted MDAC core; every corner. Budgeted at the slow corners with cap high, where the bias current is least: ss_cold binds | at most 40 | 13.623 | ns | xc_ff_cold_high | 13.623 | 13.623 | met on the schematic |
-| Time constant of the largest step's linear tail, fitted between 5% and 0.5% of the step; extracted MDAC core; every corner. Budgeted at the slow corners with cap high (GBW at least 30 MHz): ss_cold binds | at most 12 | 8.8062 | ns | xc_ff_cold_high | 8.8062 | 8.8062 | met on the schematic |
-| Residue error at the end of a normal phi2 against the same step held a period longer, largest step, differential; extracted MDAC core; every corner. 0.5 mV: settling has 0.2 LSB of the INL budget (0.27 mV at the input), and an error in the first step's residue reaches the input divided by beta; this also keeps beta_eff inside the 0.05% settling share of the beta agreement (0.6 mV at this step) | at most 0.5 | 0.00541 | mV | xc_ff_cold_high | 0.00541 | 0.00541 | met on the schematic |
-| Output common mode at the end of phi2, largest less least over every step after the first conversion (residues of both signs up to 0.66 V); the first starts while the common mode still settles from power-up; extracted MDAC core; every corner. The schematic core holds 0.9 to 2.1 mV; the first drawn core reached 21 to 29 mV, with fbp coupling 5 fF more than fbn to the CMFB node. 5 mV keeps every operating point inside the common modes that ota_dc sweeps (vcm and vcm +-5 mV) | at most 5 | 1.608 | mV | xc_ff_cold_high | 1.608 | 1.608 | met on the schematic |
-| Largest residual of the held-to-held line y' = beta_eff y + c + g D over the normal steps; extracted MDAC core; every corner. Gain against swing has 0.3 LSB of the INL budget (0.41 mV at the input); step n's residue error reaches the input divided by beta^n, at most 1/(beta - 1) = 1.2 times one step's error summed over the steps, so 0.41 mV x (beta - 1) = 0.34 mV | at most 0.34 | 0.2164 | mV | xc_ff_cold_high | 0.2164 | 0.2164 | met on the schematic |
-| Effective gain of one multiply step on transistors; extracted MDAC core; typical | no limit | 1.8435 |  | xc_ff_cold_high | 1.8435 | 1.8435 | measured on the schematic (stretch) |
-| Effective gain of one multiply step on transistors; extracted MDAC core; slow and cold | no limit | 1.8435 |  | xc_ff_cold_high | 1.8435 | 1.8435 | measured on the schematic (stretch) |
-| Effective gain of one multiply step on transistors; extracted MDAC core; slow and hot | no limit | 1.8435 |  | xc_ff_cold_high | 1.8435 | 1.8435 | measured on the schematic (stretch) |
-| Effective gain of one multiply step on transistors; extracted MDAC core; fast and cold | no limit | 1.8435 |  | xc_ff_cold_high | 1.8435 | 1.8435 | measured on the schematic (stretch) |
-| Effective gain of one multiply step on transistors; extracted MDAC core; fast and hot | no limit | 1.8435 |  | xc_ff_cold_high | 1.8435 | 1.8435 | measured on the schematic (stretch) |
+| Slewing time of the largest step (0.57 V, up and down): from phi2 rising until the output's local time constant stays within 10% of tau; extracted MDAC core; every corner. Budgeted at the slow corners with cap high, where the bias current is least: ss_cold binds | at most 40 | 9.597 | ns | xc_ff_cold_high | 9.597 | 9.597 | met on the schematic |
+| Time constant of the largest step's linear tail, fitted between 5% and 0.5% of the step; extracted MDAC core; every corner. Budgeted at the slow corners with cap high (GBW at least 30 MHz): ss_cold binds | at most 12 | 10.76 | ns | xc_ff_cold_high | 10.76 | 10.76 | met on the schematic |
+| Residue error at the end of a normal phi2 against the same step held a period longer, largest step, differential; extracted MDAC core; every corner. 0.5 mV: settling has 0.2 LSB of the INL budget (0.27 mV at the input), and an error in the first step's residue reaches the input divided by beta; this also keeps beta_eff inside the 0.05% settling share of the beta agreement (0.6 mV at this step) | at most 0.5 | 0.00929 | mV | xc_ff_cold_high | 0.00929 | 0.00929 | met on the schematic |
+| Output common mode at the end of phi2, largest less least over every step after the first conversion (residues of both signs up to 0.66 V); the first starts while the common mode still settles from power-up; extracted MDAC core; every corner. The schematic core holds 0.9 to 2.1 mV; the first drawn core reached 21 to 29 mV, with fbp coupling 5 fF more than fbn to the CMFB node. 5 mV keeps every operating point inside the common modes that ota_dc sweeps (vcm and vcm +-5 mV) | at most 5 | 1.6705 | mV | xc_ff_cold_high | 1.6705 | 1.6705 | met on the schematic |
+| Largest residual of the held-to-held line y' = beta_eff y + c + g D over the normal steps; extracted MDAC core; every corner. Gain against swing has 0.3 LSB of the INL budget (0.41 mV at the input); step n's residue error reaches the input divided by beta^n, at most 1/(beta - 1) = 1.2 times one step's error summed over the steps, so 0.41 mV x (beta - 1) = 0.34 mV | at most 0.34 | 0.1952 | mV | xc_ff_cold_high | 0.1952 | 0.1952 | met on the schematic |
+| Effective gain of one multiply step on transistors; extracted MDAC core; typical | no limit | 1.8443 |  | xc_ff_cold_high | 1.8443 | 1.8443 | measured on the schematic (stretch) |
+| Effective gain of one multiply step on transistors; extracted MDAC core; slow and cold | no limit | 1.8443 |  | xc_ff_cold_high | 1.8443 | 1.8443 | measured on the schematic (stretch) |
+| Effective gain of one multiply step on transistors; extracted MDAC core; slow and hot | no limit | 1.8443 |  | xc_ff_cold_high | 1.8443 | 1.8443 | measured on the schematic (stretch) |
+| Effective gain of one multiply step on transistors; extracted MDAC core; fast and cold | no limit | 1.8443 |  | xc_ff_cold_high | 1.8443 | 1.8443 | measured on the schematic (stretch) |
+| Effective gain of one multiply step on transistors; extracted MDAC core; fast and hot | no limit | 1.8443 |  | xc_ff_cold_high | 1.8443 | 1.8443 | measured on the schematic (stretch) |
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; crossings at 1.71 V | at most 9 | 0.82004 | kohm | xc_ff_cold_high | 0.82004 | 0.82004 | met |
 | Comparator decision time at 2 mV overdrive, strobe to q; schematic; every crossing | at most 10 | 0.5559 | ns | xc_ff_cold_high | 0.5559 | 0.5559 | met on the schematic |
 
-**bias_startup** (exit 0, 17 s). The command and what it printed:
+**bias_startup** (exit 0, 27 s). The command and what it printed:
 
 ```
 signoff sim runs/selra_crossings.toml bias_startup --corner xc_ff_cold_high --samples 0 -j 2 --out build/crossings/xc_ff_cold_high/bias_startup --at tramp=10n
-bias_startup xc_ff_cold_high tramp=10n: ifin=3.4431e-06, ibfin=2.1384e-05, isfin=7.3137e-05, icfin=1.7769e-05, t95=9.5001e-09, tlast=5.1353e-07, ipd=1.3902e-09, tpdf=2.2011e-05, trel=2.2416e-05, ovbn=0.62787, ovbnc=0.88906, ovbp=0.77214, ovbpc=0.54573, ovbref=0.62787, ovbcmp=0.70725, fvbn=5.0194e-07, fvbnc=-5.0398e-07, fvbp=1.89, fvbpc=1.89, fvbref=4.5478e-06, fvbcmp=8.1097e-08, settle_us=0.50403, iref_ua=3.4431, ibias_ua=21.384, isup_ua=73.137, icmp_ua=17.769, pd_off_ua=0.0013902, pd_settle_us=0.40555, vbn_v=0.62787, vbnc_v=0.88906 and 11 more
-row bias_start, met on the schematic: 0.504028 us (at most 5) at xc_ff_cold_high tramp=10n
+bias_startup xc_ff_cold_high tramp=10n: ifin=3.4431e-06, ibfin=2.1384e-05, isfin=7.3213e-05, icfin=1.7769e-05, t95=9.5001e-09, tlast=4.5316e-07, ipd=1.5474e-09, tpdf=2.2011e-05, trel=2.2374e-05, ovbn=0.62787, ovbnc=0.88906, ovbp=0.77214, ovbpc=0.54573, ovbref=0.62787, ovbcmp=0.70725, fvbn=5.4896e-07, fvbnc=-5.4516e-07, fvbp=1.89, fvbpc=1.89, fvbref=2.5345e-06, fvbcmp=8.0317e-08, settle_us=0.44366, iref_ua=3.4431, ibias_ua=21.384, isup_ua=73.213, icmp_ua=17.769, pd_off_ua=0.0015474, pd_settle_us=0.36379, vbn_v=0.62787, vbnc_v=0.88906 and 11 more
+row bias_start, met on the schematic: 0.443665 us (at most 5) at xc_ff_cold_high tramp=10n
 Not a sign-off. Schematic of selra_bias, sky130_fd_sc_hd__inv_1; runs in build/crossings/xc_ff_cold_high/bias_startup/spec
 ```
 
@@ -325,23 +325,23 @@ The rows of this run, as signoff sim judged them:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Bias current within 5% of its final value after the supply passes 95% of its final value, for fast and slow supply ramps | at most 5 | 0.50403 | us | xc_ff_cold_high tramp=10n | 0.50403 | 0.50403 | met on the schematic |
+| Bias current within 5% of its final value after the supply passes 95% of its final value, for fast and slow supply ramps | at most 5 | 0.44366 | us | xc_ff_cold_high tramp=10n | 0.44366 | 0.44366 | met on the schematic |
 
 ### 4.4 xc_ff_hot_high
 
-**ota_dc, mdac_loop, comp_offset, tg_ron, clk_timing, mdac_step** (exit 0, 109 s). The command and what it printed:
+**ota_dc, mdac_loop, comp_offset, tg_ron, clk_timing, mdac_step** (exit 0, 146 s). The command and what it printed:
 
 ```
 signoff sim runs/selra_crossings.toml ota_dc mdac_loop comp_offset tg_ron clk_timing mdac_step --corner xc_ff_hot_high --samples 0 -j 2 --out build/crossings/xc_ff_hot_high/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+mdac_step
-ota_dc xc_ff_hot_high: mvo1=-0.70959..0.70959, mvi1=-0.0004164..0.0004164, mvo2=-0.70959..0.70959, mvi2=-0.0004164..0.0004164, mvo3=-0.70959..0.70959, mvi3=-0.0004164..0.0004164, mvc=0.84412..0.85412, mis=0.00011348..0.00011349, gain_mid_db=65.323, gain_edge_db=62.898, vocm_v=0.84912, isup_ua=113.48, gain_min_cmhi_db=62.995, vocm_hi_v=0.85412, gain_min_cmlo_db=62.791, vocm_lo_v=0.84412, gain_min_db=62.791
-mdac_loop xc_ff_hot_high: cmfb_op_transfer=0.4283, cmfb_op_hold=0.42775, cmfb_op_amplify=0.4283, cmfb_op_reset=0.42719, pm_transfer_dm_deg=82.72, ugf_transfer_dm_mhz=29.296, pm_transfer_cm_deg=84.81, ugf_transfer_cm_mhz=37.664, pm_hold_dm_deg=87.62, ugf_hold_dm_mhz=17.492, pm_hold_cm_deg=91.13, ugf_hold_cm_mhz=19.373, pm_amplify_dm_deg=87.72, ugf_amplify_dm_mhz=15.474, pm_amplify_cm_deg=86.74, ugf_amplify_cm_mhz=29.145, pm_deg=82.72, cm_pm_deg=84.81
+ota_dc xc_ff_hot_high: mvo1=-0.70968..0.70968, mvi1=-0.00032486..0.00032486, mvo2=-0.70968..0.70968, mvi2=-0.00032486..0.00032486, mvo3=-0.70968..0.70968, mvi3=-0.00032486..0.00032486, mvc=0.84402..0.85401, mis=0.00011358..0.00011358, gain_mid_db=67.444, gain_edge_db=65.121, vocm_v=0.84902, isup_ua=113.58, gain_min_cmhi_db=65.209, vocm_hi_v=0.85401, gain_min_cmlo_db=65.022, vocm_lo_v=0.84402, gain_min_db=65.022
+mdac_loop xc_ff_hot_high: cmfb_op_transfer=0.42893, cmfb_op_hold=0.42794, cmfb_op_amplify=0.42893, cmfb_op_reset=0.42695, pm_transfer_dm_deg=83.52, ugf_transfer_dm_mhz=23.998, pm_transfer_cm_deg=87.95, ugf_transfer_cm_mhz=24.706, pm_hold_dm_deg=87.18, ugf_hold_dm_mhz=15.899, pm_hold_cm_deg=91.42, ugf_hold_cm_mhz=14.902, pm_amplify_dm_deg=87.68, ugf_amplify_dm_mhz=12.756, pm_amplify_cm_deg=87.91, ugf_amplify_cm_mhz=20.082, pm_deg=83.52, cm_pm_deg=87.91
 tg_ron xc_ff_hot_high: ron_x_kohm=0.91368, ron_mid_kohm=1.8826, ron_sig_kohm=1.4125, ron_ref_kohm=1.4125
 clk_timing xc_ff_hot_high: tpr=3.1934e-07..3.3271e-06, tpf=4.2561e-07..3.4276e-06, tclf=4.2527e-07..3.1753e-06, tclr=5.5027e-07..3.3003e-06, t1f=4.2763e-07..3.1776e-06, t1ef=4.2561e-07..3.1756e-06, t2r=4.3408e-07..3.1841e-06, t2er=4.3158e-07..3.1816e-06, tsr=5.5043e-07..3.3004e-06, t2f=5.7084e-07..3.3208e-06, t2ef=5.6883e-07..3.3188e-06, t1r=5.7713e-07..3.3271e-06, t1er=5.7464e-07..3.3246e-06, vb=5.2904e-08..1.89, va=-6.5534e-06..1.89, tx=6.7586e-07..2.4259e-06, iavg=-6.4496e-06, idavg=-1.3674e-06, td_ns=20.571, tde_ns=18.562, strobe_lead_ns=20.402, strobe_lead_e_ns=18.395, gap21_ns=3.805, gap21e_ns=5.8129, gap12_ns=3.9499, gap12e_ns=5.973, early1_ns=2.022, early2_ns=2.0066, fall_margin_ns=5.683, pulse_min_ns=100.5 and 15 more
-mdac_step xc_ff_hot_high: beta_eff=1.8443, offset_mv=-0.033, dac_gain=1.0008, fit_rms_mv=0.1316, fit_max_mv=0.1873, hold_shift_mv=1.5716, cm_spread_mv=1.6755, phase_ns=134.58, settle_err_s1_mv=0.00792, slew_s1_ns=11.01, tau_s1_ns=9.5246, settle_err_s2_mv=-0.00633, slew_s2_ns=10.08, tau_s2_ns=9.515, settle_err_mv=0.00792, slew_ns=11.01, tau_ns=9.5246
+mdac_step xc_ff_hot_high: beta_eff=1.845, offset_mv=-0.0297, dac_gain=1.0003, fit_rms_mv=0.1166, fit_max_mv=0.1624, hold_shift_mv=1.472, cm_spread_mv=1.7126, phase_ns=134.58, settle_err_s1_mv=0.01649, slew_s1_ns=6.869, tau_s1_ns=11.626, settle_err_s2_mv=-0.01535, slew_s2_ns=6.762, tau_s2_ns=11.617, settle_err_mv=0.01649, slew_ns=6.869, tau_ns=11.626
 comp_offset xc_ff_hot_high: t0=5.0288e-08, ttog=5.5722e-06..8.0513e-06, vp1=0.84999..0.84999, vn1=0.85001..0.85001, vp0=0.84899..0.84994, vn0=0.85006..0.85101, pa=1.2834, na=1.3728, pb=1.3726, nb=1.2835, ia=0.84499, ja=0.85501, ib=0.85499, jb=0.84501, iavg=-1.859e-05, offset_mv=-0.0644, toggle_lag_ns=1.0268, pre_gain=8.9251, i_ua=18.59, p_uw=35.135, tc2=5.5029e-07, tq2=5.5095e-07, tc5=1.3003e-06, tq5=1.3008e-06, tdec_rise_ns=0.6634, tdec_fall_ns=0.509, tdec_ns=0.6634, qp0=7.3499e-16, qpmax=7.5461e-16, qpmin=7.3488e-16 and 5 more
-row ota_gain, met on the schematic: 62.7911 dB (at least 55) at xc_ff_hot_high
-row mdac_pm, met on the schematic: 82.72 deg (at least 60) at xc_ff_hot_high
-row cmfb_pm, met on the schematic: 84.81 deg (at least 45) at xc_ff_hot_high
+row ota_gain, met on the schematic: 65.0225 dB (at least 55) at xc_ff_hot_high
+row mdac_pm, met on the schematic: 83.52 deg (at least 60) at xc_ff_hot_high
+row cmfb_pm, met on the schematic: 87.91 deg (at least 45) at xc_ff_hot_high
 row tg_ron_x_ss_cold, met: 0.913684 kohm (at most 9) at xc_ff_hot_high
 row tg_ron_x_ss_hot, met: 0.913684 kohm (at most 9) at xc_ff_hot_high
 row clk_gap12, met on the schematic: 3.9499 ns (at least 2) at xc_ff_hot_high
@@ -350,16 +350,16 @@ row clk_strobe_lead, met on the schematic: 18.395 ns (at least 10) at xc_ff_hot_
 row clk_fall_margin, met on the schematic: 5.683 ns (at least 1) at xc_ff_hot_high
 row clk_phase_count, met on the schematic: 0 (at most 0) at xc_ff_hot_high
 row clk_pulse_min, met on the schematic: 100.498 ns (at least 80) at xc_ff_hot_high
-row step_slew, met on the schematic: 11.01 ns (at most 40) at xc_ff_hot_high
-row step_tau, met on the schematic: 9.5246 ns (at most 12) at xc_ff_hot_high
-row step_settle, met on the schematic: 0.00792 mV (at most 0.5) at xc_ff_hot_high
-row step_cm_spread, met on the schematic: 1.6755 mV (at most 5) at xc_ff_hot_high
-row step_fit, met on the schematic: 0.1873 mV (at most 0.34) at xc_ff_hot_high
-row beta_step_tt, measured on the schematic: 1.844287 (no limit) at xc_ff_hot_high
-row beta_step_ss_cold, measured on the schematic: 1.844287 (no limit) at xc_ff_hot_high
-row beta_step_ss_hot, measured on the schematic: 1.844287 (no limit) at xc_ff_hot_high
-row beta_step_ff_cold, measured on the schematic: 1.844287 (no limit) at xc_ff_hot_high
-row beta_step_ff_hot, measured on the schematic: 1.844287 (no limit) at xc_ff_hot_high
+row step_slew, met on the schematic: 6.869 ns (at most 40) at xc_ff_hot_high
+row step_tau, met on the schematic: 11.626 ns (at most 12) at xc_ff_hot_high
+row step_settle, met on the schematic: 0.01649 mV (at most 0.5) at xc_ff_hot_high
+row step_cm_spread, met on the schematic: 1.7126 mV (at most 5) at xc_ff_hot_high
+row step_fit, met on the schematic: 0.1624 mV (at most 0.34) at xc_ff_hot_high
+row beta_step_tt, measured on the schematic: 1.845003 (no limit) at xc_ff_hot_high
+row beta_step_ss_cold, measured on the schematic: 1.845003 (no limit) at xc_ff_hot_high
+row beta_step_ss_hot, measured on the schematic: 1.845003 (no limit) at xc_ff_hot_high
+row beta_step_ff_cold, measured on the schematic: 1.845003 (no limit) at xc_ff_hot_high
+row beta_step_ff_hot, measured on the schematic: 1.845003 (no limit) at xc_ff_hot_high
 row xc_tg_ron_x, met: 0.913684 kohm (at most 9) at xc_ff_hot_high
 row xc_comp_tdec, met on the schematic: 0.6634 ns (at most 10) at xc_ff_hot_high
 Not a sign-off. Schematic of selra_bias, selra_comp, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__clkbuf_2, sky130_fd_sc_hd__dfrtp_1 and 5 more; runs in build/crossings/xc_ff_hot_high/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+mdac_step/spec
@@ -369,9 +369,9 @@ The rows of this run, as signoff sim judged them:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| OTA open-loop DC gain, least over a +-0.35 V residue swing on each output; extracted; every corner | at least 55 | 62.791 | dB | xc_ff_hot_high | 62.791 | 62.791 | met on the schematic |
-| MDAC differential loop phase margin, worst of every closed-loop state (sample transfer, hold, amplify, reset); extracted; every corner | at least 60 | 82.72 | deg | xc_ff_hot_high | 82.72 | 82.72 | met on the schematic |
-| Switched-capacitor common-mode feedback loop phase margin, worst of every closed-loop state; every corner | at least 45 | 84.81 | deg | xc_ff_hot_high | 84.81 | 84.81 | met on the schematic |
+| OTA open-loop DC gain, least over a +-0.35 V residue swing on each output; extracted; every corner | at least 55 | 65.022 | dB | xc_ff_hot_high | 65.022 | 65.022 | met on the schematic |
+| MDAC differential loop phase margin, worst of every closed-loop state (sample transfer, hold, amplify, reset); extracted; every corner | at least 60 | 83.52 | deg | xc_ff_hot_high | 83.52 | 83.52 | met on the schematic |
+| Switched-capacitor common-mode feedback loop phase margin, worst of every closed-loop state; every corner | at least 45 | 87.91 | deg | xc_ff_hot_high | 87.91 | 87.91 | met on the schematic |
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; slow and cold | at most 9 | 0.91368 | kohm | xc_ff_hot_high | 0.91368 | 0.91368 | met |
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; slow and hot | at most 9 | 0.91368 | kohm | xc_ff_hot_high | 0.91368 | 0.91368 | met |
 | Non-overlap gap from phi1 (late) falling to phi2 rising, at the 50% crossings; schematic; every corner (least at ff_cold) | at least 2 | 3.9499 | ns | xc_ff_hot_high | 3.9499 | 3.9499 | met on the schematic |
@@ -380,16 +380,16 @@ The rows of this run, as signoff sim judged them:
 | Setup of the falling-edge controls: from the latest of step2, rst2 and d2 reaching 90% of its swing at the switch drivers' inputs (kit flip-flops, buffers and 20 fF wires for the controller) to phi2e rising through 50%, least over the cycles where they change; schematic; every corner (least at ff_cold). It holds the 1 ns margin of architecture.md's Retiming paragraph | at least 1 | 5.683 | ns | xc_ff_hot_high | 5.683 | 5.683 | met on the schematic |
 | Rising edges of phi1, phi1e, phi2, phi2e and strobe over a run with three starts and three stops in the order of architecture.md's Stopping and resuming paragraph, summed as \|n - expected\| over the five; schematic; every corner. A stop or a resume that loses a phase or adds a runt shows here | at most 0 | 0 |  | xc_ff_hot_high | 0 | 0 | met on the schematic |
 | Shortest high time of any phi1, phi1e, phi2, phi2e or strobe pulse over the same run; schematic; every corner. The shortest normal phase is phi1 at ss_cold, about 97 ns (a period less Td and the gap), so a pulse shorter than 80 ns is not a phase but a runt of a stop or a resume | at least 80 | 100.5 | ns | xc_ff_hot_high | 100.5 | 100.5 | met on the schematic |
-| Slewing time of the largest step (0.57 V, up and down): from phi2 rising until the output's local time constant stays within 10% of tau; extracted MDAC core; every corner. Budgeted at the slow corners with cap high, where the bias current is least: ss_cold binds | at most 40 | 11.01 | ns | xc_ff_hot_high | 11.01 | 11.01 | met on the schematic |
-| Time constant of the largest step's linear tail, fitted between 5% and 0.5% of the step; extracted MDAC core; every corner. Budgeted at the slow corners with cap high (GBW at least 30 MHz): ss_cold binds | at most 12 | 9.5246 | ns | xc_ff_hot_high | 9.5246 | 9.5246 | met on the schematic |
-| Residue error at the end of a normal phi2 against the same step held a period longer, largest step, differential; extracted MDAC core; every corner. 0.5 mV: settling has 0.2 LSB of the INL budget (0.27 mV at the input), and an error in the first step's residue reaches the input divided by beta; this also keeps beta_eff inside the 0.05% settling share of the beta agreement (0.6 mV at this step) | at most 0.5 | 0.00792 | mV | xc_ff_hot_high | 0.00792 | 0.00792 | met on the schematic |
-| Output common mode at the end of phi2, largest less least over every step after the first conversion (residues of both signs up to 0.66 V); the first starts while the common mode still settles from power-up; extracted MDAC core; every corner. The schematic core holds 0.9 to 2.1 mV; the first drawn core reached 21 to 29 mV, with fbp coupling 5 fF more than fbn to the CMFB node. 5 mV keeps every operating point inside the common modes that ota_dc sweeps (vcm and vcm +-5 mV) | at most 5 | 1.6755 | mV | xc_ff_hot_high | 1.6755 | 1.6755 | met on the schematic |
-| Largest residual of the held-to-held line y' = beta_eff y + c + g D over the normal steps; extracted MDAC core; every corner. Gain against swing has 0.3 LSB of the INL budget (0.41 mV at the input); step n's residue error reaches the input divided by beta^n, at most 1/(beta - 1) = 1.2 times one step's error summed over the steps, so 0.41 mV x (beta - 1) = 0.34 mV | at most 0.34 | 0.1873 | mV | xc_ff_hot_high | 0.1873 | 0.1873 | met on the schematic |
-| Effective gain of one multiply step on transistors; extracted MDAC core; typical | no limit | 1.8443 |  | xc_ff_hot_high | 1.8443 | 1.8443 | measured on the schematic (stretch) |
-| Effective gain of one multiply step on transistors; extracted MDAC core; slow and cold | no limit | 1.8443 |  | xc_ff_hot_high | 1.8443 | 1.8443 | measured on the schematic (stretch) |
-| Effective gain of one multiply step on transistors; extracted MDAC core; slow and hot | no limit | 1.8443 |  | xc_ff_hot_high | 1.8443 | 1.8443 | measured on the schematic (stretch) |
-| Effective gain of one multiply step on transistors; extracted MDAC core; fast and cold | no limit | 1.8443 |  | xc_ff_hot_high | 1.8443 | 1.8443 | measured on the schematic (stretch) |
-| Effective gain of one multiply step on transistors; extracted MDAC core; fast and hot | no limit | 1.8443 |  | xc_ff_hot_high | 1.8443 | 1.8443 | measured on the schematic (stretch) |
+| Slewing time of the largest step (0.57 V, up and down): from phi2 rising until the output's local time constant stays within 10% of tau; extracted MDAC core; every corner. Budgeted at the slow corners with cap high, where the bias current is least: ss_cold binds | at most 40 | 6.869 | ns | xc_ff_hot_high | 6.869 | 6.869 | met on the schematic |
+| Time constant of the largest step's linear tail, fitted between 5% and 0.5% of the step; extracted MDAC core; every corner. Budgeted at the slow corners with cap high (GBW at least 30 MHz): ss_cold binds | at most 12 | 11.626 | ns | xc_ff_hot_high | 11.626 | 11.626 | met on the schematic |
+| Residue error at the end of a normal phi2 against the same step held a period longer, largest step, differential; extracted MDAC core; every corner. 0.5 mV: settling has 0.2 LSB of the INL budget (0.27 mV at the input), and an error in the first step's residue reaches the input divided by beta; this also keeps beta_eff inside the 0.05% settling share of the beta agreement (0.6 mV at this step) | at most 0.5 | 0.01649 | mV | xc_ff_hot_high | 0.01649 | 0.01649 | met on the schematic |
+| Output common mode at the end of phi2, largest less least over every step after the first conversion (residues of both signs up to 0.66 V); the first starts while the common mode still settles from power-up; extracted MDAC core; every corner. The schematic core holds 0.9 to 2.1 mV; the first drawn core reached 21 to 29 mV, with fbp coupling 5 fF more than fbn to the CMFB node. 5 mV keeps every operating point inside the common modes that ota_dc sweeps (vcm and vcm +-5 mV) | at most 5 | 1.7126 | mV | xc_ff_hot_high | 1.7126 | 1.7126 | met on the schematic |
+| Largest residual of the held-to-held line y' = beta_eff y + c + g D over the normal steps; extracted MDAC core; every corner. Gain against swing has 0.3 LSB of the INL budget (0.41 mV at the input); step n's residue error reaches the input divided by beta^n, at most 1/(beta - 1) = 1.2 times one step's error summed over the steps, so 0.41 mV x (beta - 1) = 0.34 mV | at most 0.34 | 0.1624 | mV | xc_ff_hot_high | 0.1624 | 0.1624 | met on the schematic |
+| Effective gain of one multiply step on transistors; extracted MDAC core; typical | no limit | 1.845 |  | xc_ff_hot_high | 1.845 | 1.845 | measured on the schematic (stretch) |
+| Effective gain of one multiply step on transistors; extracted MDAC core; slow and cold | no limit | 1.845 |  | xc_ff_hot_high | 1.845 | 1.845 | measured on the schematic (stretch) |
+| Effective gain of one multiply step on transistors; extracted MDAC core; slow and hot | no limit | 1.845 |  | xc_ff_hot_high | 1.845 | 1.845 | measured on the schematic (stretch) |
+| Effective gain of one multiply step on transistors; extracted MDAC core; fast and cold | no limit | 1.845 |  | xc_ff_hot_high | 1.845 | 1.845 | measured on the schematic (stretch) |
+| Effective gain of one multiply step on transistors; extracted MDAC core; fast and hot | no limit | 1.845 |  | xc_ff_hot_high | 1.845 | 1.845 | measured on the schematic (stretch) |
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; crossings at 1.71 V | at most 9 | 0.91368 | kohm | xc_ff_hot_high | 0.91368 | 0.91368 | met |
 | Comparator decision time at 2 mV overdrive, strobe to q; schematic; every crossing | at most 10 | 0.6634 | ns | xc_ff_hot_high | 0.6634 | 0.6634 | met on the schematic |
 
@@ -397,8 +397,8 @@ The rows of this run, as signoff sim judged them:
 
 ```
 signoff sim runs/selra_crossings.toml bias_startup --corner xc_ff_hot_high --samples 0 -j 2 --out build/crossings/xc_ff_hot_high/bias_startup --at tramp=10n
-bias_startup xc_ff_hot_high tramp=10n: ifin=4.1867e-06, ibfin=2.5834e-05, isfin=8.778e-05, icfin=2.0518e-05, t95=9.5001e-09, tlast=4.7978e-07, ipd=4.6506e-08, tpdf=2.2011e-05, trel=2.2367e-05, ovbn=0.57348, ovbnc=0.91055, ovbp=0.93202, ovbpc=0.64911, ovbref=0.57347, ovbcmp=0.67435, fvbn=8.2411e-07, fvbnc=1.2817e-06, fvbp=1.89, fvbpc=1.89, fvbref=9.5193e-06, fvbcmp=5.3335e-08, settle_us=0.47027, iref_ua=4.1867, ibias_ua=25.834, isup_ua=87.78, icmp_ua=20.518, pd_off_ua=0.046506, pd_settle_us=0.35665, vbn_v=0.57348, vbnc_v=0.91056 and 11 more
-row bias_start, met on the schematic: 0.470275 us (at most 5) at xc_ff_hot_high tramp=10n
+bias_startup xc_ff_hot_high tramp=10n: ifin=4.1867e-06, ibfin=2.5834e-05, isfin=8.7872e-05, icfin=2.0518e-05, t95=9.5001e-09, tlast=3.718e-07, ipd=4.6581e-08, tpdf=2.2011e-05, trel=2.2347e-05, ovbn=0.57348, ovbnc=0.91055, ovbp=0.93202, ovbpc=0.64911, ovbref=0.57347, ovbcmp=0.67435, fvbn=9.0959e-07, fvbnc=1.2468e-06, fvbp=1.89, fvbpc=1.89, fvbref=8.5208e-06, fvbcmp=5.3238e-08, settle_us=0.3623, iref_ua=4.1867, ibias_ua=25.834, isup_ua=87.872, icmp_ua=20.518, pd_off_ua=0.046581, pd_settle_us=0.33637, vbn_v=0.57348, vbnc_v=0.91055 and 11 more
+row bias_start, met on the schematic: 0.362304 us (at most 5) at xc_ff_hot_high tramp=10n
 Not a sign-off. Schematic of selra_bias, sky130_fd_sc_hd__inv_1; runs in build/crossings/xc_ff_hot_high/bias_startup/spec
 ```
 
@@ -406,4 +406,4 @@ The rows of this run, as signoff sim judged them:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Bias current within 5% of its final value after the supply passes 95% of its final value, for fast and slow supply ramps | at most 5 | 0.47027 | us | xc_ff_hot_high tramp=10n | 0.47027 | 0.47027 | met on the schematic |
+| Bias current within 5% of its final value after the supply passes 95% of its final value, for fast and slow supply ramps | at most 5 | 0.3623 | us | xc_ff_hot_high tramp=10n | 0.3623 | 0.3623 | met on the schematic |
