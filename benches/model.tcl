@@ -420,12 +420,12 @@ proc modelbench::main {} {
     lappend times step $secs
     set data [steppost::read_wave step_wave.txt]
     set pulses [steppost::pulses $data]
+    set step_lines [steppost::figures $data]
     lassign [step_list $pulses [dict get $data time] [dict get $data vres] [dict get $data vocm]] steps all
     set points {}
     set stretched {}
     foreach s $steps { lappend points [list [lindex $s 0] [lindex $s 3] [lindex $s 1]] }
     lassign [steppost::fit $points] beta_eff c g
-    set offset_mv [expr {1000 * $c / (1.0 - $beta_eff)}]
     set durs {}
     foreach p $pulses {
         if {[lindex $p 2] eq "amplify"} { lappend durs [expr {[lindex $p 1] - [lindex $p 0]}] }
@@ -575,7 +575,14 @@ proc modelbench::main {} {
                sigma_samp_uv sigma_track_uv sigma_amp_uv} {
         lappend out [format "%s = %.6g" $k [dict get $values $k]]
     }
-    lappend out [format "step_offset_mv = %.4f" $offset_mv]
+    # mdac_step's figures from the same record, for the step rows; its note a step is left out
+    foreach line $step_lines {
+        if {[regexp {^(\w+) = (\S+)$} $line -> k v]} {
+            lappend out "step_$k = $v"
+        } elseif {![string match "note: step y *" $line]} {
+            lappend out [regsub {^note: } $line "note: step record, "]
+        }
+    }
     lappend out [format "cm0_v = %.5f" $cm0]
     lappend out [format "cm_slope = %.5f" $cms]
     foreach k {beta_c c0_mv h h1 fit_rms_mv beta_eff_model

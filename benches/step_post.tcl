@@ -401,10 +401,9 @@ proc steppost::step_records {pulses times vres vocm} {
     return $steps
 }
 
-proc steppost::main {path} {
+# the step record's figures and notes, as printed lines
+proc steppost::figures {data} {
     variable vref
-    variable read_lead
-    set data [read_wave $path]
     set t [dict get $data time]
     set v [dict get $data vres]
     set ps [pulses $data]
@@ -484,7 +483,11 @@ proc steppost::main {path} {
     lappend out [format "settle_err_mv = %.5f" [expr {1000 * $w_err}]]
     lappend out [format "slew_ns = %.3f" [expr {1e9 * $w_slew}]]
     lappend out [format "tau_ns = %.4f" [expr {1e9 * $w_tau}]]
-    puts [join $out \n]
+    return $out
+}
+
+proc steppost::main {path} {
+    puts [join [figures [read_wave $path]] \n]
 }
 
 if {[info exists ::argv0] && [file tail $::argv0] eq [file tail [info script]]} {
