@@ -555,3 +555,10 @@ block simulations took 52 s (step), 21 s (OTA), 15 s (comparator) and 19 s (nois
    which the repository ignores, so a clean clone had none: the five known-answer cases failed in CI, and
    the refused ones passed only because their file was missing. The cases are .txt files now, and each
    refused case was run by hand to print its own reason (10 levels read, a level read twice, nan).
+7. **The step deck ran twice in every sign-off.** mdac_step ran at the five corners and ten mismatch
+   samples for its own rows, and the model bench ran the same deck at the same corners and samples for
+   its parameters, about 15 CPU-minutes twice. The model bench now prints step_post's figures from its
+   own record under the prefix step_ (step_beta_eff, step_offset_mv, step_slew_ns and the rest), and the
+   step rows read those. Sign-off runs no bench that no row uses, so mdac_step stays in the configuration
+   for `make step_mc` and for designing, and costs CI nothing. At tt the model bench's step figures are
+   those that mdac_step printed before (beta_eff 1.8449, offset sigma 5.05 mV over the ten samples).
