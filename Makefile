@@ -79,7 +79,7 @@ conv-tt: conv layout
 	/usr/bin/time -f "conv tt: %e s" signoff sim signoff/selra.toml conv --corner tt
 
 # each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.md
-crossings: conv layout
+crossings: conv model layout
 	$(TCLSH) runs/crossings.tcl
 
 # the whole converter on a 100 us supply ramp, outside CI; writes doc/ramp100u.md

@@ -27,12 +27,12 @@ set corners {
 }
 
 # each block's shortest bench: selra_ota ota_dc, selra_mdac mdac_loop and
-# mdac_step, selra_comp comp_offset (nominal), selra_tg tg_ron,
-# selra_clkgen and selra_swdrv clk_timing, selra_bias bias_startup (10 ns
-# supply ramp).
+# the model bench (whose mdac_step deck the step rows read), selra_comp
+# comp_offset (nominal), selra_tg tg_ron, selra_clkgen and selra_swdrv
+# clk_timing, selra_bias bias_startup (10 ns supply ramp).
 # bias_startup runs apart: only its deck takes tramp
 set groups {
-    {ota_dc mdac_loop comp_offset tg_ron clk_timing mdac_step} {}
+    {ota_dc mdac_loop comp_offset tg_ron clk_timing model} {}
     {bias_startup} {--at tramp=10n}
 }
 

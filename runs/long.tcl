@@ -18,7 +18,7 @@ set runs {
         "The whole converter at the typical corner for three fixed-seed mismatch samples: every device, MIM unit included, takes its own draw."
         {conv --corner tt --samples 3 -j 4} {conv 180}
     step_mc doc/step_mc.md "Selra MDAC offset under mismatch"
-        "One multiply step of the extracted MDAC core (mdac_step) at the typical corner for 30 fixed-seed mismatch samples, three times the sign-off's ten, so that the offset's sigma is known to about 13% rather than a quarter. The rows step_offset_mean and step_offset_sigma give the mean and the sigma of offset_mv over the samples, and step_beta_mc the range of beta_eff."
+        "One multiply step of the extracted MDAC core (mdac_step) at the typical corner for 30 fixed-seed mismatch samples, three times the sign-off's ten, so that the offset's sigma is known to about 13% rather than a quarter. The sign-off's rows step_offset_mean, step_offset_sigma and step_beta_mc read the same figures from the model bench, which runs this deck at ten samples; this run prints the mean and the sigma of offset_mv and the range of beta_eff over thirty."
         {mdac_step --corner tt --samples 30 -j 3} {mdac_step 30}
 }
 
