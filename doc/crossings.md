@@ -28,31 +28,36 @@ Each bench is listed with what it printed at each crossing, then every row that 
 | xc_ss_cold_low | comp_offset | figures printed |
 | xc_ss_cold_low | tg_ron | figures printed |
 | xc_ss_cold_low | clk_timing | figures printed |
-| xc_ss_cold_low | mdac_step | figures printed |
+| xc_ss_cold_low | model | figures printed |
 | xc_ss_cold_low | bias_startup | figures printed |
 | xc_ff_hot_low_vdd | ota_dc | figures printed |
 | xc_ff_hot_low_vdd | mdac_loop | figures printed |
 | xc_ff_hot_low_vdd | comp_offset | figures printed |
 | xc_ff_hot_low_vdd | tg_ron | figures printed |
 | xc_ff_hot_low_vdd | clk_timing | figures printed |
-| xc_ff_hot_low_vdd | mdac_step | figures printed |
+| xc_ff_hot_low_vdd | model | figures printed |
 | xc_ff_hot_low_vdd | bias_startup | figures printed |
 | xc_ff_cold_high | ota_dc | figures printed |
 | xc_ff_cold_high | mdac_loop | figures printed |
 | xc_ff_cold_high | comp_offset | figures printed |
 | xc_ff_cold_high | tg_ron | figures printed |
 | xc_ff_cold_high | clk_timing | figures printed |
-| xc_ff_cold_high | mdac_step | figures printed |
+| xc_ff_cold_high | model | figures printed |
 | xc_ff_cold_high | bias_startup | figures printed |
 | xc_ff_hot_high | ota_dc | figures printed |
 | xc_ff_hot_high | mdac_loop | figures printed |
 | xc_ff_hot_high | comp_offset | figures printed |
 | xc_ff_hot_high | tg_ron | figures printed |
 | xc_ff_hot_high | clk_timing | figures printed |
-| xc_ff_hot_high | mdac_step | figures printed |
+| xc_ff_hot_high | model | figures printed |
 | xc_ff_hot_high | bias_startup | figures printed |
 
-Every row was met at every crossing.
+These rows were not met:
+
+- xc_ss_cold_low, sndr_stretch: missed on the schematic: 57.313 dB (at least 59) at xc_ss_cold_low
+- xc_ff_hot_low_vdd, sndr_stretch: missed on the schematic: 56.5286 dB (at least 59) at xc_ff_hot_low_vdd
+- xc_ff_cold_high, sndr_stretch: missed on the schematic: 58.2362 dB (at least 59) at xc_ff_cold_high
+- xc_ff_hot_high, sndr_stretch: missed on the schematic: 57.3679 dB (at least 59) at xc_ff_hot_high
 
 ## 3. Figures
 
@@ -64,6 +69,13 @@ that hold one figure at several locked corners are shown once.
 | ota_gain | at least 55 | 64.2687 dB | 61.3079 dB | 66.9326 dB | 65.0225 dB |
 | mdac_pm | at least 60 | 80.9 deg | 82.82 deg | 83.25 deg | 83.52 deg |
 | cmfb_pm | at least 45 | 89.91 deg | 89.63 deg | 87.63 deg | 87.91 deg |
+| sndr | at least 56 | 57.313 dB | 56.5286 dB | 58.2362 dB | 57.3679 dB |
+| sndr_stretch | at least 59 | 57.313 dB (not met) | 56.5286 dB (not met) | 58.2362 dB (not met) | 57.3679 dB (not met) |
+| beta_model_tt | no limit | 1.846268 | 1.848251 | 1.844452 | 1.84494 |
+| beta_model_ss_cold | no limit | 1.846268 | 1.848251 | 1.844452 | 1.84494 |
+| beta_model_ss_hot | no limit | 1.846268 | 1.848251 | 1.844452 | 1.84494 |
+| beta_model_ff_cold | no limit | 1.846268 | 1.848251 | 1.844452 | 1.84494 |
+| beta_model_ff_hot | no limit | 1.846268 | 1.848251 | 1.844452 | 1.84494 |
 | clk_gap12 | at least 2 | 3.073 ns | 2.386 ns | 3.869 ns | 3.9499 ns |
 | clk_gap21 | at least 2 | 3.097 ns | 2.345 ns | 3.8107 ns | 3.805 ns |
 | clk_strobe_lead | at least 10 | 12.43 ns | 10.726 ns | 18.009 ns | 18.395 ns |
@@ -86,19 +98,26 @@ Each run's command, what it printed and its table of rows follow.
 
 ### 4.1 xc_ss_cold_low
 
-**ota_dc, mdac_loop, comp_offset, tg_ron, clk_timing, mdac_step** (exit 0, 93 s). The command and what it printed:
+**ota_dc, mdac_loop, comp_offset, tg_ron, clk_timing, model** (exit 0, 119 s). The command and what it printed:
 
 ```
-signoff sim runs/selra_crossings.toml ota_dc mdac_loop comp_offset tg_ron clk_timing mdac_step --corner xc_ss_cold_low --samples 0 -j 2 --out build/crossings/xc_ss_cold_low/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+mdac_step
+signoff sim runs/selra_crossings.toml ota_dc mdac_loop comp_offset tg_ron clk_timing model --corner xc_ss_cold_low --samples 0 -j 2 --out build/crossings/xc_ss_cold_low/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+model
 ota_dc xc_ss_cold_low: mvo1=-0.70964..0.70964, mvi1=-0.00036325..0.00036325, mvo2=-0.70964..0.70964, mvi2=-0.00036325..0.00036325, mvo3=-0.70964..0.70964, mvi3=-0.00036325..0.00036325, mvc=0.84643..0.85644, mis=0.00013559..0.00013559, gain_mid_db=66.434, gain_edge_db=64.283, vocm_v=0.85143, isup_ua=135.59, gain_min_cmhi_db=64.291, vocm_hi_v=0.85644, gain_min_cmlo_db=64.269, vocm_lo_v=0.84643, gain_min_db=64.269
 mdac_loop xc_ss_cold_low: cmfb_op_transfer=0.63901, cmfb_op_hold=0.63776, cmfb_op_amplify=0.63901, cmfb_op_reset=0.63664, pm_transfer_dm_deg=80.9, ugf_transfer_dm_mhz=34.979, pm_transfer_cm_deg=89.91, ugf_transfer_cm_mhz=33.073, pm_hold_dm_deg=90.23, ugf_hold_dm_mhz=24.825, pm_hold_cm_deg=98.03, ugf_hold_cm_mhz=20.72, pm_amplify_dm_deg=86.73, ugf_amplify_dm_mhz=19.69, pm_amplify_cm_deg=90.5, ugf_amplify_cm_mhz=27.09, pm_deg=80.9, cm_pm_deg=89.91
+model xc_ss_cold_low: noise_in_uv=452.2, sndr_db=57.313, sfdr_db=81.438, thd_db=-82.115, enob=9.2281, inl_lsb=0.125, dnl_lsb=0.125, missing_codes=0, beta=1.8463, beta_m8=1.846, err_lsb=0, beta_eff=1.8463, cp_over_cf=0.32507, phase_ns=129.91, slew_step_v=0.57535, slew_ns=5.6788, tau_ns=7.7417, comp_offset_mv=0.036, sigma_samp_uv=105.55, sigma_track_uv=155.16, sigma_amp_uv=669.65, step_beta_eff=1.8463, step_offset_mv=-0.0065, step_dac_gain=0.99999, step_fit_rms_mv=0.2119, step_fit_max_mv=0.2937, step_hold_shift_mv=1.3303, step_cm_spread_mv=1.8143, step_phase_ns=129.91, step_settle_err_s1_mv=0.00325 and 20 more
 tg_ron xc_ss_cold_low: ron_x_kohm=4.1393, ron_mid_kohm=9.0698, ron_sig_kohm=4.1393, ron_ref_kohm=2.064
 clk_timing xc_ss_cold_low: tpr=3.1405e-07..3.3199e-06, tpf=4.2589e-07..3.4274e-06, tclf=4.2527e-07..3.1753e-06, tclr=5.5027e-07..3.3003e-06, t1f=4.2743e-07..3.1774e-06, t1ef=4.2589e-07..3.1759e-06, t2r=4.3277e-07..3.1828e-06, t2er=4.3051e-07..3.1805e-06, tsr=5.5056e-07..3.3006e-06, t2f=5.6453e-07..3.3145e-06, t2ef=5.63e-07..3.313e-06, t1r=5.6987e-07..3.3199e-06, t1er=5.6763e-07..3.3176e-06, vb=-2.7443e-08..1.71, va=-5.1448e-07..1.71, tx=6.7634e-07..2.4264e-06, iavg=-3.5334e-06, idavg=-1.1664e-06, td_ns=14.272, tde_ns=12.736, strobe_lead_ns=13.962, strobe_lead_e_ns=12.43, gap21_ns=3.097, gap21e_ns=4.6316, gap12_ns=3.073, gap12e_ns=4.612, early1_ns=1.538, early2_ns=1.532, fall_margin_ns=4.082, pulse_min_ns=107.54 and 15 more
-mdac_step xc_ss_cold_low: beta_eff=1.8463, offset_mv=-0.0065, dac_gain=0.99999, fit_rms_mv=0.2119, fit_max_mv=0.2937, hold_shift_mv=1.3303, cm_spread_mv=1.8143, phase_ns=129.91, settle_err_s1_mv=0.00325, slew_s1_ns=5.679, tau_s1_ns=7.7417, settle_err_s2_mv=-0.00213, slew_s2_ns=5.67, tau_s2_ns=7.7219, settle_err_mv=0.00325, slew_ns=5.679, tau_ns=7.7417
 comp_offset xc_ss_cold_low: t0=5.0364e-08..5.0364e-08, ttog=5.5519e-06..8.3016e-06, vp1=0.84999..0.85004, vn1=0.84996..0.85001, vp0=0.84899..0.84999, vn0=0.85001..0.85101, pa=1.1961, na=1.2816, pb=1.2814, nb=1.1963, ia=0.84499, ja=0.85501, ib=0.85499, jb=0.84501, iavg=-2.3147e-05, offset_mv=0.036, toggle_lag_ns=1.2184, pre_gain=8.5303, i_ua=23.147, p_uw=39.581, tc2=5.5037e-07, tq2=5.5138e-07, tc5=1.3004e-06, tq5=1.3011e-06, tdec_rise_ns=1.0121, tdec_fall_ns=0.722, tdec_ns=1.0121, qp0=7.666e-16, qpmax=7.6948e-16, qpmin=7.6652e-16 and 5 more
 row ota_gain, met on the schematic: 64.2687 dB (at least 55) at xc_ss_cold_low
 row mdac_pm, met on the schematic: 80.9 deg (at least 60) at xc_ss_cold_low
 row cmfb_pm, met on the schematic: 89.91 deg (at least 45) at xc_ss_cold_low
+row sndr, met on the schematic: 57.313 dB (at least 56) at xc_ss_cold_low
+row sndr_stretch, missed on the schematic: 57.313 dB (at least 59) at xc_ss_cold_low
+row beta_model_tt, measured on the schematic: 1.846268 (no limit) at xc_ss_cold_low
+row beta_model_ss_cold, measured on the schematic: 1.846268 (no limit) at xc_ss_cold_low
+row beta_model_ss_hot, measured on the schematic: 1.846268 (no limit) at xc_ss_cold_low
+row beta_model_ff_cold, measured on the schematic: 1.846268 (no limit) at xc_ss_cold_low
+row beta_model_ff_hot, measured on the schematic: 1.846268 (no limit) at xc_ss_cold_low
 row tg_ron_x_ss_cold, met: 4.13927 kohm (at most 9) at xc_ss_cold_low
 row tg_ron_x_ss_hot, met: 4.13927 kohm (at most 9) at xc_ss_cold_low
 row clk_gap12, met on the schematic: 3.073 ns (at least 2) at xc_ss_cold_low
@@ -119,7 +138,7 @@ row beta_step_ff_cold, measured on the schematic: 1.846341 (no limit) at xc_ss_c
 row beta_step_ff_hot, measured on the schematic: 1.846341 (no limit) at xc_ss_cold_low
 row xc_tg_ron_x, met: 4.13927 kohm (at most 9) at xc_ss_cold_low
 row xc_comp_tdec, met on the schematic: 1.0121 ns (at most 10) at xc_ss_cold_low
-Not a sign-off. Schematic of selra_bias, selra_comp, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__clkbuf_2, sky130_fd_sc_hd__dfrtp_1 and 5 more; runs in build/crossings/xc_ss_cold_low/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+mdac_step/spec
+Not a sign-off. Schematic of selra_bias, selra_comp, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__clkbuf_2, sky130_fd_sc_hd__dfrtp_1 and 5 more; runs in build/crossings/xc_ss_cold_low/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+model/spec
 ```
 
 The rows of this run, as signoff sim judged them:
@@ -129,6 +148,13 @@ The rows of this run, as signoff sim judged them:
 | OTA open-loop DC gain, least over a +-0.35 V residue swing on each output; extracted; every corner | at least 55 | 64.269 | dB | xc_ss_cold_low | 64.269 | 64.269 | met on the schematic |
 | MDAC differential loop phase margin, worst of every closed-loop state (sample transfer, hold, amplify, reset); extracted; every corner | at least 60 | 80.9 | deg | xc_ss_cold_low | 80.9 | 80.9 | met on the schematic |
 | Switched-capacitor common-mode feedback loop phase margin, worst of every closed-loop state; every corner | at least 45 | 89.91 | deg | xc_ss_cold_low | 89.91 | 89.91 | met on the schematic |
+| SNDR of the 10-bit code after estimation, -1 dBFS coherent sine, noise estimated from .noise; model; worst corner | at least 56 | 57.313 | dB | xc_ss_cold_low | 57.313 | 57.313 | met on the schematic |
+| SNDR after estimation; model; typical corner (stretch) | at least 59 | 57.313 | dB | xc_ss_cold_low | 57.313 | 57.313 | missed on the schematic (stretch) |
+| beta estimated by the controller RTL on the model, the same noiseless sequence as on transistors; typical | no limit | 1.8463 |  | xc_ss_cold_low | 1.8463 | 1.8463 | measured on the schematic (stretch) |
+| beta estimated on the model; slow and cold | no limit | 1.8463 |  | xc_ss_cold_low | 1.8463 | 1.8463 | measured on the schematic (stretch) |
+| beta estimated on the model; slow and hot | no limit | 1.8463 |  | xc_ss_cold_low | 1.8463 | 1.8463 | measured on the schematic (stretch) |
+| beta estimated on the model; fast and cold | no limit | 1.8463 |  | xc_ss_cold_low | 1.8463 | 1.8463 | measured on the schematic (stretch) |
+| beta estimated on the model; fast and hot | no limit | 1.8463 |  | xc_ss_cold_low | 1.8463 | 1.8463 | measured on the schematic (stretch) |
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; slow and cold | at most 9 | 4.1393 | kohm | xc_ss_cold_low | 4.1393 | 4.1393 | met |
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; slow and hot | at most 9 | 4.1393 | kohm | xc_ss_cold_low | 4.1393 | 4.1393 | met |
 | Non-overlap gap from phi1 (late) falling to phi2 rising, at the 50% crossings; schematic; every corner (least at ff_cold) | at least 2 | 3.073 | ns | xc_ss_cold_low | 3.073 | 3.073 | met on the schematic |
@@ -150,7 +176,7 @@ The rows of this run, as signoff sim judged them:
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; crossings at 1.71 V | at most 9 | 4.1393 | kohm | xc_ss_cold_low | 4.1393 | 4.1393 | met |
 | Comparator decision time at 2 mV overdrive, strobe to q; schematic; every crossing | at most 10 | 1.0121 | ns | xc_ss_cold_low | 1.0121 | 1.0121 | met on the schematic |
 
-**bias_startup** (exit 0, 19 s). The command and what it printed:
+**bias_startup** (exit 0, 20 s). The command and what it printed:
 
 ```
 signoff sim runs/selra_crossings.toml bias_startup --corner xc_ss_cold_low --samples 0 -j 2 --out build/crossings/xc_ss_cold_low/bias_startup --at tramp=10n
@@ -167,19 +193,26 @@ The rows of this run, as signoff sim judged them:
 
 ### 4.2 xc_ff_hot_low_vdd
 
-**ota_dc, mdac_loop, comp_offset, tg_ron, clk_timing, mdac_step** (exit 0, 108 s). The command and what it printed:
+**ota_dc, mdac_loop, comp_offset, tg_ron, clk_timing, model** (exit 0, 143 s). The command and what it printed:
 
 ```
-signoff sim runs/selra_crossings.toml ota_dc mdac_loop comp_offset tg_ron clk_timing mdac_step --corner xc_ff_hot_low_vdd --samples 0 -j 2 --out build/crossings/xc_ff_hot_low_vdd/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+mdac_step
+signoff sim runs/selra_crossings.toml ota_dc mdac_loop comp_offset tg_ron clk_timing model --corner xc_ff_hot_low_vdd --samples 0 -j 2 --out build/crossings/xc_ff_hot_low_vdd/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+model
 ota_dc xc_ff_hot_low_vdd: mvo1=-0.70959..0.70959, mvi1=-0.00041093..0.00041092, mvo2=-0.70959..0.70959, mvi2=-0.00041093..0.00041092, mvo3=-0.70959..0.70959, mvi3=-0.00041093..0.00041093, mvc=0.84444..0.85443, mis=0.00015656..0.00015656, gain_mid_db=65.991, gain_edge_db=61.408, vocm_v=0.84943, isup_ua=156.56, gain_min_cmhi_db=61.308, vocm_hi_v=0.85443, gain_min_cmlo_db=61.473, vocm_lo_v=0.84444, gain_min_db=61.308
 mdac_loop xc_ff_hot_low_vdd: cmfb_op_transfer=0.47326, cmfb_op_hold=0.4719, cmfb_op_amplify=0.47326, cmfb_op_reset=0.47064, pm_transfer_dm_deg=82.82, ugf_transfer_dm_mhz=32.219, pm_transfer_cm_deg=90.4, ugf_transfer_cm_mhz=29.606, pm_hold_dm_deg=87.14, ugf_hold_dm_mhz=22.485, pm_hold_cm_deg=93.44, ugf_hold_cm_mhz=18.683, pm_amplify_dm_deg=87.33, ugf_amplify_dm_mhz=18.3, pm_amplify_cm_deg=89.63, ugf_amplify_cm_mhz=25.03, pm_deg=82.82, cm_pm_deg=89.63
+model xc_ff_hot_low_vdd: noise_in_uv=528.3, sndr_db=56.529, sfdr_db=80.502, thd_db=-78.341, enob=9.0978, inl_lsb=0.125, dnl_lsb=0.1252, missing_codes=0, beta=1.8483, beta_m8=1.8479, err_lsb=0.25, beta_eff=1.8465, cp_over_cf=0.31811, phase_ns=129.93, slew_step_v=0.57534, slew_ns=4.2052, tau_ns=8.1701, comp_offset_mv=0.0356, sigma_samp_uv=132.68, sigma_track_uv=194.23, sigma_amp_uv=777.56, step_beta_eff=1.8465, step_offset_mv=0.032, step_dac_gain=1.0005, step_fit_rms_mv=0.1345, step_fit_max_mv=0.2104, step_hold_shift_mv=1.8287, step_cm_spread_mv=2.3668, step_phase_ns=129.93, step_settle_err_s1_mv=0.00236 and 20 more
 tg_ron xc_ff_hot_low_vdd: ron_x_kohm=1.6154, ron_mid_kohm=3.3528, ron_sig_kohm=1.8318, ron_ref_kohm=1.7244
 clk_timing xc_ff_hot_low_vdd: tpr=3.1175e-07..3.3165e-06, tpf=4.2566e-07..3.427e-06, tclf=4.2527e-07..3.1753e-06, tclr=5.5027e-07..3.3003e-06, t1f=4.2704e-07..3.177e-06, t1ef=4.2566e-07..3.1757e-06, t2r=4.3107e-07..3.1811e-06, t2er=4.2942e-07..3.1794e-06, tsr=5.5046e-07..3.3005e-06, t2f=5.6255e-07..3.3125e-06, t2ef=5.6119e-07..3.3112e-06, t1r=5.6653e-07..3.3165e-06, t1er=5.649e-07..3.3149e-06, vb=3.8674e-08..1.71, va=-1.4365e-06..1.71, tx=6.7595e-07..2.426e-06, iavg=-4.0092e-06, idavg=-1.203e-06, td_ns=12.284, tde_ns=10.923, strobe_lead_ns=12.086, strobe_lead_e_ns=10.726, gap21_ns=2.345, gap21e_ns=3.706, gap12_ns=2.386, gap12e_ns=3.76, early1_ns=1.373, early2_ns=1.36, fall_margin_ns=3.437, pulse_min_ns=110.51 and 15 more
-mdac_step xc_ff_hot_low_vdd: beta_eff=1.8465, offset_mv=0.032, dac_gain=1.0005, fit_rms_mv=0.1345, fit_max_mv=0.2104, hold_shift_mv=1.8287, cm_spread_mv=2.3668, phase_ns=129.93, settle_err_s1_mv=0.00236, slew_s1_ns=4.205, tau_s1_ns=8.1701, settle_err_s2_mv=0.00013, slew_s2_ns=3.992, tau_s2_ns=8.1459, settle_err_mv=0.00236, slew_ns=4.205, tau_ns=8.1701
 comp_offset xc_ff_hot_low_vdd: t0=5.0302e-08, ttog=5.5526e-06..8.3012e-06, vp1=0.84999..0.85004, vn1=0.84996..0.85001, vp0=0.84899..0.84999, vn0=0.85001..0.85101, pa=1.0863, na=1.1714, pb=1.1713, nb=1.0864, ia=0.84499, ja=0.85501, ib=0.85499, jb=0.84501, iavg=-2.532e-05, offset_mv=0.0356, toggle_lag_ns=0.92504, pre_gain=8.5001, i_ua=25.32, p_uw=43.297, tc2=5.503e-07, tq2=5.5114e-07, tc5=1.3003e-06, tq5=1.301e-06, tdec_rise_ns=0.8355, tdec_fall_ns=0.661, tdec_ns=0.8355, qp0=7.4334e-16, qpmax=7.5857e-16, qpmin=7.4312e-16 and 5 more
 row ota_gain, met on the schematic: 61.3079 dB (at least 55) at xc_ff_hot_low_vdd
 row mdac_pm, met on the schematic: 82.82 deg (at least 60) at xc_ff_hot_low_vdd
 row cmfb_pm, met on the schematic: 89.63 deg (at least 45) at xc_ff_hot_low_vdd
+row sndr, met on the schematic: 56.5286 dB (at least 56) at xc_ff_hot_low_vdd
+row sndr_stretch, missed on the schematic: 56.5286 dB (at least 59) at xc_ff_hot_low_vdd
+row beta_model_tt, measured on the schematic: 1.848251 (no limit) at xc_ff_hot_low_vdd
+row beta_model_ss_cold, measured on the schematic: 1.848251 (no limit) at xc_ff_hot_low_vdd
+row beta_model_ss_hot, measured on the schematic: 1.848251 (no limit) at xc_ff_hot_low_vdd
+row beta_model_ff_cold, measured on the schematic: 1.848251 (no limit) at xc_ff_hot_low_vdd
+row beta_model_ff_hot, measured on the schematic: 1.848251 (no limit) at xc_ff_hot_low_vdd
 row tg_ron_x_ss_cold, met: 1.61535 kohm (at most 9) at xc_ff_hot_low_vdd
 row tg_ron_x_ss_hot, met: 1.61535 kohm (at most 9) at xc_ff_hot_low_vdd
 row clk_gap12, met on the schematic: 2.386 ns (at least 2) at xc_ff_hot_low_vdd
@@ -200,7 +233,7 @@ row beta_step_ff_cold, measured on the schematic: 1.846514 (no limit) at xc_ff_h
 row beta_step_ff_hot, measured on the schematic: 1.846514 (no limit) at xc_ff_hot_low_vdd
 row xc_tg_ron_x, met: 1.61535 kohm (at most 9) at xc_ff_hot_low_vdd
 row xc_comp_tdec, met on the schematic: 0.8355 ns (at most 10) at xc_ff_hot_low_vdd
-Not a sign-off. Schematic of selra_bias, selra_comp, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__clkbuf_2, sky130_fd_sc_hd__dfrtp_1 and 5 more; runs in build/crossings/xc_ff_hot_low_vdd/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+mdac_step/spec
+Not a sign-off. Schematic of selra_bias, selra_comp, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__clkbuf_2, sky130_fd_sc_hd__dfrtp_1 and 5 more; runs in build/crossings/xc_ff_hot_low_vdd/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+model/spec
 ```
 
 The rows of this run, as signoff sim judged them:
@@ -210,6 +243,13 @@ The rows of this run, as signoff sim judged them:
 | OTA open-loop DC gain, least over a +-0.35 V residue swing on each output; extracted; every corner | at least 55 | 61.308 | dB | xc_ff_hot_low_vdd | 61.308 | 61.308 | met on the schematic |
 | MDAC differential loop phase margin, worst of every closed-loop state (sample transfer, hold, amplify, reset); extracted; every corner | at least 60 | 82.82 | deg | xc_ff_hot_low_vdd | 82.82 | 82.82 | met on the schematic |
 | Switched-capacitor common-mode feedback loop phase margin, worst of every closed-loop state; every corner | at least 45 | 89.63 | deg | xc_ff_hot_low_vdd | 89.63 | 89.63 | met on the schematic |
+| SNDR of the 10-bit code after estimation, -1 dBFS coherent sine, noise estimated from .noise; model; worst corner | at least 56 | 56.529 | dB | xc_ff_hot_low_vdd | 56.529 | 56.529 | met on the schematic |
+| SNDR after estimation; model; typical corner (stretch) | at least 59 | 56.529 | dB | xc_ff_hot_low_vdd | 56.529 | 56.529 | missed on the schematic (stretch) |
+| beta estimated by the controller RTL on the model, the same noiseless sequence as on transistors; typical | no limit | 1.8483 |  | xc_ff_hot_low_vdd | 1.8483 | 1.8483 | measured on the schematic (stretch) |
+| beta estimated on the model; slow and cold | no limit | 1.8483 |  | xc_ff_hot_low_vdd | 1.8483 | 1.8483 | measured on the schematic (stretch) |
+| beta estimated on the model; slow and hot | no limit | 1.8483 |  | xc_ff_hot_low_vdd | 1.8483 | 1.8483 | measured on the schematic (stretch) |
+| beta estimated on the model; fast and cold | no limit | 1.8483 |  | xc_ff_hot_low_vdd | 1.8483 | 1.8483 | measured on the schematic (stretch) |
+| beta estimated on the model; fast and hot | no limit | 1.8483 |  | xc_ff_hot_low_vdd | 1.8483 | 1.8483 | measured on the schematic (stretch) |
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; slow and cold | at most 9 | 1.6154 | kohm | xc_ff_hot_low_vdd | 1.6154 | 1.6154 | met |
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; slow and hot | at most 9 | 1.6154 | kohm | xc_ff_hot_low_vdd | 1.6154 | 1.6154 | met |
 | Non-overlap gap from phi1 (late) falling to phi2 rising, at the 50% crossings; schematic; every corner (least at ff_cold) | at least 2 | 2.386 | ns | xc_ff_hot_low_vdd | 2.386 | 2.386 | met on the schematic |
@@ -231,7 +271,7 @@ The rows of this run, as signoff sim judged them:
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; crossings at 1.71 V | at most 9 | 1.6154 | kohm | xc_ff_hot_low_vdd | 1.6154 | 1.6154 | met |
 | Comparator decision time at 2 mV overdrive, strobe to q; schematic; every crossing | at most 10 | 0.8355 | ns | xc_ff_hot_low_vdd | 0.8355 | 0.8355 | met on the schematic |
 
-**bias_startup** (exit 0, 28 s). The command and what it printed:
+**bias_startup** (exit 0, 22 s). The command and what it printed:
 
 ```
 signoff sim runs/selra_crossings.toml bias_startup --corner xc_ff_hot_low_vdd --samples 0 -j 2 --out build/crossings/xc_ff_hot_low_vdd/bias_startup --at tramp=10n
@@ -248,19 +288,26 @@ The rows of this run, as signoff sim judged them:
 
 ### 4.3 xc_ff_cold_high
 
-**ota_dc, mdac_loop, comp_offset, tg_ron, clk_timing, mdac_step** (exit 0, 272 s). The command and what it printed:
+**ota_dc, mdac_loop, comp_offset, tg_ron, clk_timing, model** (exit 0, 144 s). The command and what it printed:
 
 ```
-signoff sim runs/selra_crossings.toml ota_dc mdac_loop comp_offset tg_ron clk_timing mdac_step --corner xc_ff_cold_high --samples 0 -j 2 --out build/crossings/xc_ff_cold_high/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+mdac_step
+signoff sim runs/selra_crossings.toml ota_dc mdac_loop comp_offset tg_ron clk_timing model --corner xc_ff_cold_high --samples 0 -j 2 --out build/crossings/xc_ff_cold_high/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+model
 ota_dc xc_ff_cold_high: mvo1=-0.70971..0.70971, mvi1=-0.00029135..0.00029135, mvo2=-0.70971..0.70971, mvi2=-0.00029135..0.00029135, mvo3=-0.70971..0.70971, mvi3=-0.00029135..0.00029135, mvc=0.84379..0.85378, mis=9.4484e-05..9.4485e-05, gain_mid_db=68.074, gain_edge_db=66.96, vocm_v=0.84878, isup_ua=94.484, gain_min_cmhi_db=66.985, vocm_hi_v=0.85378, gain_min_cmlo_db=66.933, vocm_lo_v=0.84379, gain_min_db=66.933
 mdac_loop xc_ff_cold_high: cmfb_op_transfer=0.52325, cmfb_op_hold=0.52256, cmfb_op_amplify=0.52325, cmfb_op_reset=0.52183, pm_transfer_dm_deg=83.25, ugf_transfer_dm_mhz=25.485, pm_transfer_cm_deg=87.78, ugf_transfer_cm_mhz=24.844, pm_hold_dm_deg=86.82, ugf_hold_dm_mhz=16.814, pm_hold_cm_deg=91.05, ugf_hold_cm_mhz=15.008, pm_amplify_dm_deg=87.47, ugf_amplify_dm_mhz=13.527, pm_amplify_cm_deg=87.63, ugf_amplify_cm_mhz=20.199, pm_deg=83.25, cm_pm_deg=87.63
+model xc_ff_cold_high: noise_in_uv=378.5, sndr_db=58.236, sfdr_db=82.016, thd_db=-81.309, enob=9.3814, inl_lsb=0.1239, dnl_lsb=0.1253, missing_codes=0, beta=1.8445, beta_m8=1.8441, err_lsb=0, beta_eff=1.8442, cp_over_cf=0.31933, phase_ns=134.22, slew_step_v=0.57306, slew_ns=9.5975, tau_ns=10.76, comp_offset_mv=0.03555, sigma_samp_uv=97.015, sigma_track_uv=139.88, sigma_amp_uv=554.64, step_beta_eff=1.8443, step_offset_mv=-0.0522, step_dac_gain=1.0003, step_fit_rms_mv=0.1381, step_fit_max_mv=0.1952, step_hold_shift_mv=1.1669, step_cm_spread_mv=1.6705, step_phase_ns=134.22, step_settle_err_s1_mv=0.00929 and 20 more
 tg_ron xc_ff_cold_high: ron_x_kohm=0.82004, ron_mid_kohm=1.7257, ron_sig_kohm=1.399, ron_ref_kohm=1.399
 clk_timing xc_ff_cold_high: tpr=3.1897e-07..3.3267e-06, tpf=4.2562e-07..3.4275e-06, tclf=4.2527e-07..3.1753e-06, tclr=5.5027e-07..3.3003e-06, t1f=4.2751e-07..3.1775e-06, t1ef=4.2562e-07..3.1756e-06, t2r=4.34e-07..3.184e-06, t2er=4.3139e-07..3.1814e-06, tsr=5.5043e-07..3.3004e-06, t2f=5.7032e-07..3.3203e-06, t2ef=5.6844e-07..3.3184e-06, t1r=5.7673e-07..3.3267e-06, t1er=5.7413e-07..3.3241e-06, vb=-1.3503e-08..1.89, va=-6.8944e-07..1.89, tx=6.7586e-07..2.4259e-06, iavg=-5.3457e-06, idavg=-1.3057e-06, td_ns=20.047, tde_ns=18.17, strobe_lead_ns=19.887, strobe_lead_e_ns=18.009, gap21_ns=3.8107, gap21e_ns=5.687, gap12_ns=3.869, gap12e_ns=5.761, early1_ns=1.89, early2_ns=1.876, fall_margin_ns=5.465, pulse_min_ns=100.78 and 15 more
-mdac_step xc_ff_cold_high: beta_eff=1.8443, offset_mv=-0.0522, dac_gain=1.0003, fit_rms_mv=0.1381, fit_max_mv=0.1952, hold_shift_mv=1.1669, cm_spread_mv=1.6705, phase_ns=134.22, settle_err_s1_mv=0.00929, slew_s1_ns=9.597, tau_s1_ns=10.76, settle_err_s2_mv=-0.00833, slew_s2_ns=9.269, tau_s2_ns=10.752, settle_err_mv=0.00929, slew_ns=9.597, tau_ns=10.76
 comp_offset xc_ff_cold_high: t0=5.0302e-08..5.0302e-08, ttog=3.3009e-06..5.8008e-06, vp1=0.85004..0.85099, vn1=0.84901..0.84996, vp0=0.84999..0.84999, vn0=0.85001..0.85001, pa=1.4061, na=1.4786, pb=1.4965, nb=1.3882, ia=0.84599, ja=0.85401, ib=0.85599, jb=0.84401, iavg=-1.5466e-05, offset_mv=0.03555, toggle_lag_ns=0.62539, pre_gain=9.0413, i_ua=15.466, p_uw=29.232, tc2=5.503e-07, tq2=5.5086e-07, tc5=1.3003e-06, tq5=1.3007e-06, tdec_rise_ns=0.5559, tdec_fall_ns=0.396, tdec_ns=0.5559, qp0=7.6582e-16, qpmax=7.7218e-16, qpmin=7.6576e-16 and 5 more
 row ota_gain, met on the schematic: 66.9326 dB (at least 55) at xc_ff_cold_high
 row mdac_pm, met on the schematic: 83.25 deg (at least 60) at xc_ff_cold_high
 row cmfb_pm, met on the schematic: 87.63 deg (at least 45) at xc_ff_cold_high
+row sndr, met on the schematic: 58.2362 dB (at least 56) at xc_ff_cold_high
+row sndr_stretch, missed on the schematic: 58.2362 dB (at least 59) at xc_ff_cold_high
+row beta_model_tt, measured on the schematic: 1.844452 (no limit) at xc_ff_cold_high
+row beta_model_ss_cold, measured on the schematic: 1.844452 (no limit) at xc_ff_cold_high
+row beta_model_ss_hot, measured on the schematic: 1.844452 (no limit) at xc_ff_cold_high
+row beta_model_ff_cold, measured on the schematic: 1.844452 (no limit) at xc_ff_cold_high
+row beta_model_ff_hot, measured on the schematic: 1.844452 (no limit) at xc_ff_cold_high
 row tg_ron_x_ss_cold, met: 0.820043 kohm (at most 9) at xc_ff_cold_high
 row tg_ron_x_ss_hot, met: 0.820043 kohm (at most 9) at xc_ff_cold_high
 row clk_gap12, met on the schematic: 3.869 ns (at least 2) at xc_ff_cold_high
@@ -281,7 +328,7 @@ row beta_step_ff_cold, measured on the schematic: 1.844254 (no limit) at xc_ff_c
 row beta_step_ff_hot, measured on the schematic: 1.844254 (no limit) at xc_ff_cold_high
 row xc_tg_ron_x, met: 0.820043 kohm (at most 9) at xc_ff_cold_high
 row xc_comp_tdec, met on the schematic: 0.5559 ns (at most 10) at xc_ff_cold_high
-Not a sign-off. Schematic of selra_bias, selra_comp, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__clkbuf_2, sky130_fd_sc_hd__dfrtp_1 and 5 more; runs in build/crossings/xc_ff_cold_high/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+mdac_step/spec
+Not a sign-off. Schematic of selra_bias, selra_comp, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__clkbuf_2, sky130_fd_sc_hd__dfrtp_1 and 5 more; runs in build/crossings/xc_ff_cold_high/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+model/spec
 ```
 
 The rows of this run, as signoff sim judged them:
@@ -291,6 +338,13 @@ The rows of this run, as signoff sim judged them:
 | OTA open-loop DC gain, least over a +-0.35 V residue swing on each output; extracted; every corner | at least 55 | 66.933 | dB | xc_ff_cold_high | 66.933 | 66.933 | met on the schematic |
 | MDAC differential loop phase margin, worst of every closed-loop state (sample transfer, hold, amplify, reset); extracted; every corner | at least 60 | 83.25 | deg | xc_ff_cold_high | 83.25 | 83.25 | met on the schematic |
 | Switched-capacitor common-mode feedback loop phase margin, worst of every closed-loop state; every corner | at least 45 | 87.63 | deg | xc_ff_cold_high | 87.63 | 87.63 | met on the schematic |
+| SNDR of the 10-bit code after estimation, -1 dBFS coherent sine, noise estimated from .noise; model; worst corner | at least 56 | 58.236 | dB | xc_ff_cold_high | 58.236 | 58.236 | met on the schematic |
+| SNDR after estimation; model; typical corner (stretch) | at least 59 | 58.236 | dB | xc_ff_cold_high | 58.236 | 58.236 | missed on the schematic (stretch) |
+| beta estimated by the controller RTL on the model, the same noiseless sequence as on transistors; typical | no limit | 1.8445 |  | xc_ff_cold_high | 1.8445 | 1.8445 | measured on the schematic (stretch) |
+| beta estimated on the model; slow and cold | no limit | 1.8445 |  | xc_ff_cold_high | 1.8445 | 1.8445 | measured on the schematic (stretch) |
+| beta estimated on the model; slow and hot | no limit | 1.8445 |  | xc_ff_cold_high | 1.8445 | 1.8445 | measured on the schematic (stretch) |
+| beta estimated on the model; fast and cold | no limit | 1.8445 |  | xc_ff_cold_high | 1.8445 | 1.8445 | measured on the schematic (stretch) |
+| beta estimated on the model; fast and hot | no limit | 1.8445 |  | xc_ff_cold_high | 1.8445 | 1.8445 | measured on the schematic (stretch) |
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; slow and cold | at most 9 | 0.82004 | kohm | xc_ff_cold_high | 0.82004 | 0.82004 | met |
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; slow and hot | at most 9 | 0.82004 | kohm | xc_ff_cold_high | 0.82004 | 0.82004 | met |
 | Non-overlap gap from phi1 (late) falling to phi2 rising, at the 50% crossings; schematic; every corner (least at ff_cold) | at least 2 | 3.869 | ns | xc_ff_cold_high | 3.869 | 3.869 | met on the schematic |
@@ -312,7 +366,7 @@ The rows of this run, as signoff sim judged them:
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; crossings at 1.71 V | at most 9 | 0.82004 | kohm | xc_ff_cold_high | 0.82004 | 0.82004 | met |
 | Comparator decision time at 2 mV overdrive, strobe to q; schematic; every crossing | at most 10 | 0.5559 | ns | xc_ff_cold_high | 0.5559 | 0.5559 | met on the schematic |
 
-**bias_startup** (exit 0, 27 s). The command and what it printed:
+**bias_startup** (exit 0, 18 s). The command and what it printed:
 
 ```
 signoff sim runs/selra_crossings.toml bias_startup --corner xc_ff_cold_high --samples 0 -j 2 --out build/crossings/xc_ff_cold_high/bias_startup --at tramp=10n
@@ -329,19 +383,26 @@ The rows of this run, as signoff sim judged them:
 
 ### 4.4 xc_ff_hot_high
 
-**ota_dc, mdac_loop, comp_offset, tg_ron, clk_timing, mdac_step** (exit 0, 146 s). The command and what it printed:
+**ota_dc, mdac_loop, comp_offset, tg_ron, clk_timing, model** (exit 0, 124 s). The command and what it printed:
 
 ```
-signoff sim runs/selra_crossings.toml ota_dc mdac_loop comp_offset tg_ron clk_timing mdac_step --corner xc_ff_hot_high --samples 0 -j 2 --out build/crossings/xc_ff_hot_high/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+mdac_step
+signoff sim runs/selra_crossings.toml ota_dc mdac_loop comp_offset tg_ron clk_timing model --corner xc_ff_hot_high --samples 0 -j 2 --out build/crossings/xc_ff_hot_high/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+model
 ota_dc xc_ff_hot_high: mvo1=-0.70968..0.70968, mvi1=-0.00032486..0.00032486, mvo2=-0.70968..0.70968, mvi2=-0.00032486..0.00032486, mvo3=-0.70968..0.70968, mvi3=-0.00032486..0.00032486, mvc=0.84402..0.85401, mis=0.00011358..0.00011358, gain_mid_db=67.444, gain_edge_db=65.121, vocm_v=0.84902, isup_ua=113.58, gain_min_cmhi_db=65.209, vocm_hi_v=0.85401, gain_min_cmlo_db=65.022, vocm_lo_v=0.84402, gain_min_db=65.022
 mdac_loop xc_ff_hot_high: cmfb_op_transfer=0.42893, cmfb_op_hold=0.42794, cmfb_op_amplify=0.42893, cmfb_op_reset=0.42695, pm_transfer_dm_deg=83.52, ugf_transfer_dm_mhz=23.998, pm_transfer_cm_deg=87.95, ugf_transfer_cm_mhz=24.706, pm_hold_dm_deg=87.18, ugf_hold_dm_mhz=15.899, pm_hold_cm_deg=91.42, ugf_hold_cm_mhz=14.902, pm_amplify_dm_deg=87.68, ugf_amplify_dm_mhz=12.756, pm_amplify_cm_deg=87.91, ugf_amplify_cm_mhz=20.082, pm_deg=83.52, cm_pm_deg=87.91
+model xc_ff_hot_high: noise_in_uv=460, sndr_db=57.368, sfdr_db=81.068, thd_db=-82.319, enob=9.2372, inl_lsb=0.1925, dnl_lsb=0.1252, missing_codes=0, beta=1.8449, beta_m8=1.8447, err_lsb=0, beta_eff=1.845, cp_over_cf=0.31336, phase_ns=134.58, slew_step_v=0.57307, slew_ns=6.8685, tau_ns=11.626, comp_offset_mv=-0.0644, sigma_samp_uv=115.77, sigma_track_uv=168.2, sigma_amp_uv=675.38, step_beta_eff=1.845, step_offset_mv=-0.0297, step_dac_gain=1.0003, step_fit_rms_mv=0.1166, step_fit_max_mv=0.1624, step_hold_shift_mv=1.472, step_cm_spread_mv=1.7126, step_phase_ns=134.58, step_settle_err_s1_mv=0.01649 and 20 more
 tg_ron xc_ff_hot_high: ron_x_kohm=0.91368, ron_mid_kohm=1.8826, ron_sig_kohm=1.4125, ron_ref_kohm=1.4125
 clk_timing xc_ff_hot_high: tpr=3.1934e-07..3.3271e-06, tpf=4.2561e-07..3.4276e-06, tclf=4.2527e-07..3.1753e-06, tclr=5.5027e-07..3.3003e-06, t1f=4.2763e-07..3.1776e-06, t1ef=4.2561e-07..3.1756e-06, t2r=4.3408e-07..3.1841e-06, t2er=4.3158e-07..3.1816e-06, tsr=5.5043e-07..3.3004e-06, t2f=5.7084e-07..3.3208e-06, t2ef=5.6883e-07..3.3188e-06, t1r=5.7713e-07..3.3271e-06, t1er=5.7464e-07..3.3246e-06, vb=5.2904e-08..1.89, va=-6.5534e-06..1.89, tx=6.7586e-07..2.4259e-06, iavg=-6.4496e-06, idavg=-1.3674e-06, td_ns=20.571, tde_ns=18.562, strobe_lead_ns=20.402, strobe_lead_e_ns=18.395, gap21_ns=3.805, gap21e_ns=5.8129, gap12_ns=3.9499, gap12e_ns=5.973, early1_ns=2.022, early2_ns=2.0066, fall_margin_ns=5.683, pulse_min_ns=100.5 and 15 more
-mdac_step xc_ff_hot_high: beta_eff=1.845, offset_mv=-0.0297, dac_gain=1.0003, fit_rms_mv=0.1166, fit_max_mv=0.1624, hold_shift_mv=1.472, cm_spread_mv=1.7126, phase_ns=134.58, settle_err_s1_mv=0.01649, slew_s1_ns=6.869, tau_s1_ns=11.626, settle_err_s2_mv=-0.01535, slew_s2_ns=6.762, tau_s2_ns=11.617, settle_err_mv=0.01649, slew_ns=6.869, tau_ns=11.626
 comp_offset xc_ff_hot_high: t0=5.0288e-08, ttog=5.5722e-06..8.0513e-06, vp1=0.84999..0.84999, vn1=0.85001..0.85001, vp0=0.84899..0.84994, vn0=0.85006..0.85101, pa=1.2834, na=1.3728, pb=1.3726, nb=1.2835, ia=0.84499, ja=0.85501, ib=0.85499, jb=0.84501, iavg=-1.859e-05, offset_mv=-0.0644, toggle_lag_ns=1.0268, pre_gain=8.9251, i_ua=18.59, p_uw=35.135, tc2=5.5029e-07, tq2=5.5095e-07, tc5=1.3003e-06, tq5=1.3008e-06, tdec_rise_ns=0.6634, tdec_fall_ns=0.509, tdec_ns=0.6634, qp0=7.3499e-16, qpmax=7.5461e-16, qpmin=7.3488e-16 and 5 more
 row ota_gain, met on the schematic: 65.0225 dB (at least 55) at xc_ff_hot_high
 row mdac_pm, met on the schematic: 83.52 deg (at least 60) at xc_ff_hot_high
 row cmfb_pm, met on the schematic: 87.91 deg (at least 45) at xc_ff_hot_high
+row sndr, met on the schematic: 57.3679 dB (at least 56) at xc_ff_hot_high
+row sndr_stretch, missed on the schematic: 57.3679 dB (at least 59) at xc_ff_hot_high
+row beta_model_tt, measured on the schematic: 1.84494 (no limit) at xc_ff_hot_high
+row beta_model_ss_cold, measured on the schematic: 1.84494 (no limit) at xc_ff_hot_high
+row beta_model_ss_hot, measured on the schematic: 1.84494 (no limit) at xc_ff_hot_high
+row beta_model_ff_cold, measured on the schematic: 1.84494 (no limit) at xc_ff_hot_high
+row beta_model_ff_hot, measured on the schematic: 1.84494 (no limit) at xc_ff_hot_high
 row tg_ron_x_ss_cold, met: 0.913684 kohm (at most 9) at xc_ff_hot_high
 row tg_ron_x_ss_hot, met: 0.913684 kohm (at most 9) at xc_ff_hot_high
 row clk_gap12, met on the schematic: 3.9499 ns (at least 2) at xc_ff_hot_high
@@ -362,7 +423,7 @@ row beta_step_ff_cold, measured on the schematic: 1.845003 (no limit) at xc_ff_h
 row beta_step_ff_hot, measured on the schematic: 1.845003 (no limit) at xc_ff_hot_high
 row xc_tg_ron_x, met: 0.913684 kohm (at most 9) at xc_ff_hot_high
 row xc_comp_tdec, met on the schematic: 0.6634 ns (at most 10) at xc_ff_hot_high
-Not a sign-off. Schematic of selra_bias, selra_comp, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__clkbuf_2, sky130_fd_sc_hd__dfrtp_1 and 5 more; runs in build/crossings/xc_ff_hot_high/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+mdac_step/spec
+Not a sign-off. Schematic of selra_bias, selra_comp, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__clkbuf_2, sky130_fd_sc_hd__dfrtp_1 and 5 more; runs in build/crossings/xc_ff_hot_high/ota_dc+mdac_loop+comp_offset+tg_ron+clk_timing+model/spec
 ```
 
 The rows of this run, as signoff sim judged them:
@@ -372,6 +433,13 @@ The rows of this run, as signoff sim judged them:
 | OTA open-loop DC gain, least over a +-0.35 V residue swing on each output; extracted; every corner | at least 55 | 65.022 | dB | xc_ff_hot_high | 65.022 | 65.022 | met on the schematic |
 | MDAC differential loop phase margin, worst of every closed-loop state (sample transfer, hold, amplify, reset); extracted; every corner | at least 60 | 83.52 | deg | xc_ff_hot_high | 83.52 | 83.52 | met on the schematic |
 | Switched-capacitor common-mode feedback loop phase margin, worst of every closed-loop state; every corner | at least 45 | 87.91 | deg | xc_ff_hot_high | 87.91 | 87.91 | met on the schematic |
+| SNDR of the 10-bit code after estimation, -1 dBFS coherent sine, noise estimated from .noise; model; worst corner | at least 56 | 57.368 | dB | xc_ff_hot_high | 57.368 | 57.368 | met on the schematic |
+| SNDR after estimation; model; typical corner (stretch) | at least 59 | 57.368 | dB | xc_ff_hot_high | 57.368 | 57.368 | missed on the schematic (stretch) |
+| beta estimated by the controller RTL on the model, the same noiseless sequence as on transistors; typical | no limit | 1.8449 |  | xc_ff_hot_high | 1.8449 | 1.8449 | measured on the schematic (stretch) |
+| beta estimated on the model; slow and cold | no limit | 1.8449 |  | xc_ff_hot_high | 1.8449 | 1.8449 | measured on the schematic (stretch) |
+| beta estimated on the model; slow and hot | no limit | 1.8449 |  | xc_ff_hot_high | 1.8449 | 1.8449 | measured on the schematic (stretch) |
+| beta estimated on the model; fast and cold | no limit | 1.8449 |  | xc_ff_hot_high | 1.8449 | 1.8449 | measured on the schematic (stretch) |
+| beta estimated on the model; fast and hot | no limit | 1.8449 |  | xc_ff_hot_high | 1.8449 | 1.8449 | measured on the schematic (stretch) |
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; slow and cold | at most 9 | 0.91368 | kohm | xc_ff_hot_high | 0.91368 | 0.91368 | met |
 | On-resistance of the Cs-to-X transmission gate, worst over 0.70 to 1.00 V; schematic; slow and hot | at most 9 | 0.91368 | kohm | xc_ff_hot_high | 0.91368 | 0.91368 | met |
 | Non-overlap gap from phi1 (late) falling to phi2 rising, at the 50% crossings; schematic; every corner (least at ff_cold) | at least 2 | 3.9499 | ns | xc_ff_hot_high | 3.9499 | 3.9499 | met on the schematic |
