@@ -4,10 +4,8 @@
 
 .subckt selra_adc vdd vss vinp vinn vcm vrefp vrefn clk pd run1 run2 samp1 step1 cal1 step2 rst2 d2 q qb
 
-* Not a listed cell: the decks include this file, and signoff supplies the blocks it instantiates, so it
-* includes none of them.
-
 * ---- bias ----
+* The decks include this file and signoff supplies the blocks it instantiates, so it includes none.
 * pd high powers the bias down
 xbias vdd vss pd vbn vbnc vbp vbpc vbref vbcmp selra_bias
 

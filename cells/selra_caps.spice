@@ -4,13 +4,9 @@
 
 .subckt selra_caps xp cfbp cstp csbp xn cfbn cstn csbn
 
-* A 4.85 um square cap_mim_m3_1 is 50 fF at tt (2.00 fF/um2 with the model's edge term; 57.9 fF at cap
-* high, 43.0 fF at cap low). Every unit is its own instance, so that each takes its own mismatch draw
-* and has its own place in the common-centroid array. Top plate (c0) first: it faces the high-impedance
-* side (X, Cs top), and the bottom plate's substrate capacitance loads only the driven nodes.
-* Drawn in layout/selra_mdac.tcl, with a ring of shorted dummies; the extraction carries the wiring.
-
 * ---- Cf, side p: six units ----
+* 50 fF units at tt (57.9 fF at cap high, 43.0 fF at cap low), each its own instance with its own
+* mismatch draw; top plate (c0) first, on X, so the substrate capacitance loads only driven plates
 xcfp1 xp cfbp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcfp2 xp cfbp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcfp3 xp cfbp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85

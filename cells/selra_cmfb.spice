@@ -4,28 +4,25 @@
 
 .subckt selra_cmfb vdd vss outp outn vcm vbref cmfb phi1 phi1b phi2 phi2b
 
-* C1 holds vcm - vbref, so cmfb = vbref + (output common mode - vcm). Two C2 sets swap roles each phase
-* (one charges to vcm - vbref while the other lies across C1), so C1 is refreshed in every phase.
-* MIM top plate (c0) on the cmfb / vbref side: the bottom plate's substrate capacitance hangs on the
-* driven nodes. Switches are mid-rail, low-Vt: transmission gates (nfet W=0.42 L=0.15, pfet W=0.84
-* L=0.35, one device on over 0.5 to 1.2 V at 1.71 V) on the output / vcm side, a lone nfet (Vgs >= 0.9 V
-* at ss_cold, 0.5 fF channel, about 0.5 mV of injection on 0.5 pF, cancelling between edges) on the
-* cmfb / vbref side. Drawn inside layout/selra_mdac.tcl; the extraction carries the wiring.
-
 * ---- sensing caps ----
-* C1 = 30 fF: small beside Cf (300 fF) on the outputs; against 0.5 pF of gates on cmfb they pass about a
-* tenth of an output common-mode step, and the OTA's common-mode gain makes up the loop
+* C1 holds vcm - vbref, so cmfb = vbref + (output common mode - vcm). 30 fF: small beside Cf (300 fF)
+* on the outputs; against 0.5 pF of gates on cmfb they pass about a tenth of an output common-mode step,
+* and the OTA's common-mode gain makes up the loop. Top plate (c0) on cmfb.
 xc1p cmfb outp sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 xc1n cmfb outn sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 
 * ---- refresh set A: charge in phi1, share in phi2 ----
-* C2 = 15 fF, half of C1: a step of C1/(C1 + C2) = 2/3 a phase, settled in about 17 phases, and no more
-* than C1 + C2 on each output
+* Each set charges to vcm - vbref in one phase and lies across C1 in the other, and the two sets
+* alternate, so C1 is refreshed in every phase. C2 = 15 fF, half of C1: a step of C1/(C1 + C2) = 2/3
+* a phase, settled in about 17 phases, and no more than C1 + C2 on each output
 xc2ap tap bap sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xc2an tan ban sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 * phi1: top plates to vbref, bottom plates to vcm
+* top-plate side: a lone low-Vt nfet, Vgs >= 0.9 V at ss_cold; 0.5 fF of channel gives about 0.5 mV
+* of injection on 0.5 pF, cancelling between edges
 xsa1 tap phi1 vbref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsa2 tan phi1 vbref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* bottom-plate side: low-Vt TGs, one device on over 0.5 to 1.2 V at 1.71 V
 xsa3n bap phi1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsa3p bap phi1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsa4n ban phi1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

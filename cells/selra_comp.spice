@@ -1,19 +1,12 @@
-* selra_comp: preamplified StrongARM comparator with an SR output latch (schematic).
-* Ports: vdd vss inp inn clk vbcmp q qb
-*   inp, inn  OTA outputs, 0.50..1.20 V, common mode 0.85 V
-*   clk       strobe: the latch evaluates while clk is high and resets while it is low
-*   vbcmp     preamp bias gate from selra_bias (gate voltage of an NMOS W=4 L=1 carrying 10 uA)
-*   q, qb     held from one decision to the next; q = 1 when inp > inn
-* Preamp: cascoded NMOS low-Vt pair on a 20 uA tail (two repeated W=4 L=1 devices mirrored from vbcmp),
-* res_high_po loads of about 50 kohm: gain gm*RL of 7 to 10, output common mode about vdd - 0.45 V, which
-* drives the StrongARM pair. The preamp isolates the OTA outputs from the latch's kickback.
-* StrongARM: the usual tail / pair / cross-coupled inverters with four reset PMOS; its outputs go
-* through kit inverters to a NOR2 set-reset latch (kit cells), which holds while both sit low in reset.
-* Junction areas: single finger, ad=as=0.29*W, pd=ps=2*(W+0.29).
+*-----------------------------------------------------------------------
+* selra_comp.spice    Preamplified StrongARM comparator with SR latch
+*-----------------------------------------------------------------------
 
 .subckt selra_comp vdd vss inp inn clk vbcmp q qb
 
 * ---- preamp ----
+* The preamp keeps the latch's kickback off the OTA outputs and sets the StrongARM pair's common mode
+* at about vdd - 0.45 V. Junctions: one finger, ad=as=0.29*W, pd=ps=2*(W+0.29).
 * input pair: low-Vt so that the tail keeps about 0.25 V of headroom at 0.85 V input common mode;
 * W*L = 3.6 um2 gives about 3.7 mV sigma of pair offset (low-Vt nfet matches worse than nfet_01v8)
 xm1 pd1 inp ntail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -29,12 +22,12 @@ xm4 ntail vbcmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 * 8 to 9, enough that the StrongARM's own offset (about 10 mV) adds little at the input
 xr1 vdd pn vss sky130_fd_pr__res_high_po w=0.35 l=50
 xr2 vdd pp vss sky130_fd_pr__res_high_po w=0.35 l=50
-* preamp output wires to the latch pair
-cw1 pn vss 1f   $ estimated wire load
-cw2 pp vss 1f   $ estimated wire load
-cw3 ntail vss 1f   $ estimated wire load
-cw9 pd1 vss 0.5f   $ estimated wire load
-cw10 pd2 vss 0.5f   $ estimated wire load
+* estimated wire loads, preamp outputs to the latch pair
+cw1  pn    vss 1f
+cw2  pp    vss 1f
+cw3  ntail vss 1f
+cw9  pd1   vss 0.5f
+cw10 pd2   vss 0.5f
 
 * ---- StrongARM latch ----
 * tail switch: W=0.5 L=0.5 (about 90 uA while deciding) slows the common-mode discharge so that the
@@ -54,9 +47,10 @@ xm17 oa clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 xm18 ob clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm19 da clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm20 db clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-cw4 oa vss 0.5f   $ estimated wire load
-cw5 ob vss 0.5f   $ estimated wire load
-cw6 clk vss 1f   $ estimated wire load
+* estimated wire loads
+cw4  oa    vss 0.5f
+cw5  ob    vss 0.5f
+cw6  clk   vss 1f
 
 * ---- output latch ----
 * a kit inverter on each StrongARM output gives both outputs the same load whatever the held state
@@ -66,7 +60,8 @@ x21 oa vss vss vdd vdd s sky130_fd_sc_hd__inv_1
 x22 ob vss vss vdd vdd r sky130_fd_sc_hd__inv_1
 x23 r qb vss vss vdd vdd q sky130_fd_sc_hd__nor2_1
 x24 s q vss vss vdd vdd qb sky130_fd_sc_hd__nor2_1
-cw7 q vss 0.5f   $ estimated wire load
-cw8 qb vss 0.5f   $ estimated wire load
+* estimated wire loads
+cw7  q     vss 0.5f
+cw8  qb    vss 0.5f
 
 .ends selra_comp

@@ -10,11 +10,9 @@
 .include selra_tg.spice
 .include selra_caps.spice
 
-* Beta = 1 + Cs/Cf = 1.833 flip-around stage. Drawn in layout/selra_mdac.tcl, which places the OTA's
-* cell; the extraction carries the wiring. fbp and fbn are the feedback side of the outputs (switches,
-* CMFB sense): selra_adc joins them to outp and outn, and the loop bench opens both loops there.
-
 * ---- amplifier and its common-mode loop ----
+* fbp and fbn are the outputs' feedback side (switches, CMFB sense): selra_adc joins them to outp and
+* outn, and mdac_loop opens both loops there
 * outp follows the OTA's inp, and Cf of side p feeds outp back to xp: xp drives inn
 xota vdd vss xn xp outp outn cmfb vbn vbnc vbp vbpc selra_ota
 xcmfb vdd vss fbp fbn vcm vbref cmfb phi1 phi1b phi2 phi2b selra_cmfb
@@ -25,6 +23,7 @@ xclp fbp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xcln fbn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * ---- capacitor array: Cf between X and cfb, Cs between cst and csb ----
+* beta = 1 + Cs/Cf = 1 + 250 fF / 300 fF = 1.833
 xcap xp cfbp cstp csbp xn cfbn cstn csbn selra_caps
 
 * ---- switches ----

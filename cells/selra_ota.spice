@@ -4,13 +4,8 @@
 
 .subckt selra_ota vdd vss inp inn outp outn cmfb vbn vbnc vbp vbpc
 
-* Currents in I0 units of selra_bias (4.4 uA at tt): tail 2 x 4, bottom 2 x 4, top 2 x 8; 71 uA at tt.
-* Every mirror device is a whole number of selra_bias units at the unit's density and Vds (NMOS source
-* and cascode unit W=8 L=1, PMOS source unit W=16 L=1, PMOS cascode unit W=8 L=0.5).
-* Junction areas: strips 0.29 um long; even finger counts put the inner strips on the drain.
-* Drawn in layout/selra_ota.tcl; the extraction carries the wiring.
-
 * ---- input pair ----
+* Junctions: 0.29 um strips, even finger counts put the inner strips on the drain.
 * low-Vt, moderate inversion (about 1 uA/um): Vgs 0.59 V leaves the tails 0.26 V at vcm 0.85 V (0.23 V
 * at ss_cold); L=1 for matching and for output resistance at the folding node; drawn A B B A
 xm1 f1 inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=4 ad=1.74 as=2.61 pd=1.16 ps=13.7
@@ -23,13 +18,15 @@ xm2 f2 inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=4 ad=1.74 as=2.61 pd=1
 xrs s1 s2 vss sky130_fd_pr__res_high_po w=1.41 l=28.65
 
 * ---- split tail ----
+* Mirrors are whole numbers of selra_bias units (I0 = 4.4 uA at tt) at the unit's density and Vds.
 * 4 NMOS units a side, Vds about 0.25 V like the bias unit; the fourth unit raises gm_eff against the
 * MDAC's output loads
 xmt1 s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=2.32 ps=18.9
 xmt2 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=2.32 ps=18.9
 
 * ---- top PMOS sources ----
-* 8 units at 0.25 uA/um: Vdsat 0.14 V at ss_hot, where a 1.20 V output leaves 0.51 V for two devices
+* 8 units a side set the OTA's current (16 I0, 71 uA at tt); 0.25 uA/um gives Vdsat 0.14 V at ss_hot,
+* where a 1.20 V output leaves 0.51 V for two devices
 xmp1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 nf=16 ad=18.6 as=20.9 pd=4.64 ps=37.2
 xmp2 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 nf=16 ad=18.6 as=20.9 pd=4.64 ps=37.2
 

@@ -5,15 +5,12 @@
 .subckt selra_swdrv vdd vss phi1 phi1e phi2 phi2b phi2e samp1 step1 cal1 step2 rst2 d2
 + xcm xcmb bin binb bcm bcmb cfo cfob cso csob cstx cstxb cstc cstcb rp rpb rn rnb
 
-* Every control arrives from a register of the controller and holds for a whole period across the phases
-* it gates: samp1, step1 and cal1 change at the rising clock edge (inside phi2, with phi1 low), step2, rst2
-* and d2 at the falling edge (before phi2 rises). Each control meets in its gates only phases that are low
-* at its edge (phi2b in cfo is low inside phi2), so no switch gate moves when a control changes.
-* The early phases (phi1e, phi2e) drive the X-side switches, so that these open before the driven plates.
-* Each enb comes from the gate and each en from an inverter after it (about 50 ps of skew), except cfo.
-* Every cell is the kit's smallest (_1): larger cells would only load the phases and the controller's wires.
-
 * ---- inverted controls ----
+* samp1, step1 and cal1 change at the rising edge (inside phi2, phi1 low), step2, rst2 and d2 at the
+* falling edge (before phi2 rises), each held a whole period. Each control meets in its gates only
+* phases that are low at its edge (phi2b in cfo is low inside phi2), so no switch gate moves when a
+* control changes. Every cell is the kit's smallest: larger ones would only load the phases and the
+* controller's wires.
 xn1 samp1 vss vss vdd vdd samp1n sky130_fd_sc_hd__inv_1
 xn2 step1 vss vss vdd vdd step1n sky130_fd_sc_hd__inv_1
 xn3 cal1 vss vss vdd vdd cal1n sky130_fd_sc_hd__inv_1
@@ -21,6 +18,8 @@ xn4 step2 vss vss vdd vdd step2n sky130_fd_sc_hd__inv_1
 xn5 d2 vss vss vdd vdd d2n sky130_fd_sc_hd__inv_1
 
 * ---- X and outputs to vcm ----
+* The early phases drive the X-side switches, so that these open before the driven plates. Each enb
+* comes from the gate and each en from an inverter after it (about 50 ps of skew), except cfo.
 * xcm = phi1e & !step1 | phi2e & rst2
 xgxcm phi1e step1n phi2e rst2 vss vss vdd vdd xcmb sky130_fd_sc_hd__a22oi_1
 xixcm xcmb vss vss vdd vdd xcm sky130_fd_sc_hd__inv_1

@@ -4,13 +4,11 @@
 
 .subckt selra_tg a b en enb vdd vss wn=1 wp=2 lenn=0.15 lenp=0.35
 
-* Every switch passes 0.50 to 1.20 V from as little as 1.71 V, where thick-threshold devices are nearly
-* off at ss_cold: both halves are low-Vt. Lengths are the kit's least (nfet_01v8_lvt 0.15 um,
-* pfet_01v8_lvt 0.35 um); sizes come from each instance. Junctions: one finger, 0.29 um strips.
-* Drawn inside layout/selra_mdac.tcl as one column of the switch bands.
-
 * ---- NMOS half ----
-* on from vss to about vdd - 0.6 V; low Vt keeps it on at 0.85 V and ss_cold
+* Both halves are low-Vt: each switch passes 0.50 to 1.20 V from as little as 1.71 V, where regular
+* devices are nearly off at ss_cold. Lengths are the kit's least for low-Vt devices, widths come from
+* each instance, and the junctions are one finger with 0.29 um strips.
+* on from vss to about vdd - 0.6 V, and at 0.85 V at ss_cold
 xmn a en b vss sky130_fd_pr__nfet_01v8_lvt w={wn} l={lenn}
 + ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 
