@@ -1,28 +1,17 @@
-* bias_startup: start-up of selra_bias on a supply ramp of {tramp}, and restart after a power-down pulse
-*
-* The supply ramps from 0 to vdd in tramp (10 ns or 100 us) through 1 ohm. The bias has its own ramp
-* source, identical, so that its supply current reads apart from the loads'. Loads on the bias lines
-* are their real next stages: selra_ota (closed in unity gain through kit resistors, inputs from the
-* 50 ohm vcm reference, MIM output loads), selra_cmfb on vbref and cmfb, clocked at 4 MHz by kit
-* inverters on the same supply (so its phases rise with the supply), and the comparator preamp tail
-* (nfet_01v8 W=8 L=1) on vbcmp.
-* Reference current: the drain current of the core's NMOS unit (branch A, xmn1).
-* settle_us: from the bias supply passing 95% of vdd until the reference current stays within 5% of its
-* final value (the mean over the last 1 us before the power-down pulse); 0 if it is already there.
-* After that, pd is pulsed high for 2 us; pd_off_ua is the bias supply current while pd is high and
-* pd_settle_us the time from pd falling (50%) until the reference current is back within 5%.
-* cm_settle_us: from the bias supply passing 95% of vdd until the OTA's output common mode, closed by
-* selra_cmfb, stays within 2 mV of vcm (a start-up figure for the converter's counted wait).
-* Also printed: iref_ua (final reference current), ibias_ua (bias supply current), isup_ua (the loads'
-* supply current), icmp_ua (the comparator tail's current on vbcmp), and the bias outputs at the end of the first 20 us (vbn_v vbnc_v vbp_v vbpc_v vbref_v vbcmp_v) and
-* while pd is high (pd_vbn_v .. pd_vbcmp_v).
-
+*-----------------------------------------------------------------------
+* bias_startup.sp    Bias start-up on a supply ramp, and restart
+*-----------------------------------------------------------------------
 .include ../cells/selra_cmfb.spice
+
 .param tpd={tramp+20u}
 * the ramp time as a node voltage, for the control block (no connection to the circuit)
 vptr ptr 0 {tramp}
 
-* ---- supplies: the bias and the loads each from a ramp through 1 ohm ----
+*-----------------------------------------------------------------------
+* Supplies
+*-----------------------------------------------------------------------
+* the bias and its loads each on its own ramp through 1 ohm, so that the bias current reads apart;
+* tramp is 10 ns or 100 us
 vsupb vsb 0 pwl(0 0 {tramp} {vdd})
 rsupb vsb vddb 1
 vsup vs 0 pwl(0 0 {tramp} {vdd})
@@ -30,14 +19,17 @@ rsup vs vdd 1
 * power-down: low, then high for 2 us from tpd; 1 ns edges through 1 kohm
 vpd pds 0 pwl(0 0 {tpd} 0 {tpd+1n} {vdd} {tpd+2u} {vdd} {tpd+2u+1n} 0)
 rpd pds pd 1k
+* vcm reference through 50 ohm, decoupled as in the IP
 vvcm vcms 0 0.85
 rvcm vcms vcm 50
 xcdvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-* ---- the block ----
+*-----------------------------------------------------------------------
+* Bias and its loads
+*-----------------------------------------------------------------------
 xbias vddb 0 pd vbn vbnc vbp vbpc vbref vbcmp selra_bias
 
-* ---- its loads ----
+* next stages: the OTA in unity gain through kit resistors, its CMFB, the comparator's preamp tail
 xota vdd 0 inp inn outp outn cmfb vbn vbnc vbp vbpc selra_ota
 xrfp outn inp 0 sky130_fd_pr__res_high_po w=1 l=60
 xrfn outp inn 0 sky130_fd_pr__res_high_po w=1 l=60
@@ -58,11 +50,17 @@ xi2b phi2 0 0 vdd vdd phi2b sky130_fd_sc_hd__inv_1
 
 .tran 1n {tramp+30u} 0 5n
 
+*-----------------------------------------------------------------------
+* Run
+*-----------------------------------------------------------------------
 .control
 set num_threads=1
 save v(vddb) v(vsb) v(pd) v(ptr) v(outp) v(outn) v(vcm) v(vbn) v(vbnc) v(vbp) v(vbpc) v(vbref) v(vbcmp)
 + @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xmcmp.msky130_fd_pr__nfet_01v8[id] i(vsupb) i(vsup)
 run
+* ---- start-up ----
+* reference current: the core's branch A unit; its final value is the mean over the last 1 us before the
+* power-down pulse
 let tr = v(ptr)[0]
 let tpd = tr + 20e-6
 let tend = tr + 30e-6
@@ -78,14 +76,16 @@ let icmp = @m.xmcmp.msky130_fd_pr__nfet_01v8[id]
 meas tran icfin avg icmp from=$&t1 to=$&tpd
 let v95 = 0.95 * vfin
 meas tran t95 when v(vddb)=$&v95 rise=1
-* the last entry of the current into the 5% band before the power-down pulse
+* settle_us: from the bias supply passing 95% until the current last enters the 5% band before the
+* pulse, 0 if it is there already
 let err = abs(iref/ifin - 1)
 meas tran tlast when err=0.05 fall=last from=0 to=$&t1
 let settle = (tlast - t95) * 1e6
 if settle < 0
   let settle = 0
 end
-* power-down: bias supply current while pd is high, then the restart
+* ---- power-down pulse ----
+* bias supply current while pd is high, then the time from pd falling to the current back within 5%
 let tp1 = tpd + 1e-6
 let tp2 = tpd + 2e-6
 meas tran ipd avg ib from=$&tp1 to=$&tp2
@@ -93,7 +93,7 @@ let vhalf = vfin/2
 meas tran tpdf when v(pd)=$&vhalf fall=1
 meas tran trel when err=0.05 fall=last from=$&tp2 to=$&tend
 let pdsettle = (trel - tpdf) * 1e6
-* bias outputs running (just before the pulse) and held off (end of the pulse)
+* bias lines running, just before the pulse, and held off, at its end
 meas tran ovbn find v(vbn) at=$&t1
 meas tran ovbnc find v(vbnc) at=$&t1
 meas tran ovbp find v(vbp) at=$&t1
@@ -111,6 +111,7 @@ let ibua = ibfin * 1e6
 let isua = isfin * 1e6
 let ipdua = ipd * 1e6
 let icua = icfin * 1e6
+* ---- figures ----
 echo "settle_us = $&settle"
 echo "iref_ua = $&irefua"
 echo "ibias_ua = $&ibua"
@@ -130,10 +131,11 @@ echo "pd_vbp_v = $&fvbp"
 echo "pd_vbpc_v = $&fvbpc"
 echo "pd_vbref_v = $&fvbref"
 echo "pd_vbcmp_v = $&fvbcmp"
-* output common mode, sampled at the settled ends of the phases (120 ns and 255 ns of each 250 ns
-* period; the phase edges kick it for a few ns): the first sample after which every sample up to the
-* power-down pulse is within vcm -+ 2 mV. linearize resamples on the 1 ns TSTEP grid (a new plot,
-* so it comes after the other figures).
+* ---- output common mode ----
+* cm_settle_us: from the bias supply passing 95% to the first sample after which every sample up to the
+* pulse lies within vcm +- 2 mV. Samples at the settled ends of the phases (120 ns and 255 ns of each
+* period), clear of the phase edges' kicks. linearize makes a new plot on the 1 ns TSTEP grid, so it
+* comes after the other figures.
 set t1s = $&t1
 set t95s = $&t95
 linearize v(outp) v(outn) v(vcm)

@@ -1,21 +1,14 @@
-* comp_offset: selra_comp input offset by a slow differential ramp, decision delay at 2 mV, input capacitance
-* Passes 1 and 2 (mode 0): the differential input ramps slowly upward around vcm = 0.85 V, through 1 kohm
-*   per side, while the comparator is strobed at 4 MHz: pass 1 from -40 to +40 mV in 2 mV steps a strobe,
-*   pass 2 over +-2 mV around pass 1's result in 0.1 mV steps. offset_mv is pass 2's differential input at
-*   the first rise of q, taken as the mean of the pin inputs 2 ns before the strobe edge that toggled q
-*   and 2 ns before the edge ahead of it: the threshold lies between those two decisions, so the ramp's
-*   step and its lag through the source resistance and the preamp drop out, and a comparator without
-*   offset reads 0 to within 0.05 mV.
-* Pass 3 (mode 1): the input sits at offset - 50 mV, steps to offset + 2 mV before one strobe (q must rise),
-*   then to offset + 50 mV and offset - 2 mV (q must fall). tdec_ns is the slower of the two, from the
-*   strobe's 50 % rise at the comparator pin to q's 50 % crossing. kick_fc is the largest excursion of the
-*   charge through either source resistor within 10 ns of the +2 mV strobe edge (kickback).
-* Pass 4: small-signal input capacitance per side at 10 MHz, latch in reset (cin_ff).
-* Figures: offset_mv, tdec_ns, tdec_rise_ns, tdec_fall_ns, pre_gain, cin_ff, kick_fc, i_ua, p_uw.
-* reltol=1e-4: at the default 1e-3 a latch decision within a few mV of the threshold was seen to follow
-* the time step (wrong decisions at 0.3 mV with 1 ns TMAX); at 1e-4 decisions hold to 0.1 mV.
+*-----------------------------------------------------------------------
+* comp_offset.sp    Comparator offset, decision time and input load
+*-----------------------------------------------------------------------
+
+* At the default reltol of 1e-3 a decision within a few mV of the threshold followed the time step
+* (wrong at 0.3 mV with a 1 ns maximum step); at 1e-4 decisions hold to 0.1 mV.
 .options reltol=1e-4
 
+*-----------------------------------------------------------------------
+* Sources and loads
+*-----------------------------------------------------------------------
 .param tclk = 250n
 .param vcm = 0.85
 * ramp from vr0 to vr1 in nramp strobes, starting after two strobes at vr0
@@ -28,7 +21,7 @@
 .param mode = 0
 .param ofs = 0
 
-* supplies: the comparator alone on vddc, so that its current is read apart from the bench's
+* supplies: the comparator alone on vddc, so that its current reads apart
 vddc vddc 0 {vdd}
 vddb vdd 0 {vdd}
 
@@ -58,6 +51,9 @@ rck cks cki 1k
 xck cki 0 0 vdd vdd clkc sky130_fd_sc_hd__inv_1
 cwc clkc 0 5f   $ estimated wire load
 
+*-----------------------------------------------------------------------
+* Comparator and its next stage
+*-----------------------------------------------------------------------
 xdut vddc 0 inp inn clkc vbcmpd q qb selra_comp
 
 * next stage: a kit inverter on each output (controller and switch-driver inputs) and wire
@@ -66,10 +62,17 @@ xlqb qb 0 0 vdd vdd qbl sky130_fd_sc_hd__inv_1
 cwq q 0 5f   $ estimated wire load
 cwqb qb 0 5f   $ estimated wire load
 
+*-----------------------------------------------------------------------
+* Run
+*-----------------------------------------------------------------------
 .control
 set num_threads=1
 save v(inp) v(inn) v(ssp) v(ssn) v(q) v(qb) v(clkc) v(vdd) v(xdut.pp) v(xdut.pn) i(vddc) i(vrp)
 * ---- passes 1 and 2: coarse and fine ramps ----
+* Pass 1 ramps -40 to +40 mV in 2 mV a strobe, pass 2 +-2 mV around pass 1's result in 0.1 mV.
+* The offset is the mean of the pin inputs 2 ns before the strobe that first raised q and 2 ns before
+* the strobe ahead of it: the threshold lies between those two decisions, so the ramp's step and its
+* lag through the source and the preamp drop out (a comparator without offset reads 0 within 0.05 mV).
 let lo = -40m
 let hi = 40m
 let pass = 1
@@ -125,6 +128,8 @@ echo "pre_gain = $pre_gain"
 echo "i_ua = $i_ua"
 echo "p_uw = $p_uw"
 * ---- pass 3: 2 mV overdrive around the measured offset ----
+* The input sits at offset - 50 mV, steps to offset + 2 mV before one strobe (q must rise), then to
+* offset + 50 mV and offset - 2 mV (q must fall); decision time from the strobe pin's 50% to q's 50%
 alterparam mode = 1
 alterparam ofs = $&ofs_v
 reset
@@ -143,7 +148,7 @@ end
 echo "tdec_rise_ns = $&tdec_rise_ns"
 echo "tdec_fall_ns = $&tdec_fall_ns"
 echo "tdec_ns = $&tdec_ns"
-* kickback: peak excursion of the running charge through each source resistor within 10 ns of the edge
+* kickback: peak excursion of the charge through either source resistor within 10 ns of the +2 mV edge
 let tka = tc2 - 0.5n
 let tkb = tc2 + 10n
 let qrp = integ(v(ssp) - v(inp))/1k
@@ -165,7 +170,8 @@ if 1e15*abs(qnmin - qn0) > kick_fc
   let kick_fc = 1e15*abs(qnmin - qn0)
 end
 echo "kick_fc = $&kick_fc"
-* ---- pass 4: input capacitance, antiphase 1 V differential (0.5 V a side) at 10 MHz ----
+* ---- pass 4: input capacitance per side at 10 MHz, latch in reset ----
+* antiphase sources, 1 V differential (0.5 V a side)
 alterparam mode = 0
 reset
 ac lin 1 10meg 10meg

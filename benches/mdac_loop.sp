@@ -2,7 +2,7 @@
 * mdac_loop.sp    Loop gain of the MDAC in every closed-loop state
 *-----------------------------------------------------------------------
 
-* switch gates held by DC levels, one state at a time (transfer, hold, amplify, reset)
+* switch gates held at DC levels, one state at a time (transfer, hold, amplify, reset)
 .param on_xcm=0
 .param on_bin=0
 .param on_bcm=0
@@ -14,6 +14,9 @@
 .param on_rn=0
 .param on_phi1=0 on_phi2=0
 
+*-----------------------------------------------------------------------
+* Supply, references, bias
+*-----------------------------------------------------------------------
 vsup vdd 0 {vdd}
 vcms vcmsrc 0 0.85
 rcms vcmsrc vcm 50
@@ -25,8 +28,10 @@ rrns vrnsrc vrefn 50
 rinp vcm vinp 1k
 rinn vcm vinn 1k
 xbias vdd 0 0 vbn vbnc vbp vbpc vbref vbcmp selra_bias
-* switch gates and CMFB phases, held
 
+*-----------------------------------------------------------------------
+* Switch gates and CMFB phases, held
+*-----------------------------------------------------------------------
 vgxcm xcm 0 {on_xcm*vdd}
 vgxcmb xcmb 0 {(1-on_xcm)*vdd}
 vgbin bin 0 {on_bin*vdd}
@@ -50,33 +55,41 @@ vgphi1b phi1b 0 {(1-on_phi1)*vdd}
 vgphi2 phi2 0 {on_phi2*vdd}
 vgphi2b phi2b 0 {(1-on_phi2)*vdd}
 
+*-----------------------------------------------------------------------
+* MDAC and the comparator on its outputs
+*-----------------------------------------------------------------------
 xmdac vdd 0 vinp vinn vcm vrefp vrefn outp outn vbn vbnc vbp vbpc vbref
 + xcm xcmb bin binb bcm bcmb cfo cfob cso csob cstx cstxb cstc cstcb rp rpb rn rnb
 + phi1 phi1b phi2 phi2b fbp fbn selra_mdac
 * the comparator loads the OTA outputs (held in reset: strobe low through its driver's resistance)
 rstb strb 0 1k
 xcomp vdd 0 outp outn strb vbcmp q qb selra_comp
-* Loops opened at the OTA output, between outp/outn (OTA side, loaded by the comparator) and fbp/fbn
-* (switches, Cf, Cs, CMFB sense), where the differential and the common-mode loop both pass. Middlebrook's
-* double injection: a series voltage and a shunt current, the sides in anti-phase (dm) or in phase (cm).
+
+*-----------------------------------------------------------------------
+* Loop break
+*-----------------------------------------------------------------------
+* Both loops pass between outp/outn (OTA side, loaded by the comparator) and fbp/fbn (switches, Cf,
+* Cs, CMFB sense). Middlebrook's double injection: a series voltage and a shunt current, the sides in
+* anti-phase (dm) or in phase (cm).
 vpp fbp outp dc 0 ac 0
 vpn fbn outn dc 0 ac 0
 ipp 0 outp dc 0 ac 0
 ipn 0 outn dc 0 ac 0
-* Operating point only: in a held state X and the CMFB node see only capacitors, and ngspice needs DC
-* paths that hold them where the phases leave them.
-* X: 10 Gohm to vcm, where reset leaves it, and 100 Gohm from its feedback net, which closes the
-* differential loop at DC with a gain of 11. A copy of Cf alone (X fed from the outputs) closed a positive
-* common-mode loop through the input pair and gave two operating points.
-* CMFB node: a resistive copy of the switched CMFB's sense path, so that its loop is closed at DC as the
-* refresh closes it over many phases: 20 Gohm from each feedback net (C1's place) and 10 Gohm to a source
-* that a bisection sets for an output common mode of vcm. Half the output common mode reaches the node,
-* so the DC loop outweighs the path through X and the common mode moves about 1 V per volt of the source.
-* Fed from the source alone, the common mode fell 1.5 V within 10 mV of it; with a tenth of it (the
-* capacitors' ratio) the operating point still had two states. The copy's pole and zero (45 and 265 Hz)
-* turn the CMFB loop's phase by 12 deg at 1 kHz and 1 deg at 10 kHz. Leakage into the CMFB devices'
-* gates (about 20 pA) drops some 0.1 V across the copy, which the bisection takes up.
-* The X copies are at least 20 times the node's impedance at 1 kHz, the foot of the sweep.
+
+*-----------------------------------------------------------------------
+* DC paths for the operating point
+*-----------------------------------------------------------------------
+* In a held state X and the CMFB node see only capacitors; these paths hold them where the phases
+* leave them, for the operating point.
+* X: 10 Gohm to vcm and 100 Gohm from its feedback net, which closes the differential loop at DC with a
+* gain of 11. Fed from its outputs alone (a copy of Cf), X closed a positive common-mode loop through the
+* input pair and the point had two states.
+* CMFB node: 20 Gohm from each feedback net in C1's place and 10 Gohm to a source that a bisection sets
+* for an output common mode of vcm, so that the loop is closed at DC as the refresh closes it over many
+* phases; the common mode moves about 1 V per volt of the source. Gate leakage (about 20 pA) drops some
+* 0.1 V across the copy, which the bisection takes up. Its pole and zero (45 and 265 Hz) turn the CMFB
+* loop's phase by 12 deg at 1 kHz and 1 deg at 10 kHz.
+* The X paths are at least 20 times the node's impedance at 1 kHz, the foot of the sweep.
 rdcp fbp xmdac.xp 100g
 rdcn fbn xmdac.xn 100g
 rdcxp vcm xmdac.xp 10g
@@ -88,6 +101,7 @@ rdcsn fbn xmdac.cmfb 20g
 * 1 Tohm from every node to ground for the operating point: without it the transfer state's point failed
 * at ss_cold (outputs at 0.05 V, no loop); at 1 kHz it is over a thousand times the X node's impedance
 .option rshunt=1e12
+
 * Node sets near the typical bias lines, the comparator's held decision, and the outputs, X and the CMFB
 * node at the common mode: without them Newton's method fails on the self-biased bias cell and the held
 * latch, and nearly every point falls over to the transient start below
@@ -95,6 +109,9 @@ rdcsn fbn xmdac.cmfb 20g
 .nodeset v(outp)=0.85 v(outn)=0.85 v(fbp)=0.85 v(fbn)=0.85
 .nodeset v(xmdac.xp)=0.85 v(xmdac.xn)=0.85 v(xmdac.cmfb)=0.68
 
+*-----------------------------------------------------------------------
+* Run
+*-----------------------------------------------------------------------
 * Each state: a bisection on the CMFB source for an output common mode of vcm (22 steps, 0.3 uV), then
 * the four injections. An operating point that Newton's method misses falls over to the transient start,
 * run here for 100 ms in 100 us steps, which settles the gigaohm nodes (about 10 ms). A state whose common

@@ -2,13 +2,16 @@
 * ota_dc.sp    Open-loop DC gain of the OTA over the swing
 *-----------------------------------------------------------------------
 .include ../cells/selra_cmfb.spice
+
 .param tclk=250n
 .param thold=1u
 .param tstart=6u
 * output common mode against vcm, set by the control block for each sweep
 .param dcm=0
 
-* ---- supply and references ----
+*-----------------------------------------------------------------------
+* Supply and references
+*-----------------------------------------------------------------------
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
 vpd pds 0 0
@@ -19,7 +22,10 @@ rvcm vcms vcm 50
 * vcm decoupling inside the IP: 2 pF MIM
 xcdvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-* ---- phases: phi1 13..125 ns, phi2 128..260 ns of each 250 ns clock (non-overlap 3 ns) ----
+*-----------------------------------------------------------------------
+* Phases
+*-----------------------------------------------------------------------
+* phi1 13..125 ns, phi2 128..260 ns of each 250 ns clock (non-overlap 3 ns)
 vphi1 p1s 0 pulse(0 {vdd} 13n 0.3n 0.3n 111.7n {tclk})
 vphi1b p1bs 0 pulse({vdd} 0 13n 0.3n 0.3n 111.7n {tclk})
 vphi2 p2s 0 pulse(0 {vdd} 128n 0.3n 0.3n 131.7n {tclk})
@@ -29,26 +35,30 @@ rphi1b p1bs phi1b 1k
 rphi2 p2s phi2 1k
 rphi2b p2bs phi2b 1k
 
-* ---- blocks ----
+*-----------------------------------------------------------------------
+* OTA, bias and loads
+*-----------------------------------------------------------------------
 xbias vdd 0 pd vbn vbnc vbp vbpc vbref vbcmp selra_bias
 xota vdd 0 inp inn outp outn cmfb vbn vbnc vbp vbpc selra_ota
 xcmfb vdd 0 outp outn vcm vbref cmfb phi1 phi1b phi2 phi2b selra_cmfb
 * the comparator preamp tail on vbcmp (W=8 L=1 mirrors the W=1.75 L=1 bias reference), drain on vdd
 xmcmp vdd vbcmp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=0.58 ps=17.2
 
-* ---- output loads: the MDAC's capacitor array in hold (about 0.33 pF, MIM) and the comparator input ----
+* output loads: the MDAC's capacitor array in hold (about 0.33 pF, MIM) and the comparator input
 xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
 xccp outp 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xccn outn 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
-* ---- feedback through the DC path: level sources in series, 20 kohm res_high_po to the gates ----
-* Each output drives the other side's input through a series level source and a kit resistor, which
-* carries no current at DC and so does not load the outputs. The inputs stay at 0.85 V, as X does in the
-* MDAC, while the differential output follows the levels: vlp = vod/2, vln = -vod/2, less dcm on both.
-* level k (k = 0..17) holds until tstart + (k+1)*thold (level 0 from 0, level k from tstart + k*thold),
-* 2 ns edges; the control block below uses tstart = 6 us and thold = 1 us as numbers;
-* vod of level k = centre(k/2) -+ 10 mV, centres -0.700 -0.525 ... +0.700 V
+*-----------------------------------------------------------------------
+* Feedback through the DC path
+*-----------------------------------------------------------------------
+* Each output drives the other side's input through a series level source and a 20 kohm kit resistor,
+* which carries no current at DC and so does not load the outputs. The inputs stay at 0.85 V, as X does
+* in the MDAC, while the differential output follows the levels (vlp = vod/2, vln = -vod/2, less dcm).
+* Level k of 18 holds until tstart + (k+1)*thold, with 2 ns edges; its vod is centre(k/2) -+ 10 mV, the
+* centres -0.700, -0.525 ... +0.700 V. The control block takes tstart = 6 us and thold = 1 us as
+* numbers: change them there too.
 vlp fbp outn pwl(
 + 0 -0.3550
 + {tstart+1*thold-2n} -0.3550 {tstart+1*thold} -0.3450
@@ -96,6 +106,10 @@ xrfn fbnc inn 0 sky130_fd_pr__res_high_po w=1 l=60
 * at ss_cold on the self-biased bias cell and ngspice fell back to its transient start.
 .nodeset v(vbn)=0.67 v(vbnc)=0.93 v(vbp)=0.55 v(vbpc)=0.32
 .nodeset v(outp)=0.85 v(outn)=0.85 v(cmfb)=0.68
+
+*-----------------------------------------------------------------------
+* Run
+*-----------------------------------------------------------------------
 .control
 set num_threads=1
 
@@ -112,10 +126,9 @@ foreach shift 0 5e-3 -5e-3
   let vc = (v(outp) + v(outn))/2
   let isup = -i(vsup)
 
-  * settled values: averages over the last 23 ns of three phases of each level's last two clock periods
-  * (phi1 ends at 125 ns, phi2 at 260 ns of the period; the level steps at the period boundary). Within a
-  * phase the CMFB's caps are static loads, so these are the OTA's own DC operating points; averaging over
-  * whole periods would add the per-phase charge that the refresh caps draw (a switched-capacitor load).
+  * Settled values: averages over the last 23 ns of three phases of each level's last two clock periods.
+  * Within a phase the CMFB's caps are static loads, so these are the OTA's own DC operating points;
+  * averages over whole periods would add the charge that the refresh caps draw.
   let voa = vector(18)
   let via = vector(18)
   let k = 0
