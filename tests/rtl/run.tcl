@@ -1,26 +1,16 @@
 #!/usr/bin/env tclsh
-# Runs the controller's Icarus tests: every tests/rtl/tb_*.sv is one test.
-#
-# Each test is compiled with `iverilog -g2012 -Wall` from rtl/*.sv, the support files of tests/rtl
-# (the .sv files not named tb_*) and the files its first lines name in a comment
-# "// extra-sources: <paths from the project root>", then run with vvp in its own folder under
-# build/rtl_tests/<test>/ (its log is <test>.log there). A test passes only when it builds, vvp
-# exits with 0 within the time limit, its output has the line "PASS <test>" and no line starting
-# with "FAIL". Anything else (a missing tool or file, a build error, a crash, a time-out, a missing
-# PASS line) fails it. The last line printed is "N passed, M failed"; the exit status is 1 when a
-# test failed or when no test was found.
-#
-# Usage, from the project root: tclsh tests/rtl/run.tcl [test ...]
-#
-# tclsh tests/rtl/run.tcl -selftest runs the runner's own cases in tests/cases/rtl/ instead, with a
-# 5 s limit: each tb_good_* must pass and each tb_bad_* (no PASS line, a FAIL line, a build error, a
-# missing source, a hang, a $fatal) must fail; there "passed" counts the cases judged as expected.
+# ----------------------------------------------------------------------
+# run.tcl    The controller's Icarus tests, each tb_*.sv one test
+# ----------------------------------------------------------------------
 
 set root  [file normalize [file join [file dirname [info script]] .. ..]]
 set tdir  [file join $root tests rtl]
 set build [file join $root build rtl_tests]
 set limit_s 600
 set selftest 0
+
+# arguments [-selftest] [test ...]. -selftest runs the runner's own cases in tests/cases/rtl, 5 s each:
+# every tb_good_* must pass and every tb_bad_* fail, and "passed" counts the cases judged as expected
 if {[lindex $argv 0] eq "-selftest"} {
     set selftest 1
     set argv [lrange $argv 1 end]
@@ -56,7 +46,11 @@ if {$argc > 0} {
 }
 if {[llength $tests] == 0} { fail_all "no tests in $tdir" }
 
-# Extra sources named in the first lines of a test.
+# ----------------------------------------------------------------------
+# Build and run
+# ----------------------------------------------------------------------
+
+# sources named in a test's first lines: // extra-sources: <paths from the project root>
 proc extra_sources {root tb} {
     set fh [open $tb r]
     set text [read $fh 2000]
@@ -75,6 +69,8 @@ set failed 0
 set results {}
 file mkdir $build
 
+# A test passes only when it builds, vvp exits with 0 within the limit, and its output holds the line
+# "PASS <test>" and no line starting with FAIL; a missing tool or file, a crash or a time-out fails it.
 foreach tb $tests {
     set name [file rootname [file tail $tb]]
     set dir [file join $build $name]

@@ -1,12 +1,14 @@
-* known_loop.sp: a loop of known gain for the mdac_loop measurement, probed as benches/mdac_loop.sp probes
-* the MDAC (series voltage source vp from the return side x to the forward side y, shunt current source ip
-* into x; the same alter sequence and the same Tv and Ti definitions).
-* Loop (dm file): a transconductor gm from y, through a buffered RC pole, into x; the driver side x has
-* Rx || Cx, the forward side y has Ry || Cy, so neither side is ideal:
-*   T(s) = gm / (1 + s R2 C2) * 1 / (1/Rx + 1/Ry + s (Cx + Cy))
-* The cm file is the same loop with gm x 0.3. tests/loop/run.tcl computes both margins from this formula.
+*-----------------------------------------------------------------------
+* known_loop.sp    Loop of known gain for the loop_pm measurement
+*-----------------------------------------------------------------------
+
+* T(s) = gm / (1 + s R2 C2) / (1/Rx + 1/Ry + s (Cx + Cy)), from which tests/loop/run.tcl computes
+* both margins
 .param gm=2m rx=100k ry=1meg cx=200f cy=100f r2=1k c2=100f
-* dm loop
+
+* dm loop: gm from y through a buffered RC pole into x, neither side ideal (Rx || Cx, Ry || Cy)
+* probed as mdac_loop probes the MDAC: vp in series from the return side x to the forward side y, ip
+* shunt into x, the same alter sequence and the same Tv and Ti
 vp y x dc 0 ac 0
 ip 0 x dc 0 ac 0
 g1 x 0 c 0 {gm}
@@ -17,7 +19,8 @@ rx x 0 {rx}
 cx x 0 {cx}
 ry y 0 {ry}
 cy y 0 {cy}
-* cm loop
+
+* cm loop: the same with gm x 0.3
 vpc yc xc dc 0 ac 0
 ipc 0 xc dc 0 ac 0
 g1c xc 0 cc 0 {0.3*gm}
@@ -28,6 +31,7 @@ rxc xc 0 {rx}
 cxc xc 0 {cx}
 ryc yc 0 {ry}
 cyc yc 0 {cy}
+
 .control
 set num_threads=1
 alter @vp[acmag] = 1

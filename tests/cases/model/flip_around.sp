@@ -2,18 +2,16 @@
 * flip_around.sp    Ideal flip-around stage, a physics check, not the IP
 *-----------------------------------------------------------------------
 
-* An ideal VCVS, ideal capacitors and ideal switches check the hold-phase term of the stage equation.
-* Cycles of 200 ns: phi1 (Cs tracks the held output) 0..90 ns, phi2 (Cs onto X, bottom to ref)
-* 100..190 ns. The held output is read at 85 ns of each cycle.
-
 .param a0 = 1000
 
-* amplifier and capacitors
+* amplifier and capacitors, ideal on purpose: the case checks the stage equation's hold-phase term
 eamp  out 0   0 x  {a0}
 cf    x   out 6p
 cs    top bot 5p
 
-* phases and reference: reset through cycle 0's phi1, then D = -1 in every phi2, so the residue grows
+* phases and reference, cycles of 200 ns: phi1 (Cs tracks the held output) 0..90 ns, phi2 (Cs onto
+* X, bottom plate to ref) 100..190 ns; reset through cycle 0's phi1, then D = -1 in every phi2, so the
+* residue grows
 vrst  rst  0 pwl(0 1 60n 1 61n 0)
 vph1  ph1  0 pulse(1 0 90n 1n 1n 109n 200n)
 vph2  ph2  0 pulse(0 1 100n 1n 1n 89n 200n)
@@ -32,6 +30,7 @@ set num_threads=1
 option reltol=1e-6
 tran 0.1n 1000n 0 0.1n
 linearize v(out)
+* held output at 85 ns of cycles 1 to 4
 let y1 = v(out)[2850]
 let y2 = v(out)[4850]
 let y3 = v(out)[6850]

@@ -1,4 +1,7 @@
-// Runner case: a test that prints a FAIL line next to its PASS line; the runner must fail it.
+// ----------------------------------------------------------------------
+// tb_bad_failline.sv    Runner case: a FAIL line beside PASS
+// ----------------------------------------------------------------------
+
 `timescale 1ns / 1ps
 module tb_bad_failline;
     initial begin

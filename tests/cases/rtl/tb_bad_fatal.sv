@@ -1,4 +1,7 @@
-// Runner case: a test that prints its PASS line and then stops with $fatal; the runner must fail it.
+// ----------------------------------------------------------------------
+// tb_bad_fatal.sv    Runner case: PASS, then $fatal
+// ----------------------------------------------------------------------
+
 `timescale 1ns / 1ps
 module tb_bad_fatal;
     initial begin

@@ -1,4 +1,7 @@
-// Runner case: a test that prints its PASS line and then never ends; the time limit must fail it.
+// ----------------------------------------------------------------------
+// tb_bad_hang.sv    Runner case: PASS, then no end
+// ----------------------------------------------------------------------
+
 `timescale 1ns / 1ps
 module tb_bad_hang;
     logic clk = 1'b0;

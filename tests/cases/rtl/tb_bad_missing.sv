@@ -1,6 +1,8 @@
 // extra-sources: benches/no_such_file.sv
-//
-// Runner case: a test that names a source file that does not exist; the runner must fail it.
+// ----------------------------------------------------------------------
+// tb_bad_missing.sv    Runner case: a named source that is missing
+// ----------------------------------------------------------------------
+
 `timescale 1ns / 1ps
 module tb_bad_missing;
     initial begin

@@ -1,4 +1,7 @@
-// Runner case: a test that ends without printing "PASS tb_bad_nopass"; the runner must fail it.
+// ----------------------------------------------------------------------
+// tb_bad_nopass.sv    Runner case: no PASS line of its own
+// ----------------------------------------------------------------------
+
 `timescale 1ns / 1ps
 module tb_bad_nopass;
     initial begin

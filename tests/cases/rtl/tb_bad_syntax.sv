@@ -1,4 +1,7 @@
-// Runner case: a test that does not build (a syntax error); the runner must fail it.
+// ----------------------------------------------------------------------
+// tb_bad_syntax.sv    Runner case: a syntax error
+// ----------------------------------------------------------------------
+
 `timescale 1ns / 1ps
 module tb_bad_syntax;
     initial begin

@@ -1,4 +1,7 @@
-// Runner case: a test that passes (prints its own PASS line and ends with $finish).
+// ----------------------------------------------------------------------
+// tb_good_minimal.sv    Runner case: a test that passes
+// ----------------------------------------------------------------------
+
 `timescale 1ns / 1ps
 module tb_good_minimal;
     initial begin
