@@ -238,7 +238,9 @@ proc modelmeas::sndr {path} {
 # INL and DNL of the ramp record
 # ----------------------------------------------------------------------
 
-proc modelmeas::inl {path} {
+# Transfer of the ramp record: a dict of n, width (mean code width, samples), hits (samples of each code),
+# dnl (codes 1..1022) and inl (codes 1..1023, against the endpoint line through T_1 and T_1023), LSB
+proc modelmeas::curves {path} {
     variable code_max
     variable min_width
 
@@ -283,26 +285,45 @@ proc modelmeas::inl {path} {
         fail [format "%s: mean code width %.3f samples, below %.1f" $path $width $min_width]
     }
 
+    set dnl {}
+    for {set k 1} {$k < $code_max} {incr k} {
+        lappend dnl [expr {[lindex $hits $k] / $width - 1.0}]
+    }
+    set inl {}
+    for {set k 1} {$k <= $code_max} {incr k} {
+        set line [expr {$t_first + ($k - 1) * $width}]
+        lappend inl [expr {([dict get $t $k] - $line) / $width}]
+    }
+    return [dict create n $n width $width hits $hits dnl $dnl inl $inl]
+}
+
+proc modelmeas::inl {path} {
+    variable code_max
+
+    set cv [curves $path]
+    set hits [dict get $cv hits]
+    set width [dict get $cv width]
+
     # DNL of codes 1..1022
     set dnl_max -1e9
     set dnl_min  1e9
     set missing 0
-    for {set k 1} {$k < $code_max} {incr k} {
-        set h [lindex $hits $k]
-        if {$h == 0} { incr missing }
-        set d [expr {$h / $width - 1.0}]
+    set k 1
+    foreach d [dict get $cv dnl] {
+        if {[lindex $hits $k] == 0} { incr missing }
         if {$d > $dnl_max} { set dnl_max $d; set dnl_max_code $k }
         if {$d < $dnl_min} { set dnl_min $d; set dnl_min_code $k }
+        incr k
     }
 
-    # INL against the endpoint line through T_1 and T_1023
+    # INL of codes 1..1023
     set inl_max -1e9
     set inl_min  1e9
-    for {set k 1} {$k <= $code_max} {incr k} {
-        set line [expr {$t_first + ($k - 1) * $width}]
-        set e [expr {([dict get $t $k] - $line) / $width}]
+    set k 1
+    foreach e [dict get $cv inl] {
         if {$e > $inl_max} { set inl_max $e; set inl_max_code $k }
         if {$e < $inl_min} { set inl_min $e; set inl_min_code $k }
+        incr k
     }
 
     puts [format "inl_lsb = %.4f" [expr {max($inl_max, -$inl_min)}]]
@@ -313,7 +334,7 @@ proc modelmeas::inl {path} {
     puts [format "dnl_max_lsb = %.4f" $dnl_max]
     puts [format "dnl_min_lsb = %.4f" $dnl_min]
     puts [format "note: %d codes, mean width %.3f samples, end codes %d and %d samples" \
-              $n $width [lindex $hits 0] [lindex $hits $code_max]]
+              [dict get $cv n] $width [lindex $hits 0] [lindex $hits $code_max]]
     puts "note: INL highest at code $inl_max_code, lowest at code $inl_min_code"
     puts "note: DNL highest at code $dnl_max_code, lowest at code $dnl_min_code"
 }

@@ -2,13 +2,12 @@
 # selra_plot.tcl    Layout picture of the MDAC core
 # ----------------------------------------------------------------------
 
-# Magic's own pnm plot draws no layer colours without a display, so the
-# flattened cell is read back and painted here, bottom layer first.
-# Run in build/layout after the layout; writes selra_mdac_layout.png.
-
 set scale 4.0
 set out selra_mdac_layout
 
+# ---- flatten ----
+# Magic's own pnm plot draws no layer colours without a display, so the
+# flattened cell is read back and painted here, bottom layer first
 load selra_mdac -silent
 select top cell
 flatten -nolabels ${out}_flat
