@@ -3,12 +3,13 @@
 Selra is a 10-bit, 250 kS/s non-binary cyclic analog-to-digital converter for the column-parallel readout
 of an image sensor, on SKY130 (1.8 V devices). One fully differential flip-around MDAC of gain
 beta = 1 + Cs/Cf = 1.833 (Cs = 250 fF, Cf = 300 fF, 22 MIM units of 50 fF) resolves one decision in each
-4 MHz cycle: a sample, 14 steps and a reset make a conversion of 16 cycles and 15 decisions. Because beta is
-below 2 the stage is redundant, so comparator and OTA offsets up to about 64 mV do not bend the code. A
-foreground radix estimation finds the effective beta at power-up: the inputs are sampled at vcm, the first
-decision is forced to +1 and then to -1, and a bisection finds the zero of e(beta). Neither matched
-capacitors nor a high-gain OTA set the linearity. The technique is that of "Experimental Implementation of
-Non-binary Cyclic ADCs with Radix Value Estimation Algorithm" (sections 2 to 4).
+4 MHz cycle. A conversion takes 16 cycles (a sample, 14 steps and a reset) and makes 15 decisions. Because
+beta is below 2 the stage is redundant, and comparator and OTA offsets up to about 64 mV do not bend the
+code. A foreground radix estimation finds the effective beta at power-up. The inputs are sampled at vcm,
+the first decision is forced to +1 and then to -1, and a bisection finds the zero of e(beta). Neither
+matched capacitors nor a high-gain OTA set the linearity. The technique is that of "Experimental
+Implementation of Non-binary Cyclic ADCs with Radix Value Estimation Algorithm" (sections 2 to 4). The
+datasheet is doc/datasheet.md.
 
 The IP is hand-written SPICE on the SKY130 kit (cells/), the MDAC core drawn in Magic Tcl (layout/), one
 SystemVerilog controller (rtl/), a real-number SystemVerilog model of the converter (model/), plain ngspice
@@ -37,17 +38,17 @@ code. The project's tests run with `make test`.
  selra_bias (beta multiplier, start-up, cascoded mirrors) --> vbn vbnc vbp vbpc vbref vbcmp (OTA, CMFB, comparator)
 ```
 
-selra_adc (cells/selra_adc.spice) joins the analog blocks; the controller drives it from registers on both
-clock edges, so the analog netlist holds no latch but the comparator's own. selra_ota and
-selra_mdac are drawn (layout/selra_ota.tcl, layout/selra_mdac.tcl); every other block is a schematic.
+selra_adc (cells/selra_adc.spice) joins the analog blocks. The controller drives it from registers on both
+clock edges, so the analog netlist holds no latch but the comparator's own. selra_ota and selra_mdac are
+drawn (layout/selra_ota.tcl, layout/selra_mdac.tcl), and every other block is a schematic.
 
 ## 2. Results
 
 The table below gives each figure with its limit, its worst corner, the run that made it and its source.
 "Extracted" means that the MDAC core (selra_mdac with selra_ota inside) is simulated from its extracted
-layout (capacitance only) while the other blocks are schematics; "schematic" means that no drawn block
-takes part; "model" means the real-number model (model/) on parameters that the model bench measured on
-the extracted core at the same corner and sample. Runs are benches of `signoff/selra.toml`; the whole
+layout (capacitance only) while the other blocks are schematics. "Schematic" means that no drawn block
+takes part. "Model" means the real-number model (model/) on parameters that the model bench measured on
+the extracted core at the same corner and sample. Runs are benches of `signoff/selra.toml`, and the whole
 sign-off (`signoff run signoff/selra.toml`) makes all of them.
 
 | figure | limit | result | worst corner | run | source |
@@ -64,7 +65,7 @@ sign-off (`signoff run signoff/selra.toml`) makes all of them.
 | Six levels from the two-point line at every corner (conv_all) | at most 2 LSB | 0.31 LSB (tt 0.19, ss_cold 0.16, ss_hot 0.28, ff_cold 0.16) | ff_hot | conv | extracted |
 | Power, supply and references over whole conversions | at most 0.6 mW | 0.222 mW | tt | conv | extracted |
 | beta estimated on transistors (two agreeing single-pair estimates, mean) | reported | 1.8446 (tt), 1.8419 (ss_cold), 1.8456 (ss_hot), 1.8464 (ff_cold), 1.8471 (ff_hot) | | conv | extracted |
-| Overload: +0.75 V and -0.75 V codes and flags; the next level after each | 1023 / 0, flags; on the line | 1023 / 0, both flags at every corner; next level within 0.31 LSB | ff_hot | conv | extracted |
+| Overload: +0.75 V and -0.75 V codes and flags, and the next level after each | 1023 and 0 with flags, next level on the line | 1023 and 0 with both flags at every corner, next level within 0.31 LSB | ff_hot | conv | extracted |
 | beta_eff of one multiply step | reported | 1.8449 (tt), 1.8430 (ss_cold), 1.8456 (ss_hot), 1.8472 (ff_cold), 1.8484 (ff_hot) | | mdac_step | extracted |
 | conv's beta against mdac_step's beta_eff (design review G3) | at most 0.25% | 0.068% (conv 0.001 to 0.068% below beta_eff) | ff_hot | conv, mdac_step | extracted |
 | OTA DC gain, least over +-0.35 V a side, common mode at vcm and vcm +-5 mV | at least 55 dB | 60.6 dB (65.3 at tt) | ss_hot | ota_dc | extracted |
@@ -93,10 +94,10 @@ sign-off (`signoff run signoff/selra.toml`) makes all of them.
 | MDAC core area and width | at most 0.02 mm2 | 0.0132 mm2 (72.9 x 180.9 um, with the 135 fF output loads); fits an 80 um column slot | | selra_mdac.toml (LVS) | layout |
 | DRC errors (KLayout and Magic) / LVS of selra_ota and selra_mdac | 0 / match | 0 / match | | selra_ota.toml, selra_mdac.toml | layout |
 | Radix estimation, the paper's known case | 1.72208 within 2^-12 | 1.722076 | | tests/rtl tb_est_paper | RTL |
-| Controller bench, reset test, flow | 0 failures, 0 unknown, slack >= 0, 0 violations | not built as sign-off benches; the controller's own Icarus tests pass (make test) | | ctrl_tb, ctrl_flow | RTL |
+| Controller bench, reset test, flow | 0 failures, 0 unknown, slack >= 0, 0 violations | not built as sign-off benches (the controller's own Icarus tests pass in make test) | | ctrl_tb, ctrl_flow | RTL |
 
-Not yet met or not yet built: see signoff/pending, which CI prints. The runs outside CI are recorded in
-doc/ (crossings.md, ramp100u.md, conv_mc.md, step_mc.md, numerics.md, numerics_repaired.md).
+What is not yet met or not yet built stands in signoff/pending, which CI prints. The runs outside CI are
+recorded in doc/ (crossings.md, ramp100u.md, conv_mc.md, step_mc.md, numerics.md, numerics_repaired.md).
 
 The whole-converter bench conv is 256 active and 215 stopped clock cycles. In the last CI run on a clean
 clone with an empty home, on eight cores with five conv runs at once beside the model bench's fifteen runs
@@ -104,23 +105,25 @@ and the other benches, it took 605 to 668 s a corner (10.1 to 11.1 min, budget 1
 113 to 175 s a run there (114 s alone at tt, about 28.5 CPU-minutes for its 15 runs, budget 30). The whole
 CI run took 24.3 min on eight cores and the sign-offs 153.7 CPU-minutes, over the budget of 100, which
 stands in signoff/pending (signoff_cpu). On a machine of two cores that is about 80 min of the 120 at which
-CI stops. conv's time limit in signoff/selra.toml is 30 min and the model bench's 8 min. The run time of conv
-fell from 27 to 39 min a corner when the controller took over the retiming that eight kit latches had done
-in the analog netlist, and the numerics were chosen again by whole runs (doc/design-notes.md, section 9,
-items 9 to 11).
+CI stops. conv's time limit in signoff/selra.toml is 30 min and the model bench's 8 min. conv took 27 to 39
+min a corner before the controller took over the retiming that eight kit latches had done in the analog
+netlist and the numerics were chosen again by whole runs (doc/design-notes.md, section 9, items 9 to 11).
 
 ## 3. Tools
 
-The project needs, on PATH: `signoff`, the project's sign-off command (the last line of `signoff run`
-gives the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
-the pending list, signoff/pending), ngspice 45 with its Icarus interface (d_cosim), Icarus Verilog 13, Magic
-and Netgen (the layout, its DRC and LVS), KLayout (signoff's second DRC deck), Tcl 8.6, make, and the SKY130
-kit under $PDK_ROOT (sky130A). `.ci/run` installs Tcl, make and time from Debian's packages and fails if any
-of the others is missing.
+The project needs the following on PATH:
+- `signoff`, the project's sign-off command, whose last line gives the verdict (only SIGNOFF PASS is signed
+  off, and SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending)
+- ngspice 45 with its Icarus interface (d_cosim), and Icarus Verilog 13
+- Magic and Netgen for the layout, its DRC and LVS, and KLayout for signoff's second DRC deck
+- Tcl 8.6, make, and the SKY130 kit under $PDK_ROOT (sky130A)
+
+`.ci/run` installs Tcl, make and time from Debian's packages and fails if any of the others is missing.
+`make plots`, which CI does not run, also needs gnuplot (Debian's gnuplot-nox) and ImageMagick's convert.
 
 ## 4. Use
 
-The make targets below build, test and sign off the IP. The test command is `make test`; it ends with a
+The make targets below build, test and sign off the IP. The test command is `make test`, which ends with a
 line `N passed, M failed` and exits non-zero on any failure.
 
 | command | what it does |
@@ -131,6 +134,7 @@ line `N passed, M failed` and exits non-zero on any failure.
 | `make signoff` | the whole sign-off of signoff/selra.toml (every bench at every corner) |
 | `make conv-tt` | the whole-converter bench at tt alone, timed |
 | `make plot` | the layout picture doc/selra_mdac_layout.png, from the built layout |
+| `make plots` | the datasheet's curves doc/selra_*.png (runs/plots.tcl), from make model-tt, ota_dc and mdac_loop at tt, outside CI |
 | `make crossings` | each block's shortest bench at the crossing corners, outside CI (doc/crossings.md) |
 | `make ramp100u` | the whole converter on a 100 us supply ramp, outside CI (doc/ramp100u.md) |
 | `make conv_mc` | the whole converter under mismatch, three seeds at tt, outside CI (doc/conv_mc.md) |
@@ -150,7 +154,7 @@ The folders of the repository hold the following.
 | rtl/ | selra_ctrl.sv (sequencer), selra_est.sv (estimation engine), selra_dec.sv (decoder) |
 | model/ | selra_afe.sv (the real-number front end: sampling, the charge equation of a step, settling, comparator, noise, and the fit of the stage to the step bench's record), selra_model.sv (the runs around the unchanged controller), params_tt.txt (generated by `make model-params`) |
 | benches/ | ngspice decks (ota_dc, mdac_loop, mdac_step, bias_startup, comp_offset, tg_ron, clk_timing, conv), the d_cosim top conv_ctrl.sv, the Tcl measurements conv_post.tcl, loop_pm.tcl, step_post.tcl, the model bench model.tcl with its decks model_ota.sp and model_noise.sp, and the model's measurement model_meas.tcl (SNDR, INL) |
-| runs/ | the runs outside CI: crossings (configuration and script), the long runs (long.tcl), conv's numerical settings (numerics.tcl), and one forced pair of the estimation (step_pair.sp, step_pair.tcl, selra_pairs.toml) |
+| runs/ | the runs outside CI, namely the crossings (configuration and script), the long runs (long.tcl), conv's numerical settings (numerics.tcl), one forced pair of the estimation (step_pair.sp, step_pair.tcl, selra_pairs.toml) and the datasheet's curves (plots.tcl with the gnuplot scripts in runs/plots/) |
 | signoff/ | selra.toml (cells, benches, project rows, goals, faults), selra_ota.toml and selra_mdac.toml (the drawn cells), selra.limits.toml (the locked rows, copied unchanged), pending |
 | tests/ | rtl/, post/, loop/, step/, clk/, pairs/, numerics/, model/, modelbench/, model_meas/ (the project's tests), cases/ (inputs the project writes), faults/ (planted faults), fixtures/ (files from elsewhere: none yet) |
-| doc/ | datasheet.md, design-notes.md (each design failure, its cause and fix), design_review.rst (the review table), the generated records of the runs outside CI (crossings.md, ramp100u.md, conv_mc.md, step_mc.md, numerics.md, numerics_repaired.md), selra_mdac_layout.png |
+| doc/ | datasheet.md, design-notes.md (each design failure, its cause and fix), design_review.rst (the review table), the generated records of the runs outside CI (crossings.md, ramp100u.md, conv_mc.md, step_mc.md, numerics.md, numerics_repaired.md), the generated pictures selra_mdac_layout.png and selra_spectrum.png, selra_linearity.png, selra_ota_gain.png, selra_loop_gain.png |
