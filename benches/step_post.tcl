@@ -347,23 +347,6 @@ proc steppost::settling {data tr te tn} {
 # ----------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------
-# Figures, residues differential:
-#   beta_eff       b of y' = b y + c + g D over the normal steps that another
-#                  step follows: y the residue held at the end of the phi1
-#                  before the step (what Cs samples), y' the residue held at
-#                  the end of the next phi1. Held to held, as the converter
-#                  carries a residue from step to step
-#   offset_mv      c / (1 - b): the residue error that a step reproduces,
-#                  against which the comparator's threshold is judged
-#   dac_gain       -g / ((b - 1) vref): the reference term against its ideal
-#   fit_rms_mv, fit_max_mv   residuals of that fit
-#   hold_shift_mv  largest move of the residue from the end of a step's phi2
-#                  to the end of the next phi1
-#   cm_spread_mv   largest less least output common mode at the end of phi2,
-#                  over every step after the first conversion, which starts
-#                  while the common mode still settles from power-up
-#   settle_err_mv, slew_ns, tau_ns   worst over the stretched steps, as
-#                  settling defines them; _sN_ gives each step
 
 # Steps of the record: each amplify phase follows a transfer or another step;
 # its input is the residue held at the end of the phi1 between them. From the
@@ -433,6 +416,9 @@ proc steppost::main {path} {
     }
     if {[llength $stretched] == 0} { fail "no stretched step in the record" }
 
+    # y' = b y + c + g D over the normal steps that another step follows, residues differential: y held at
+    # the end of the phi1 before the step (what Cs samples), y' at the end of the next phi1, held to held
+    # as the converter carries a residue from step to step
     lassign [fit $normal] b c g rms worst
     if {$b < 1.1} { fail "slope [format %.4f $b] is no gain above 1" }
     set offset [expr {$c / (1.0 - $b)}]
@@ -445,13 +431,17 @@ proc steppost::main {path} {
             $y $y1 $d $yend $cm]
     }
     lappend out [format "beta_eff = %.6f" $b]
+    # the residue error that a step reproduces, against which the comparator's threshold is judged
     lappend out [format "offset_mv = %.4f" [expr {1000 * $offset}]]
+    # the reference term against its ideal
     lappend out [format "dac_gain = %.6f" $h]
     lappend out [format "fit_rms_mv = %.4f" [expr {1000 * $rms}]]
     lappend out [format "fit_max_mv = %.4f" [expr {1000 * $worst}]]
+    # largest move of the residue from the end of a step's phi2 to the end of the next phi1
     lappend out [format "hold_shift_mv = %.4f" [expr {1000 * $shift}]]
 
-    # output common mode at the end of every step after the first conversion
+    # Output common mode at the end of phi2, largest less least, over every step after the first
+    # conversion, which starts while the common mode still settles from power-up
     set hi {}
     set lo {}
     foreach s $steps {
@@ -467,6 +457,7 @@ proc steppost::main {path} {
     lappend out [format "cm_spread_mv = %.4f" [expr {1000 * ([dict get $hi cm] - [dict get $lo cm])}]]
     lappend out [format "phase_ns = %.3f" [expr {1e9 * $tn}]]
 
+    # settling of each stretched step (_sN_), then the worst
     set k 0
     set w_err {}; set w_slew {}; set w_tau {}
     foreach s $stretched {

@@ -3,7 +3,6 @@
 # long.tcl    Runs too long for CI, each recorded in doc/
 # ----------------------------------------------------------------------
 
-# usage, from the project root: tclsh runs/long.tcl ramp100u | conv_mc | step_mc
 source [file join [file dirname [info script]] simrun.tcl]
 set config_in  signoff/selra.toml
 set config_out build/runs/selra_long.toml
@@ -85,6 +84,7 @@ proc run_one {config out_root name doc title what simargs limit} {
     return $rc
 }
 
+# from the project root: tclsh runs/long.tcl ramp100u | conv_mc | step_mc
 set which [lindex $argv 0]
 set found 0
 foreach {name doc title what simargs limit} $runs {

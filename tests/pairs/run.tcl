@@ -16,7 +16,7 @@ proc figure {out name} {
 }
 
 # ----------------------------------------------------------------------
-# Decisions: the architecture's known case, and refused strings
+# Decisions: the technique's known case, and refused strings
 # ----------------------------------------------------------------------
 
 # first bit 1: 10001, first bit 0: 01110; beta^4 + 1 = beta^3 + beta^2 + beta
