@@ -3,12 +3,11 @@
 # make_cases.tcl    Known-answer records for conv_post.tcl
 # ----------------------------------------------------------------------
 
-# Base case: value = 2048 + 2925 codes/V x level, every level an integer, so the six levels lie on the
-# line through the 0 V and +0.68 V values exactly (err_lsb 0). A bend of 8 codes (12-bit) is 2 LSB.
-
 set dir [file dirname [info script]]
 set levels {0 0.68 0.75 -0.60 -0.75 0.60 -0.36 -0.12 0.12 0.36}
 
+# Base case: value = 2048 + 2925 codes/V x level, every value an integer, so the six levels lie on the
+# line through the 0 V and +0.68 V values exactly (err_lsb 0). A bend of 8 codes (12-bit) is 2 LSB.
 proc base_values {levels} {
     set out {}
     foreach v $levels {
