@@ -193,7 +193,7 @@ and for M = 1 with WARM = 1. tests/rtl tb_noncal checks the 61 clocks without an
 ### 6.1 At each corner
 
 The table below gives each figure at the five locked corners with its limit, the run that made it and its
-source. The runs are benches of signoff/selra.toml in CI. "Extracted" means that the MDAC core is simulated
+source. The runs are benches of signoff/selra.toml. "Extracted" means that the MDAC core is simulated
 from its extracted layout (capacitance only) while the other blocks are schematics. The model is the
 real-number model (model/) on parameters that its bench measured on the extracted core at the same corner.
 Its noise is an estimate from .noise, because ngspice has no periodic noise analysis.
@@ -281,8 +281,9 @@ write their data under build/plots and only the pictures into doc/.
 
 Figure 1 shows the spectrum of 4,096 conversions of a -1 dBFS coherent sine. It comes from make model-tt,
 the real-number model at tt on model/params_tt.txt, which make model-params measured with the model bench
-on the extracted core. Its SNDR and THD are printed in its title, and they differ from the CI run of the
-table in section 6.1 by less than 0.01 dB and 0.4 dB.
+on the extracted core. Its SNDR and THD are printed in its title. They differ from the model bench's
+figures at tt in section 6.1 by less than 0.01 dB and 0.4 dB, because the parameter file holds the OTA
+sweep of 19 levels that the bench ran before its sweep went to 13 levels (design notes, section 10, item 7).
 
 ![Figure 1. Model output spectrum at tt](selra_spectrum.png)
 
