@@ -32,6 +32,11 @@ proc plots::write_text {path text} {
     close $fh
 }
 
+# plain decimal: Tcl would take nan, inf and hex as numbers
+proc plots::is_number {x} {
+    return [regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $x]
+}
+
 proc plots::figure {text name} {
     if {![regexp -line "^$name = (\\S+)$" $text -> v]} { fail "no $name in: $text" }
     return $v
@@ -112,7 +117,7 @@ proc plots::ota_sweeps {log} {
         lassign $s v g
         if {[llength $v] != 18 || [llength $g] != 9} { fail "$log: a sweep of [llength $v] levels and [llength $g] gains" }
         foreach x [concat $v $g] {
-            if {![string is double -strict $x]} { fail "$log: '$x' is not a number" }
+            if {![is_number $x]} { fail "$log: '$x' is not a number" }
         }
     }
     return $sweeps
@@ -241,4 +246,6 @@ proc plots::main {} {
              amplify [file join $data loop_amplify.dat] tt_ $tt_ th_ $th_ ta_ $ta_]
 }
 
-plots::main
+if {[info exists ::argv0] && [file tail $::argv0] eq [file tail [info script]]} {
+    plots::main
+}

@@ -156,5 +156,5 @@ The folders of the repository hold the following.
 | benches/ | ngspice decks (ota_dc, mdac_loop, mdac_step, bias_startup, comp_offset, tg_ron, clk_timing, conv), the d_cosim top conv_ctrl.sv, the Tcl measurements conv_post.tcl, loop_pm.tcl, step_post.tcl, the model bench model.tcl with its decks model_ota.sp and model_noise.sp, and the model's measurement model_meas.tcl (SNDR, INL) |
 | runs/ | the runs outside CI, namely the crossings (configuration and script), the long runs (long.tcl), conv's numerical settings (numerics.tcl), one forced pair of the estimation (step_pair.sp, step_pair.tcl, selra_pairs.toml) and the datasheet's curves (plots.tcl with the gnuplot scripts in runs/plots/) |
 | signoff/ | selra.toml (cells, benches, project rows, goals, faults), selra_ota.toml and selra_mdac.toml (the drawn cells), selra.limits.toml (the locked rows, copied unchanged), pending |
-| tests/ | rtl/, post/, loop/, step/, clk/, pairs/, numerics/, model/, modelbench/, model_meas/ (the project's tests), cases/ (inputs the project writes), faults/ (planted faults), fixtures/ (files from elsewhere: none yet) |
+| tests/ | rtl/, post/, loop/, step/, clk/, pairs/, numerics/, model/, modelbench/, model_meas/, plots/ (the project's tests), cases/ (inputs the project writes), faults/ (planted faults), fixtures/ (files from elsewhere: none yet) |
 | doc/ | datasheet.md, design-notes.md (each design failure, its cause and fix), design_review.rst (the review table), the generated records of the runs outside CI (crossings.md, ramp100u.md, conv_mc.md, step_mc.md, numerics.md, numerics_repaired.md), the generated pictures selra_mdac_layout.png and selra_spectrum.png, selra_linearity.png, selra_ota_gain.png, selra_loop_gain.png |
