@@ -66,18 +66,18 @@ sign-off (`signoff run signoff/selra.toml`) makes all of them.
 | Power, supply and references over whole conversions | at most 0.6 mW | 0.222 mW | tt | conv | extracted |
 | beta estimated on transistors (two agreeing single-pair estimates, mean) | reported | 1.8446 (tt), 1.8419 (ss_cold), 1.8456 (ss_hot), 1.8464 (ff_cold), 1.8471 (ff_hot) | | conv | extracted |
 | Overload: +0.75 V and -0.75 V codes and flags, and the next level after each | 1023 and 0 with flags, next level on the line | 1023 and 0 with both flags at every corner, next level within 0.31 LSB | ff_hot | conv | extracted |
-| beta_eff of one multiply step | reported | 1.8449 (tt), 1.8430 (ss_cold), 1.8456 (ss_hot), 1.8472 (ff_cold), 1.8484 (ff_hot) | | mdac_step | extracted |
-| conv's beta against mdac_step's beta_eff (design review G3) | at most 0.25% | 0.068% (conv 0.001 to 0.068% below beta_eff) | ff_hot | conv, mdac_step | extracted |
+| beta_eff of one multiply step | reported | 1.8449 (tt), 1.8430 (ss_cold), 1.8456 (ss_hot), 1.8472 (ff_cold), 1.8484 (ff_hot) | | model (its mdac_step deck) | extracted |
+| conv's beta against mdac_step's beta_eff (design review G3) | at most 0.25% | 0.068% (conv 0.001 to 0.068% below beta_eff) | ff_hot | conv, model (its mdac_step deck) | extracted |
 | OTA DC gain, least over +-0.35 V a side, common mode at vcm and vcm +-5 mV | at least 55 dB | 60.6 dB (65.3 at tt) | ss_hot | ota_dc | extracted |
 | MDAC loop phase margin, worst state | at least 60 deg | 81.8 deg | ss_cold | mdac_loop | extracted |
 | CMFB loop phase margin, worst state | at least 45 deg | 87.1 deg | ss_cold | mdac_loop | extracted |
-| Slewing of the largest step | at most 40 ns | 9.2 ns | ss_cold | mdac_step | extracted |
-| Time constant of the linear tail | at most 12 ns | 11.4 ns | ss_cold | mdac_step | extracted |
-| Residue error at the end of phi2 | at most 0.5 mV | 0.014 mV | ss_cold | mdac_step | extracted |
-| Output common mode at the end of phi2, spread over the steps after the first conversion (H3) | at most 5 mV | 2.32 mV (1.32 at ss_cold) | ff_hot | mdac_step | extracted |
-| Largest residual of the step's held-to-held line (H3) | at most 0.34 mV | 0.252 mV (0.199 at ff_hot) | ff_cold | mdac_step | extracted |
-| beta_eff under mismatch, 10 fixed-seed samples | 1.70 to 1.95 | 1.8440 to 1.8454 | tt | mdac_step | extracted |
-| MDAC plus comparator offset, mean + 3 sigma | at most 32 mV | 23.0 mV (MDAC sigma 5.05 mV, mean -2.39 mV; comparator 4.19 mV) | tt | mdac_step, comp_offset | extracted, schematic |
+| Slewing of the largest step | at most 40 ns | 9.2 ns | ss_cold | model (its mdac_step deck) | extracted |
+| Time constant of the linear tail | at most 12 ns | 11.4 ns | ss_cold | model (its mdac_step deck) | extracted |
+| Residue error at the end of phi2 | at most 0.5 mV | 0.014 mV | ss_cold | model (its mdac_step deck) | extracted |
+| Output common mode at the end of phi2, spread over the steps after the first conversion (H3) | at most 5 mV | 2.32 mV (1.32 at ss_cold) | ff_hot | model (its mdac_step deck) | extracted |
+| Largest residual of the step's held-to-held line (H3) | at most 0.34 mV | 0.252 mV (0.199 at ff_hot) | ff_cold | model (its mdac_step deck) | extracted |
+| beta_eff under mismatch, 10 fixed-seed samples | 1.70 to 1.95 | 1.8440 to 1.8454 | tt | model (its mdac_step deck) | extracted |
+| MDAC plus comparator offset, mean + 3 sigma | at most 32 mV | 23.0 mV (MDAC sigma 5.05 mV, mean -2.39 mV; comparator 4.19 mV) | tt | model (its mdac_step deck), comp_offset | extracted, schematic |
 | Bias start-up after the supply passes 95% (10 ns and 100 us ramps) | at most 5 us | 0.69 us | ss_hot, 10 ns | bias_startup | schematic |
 | Comparator offset, sigma of 20 mismatch samples | reported | 4.19 mV | tt | comp_offset | schematic |
 | Cs-to-X switch on-resistance, 0.70 to 1.00 V (R3) | at most 9 kohm | 4.14 / 3.00 kohm | ss_cold / ss_hot | tg_ron | schematic |
@@ -86,11 +86,11 @@ sign-off (`signoff run signoff/selra.toml`) makes all of them.
 | Falling-edge controls settled before phi2e rises, kit flip-flops as the controller's registers (H5) | at least 1 ns | 3.24 ns | ff_cold | clk_timing | schematic |
 | Phases lost or added over three stops and resumes (J3) | 0 | 0 at every corner | | clk_timing | schematic |
 | Shortest phase pulse over the stops and resumes (J3) | at least 80 ns | 96.8 ns | ss_cold | clk_timing | schematic |
-| Every row of each block's shortest bench at the four crossing corners | each row's limit | all met; least margins: step_fit 0.324 mV, mdac_pm 80.5 deg (xc_ss_cold_low); ota_gain 59.4 dB, clk_gap21 2.35 ns, clk_strobe_lead 10.7 ns (xc_ff_hot_low_vdd) | xc_ss_cold_low, xc_ff_hot_low_vdd | make crossings (doc/crossings.md) | extracted, schematic |
-| Whole converter on a 100 us supply ramp, reset released at 90% (R5) | at most 2 LSB | 0.18 LSB, beta 1.843765 (the same on the 10 ns ramp) | tt | make ramp100u (doc/ramp100u.md) | extracted |
-| Whole converter under mismatch, three fixed seeds | at most 2 LSB | 0.28 to 0.38 LSB, beta 1.8426 to 1.8442, overload codes and flags in every sample | tt | make conv_mc (doc/conv_mc.md) | extracted |
-| MDAC offset under mismatch, 30 fixed seeds (H4) | reported | sigma 6.16 mV, mean +0.03 mV, beta_eff 1.8429 to 1.8455 | tt | make step_mc (doc/step_mc.md) | extracted |
-| conv's settings against the tightest (1 fC, 4 ns): decoded values, estimates | within 1 code, 2^-10 | within at every corner; 7.6 to 8.5 min a corner against 16 to 18 | | make numerics (doc/numerics.md, doc/numerics_repaired.md) | extracted |
+| Every row of each block's shortest bench (the model bench for the MDAC core) at the four crossing corners | each row's limit | all met but the SNDR stretch (56.53 to 58.24 dB); least margins: step_tau 11.63 ns (xc_ff_hot_high); sndr 56.53 dB, clk_gap21 2.35 ns, clk_strobe_lead 10.7 ns (xc_ff_hot_low_vdd); step_fit 0.294 mV (xc_ss_cold_low) | xc_ff_hot_high, xc_ff_hot_low_vdd | make crossings (doc/crossings.md) | extracted, schematic, model |
+| Whole converter on a 100 us supply ramp, reset released at 90% (R5) | at most 2 LSB | 0.19 LSB, beta 1.844574 (the same as on the 10 ns ramp in CI) | tt | make ramp100u (doc/ramp100u.md) | extracted |
+| Whole converter under mismatch, three fixed seeds | at most 2 LSB | 0.16 to 1.26 LSB, beta 1.8446 to 1.8449, overload codes and flags in every sample | tt | make conv_mc (doc/conv_mc.md) | extracted |
+| MDAC offset under mismatch, 30 fixed seeds (H4) | reported | sigma 5.70 mV, mean -0.20 mV, beta_eff 1.8437 to 1.8460 | tt | make step_mc (doc/step_mc.md) | extracted |
+| conv's settings against the tightest (1 fC, 4 ns): decoded values, estimates | within 1 code, 2^-10 | within at every corner; 7.6 to 8.5 min a corner against 16 to 18 | | make numerics (doc/numerics.md, doc/numerics_repaired.md), recorded on the OTA before its noise redesign and not rerun | extracted |
 | MDAC core area and width | at most 0.02 mm2 | 0.0132 mm2 (72.9 x 180.9 um, with the 135 fF output loads); fits an 80 um column slot | | selra_mdac.toml (LVS) | layout |
 | DRC errors (KLayout and Magic) / LVS of selra_ota and selra_mdac | 0 / match | 0 / match | | selra_ota.toml, selra_mdac.toml | layout |
 | Radix estimation, the paper's known case | 1.72208 within 2^-12 | 1.722076 | | tests/rtl tb_est_paper | RTL |

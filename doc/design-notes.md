@@ -447,6 +447,15 @@ extracted netlists (capacitance only).
    machine with two cores the same work would need at least 45 min. They came before the model bench,
    whose runs took the last CI run to 153.7 CPU-minutes (README, section 2), and the CPU budget stands in
    signoff/pending (signoff_cpu).
+12. **A full-scale level clipped under mismatch.** In the three-sample run of `make conv_mc` on the
+   lower-noise OTA, sample 1 read 1.26 LSB against 0.16 LSB for the other two. Its 0 V level read 2114
+   instead of about 2048, an input-referred offset of 66 codes (22.6 mV), so the +0.68 V level reached 4095
+   and clipped. err_lsb then takes its line through a clipped point. The six levels lie within 0.6 codes
+   (0.15 LSB) of the line through the 0 V level with the slope of the -0.60 and +0.60 V levels. The offset
+   is this draw's sum of the sampling and MDAC offsets (the MDAC's alone has a sigma of 5.7 mV over 30
+   samples in `make step_mc`). In column readout the correlated double sampling of the reset and signal
+   levels removes it. The bench's full-scale point was kept, since the row is met, and the clipping is
+   recorded here.
 
 ## 10. Real-number model (model/)
 
