@@ -114,7 +114,7 @@ to the logic bench and the controller's flow is named as such and listed in sign
      - Positive overload wraps the 10-bit code, and the flag can miss overload.
      - serious
      - The code saturates at 1023, and ovr is raised on 15 equal decisions as well as on clipping.
-     - tests/rtl tb_dec_ends, conv (ovr_hi and ovr_lo), ctrl_tb (pending)
+     - tests/rtl tb_dec_ends, conv (ovr_hi and ovr_lo), ctrl_tb (both overload ends and the next in-range conversion)
    * - F1
      - A held kit latch flipped in one time step and voided conv rows.
      - serious
@@ -179,13 +179,13 @@ to the logic bench and the controller's flow is named as such and listed in sign
      - serious
      - Goals hold conv's beta against mdac_step's beta_eff at each corner.
      - goals beta_step_agree_*_pct, tests/model g3 (stages at 1.78 and 1.89, where the estimate's INL is
-       0.13 LSB and the designed 11/6's INL spans 27.1 to 27.7 LSB), the logic bench (ctrl_tb, pending)
+       0.13 LSB and the designed 11/6's INL spans 27.1 to 27.7 LSB), the logic bench ctrl_tb (front ends at 1.78 and 1.89, beta and decoded values)
    * - G4
      - M = 8 is checked by nothing that can fail.
      - moderate
      - The Icarus tests run M = 1, 8 and 64 with S_1 = +M, and the model runs the controller's own M = 8
        with noise and prints beta_m8 beside the noiseless beta.
-     - tests/rtl tb_pairs, model (beta_m8) at every corner, ctrl_tb (pending)
+     - tests/rtl tb_pairs, model (beta_m8) at every corner, ctrl_tb (M = 1, 8 and 64 with S_1 = +M at the largest e(2.0)), the planted fault ctrl_sum_narrow
    * - H1
      - CI took 41 min and 235 CPU-minutes. The eight kit latches of the switch drivers and the clock
        generator carried 890 of conv's 3,023 equations and forced a 1 fC charge tolerance.
@@ -246,4 +246,5 @@ to the logic bench and the controller's flow is named as such and listed in sign
      - moderate
      - run2 falls at the falling edge of the last running cycle and run1 at the next rising edge. At a
        resume run1 rises first. Every control resets to its idle value.
-     - tests/rtl tb_stop, clk_timing (clk_phase_count 0 and clk_pulse_min over three stops and resumes)
+     - tests/rtl tb_stop, clk_timing (clk_phase_count 0 and clk_pulse_min over three stops and resumes),
+       ctrl_tb (the order of run1 and run2 at every stop and resume, the phases of each running stretch)

@@ -322,6 +322,17 @@ extracted netlists (capacitance only).
    run1 fell (the runt phi2 of a stop). BETA_DEF's weights now load first and the request waits in
    cal_pend. Both stops (after the last pair, before the default weights) are decided from registers alone
    (halt), which the falling edge and the next rising edge share.
+7. **A phase monitor that looked only at falling edges.** The first J3 monitor of ctrl_tb sampled run1
+   and run2 at falling clock edges, so a run2 that stood high alone during the first half of a cycle went
+   unseen. The monitor now watches both requests at every change, and the bench checks it against two
+   wrong run2 signals that it builds itself.
+8. **ctrl_tb's parser cases lost in a clean clone.** They were first written as .log files, which the
+   repository ignores. They are .txt files now.
+9. **Acceptance margin at the low end of the window.** On a front end whose step line has beta 1.705,
+   ctrl_tb's accepted beta lies 8.7e-4 from the slope of the front end's own calibration steps, 11% inside
+   the 2^-10 agreement rule. The gap is the quantisation of one noiseless pair, which repeats in every
+   pair, so a larger M does not shrink it. Against the step line's beta_eff, as mdac_step defines it, the
+   gap is 1.45e-3. Near 11/6 the same gap is a few 1e-4.
 
 ## 9. Whole converter (conv)
 
