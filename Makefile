@@ -13,7 +13,7 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := $(BUILD)/layout
 
-.PHONY: all conv model model-tt model-params layout plot plots gnuplot test signoff conv-tt crossings ramp100u conv_mc step_mc numerics clean
+.PHONY: all conv model model-tt model-params layout plot plots gnuplot test signoff conv-tt flow cells crossings ramp100u conv_mc step_mc numerics clean
 
 # ----------------------------------------------------------------------
 # Build
@@ -96,6 +96,19 @@ signoff: conv layout
 # the whole-converter bench at tt alone, timed
 conv-tt: conv layout
 	/usr/bin/time -f "conv tt: %e s" signoff sim signoff/selra.toml conv --corner tt
+
+# ----------------------------------------------------------------------
+# Controller flow
+# ----------------------------------------------------------------------
+
+# the ctrl_flow bench by hand: the stock flow on one thread in build/ctrl_flow, its figures, timed
+flow:
+	/usr/bin/time -f "ctrl_flow: %e s" $(TCLSH) benches/ctrl_flow.tcl
+
+# the controller's cells in Yosys alone, at the default M = 8 and at M = 64
+cells:
+	@mkdir -p $(BUILD)/cells
+	for m in 8 64; do SELRA_M=$$m yosys -q -l $(BUILD)/cells/yosys_m$$m.log -c flow/cells.tcl || exit 1; done
 
 # ----------------------------------------------------------------------
 # Runs outside CI, recorded in doc/

@@ -29,12 +29,16 @@ module selra_dec (
     // Weights
     // ------------------------------------------------------------------
 
-    // reset to zero: the benches read what a conversion before the first weights decodes to
+    // No reset on the weights: until the last of the first set is in, they read as zero, as a reset
+    // would leave them, so that a cal conversion before it decodes to a defined value.
     logic [15:1][16:0] wr;
+    logic              w_in;
+
+    always_ff @(posedge clk) if (w_vld && w_idx != 4'd0) wr[w_idx] <= w_val;
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)                       wr         <= '0;
-        else if (w_vld && w_idx != 4'd0) wr[w_idx] <= w_val;
+        if (!rst_n)                          w_in <= 1'b0;
+        else if (w_vld && w_idx == 4'd15)    w_in <= 1'b1;
     end
 
     // ------------------------------------------------------------------
@@ -46,7 +50,7 @@ module selra_dec (
     logic                 all_eq;                         // D_1 .. D_(idx-1) equal
 
     logic signed [AW-1:0] wsel, base, acc_n;
-    assign wsel  = $signed({{(AW-17){1'b0}}, wr[d_idx]});
+    assign wsel  = $signed({{(AW-17){1'b0}}, w_in ? wr[d_idx] : 17'd0});
     assign base  = (d_idx == 4'd1) ? $signed(AW'(1) <<< 17) : acc;
     assign acc_n = d ? base + wsel : base - wsel;
 
