@@ -6,7 +6,8 @@
 set tclsh [info nameofexecutable]
 set suites {tests/rtl/run.tcl tests/post/run.tcl tests/loop/run.tcl tests/step/run.tcl tests/clk/run.tcl
             tests/pairs/run.tcl tests/numerics/run.tcl tests/model_meas/run.tcl
-            tests/model/run.tcl tests/modelbench/run.tcl tests/ctrl_tb/run.tcl tests/plots/run.tcl}
+            tests/model/run.tcl tests/modelbench/run.tcl tests/ctrl_tb/run.tcl tests/plots/run.tcl
+            tests/ctrl_flow/run.tcl}
 set passed 0
 set failed 0
 foreach s $suites {
