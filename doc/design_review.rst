@@ -24,9 +24,9 @@ to the logic bench and the controller's flow is named as such and listed in sign
      - A bisection written to "falls" converges to 1.5 on a rising e(beta), and a stuck comparator gives no
        crossing.
      - serious
-     - e(beta) = value(A) - value(B). The bracket e(1.5) < 0 < e(2.0) is checked before the search, and
-       estimates are accepted only inside 1.70..1.95.
-     - tests/rtl tb_est_paper (both orders), tb_est_r1pair, tb_est_swapped and tb_stuck
+     - e(beta) = value(A) - value(B). The search looks for a rising crossing inside 1.70..1.95 only and
+       returns found = 0 without one. A window end that no halving moved is evaluated last.
+     - tests/rtl tb_est_paper (both orders), tb_est_r1pair, tb_est_swapped, tb_stuck and tb_est_exact
    * - R2
      - The sample transfer (F = 0.85) is the least stable state, and a design tuned in hold rings there.
      - serious
@@ -172,8 +172,12 @@ to the logic bench and the controller's flow is named as such and listed in sign
    * - G2
      - One multiply-add a clock at today's widths does not fit 4,000 cells.
      - serious
-     - The narrower words belong to the controller's flow.
-     - ctrl_flow (pending)
+     - One multiply-add a clock on a word of 22 bits at M = 8, e saturated at 2^SW, and the window
+       1.70..1.95 halved twelve times to 2^-14 (design notes 8.3 and 8.10). The controller is 3,496 cells in
+       the flow's synthesis and 3,843 in Yosys alone. A search takes 170 clocks and conv 157 more stopped
+       cycles (design notes 8.13).
+     - ctrl_flow (cells, worst_slack_ns, route_violations), ``make cells``, tests/rtl tb_est_exact (the
+       estimate within 2^-14 of the exact root at M = 1, 8 and 64)
    * - G3
      - The designed beta decodes nearly as well as the estimate, so conv hardly tests the estimator.
      - serious
@@ -185,7 +189,7 @@ to the logic bench and the controller's flow is named as such and listed in sign
      - moderate
      - The Icarus tests run M = 1, 8 and 64 with S_1 = +M, and the model runs the controller's own M = 8
        with noise and prints beta_m8 beside the noiseless beta.
-     - tests/rtl tb_pairs, model (beta_m8) at every corner, ctrl_tb (M = 1, 8 and 64 with S_1 = +M at the largest e(2.0)), the planted fault ctrl_sum_narrow
+     - tests/rtl tb_pairs and tb_est_exact (S_1 = +M with the largest e(2.0) that keeps a root in the window), model (beta_m8) at every corner, ctrl_tb (M = 1, 8 and 64 with S_1 = +M at the largest e(2.0)), the planted fault ctrl_sum_narrow
    * - H1
      - CI took 41 min and 235 CPU-minutes. The eight kit latches of the switch drivers and the clock
        generator carried 890 of conv's 3,023 equations and forced a 1 fC charge tolerance.
@@ -227,8 +231,11 @@ to the logic bench and the controller's flow is named as such and listed in sign
      - moderate
      - A project row holds the margin, with the controller's registers modelled as kit flip-flops behind a
        kit clock buffer, with kit output buffers and 20 fF of wire. No change to the clock generator was
-       needed.
-     - clk_timing (clk_fall_margin, at least 1 ns at every corner)
+       needed. The routed controller's constraints keep that margin above 1 ns: its clock tree (0.58 ns at
+       the fast corner) and outputs reach the pins 0.97 ns after the clock edge there, 0.37 ns later than
+       the modelled flip-flop.
+     - clk_timing (clk_fall_margin, at least 1 ns at every corner), ctrl_flow (worst_slack_ns against
+       flow/selra_ctrl.sdc, fall_out_fast_ns)
    * - J1
      - The retiming alone is worth 1.7 times, not 2.7.
      - serious

@@ -60,5 +60,6 @@ module selra_model_case #(
             n_samp = n_samp + 1;
         end
     end
-    always @(posedge clk) if (valid) n_res = n_res + 1;
+    // counted after the edge, so that a bench reading n_res at the same edge sees the old count
+    always @(posedge clk) if (valid) n_res <= n_res + 1;
 endmodule

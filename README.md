@@ -48,7 +48,8 @@ The table below gives each figure with its limit, its worst corner, the run that
 "Extracted" means that the MDAC core (selra_mdac with selra_ota inside) is simulated from its extracted
 layout (capacitance only) while the other blocks are schematics. "Schematic" means that no drawn block
 takes part. "Model" means the real-number model (model/) on parameters that the model bench measured on
-the extracted core at the same corner and sample. Runs are benches of `signoff/selra.toml`, and the whole
+the extracted core at the same corner and sample. "Routed" means the controller after the stock OpenROAD
+flow, timed on its extracted wiring. Runs are benches of `signoff/selra.toml`, and the whole
 sign-off (`signoff run signoff/selra.toml`) makes all of them.
 
 | figure | limit | result | worst corner | run | source |
@@ -94,12 +95,18 @@ sign-off (`signoff run signoff/selra.toml`) makes all of them.
 | MDAC core area and width | at most 0.02 mm2 | 0.0132 mm2 (72.9 x 180.9 um, with the 135 fF output loads); fits an 80 um column slot | | selra_mdac.toml (LVS) | layout |
 | DRC errors (KLayout and Magic) / LVS of selra_ota and selra_mdac | 0 / match | 0 / match | | selra_ota.toml, selra_mdac.toml | layout |
 | Radix estimation, the paper's known case | 1.72208 within 2^-12 | 1.722076 | | tests/rtl tb_est_paper | RTL |
-| Controller bench, reset test, flow | 0 failures, 0 unknown, slack >= 0, 0 violations | not built as sign-off benches (the controller's own Icarus tests pass in make test) | | ctrl_tb, ctrl_flow | RTL |
+| Radix estimate against the exact root, 145 cases at M = 1, 8 and 64 | within 2^-14 | 3.0e-5 at most | | tests/rtl tb_est_exact | RTL |
+| Controller bench and reset test | 0 failures, 0 unknown | 0 of 94 checks failed, 0 unknown | | ctrl_tb | RTL |
+| Controller cells at M = 8, after synthesis | at most 4,000 | 3,496 (3,843 in Yosys alone, make cells) | | ctrl_flow | synthesis |
+| Controller's worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.202 ns (hold; setup 0.605 ns at slow) | fast | ctrl_flow | routed |
+| Controller's detailed-route violations | 0 | 0 | | ctrl_flow | routed |
 
 What is not yet met or not yet built stands in signoff/pending, which CI prints. The runs outside CI are
 recorded in doc/ (crossings.md, ramp100u.md, conv_mc.md, step_mc.md, numerics.md, numerics_repaired.md).
 
-The whole-converter bench conv is 256 active and 215 stopped clock cycles. In the last CI run on a clean
+The whole-converter bench conv is 256 active and 372 stopped clock cycles. The narrowed estimation
+engine's searches and weights stop the phases for 157 more cycles than before, and took conv at tt from
+540 s to 575 s on one thread (design notes, section 8, item 13). In the last CI run before it, on a clean
 clone with an empty home, on eight cores with five conv runs at once beside the model bench's fifteen runs
 and the other benches, it took 605 to 668 s a corner (10.1 to 11.1 min, budget 12 min). The model bench took
 113 to 175 s a run there (114 s alone at tt, about 28.5 CPU-minutes for its 15 runs, budget 30). The whole
@@ -117,6 +124,8 @@ The project needs the following on PATH:
 - ngspice 45 with its Icarus interface (d_cosim), and Icarus Verilog 13
 - Magic and Netgen for the layout, its DRC and LVS, and KLayout for signoff's second DRC deck
 - Tcl 8.6, make, and the SKY130 kit under $PDK_ROOT (sky130A)
+- OpenROAD, Yosys with its read_slang frontend, and OpenROAD-flow-scripts under $FLOW_HOME (platform
+  sky130hd) for the controller's flow
 
 `.ci/run` installs Tcl, make and time from Debian's packages and fails if any of the others is missing.
 `make plots`, which CI does not run, also needs gnuplot (Debian's gnuplot-nox) and ImageMagick's convert.
@@ -133,6 +142,8 @@ line `N passed, M failed` and exits non-zero on any failure.
 | `make test` | the project's own tests: the controller in Icarus, the bench measurements' known answers |
 | `make signoff` | the whole sign-off of signoff/selra.toml (every bench at every corner) |
 | `make conv-tt` | the whole-converter bench at tt alone, timed |
+| `make flow` | the controller through the stock flow on one thread (the ctrl_flow bench by hand, in build/ctrl_flow), timed |
+| `make cells` | the controller's cell count in Yosys alone at M = 8 and 64 |
 | `make plot` | the layout picture doc/selra_mdac_layout.png, from the built layout |
 | `make plots` | the datasheet's curves doc/selra_*.png (runs/plots.tcl), from make model-tt, ota_dc and mdac_loop at tt, outside CI |
 | `make crossings` | each block's shortest bench at the crossing corners, outside CI (doc/crossings.md) |
@@ -151,10 +162,11 @@ The folders of the repository hold the following.
 |---|---|
 | cells/ | one SPICE subcircuit a file: selra_bias, selra_ota, selra_cmfb, selra_tg, selra_caps, selra_mdac, selra_comp, selra_clkgen, selra_swdrv, and the analog top selra_adc |
 | layout/ | Magic Tcl: selra_ota.tcl, selra_mdac.tcl (the MDAC core), selra_plot.tcl (the layout picture) |
+| flow/ | the controller's stock flow: config.mk, the constraints selra_ctrl.sdc, the global routing layers (fastroute.tcl), the antenna repair after global routing (post_grt.tcl) and the repair after the clock tree (post_cts.tcl), the timing of one corner on the routed design (sta.tcl) and the cell count in Yosys (cells.tcl) |
 | rtl/ | selra_ctrl.sv (sequencer), selra_est.sv (estimation engine), selra_dec.sv (decoder) |
 | model/ | selra_afe.sv (the real-number front end: sampling, the charge equation of a step, settling, comparator, noise, and the fit of the stage to the step bench's record), selra_model.sv (the runs around the unchanged controller), params_tt.txt (generated by `make model-params`) |
-| benches/ | ngspice decks (ota_dc, mdac_loop, mdac_step, bias_startup, comp_offset, tg_ron, clk_timing, conv), the d_cosim top conv_ctrl.sv, the Tcl measurements conv_post.tcl, loop_pm.tcl, step_post.tcl, the model bench model.tcl with its decks model_ota.sp and model_noise.sp, and the model's measurement model_meas.tcl (SNDR, INL) |
+| benches/ | ngspice decks (ota_dc, mdac_loop, mdac_step, bias_startup, comp_offset, tg_ron, clk_timing, conv), the d_cosim top conv_ctrl.sv, the Tcl measurements conv_post.tcl, loop_pm.tcl, step_post.tcl, the model bench model.tcl with its decks model_ota.sp and model_noise.sp, the model's measurement model_meas.tcl (SNDR, INL), and the controller's flow bench ctrl_flow.tcl |
 | runs/ | the runs outside CI, namely the crossings (configuration and script), the long runs (long.tcl), conv's numerical settings (numerics.tcl), one forced pair of the estimation (step_pair.sp, step_pair.tcl, selra_pairs.toml) and the datasheet's curves (plots.tcl with the gnuplot scripts in runs/plots/) |
 | signoff/ | selra.toml (cells, benches, project rows, goals, faults), selra_ota.toml and selra_mdac.toml (the drawn cells), selra.limits.toml (the locked rows, copied unchanged), pending |
-| tests/ | rtl/, post/, loop/, step/, clk/, pairs/, numerics/, model/, modelbench/, model_meas/, plots/ (the project's tests), cases/ (inputs the project writes), faults/ (planted faults), fixtures/ (files from elsewhere: none yet) |
+| tests/ | rtl/, post/, loop/, step/, clk/, pairs/, numerics/, model/, modelbench/, model_meas/, plots/, ctrl_tb/, ctrl_flow/ (the project's tests), cases/ (inputs the project writes), faults/ (planted faults), fixtures/ (files from elsewhere: none yet) |
 | doc/ | datasheet.md, design-notes.md (each design failure, its cause and fix), design_review.rst (the review table), the generated records of the runs outside CI (crossings.md, ramp100u.md, conv_mc.md, step_mc.md, numerics.md, numerics_repaired.md), the generated pictures selra_mdac_layout.png and selra_spectrum.png, selra_linearity.png, selra_ota_gain.png, selra_loop_gain.png |

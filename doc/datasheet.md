@@ -170,23 +170,26 @@ At a resume run1 rises first and run2 follows at the next falling edge.
 
 After reset is released the controller waits WAIT_CYCLES with the MDAC in reset. An estimation then makes
 WARM conversions and M pairs in cal mode (16 cycles each). Conversion A of a pair forces D_1 = +1 and
-conversion B forces D_1 = -1. The engine stops the analog phases and searches for the root of
-e(beta) = sum_n S_n beta^(15 - n) in 1.5 to 2.0, where S_n sums the difference of the two codes' decisions
-over the pairs. The search takes 88 cycles. An estimate counts when its bracket held and
-1.70 <= beta <= 1.95. beta is accepted when two successive estimates count and agree within 2^-10, and
-their mean is used. Otherwise the estimation is repeated, up to N_EST in all, and then cal_err is raised.
-The phases resume for RESUME_CYCLES before each further estimation. The weights (beta - 1) beta^-n are
-derived in 37 cycles with the phases stopped, and the first conversion samples 4 cycles after ready rises.
+conversion B forces D_1 = -1. The engine stops the analog phases and searches for the rising root of
+e(beta) = sum_n S_n beta^(15 - n), where S_n sums the difference of the two codes' decisions over the
+pairs. It halves the window from 1.700012 to 1.949951 (the points of its 2^-14 grid nearest inside 1.70 to
+1.95) twelve times and returns the centre of the last step of 2^-14, which lies within 2^-15 of a root in
+that step. A window end that no halving moved is evaluated last, and without a rising crossing in the
+window the estimate does not count. The search takes 171 cycles (185 when a window end is evaluated).
+beta is accepted when two successive estimates count and agree within 2^-10, and their mean is used.
+Otherwise the estimation is repeated, up to N_EST in all, and then cal_err is raised. The phases resume
+for RESUME_CYCLES before each further estimation. The weights (beta - 1) beta^-n are derived in 56 cycles
+with the phases stopped, and the first conversion samples 4 cycles after ready rises.
 
 The table below gives the clocks from reset release to ready. With two agreeing estimations they are
-24 + 2 x 16 (WARM + 2M) + 88 + 4 + 88 + 37, which tests/rtl tb_pairs checks for M = 1 and 8 with WARM = 2
-and for M = 1 with WARM = 1. tests/rtl tb_noncal checks the 61 clocks without an estimation.
+24 + 2 x 16 (WARM + 2M) + 171 + 4 + 171 + 56, which tests/rtl tb_pairs checks for M = 1 and 8 with
+WARM = 2 and for M = 1 with WARM = 1. tests/rtl tb_noncal checks the 80 clocks without an estimation.
 
 | sequence | clocks | time at 4 MHz |
 |---|---|---|
-| defaults (WARM 1, M 8), two agreeing estimations | 785 | 196 us |
-| conv bench (WARM 0, M 1), two agreeing estimations | 305 | 76 us |
-| CAL_AT_RESET = 0, no estimation | 61 | 15 us |
+| defaults (WARM 1, M 8), two agreeing estimations | 970 | 243 us |
+| conv bench (WARM 0, M 1), two agreeing estimations | 490 | 123 us |
+| CAL_AT_RESET = 0, no estimation | 80 | 20 us |
 
 ## 6. Electrical characteristics
 
@@ -312,6 +315,8 @@ to vcm, closes no loop and is not shown.
 
 ## 8. Layout
 
+### 8.1 MDAC core
+
 The MDAC core (selra_mdac with selra_ota inside) is drawn in Magic Tcl from the kit's device generators.
 Its 22 MIM units and 2 inner dummies are placed common-centroid in a ring of 24 dummies, with each side's
 Cs and Cf interleaved and the X nets on the MIM top plates. The OTA's input pair is split four ways in an
@@ -322,3 +327,29 @@ reports no error and LVS matches (signoff/selra_ota.toml, signoff/selra_mdac.tom
 by layout/selra_plot.tcl (make plot) from the built layout.
 
 ![Figure 5. MDAC core layout](selra_mdac_layout.png)
+
+### 8.2 Controller
+
+The controller (selra_ctrl with its engine and decoder, M = 8) is placed and routed by the stock
+OpenROAD flow on sky130_fd_sc_hd (flow/, bench ctrl_flow). The flow repairs timing at the slow and fast
+corners with a 5% derate, and each corner is then timed alone on the routed design with its extracted
+parasitics. flow/selra_ctrl.sdc constrains the 4 MHz clock, the inputs (q within 25 ns of the rising edge,
+rst_n released mid clock-low) and the controls against the phases they gate. The falling-edge controls
+must reach their pins within 2.8 ns of the clock pin at the fast corner and 3.6 ns at the slow one, which
+keeps clk_timing's margin before phi2e rises above 1 ns. The table below gives the figures of the last
+run (signoff sim at tt, 12.2 min on one thread).
+
+| figure | value | corner |
+|---|---|---|
+| cells after synthesis (Yosys alone, make cells) | 3,496 (3,843) | |
+| cells after routing, with taps, the clock tree and buffers | 4,853 | |
+| standard-cell area | 46,246 um2 | |
+| worst setup slack | 0.605 ns | slow (ss_100C_1v60) |
+| worst hold slack | 0.202 ns | fast (ff_n40C_1v95) |
+| detailed-route violations | 0 | |
+| clock-tree insertion delay, largest | 1.465 ns / 0.583 ns | slow / fast |
+| clock pin to the falling-edge controls | 2.745 ns / 0.969 ns | slow / fast |
+
+The kit flip-flop that clk_timing models for these controls takes 0.60 ns from the clock pin on the fast
+view, so the routed controller adds 0.37 ns there, and the margin of 3.24 ns at ff_cold becomes about
+2.87 ns. At M = 64 the controller is 3,900 cells after synthesis (4,240 in Yosys alone).

@@ -307,8 +307,17 @@ extracted netlists (capacitance only).
 2. **Inputs pass through x in d_cosim.** ngspice's Icarus interface sets a changing input to x for an
    instant, so 0 -> x -> 1 is two rising edges. The d_cosim top copies each input into a register that
    takes only 0 and 1.
-3. **Engine size, left open.** Three chained 39 x 18 multipliers map to about 11,100 sky130_fd_sc_hd cells.
-   The narrowing of the design review (G2) belongs to the controller's flow.
+3. **Engine too large for the flow (design review G2).** Three chained 39 x 18 multiply-adds a clock mapped
+   to 14,513 sky130_fd_sc_hd cells in Yosys alone, and the flow's own mapping had not finished after 20
+   minutes. The engine now makes one multiply-add a clock on a word of SW + 17 bits, and at least 22 (22 at
+   M = 8). e saturates at 2^SW, above 2^(SW-1) / (beta - 1), where its sign can no longer change, so the
+   word holds no integer bits for e(1.95) of 64 pairs. The search halves the window between d = 2^14 (2 -
+   beta) = 4915 and 820 (1.700012 and 1.949951, the grid points nearest inside 1.70 to 1.95) twelve times
+   to one step of 2^-14 and returns the step's centre, which lies within 2^-15 of any root in it. An end
+   that no halving moved is evaluated after the halvings, so a search takes 170 clocks, 184 when an end is
+   evaluated and 183 without a bracket (87 before). The weights take 55 clocks (36 before), each from two
+   12-bit products with rho = (beta - 1) / beta found to 2^-25 in 24 division steps. tb_est_exact holds
+   145 cases at M = 1, 8 and 64 within 2^-14 of the root that the bench finds in real arithmetic.
 4. **A test passed for the wrong reason.** tb_reset requested an estimation at a fixed cycle that, with
    M = 8, fell inside the start-up estimation, and its checks passed on that one's busy signal. Each step now
    waits for the controller's status.
@@ -333,6 +342,51 @@ extracted netlists (capacitance only).
    the 2^-10 agreement rule. The gap is the quantisation of one noiseless pair, which repeats in every
    pair, so a larger M does not shrink it. Against the step line's beta_eff, as mdac_step defines it, the
    gap is 1.45e-3. Near 11/6 the same gap is a few 1e-4.
+
+10. **The narrowed controller still over 4,000 cells.** The first narrowed engine, with words of 25 bits and
+    the values at both ends of the bracket kept for a chord after 11 halvings, came with the rest of the
+    controller to 5,195 cells in the flow's synthesis. Three parts stood out. The fifteen pair sums were
+    updated side by side at the end of each pair conversion (449 cells). The ends' values and their sum
+    took about 300 cells. The decoder's 255 weight bits took a flip-flop with reset and a multiplexer each,
+    because the kit has enable flip-flops only without reset. The pair sums now turn past one adder at each
+    decision, so that they are in order again after the fifteenth. A twelfth halving replaced the chord.
+    The weights and the controller's own copies of the estimates are registers without reset. The
+    controller is 3,496 cells in the flow's synthesis and 3,843 in Yosys alone at M = 8 (make cells).
+11. **Weights without reset decoded to x.** conv_ctrl.sv records what every conversion decodes to, and the
+    cal conversions before the first weights decoded to x, which conv_post.tcl refused, so conv failed at
+    tt. Until the last of the first set is in, the decoder now reads its weights as zero (w_in), as the
+    reset left them, and those conversions decode to 2048 again.
+12. **Tests held the former engine's figures.** The search's 87 clocks, the weights' 36, estimates within
+    2^-16 of the root (tb_est_paper, tb_est_r1pair, tb_agree) and the sequence lengths built from them
+    (tb_warm, tb_noncal, tb_pairs, tb_conv_ctrl) were written for the former engine. Those checks now hold
+    the new figures and the 2^-14 of the narrowed plan. In tb_agree, case 10's estimates lay 2^-10 + 2^-16
+    apart and now lie 68 units (2^-10 + 2^-14) apart, the least step past the agreement rule on the new
+    grid, with the same codes. tb_pairs' engine case with its root at 1.500278, now below the window,
+    checks that no bracket is found. Its case with every S_n at +64 checks that e saturates and gives no
+    bracket, where it read the engine's end value before.
+13. **The longer search costs conv time.** The search and the weights add 157 stopped cycles to conv, which
+    is now 256 active and 372 stopped cycles (164 us). At tt on the extracted core conv took 540 s before
+    and 575 s after on one thread, with the same figures (err_lsb 0.1912 LSB, power 0.222 mW, beta
+    1.844574). The second run had the flow beside it on the machine.
+14. **A falling-edge control late at the slow corner.** The flow's first run held run2, step2, rst2 and d2
+    to one budget of 2.8 ns from the clock pin, from clk_timing's 3.24 ns at ff_cold, at both corners. On
+    ss_100C_1v60 rst2 came 0.21 ns late (1.47 ns of clock tree, 1.14 ns of flip-flop, 0.23 ns of output
+    buffer and 0.25 ns of uncertainty). clk_timing gives 3.75 ns at ss_hot, where the same kit path takes
+    at least 0.85 ns, so the slow corner's budget is 3.6 ns. flow/sta.tcl times each corner in its own
+    session with its own budget, and a session with both corners, as in the flow, keeps the tighter one.
+15. **Routing counted twice.** ctrl_flow first required the flow's count of routing violations once in its
+    record. A run at 35% utilisation routed again after an antenna repair and recorded the count twice,
+    and its last one is the final. The bench now takes the last count and checks it against the markers
+    of the routing report.
+16. **The flow past its 15 minutes.** The second run of the bench took 15.5 min (932 s) on one thread with
+    another flow beside it. Pin access ran three times for about 2.2 min each, once in global routing and
+    once in each detailed routing pass, because one net broke the antenna rule after detailed routing and
+    was routed again. The detailed router also started from 1,629 conflicts and needed five iterations. Global
+    routing now keeps 45% of each layer's tracks back (flow/fastroute.tcl, 20% in the platform), which
+    cut the conflicts to about 1,220, and nets within 30% of the antenna rule are repaired after global
+    routing (flow/post_grt.tcl), so that the second pass is seldom needed. The bench then took 12.2 min
+    (733 s). Reusing global routing's pin access in the detailed router (-no_pin_access) saved 2 min a
+    pass but stopped the second pass on an antenna diode's guide (DRT-0218), so it is not used.
 
 ## 9. Whole converter (conv)
 
@@ -538,6 +592,11 @@ interpolated linearly between the OTA points and extended along the end segments
    6, fit_rms_mv 0.13 to 0.16 mV against the model stage) bend the other way and are not carried. Settling
    adds nothing at this phase length (tau 7 to 11 ns in 129 to 134 ns). The M = 8 estimate with noise lies
    0.010 to 0.026% below the noiseless one at every corner.
+
+9. **A count raced its readers.** selra_model_case.sv counted published results with a blocking
+   assignment at the clock edge where tb_noise and tb_g3 read the count to file each result. Which block
+   ran first was Icarus's choice, and after a change to the controller's RTL the count moved first, so
+   tb_noise lost its first code (x) and tb_g3 its last. The count is now a nonblocking assignment.
 
 ## 11. Model bench (benches/model.tcl)
 
