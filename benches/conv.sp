@@ -89,10 +89,10 @@ option method=gear klu
 
 * schedule, cycles of 250 ns (the run stops when done rises)
 *   reset 1.6 stopped, start-up wait 24
-*   two estimations of one pair each: 2 x 32 active, 2 x 88 stopped
-*   resume 4, weights 37 stopped, resume 4
+*   two estimations of one pair each: 2 x 32 active, 2 x 171 stopped
+*   resume 4, weights 56 stopped, resume 4
 *   ten conversions: 160
-* 256 active and 215 stopped cycles, 118 us
+* 256 active and 400 stopped cycles, 164 us
 stop when v(done) > 0.9
 tran 2n 250u 0 4n
 

@@ -174,7 +174,7 @@ to the logic bench and the controller's flow is named as such and listed in sign
      - serious
      - One multiply-add a clock on a word of 22 bits at M = 8, e saturated at 2^SW, and the window
        1.70..1.95 halved twelve times to 2^-14 (design notes 8.3 and 8.10). The controller is 3,496 cells in
-       the flow's synthesis and 3,843 in Yosys alone. A search takes 170 clocks and conv 157 more stopped
+       the flow's synthesis and 3,843 in Yosys alone. A search takes 170 clocks and conv 185 more stopped
        cycles (design notes 8.13).
      - ctrl_flow (cells, worst_slack_ns, route_violations), ``make cells``, tests/rtl tb_est_exact (the
        estimate within 2^-14 of the exact root at M = 1, 8 and 64)

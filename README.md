@@ -104,8 +104,8 @@ sign-off (`signoff run signoff/selra.toml`) makes all of them.
 What is not yet met or not yet built stands in signoff/pending, which CI prints. The runs outside CI are
 recorded in doc/ (crossings.md, ramp100u.md, conv_mc.md, step_mc.md, numerics.md, numerics_repaired.md).
 
-The whole-converter bench conv is 256 active and 372 stopped clock cycles. The narrowed estimation
-engine's searches and weights stop the phases for 157 more cycles than before, and took conv at tt from
+The whole-converter bench conv is 256 active and 400 stopped clock cycles. The narrowed estimation
+engine's searches and weights stop the phases for 185 more cycles than before, and took conv at tt from
 540 s to 575 s on one thread (design notes, section 8, item 13). In the last CI run before it, on a clean
 clone with an empty home, on eight cores with five conv runs at once beside the model bench's fifteen runs
 and the other benches, it took 605 to 668 s a corner (10.1 to 11.1 min, budget 12 min). The model bench took

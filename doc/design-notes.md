@@ -364,8 +364,8 @@ extracted netlists (capacitance only).
     grid, with the same codes. tb_pairs' engine case with its root at 1.500278, now below the window,
     checks that no bracket is found. Its case with every S_n at +64 checks that e saturates and gives no
     bracket, where it read the engine's end value before.
-13. **The longer search costs conv time.** The search and the weights add 157 stopped cycles to conv, which
-    is now 256 active and 372 stopped cycles (164 us). At tt on the extracted core conv took 540 s before
+13. **The longer search costs conv time.** The searches and the weights add 185 stopped cycles to conv, which
+    is now 256 active and 400 stopped cycles (164 us). At tt on the extracted core conv took 540 s before
     and 575 s after on one thread, with the same figures (err_lsb 0.1912 LSB, power 0.222 mW, beta
     1.844574). The second run had the flow beside it on the machine.
 14. **A falling-edge control late at the slow corner.** The flow's first run held run2, step2, rst2 and d2
