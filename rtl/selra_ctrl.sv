@@ -163,7 +163,7 @@ module selra_ctrl #(
 
     logic               est_ok, est_agree;
     logic signed [18:0] est_dev;
-    logic [18:0] est_sum;
+    logic        [18:0] est_sum;
     assign est_ok    = est_found && (est_beta >= B_MIN) && (est_beta <= B_MAX);
     assign est_dev   = $signed({1'b0, est_beta}) - $signed({1'b0, prev_beta});
     assign est_agree = est_ok && prev_ok && (est_dev <= $signed({1'b0, B_TOL})) &&
