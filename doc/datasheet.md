@@ -284,9 +284,9 @@ write their data under build/plots and only the pictures into doc/.
 
 Figure 1 shows the spectrum of 4,096 conversions of a -1 dBFS coherent sine. It comes from make model-tt,
 the real-number model at tt on model/params_tt.txt, which make model-params measured with the model bench
-on the extracted core. Its SNDR and THD are printed in its title. They differ from the model bench's
-figures at tt in section 6.1 by less than 0.01 dB and 0.4 dB, because the parameter file holds the OTA
-sweep of 19 levels that the bench ran before its sweep went to 13 levels (design notes, section 10, item 7).
+on the extracted core. Its SNDR and THD are printed in its title (57.37 dB and -79.76 dB). The model
+bench at tt runs the same model on the same block simulations, so section 6.1 gives the same figures to
+within the last digit.
 
 ![Figure 1. Model output spectrum at tt](selra_spectrum.png)
 
