@@ -100,6 +100,8 @@ sign-off (`signoff run signoff/selra.toml`) makes all of them.
 | Controller cells at M = 8, after synthesis | at most 4,000 | 3,496 (3,843 in Yosys alone, make cells) | | ctrl_flow | synthesis |
 | Controller's worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.202 ns (hold; setup 0.605 ns at slow) | fast | ctrl_flow | routed |
 | Controller's detailed-route violations | 0 | 0 | | ctrl_flow | routed |
+| Controller's standard-cell area and die, after routing | reported | 46,246 um2 of cells (4,853 with taps, clock tree and buffers) on a 93,654 um2 die | | ctrl_flow | routed |
+| Clock-tree insertion delay, and the falling-edge controls' margin before phi2e rises with it (H5) | at least 1 ns | insertion 0.58 ns (fast), 1.47 ns (slow); about 2.87 ns left at ff_cold of clk_timing's 3.24 ns, the SDC holding the outputs to 2.8 ns at fast and 3.6 ns at slow | fast | ctrl_flow, clk_timing | routed, schematic |
 
 What is not yet met or not yet built stands in signoff/pending, which CI prints. The runs outside CI are
 recorded in doc/ (crossings.md, ramp100u.md, conv_mc.md, step_mc.md, numerics.md, numerics_repaired.md).
