@@ -8,8 +8,7 @@ Selra design review table
 The table below lists every finding of the reviews held on the plan, on the first landing, on the corners
 and layout landing (H) and on the retiming plan (J). Each row gives the failing case, its severity, what the
 design does about it (or why nothing), and the test or run that covers it. Tests are run by ``make test``,
-and benches and rows by ``signoff run signoff/selra.toml`` unless a make target is named. Work that belongs
-to the logic bench and the controller's flow is named as such and listed in signoff/pending.
+and benches and rows by ``signoff run signoff/selra.toml`` unless a make target is named.
 
 .. list-table::
    :header-rows: 1
@@ -136,9 +135,9 @@ to the logic bench and the controller's flow is named as such and listed in sign
    * - F4
      - The engine's area and the whole converter's run time pull against each other.
      - serious
-     - The search runs with the phases and the clock generator stopped. The narrowing belongs to the
-       controller's flow.
-     - conv's run time (README), ctrl_flow (pending)
+     - The search runs with the phases and the clock generator stopped. The engine was narrowed to one
+       multiply-add a clock (G2), which costs conv 185 stopped cycles (design notes 8.13).
+     - conv's run time (README), ctrl_flow (cells, slack, routing), make cells
    * - F5
      - No bench shows beta_eff, its spread or the settling.
      - moderate
