@@ -655,3 +655,10 @@ At tt the block simulations took 52 s (step), 21 s (OTA), 15 s (comparator) and 
    step rows read those. Sign-off runs no bench that no row uses, so mdac_step stays in the configuration
    for `make step_mc` and for designing, and costs CI nothing. At tt the model bench's step figures are
    those that mdac_step printed before (beta_eff 1.8449, offset sigma 5.05 mV over the ten samples).
+8. **The step deck's numerics, tried for sign-off time.** The step deck is the largest part of a model
+   bench run (46 s of about 110 s at tt). It was run on the extracted core at tt, on the header and netlist
+   of a sign-off run, at two looser settings against the chosen one (reltol 1e-4, maximum step 1 ns, gear,
+   KLU). With reltol 1e-3 it took 26 s, but fit_max_mv moved from 0.198 to 0.136 mV, cm_spread_mv from 1.67
+   to 2.48 mV and beta_eff by -1.3e-4. With a 2 ns maximum step it took 43 s, and the slewing time moved
+   from 7.6 to 8.8 ns. Neither was kept. The rows that the step feeds are read to a few hundredths of their
+   limits, and the fit's residuals are what the looser tolerance changes.
