@@ -54,21 +54,21 @@ sign-off (`signoff run signoff/selra.toml`) makes all of them.
 
 | figure | limit | result | worst corner | run | source |
 |---|---|---|---|---|---|
-| SNDR of the 10-bit code, -1 dBFS coherent sine, 4,096 points, after the M = 8 estimation with noise (noise estimated from .noise) | at least 56 dB | 56.49 dB (tt 57.36, ss_cold 57.97, ff_cold 57.63, ff_hot 56.59) | ss_hot | model | model |
-| SNDR at typical (stretch) | at least 59 dB | 57.36 dB, missed (a stretch row gates nothing) | tt | model | model |
+| SNDR of the 10-bit code, -1 dBFS coherent sine, 4,096 points, after the M = 8 estimation with noise (noise estimated from .noise) | at least 56 dB | 56.49 dB (tt 57.37, ss_cold 57.97, ff_cold 57.63, ff_hot 56.61) | ss_hot | model | model |
+| SNDR at typical (stretch) | at least 59 dB | 57.37 dB, missed (a stretch row gates nothing) | tt | model | model |
 | INL over every code, endpoint line, 10 fixed-seed mismatch samples | at most 1 LSB | 0.23 LSB (0.06 to 0.23) | tt | model | model |
 | Input-referred noise, sum of the three .noise estimates over the steps | reported | 394 to 542 uV (tt 448) | ss_hot | model | model |
-| Model's beta against conv's (goals beta_agree_*) | at most 0.2% | 0.085% (tt 0.066, ss_cold 0.075, ss_hot 0.048, ff_cold 0.079) | ff_hot | model, conv | model, extracted |
-| Model's beta, conv's noiseless sequence | reported | 1.8458 (tt), 1.8433 (ss_cold), 1.8465 (ss_hot), 1.8478 (ff_cold), 1.8487 (ff_hot) | | model | model |
-| Model's beta with M = 8 and noise (G4) | reported | 0.010 to 0.026% below the noiseless beta at every corner | ss_hot | model | model |
-| conv's eight levels on the model, two-point line (R13) | at most 2 LSB | 0.25 LSB | ss_cold | model | model |
+| Model's beta against conv's (goals beta_agree_*) | at most 0.2% | 0.086% (tt 0.066, ss_cold 0.076, ss_hot 0.046, ff_cold 0.050) | ff_hot | model, conv | model, extracted |
+| Model's beta, conv's noiseless sequence | reported | 1.8458 (tt), 1.8434 (ss_cold), 1.8465 (ss_hot), 1.8478 (ff_cold), 1.8487 (ff_hot) | | model | model |
+| Model's beta with M = 8 and noise (G4) | reported | 0.012 to 0.026% below the noiseless beta at every corner | ss_hot | model | model |
+| conv's eight levels on the model, two-point line (R13) | at most 2 LSB | 0.13 LSB (0 at the other corners) | ss_cold | model | model |
 | Six levels from the two-point line (conv_tt) | at most 2 LSB | 0.19 LSB | tt | conv | extracted |
-| Six levels from the two-point line at every corner (conv_all) | at most 2 LSB | 0.31 LSB (tt 0.19, ss_cold 0.16, ss_hot 0.28, ff_cold 0.16) | ff_hot | conv | extracted |
+| Six levels from the two-point line at every corner (conv_all) | at most 2 LSB | 0.53 LSB (tt 0.19, ss_cold 0.16, ss_hot 0.28, ff_hot 0.31) | ff_cold | conv | extracted |
 | Power, supply and references over whole conversions | at most 0.6 mW | 0.222 mW | tt | conv | extracted |
-| beta estimated on transistors (two agreeing single-pair estimates, mean) | reported | 1.8446 (tt), 1.8419 (ss_cold), 1.8456 (ss_hot), 1.8464 (ff_cold), 1.8471 (ff_hot) | | conv | extracted |
+| beta estimated on transistors (two agreeing single-pair estimates, mean) | reported | 1.8446 (tt), 1.8419 (ss_cold), 1.8456 (ss_hot), 1.8469 (ff_cold), 1.8471 (ff_hot) | | conv | extracted |
 | Overload: +0.75 V and -0.75 V codes and flags, and the next level after each | 1023 and 0 with flags, next level on the line | 1023 and 0 with both flags at every corner, next level within 0.31 LSB | ff_hot | conv | extracted |
 | beta_eff of one multiply step | reported | 1.8449 (tt), 1.8430 (ss_cold), 1.8456 (ss_hot), 1.8472 (ff_cold), 1.8484 (ff_hot) | | model (its mdac_step deck) | extracted |
-| conv's beta against mdac_step's beta_eff (design review G3) | at most 0.25% | 0.068% (conv 0.001 to 0.068% below beta_eff) | ff_hot | conv, model (its mdac_step deck) | extracted |
+| conv's beta against mdac_step's beta_eff (design review G3) | at most 0.25% | 0.068% (conv 0.0005 to 0.068% below beta_eff) | ff_hot | conv, model (its mdac_step deck) | extracted |
 | OTA DC gain, least over +-0.35 V a side, common mode at vcm and vcm +-5 mV | at least 55 dB | 60.6 dB (65.3 at tt) | ss_hot | ota_dc | extracted |
 | MDAC loop phase margin, worst state | at least 60 deg | 81.8 deg | ss_cold | mdac_loop | extracted |
 | CMFB loop phase margin, worst state | at least 45 deg | 87.1 deg | ss_cold | mdac_loop | extracted |
@@ -108,15 +108,18 @@ recorded in doc/ (crossings.md, ramp100u.md, conv_mc.md, step_mc.md, numerics.md
 
 The whole-converter bench conv is 256 active and 400 stopped clock cycles. The narrowed estimation
 engine's searches and weights stop the phases for 185 more cycles than before, and took conv at tt from
-540 s to 575 s on one thread (design notes, section 8, item 13). In the last CI run before it, on a clean
-clone with an empty home, on eight cores with five conv runs at once beside the model bench's fifteen runs
-and the other benches, it took 605 to 668 s a corner (10.1 to 11.1 min, budget 12 min). The model bench took
-113 to 175 s a run there (114 s alone at tt, about 28.5 CPU-minutes for its 15 runs, budget 30). The whole
-CI run took 24.3 min on eight cores and the sign-offs 153.7 CPU-minutes, over the budget of 100, which
-stands in signoff/pending (signoff_cpu). On a machine of two cores that is about 80 min of the 120 at which
-CI stops. conv's time limit in signoff/selra.toml is 30 min and the model bench's 8 min. conv took 27 to 39
-min a corner before the controller took over the retiming that eight kit latches had done in the analog
-netlist and the numerics were chosen again by whole runs (doc/design-notes.md, section 9, items 9 to 11).
+540 s to 575 s on one thread (design notes, section 8, item 13). In the last CI run, on a clean clone with
+an empty home and eight cores, conv took 480 to 537 s a corner with its five runs at once beside the
+model bench's fifteen (budget 12 min a corner). The model bench took 92 to 110 s a run, the controller's
+flow 637 s on one thread and ctrl_tb 9 s. The whole CI run took 28.5 min, and the three sign-offs 122.4
+CPU-minutes (6,935 s for selra.toml with its four planted faults, 128 s for selra_mdac.toml and 281 s for
+selra_ota.toml). That is over the budget of 100 CPU-minutes, which stands in signoff/pending
+(signoff_cpu). On a machine of two cores the sign-offs alone would take about 62 min of the 120 at which
+CI stops. The flow starts last, because signoff queues the benches in the order of the rows and the
+locked logic rows come last, so it adds about 10 min to the wall time on eight cores. conv's time limit in
+signoff/selra.toml is 30 min, the model bench's 8 min and the flow's 25 min. conv took 27 to 39 min a
+corner before the controller took over the retiming that eight kit latches had done in the analog netlist
+and the numerics were chosen again by whole runs (doc/design-notes.md, section 9, items 9 to 11).
 
 ## 3. Tools
 
