@@ -113,7 +113,9 @@ and benches and rows by ``signoff run signoff/selra.toml`` unless a make target 
      - Positive overload wraps the 10-bit code, and the flag can miss overload.
      - serious
      - The code saturates at 1023, and ovr is raised on 15 equal decisions as well as on clipping.
-     - tests/rtl tb_dec_ends, conv (ovr_hi and ovr_lo), ctrl_tb (both overload ends and the next in-range conversion)
+     - tests/rtl tb_dec_ends, conv (rows conv_clip_hi, conv_clip_lo, conv_ovr_hi and conv_ovr_lo; the low end
+       fails at ff_cold on a wrong comparator decision and stands in signoff/pending), ctrl_tb (both overload
+       ends and the next in-range conversion)
    * - F1
      - A held kit latch flipped in one time step and voided conv rows.
      - serious

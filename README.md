@@ -66,7 +66,7 @@ sign-off (`signoff run signoff/selra.toml`) makes all of them.
 | Six levels from the two-point line at every corner (conv_all) | at most 2 LSB | 0.53 LSB (tt 0.19, ss_cold 0.16, ss_hot 0.28, ff_hot 0.31) | ff_cold | conv | extracted |
 | Power, supply and references over whole conversions | at most 0.6 mW | 0.222 mW | tt | conv | extracted |
 | beta estimated on transistors (two agreeing single-pair estimates, mean) | reported | 1.8446 (tt), 1.8419 (ss_cold), 1.8456 (ss_hot), 1.8469 (ff_cold), 1.8471 (ff_hot) | | conv | extracted |
-| Overload: +0.75 V and -0.75 V codes and flags, and the next level after each | 1023 and 0 with flags, next level on the line | 1023 and 0 with both flags at every corner, next level within 0.31 LSB | ff_hot | conv | extracted |
+| Overload: +0.75 V and -0.75 V codes and flags (rows conv_clip_*, conv_ovr_*), and the next level after each | 1023 and 0 with flags, next level on the line | 1023 with its flag at every corner; 0 with its flag at four corners, but 138 without the flag at ff_cold (a wrong comparator decision, pending); next level within 0.53 LSB | ff_cold | conv | extracted |
 | beta_eff of one multiply step | reported | 1.8449 (tt), 1.8430 (ss_cold), 1.8456 (ss_hot), 1.8472 (ff_cold), 1.8484 (ff_hot) | | model (its mdac_step deck) | extracted |
 | conv's beta against mdac_step's beta_eff (design review G3) | at most 0.25% | 0.068% (conv 0.0005 to 0.068% below beta_eff) | ff_hot | conv, model (its mdac_step deck) | extracted |
 | OTA DC gain, least over +-0.35 V a side, common mode at vcm and vcm +-5 mV | at least 55 dB | 60.6 dB (65.3 at tt) | ss_hot | ota_dc | extracted |

@@ -203,23 +203,23 @@ Its noise is an estimate from .noise, because ngspice has no periodic noise anal
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit | run | source |
 |---|---|---|---|---|---|---|---|---|
-| SNDR, -1 dBFS sine, 10-bit code, dB | 57.36 | 57.97 | 56.49 | 57.63 | 56.59 | at least 56 | model | model |
-| THD, dB | -79.8 | -81.3 | -80.4 | -81.3 | -80.3 | | model | model |
-| INL, endpoint line, LSB | 0.18 | 0.13 | 0.13 | 0.19 | 0.19 | at most 1 | model | model |
+| SNDR, -1 dBFS sine, 10-bit code, dB | 57.37 | 57.97 | 56.49 | 57.63 | 56.61 | at least 56 | model | model |
+| THD, dB | -79.8 | -81.1 | -80.3 | -80.9 | -80.5 | | model | model |
+| INL, endpoint line, LSB | 0.18 | 0.13 | 0.19 | 0.19 | 0.19 | at most 1 | model | model |
 | input-referred noise, uV | 448 | 394 | 542 | 432 | 525 | | model | model |
-| beta of the model on conv's sequence | 1.8458 | 1.8433 | 1.8465 | 1.8478 | 1.8487 | | model | model |
-| model's beta against conv's, % | 0.066 | 0.075 | 0.048 | 0.079 | 0.085 | at most 0.2 | model, conv | model, extracted |
-| six levels from the two-point line, LSB | 0.19 | 0.16 | 0.28 | 0.16 | 0.31 | at most 2 | conv | extracted |
-| beta estimated on transistors | 1.8446 | 1.8419 | 1.8456 | 1.8464 | 1.8471 | | conv | extracted |
-| beta_eff of one multiply step | 1.8449 | 1.8430 | 1.8456 | 1.8472 | 1.8484 | | mdac_step | extracted |
+| beta of the model on conv's sequence | 1.8458 | 1.8434 | 1.8465 | 1.8478 | 1.8487 | | model | model |
+| model's beta against conv's, % | 0.066 | 0.076 | 0.046 | 0.050 | 0.086 | at most 0.2 | model, conv | model, extracted |
+| six levels from the two-point line, LSB | 0.19 | 0.16 | 0.28 | 0.53 | 0.31 | at most 2 | conv | extracted |
+| beta estimated on transistors | 1.8446 | 1.8419 | 1.8456 | 1.8469 | 1.8471 | | conv | extracted |
+| beta_eff of one multiply step | 1.8449 | 1.8430 | 1.8456 | 1.8472 | 1.8484 | | model (mdac_step deck) | extracted |
 | power, supply and references, mW | 0.222 | 0.170 | 0.277 | 0.252 | 0.303 | at most 0.6 at tt | conv | extracted |
 | OTA DC gain, least over +-0.35 V a side, dB | 65.3 | 64.9 | 60.6 | 66.4 | 63.8 | at least 55 | ota_dc | extracted |
 | MDAC loop phase margin, worst state, deg | 82.9 | 81.8 | 82.2 | 82.8 | 83.1 | at least 60 | mdac_loop | extracted |
 | CMFB loop phase margin, worst state, deg | 88.7 | 87.1 | 90.2 | 89.0 | 89.3 | at least 45 | mdac_loop | extracted |
-| slewing of the largest step, ns | 7.4 | 9.2 | 4.8 | 6.6 | 4.4 | at most 40 | mdac_step | extracted |
-| time constant of the linear tail, ns | 9.4 | 11.4 | 8.4 | 7.3 | 8.0 | at most 12 | mdac_step | extracted |
-| output common-mode spread over the steps, mV | 1.85 | 1.32 | 2.02 | 2.23 | 2.32 | at most 5 | mdac_step | extracted |
-| largest residual of the step's line, mV | 0.210 | 0.233 | 0.203 | 0.252 | 0.199 | at most 0.34 | mdac_step | extracted |
+| slewing of the largest step, ns | 7.4 | 9.2 | 4.8 | 6.6 | 4.4 | at most 40 | model (mdac_step deck) | extracted |
+| time constant of the linear tail, ns | 9.4 | 11.4 | 8.4 | 7.3 | 8.0 | at most 12 | model (mdac_step deck) | extracted |
+| output common-mode spread over the steps, mV | 1.85 | 1.32 | 2.02 | 2.23 | 2.32 | at most 5 | model (mdac_step deck) | extracted |
+| largest residual of the step's line, mV | 0.210 | 0.233 | 0.203 | 0.252 | 0.199 | at most 0.34 | model (mdac_step deck) | extracted |
 | falling-edge controls ahead of phi2e, ns | 4.53 | 6.63 | 3.75 | 3.24 | 3.35 | at least 1 | clk_timing | schematic |
 | bias start-up after a 10 ns supply ramp, us | 0.57 | 0.60 | 0.69 | 0.59 | 0.55 | at most 5 | bias_startup | schematic |
 
@@ -227,17 +227,19 @@ The worst case of each remaining row is given in the next table, with its corner
 
 | figure | result | limit | corner | run | source |
 |---|---|---|---|---|---|
-| residue error at the end of phi2, largest step | 0.014 mV | at most 0.5 mV | ss_cold | mdac_step | extracted |
+| residue error at the end of phi2, largest step | 0.014 mV | at most 0.5 mV | ss_cold | model (mdac_step deck) | extracted |
 | non-overlap gap, phi1 to phi2 | 2.35 ns | at least 2 ns | ff_cold | clk_timing | schematic |
 | non-overlap gap, phi2 to phi1 | 2.30 ns | at least 2 ns | ff_hot | clk_timing | schematic |
 | comparator strobe ahead of the end of phi2e | 10.7 ns | at least 10 ns | ff_cold | clk_timing | schematic |
 | phases lost or added over three stops and resumes | 0 | 0 | every corner | clk_timing | schematic |
 | shortest phase pulse over the stops and resumes | 96.8 ns | at least 80 ns | ss_cold | clk_timing | schematic |
 | Cs-to-X switch on-resistance, 0.70 to 1.00 V | 4.14 kohm | at most 9 kohm | ss_cold | tg_ron | schematic |
-| conv's beta against mdac_step's beta_eff | 0.068% | at most 0.25% | ff_hot | conv, mdac_step | extracted |
+| conv's beta against mdac_step's beta_eff | 0.068% | at most 0.25% | ff_hot | conv, model (mdac_step deck) | extracted |
 
-Every conversion at +0.75 V read code 1023 and every one at -0.75 V read code 0, each with the over-range
-flag, and the level converted next lay within 0.31 LSB of the line at every corner (conv, extracted).
+Every conversion at +0.75 V read code 1023 with the over-range flag. At -0.75 V the code was 0 with the
+flag at four corners, but 138 without the flag at ff_cold, where the comparator decided +1 on a residue of
+-0.867 V (design notes 9.13). The level converted next lay within 0.53 LSB of the line at every corner
+(conv, extracted).
 
 ### 6.2 Mismatch and offset
 
@@ -245,8 +247,8 @@ The fixed-seed mismatch runs of CI at tt give the figures below.
 
 | figure | result | limit | samples | run | source |
 |---|---|---|---|---|---|
-| beta_eff of one multiply step | 1.8440 to 1.8454 | 1.70 to 1.95 | 10 | mdac_step | extracted |
-| MDAC offset, sigma and mean | 5.05 mV, -2.39 mV | | 10 | mdac_step | extracted |
+| beta_eff of one multiply step | 1.8440 to 1.8454 | 1.70 to 1.95 | 10 | model (mdac_step deck) | extracted |
+| MDAC offset, sigma and mean | 5.05 mV, -2.39 mV | | 10 | model (mdac_step deck) | extracted |
 | comparator offset, sigma and mean | 4.19 mV, 0.89 mV | | 20 | comp_offset | schematic |
 | MDAC plus comparator offset, mean + 3 sigma | 23.0 mV | at most 32 mV | | goal offset_3sigma_mv | extracted, schematic |
 | INL under mismatch | 0.06 to 0.23 LSB | at most 1 LSB | 10 | model | model |

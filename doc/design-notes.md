@@ -521,6 +521,17 @@ extracted netlists (capacitance only).
    samples in `make step_mc`). In column readout the correlated double sampling of the reset and signal
    levels removes it. The bench's full-scale point was kept, since the row is met, and the clipping is
    recorded here.
+13. **A wrong comparator decision beyond the negative full scale.** In the CI run with the narrowed
+   engine, conv at ff_cold read code 138 without the over-range flag for the -0.75 V level, where the other
+   corners read 0 with the flag. The run was repeated at ff_cold with the comparator's inputs and output
+   saved (the same figures came back). In that conversion the residue at the strobe was -0.750, -0.791 and
+   then -0.867 V, because an input beyond full scale drives the residue away from zero, and the comparator
+   decided -1, -1 and then +1. The wrong third decision sent the residue to the negative rail (-1.8 V), so
+   every later decision was -1 and the 15 decisions were not all equal. The comparator's internal nodes
+   were not saved, so which stage turns at a -0.87 V differential input at ff_cold is not yet known. The
+   earlier CI runs read 0 at every corner; their residues were not saved.
+   The rows conv_clip_lo and conv_ovr_lo, on conv's existing figures, now hold both ends at every corner,
+   and the two low-end rows stand in signoff/pending.
 
 ## 10. Real-number model (model/)
 
