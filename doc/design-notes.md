@@ -527,9 +527,15 @@ extracted netlists (capacitance only).
    saved (the same figures came back). In that conversion the residue at the strobe was -0.750, -0.791 and
    then -0.867 V, because an input beyond full scale drives the residue away from zero, and the comparator
    decided -1, -1 and then +1. The wrong third decision sent the residue to the negative rail (-1.8 V), so
-   every later decision was -1 and the 15 decisions were not all equal. The comparator's internal nodes
-   were not saved, so which stage turns at a -0.87 V differential input at ff_cold is not yet known. The
-   earlier CI runs read 0 at every corner; their residues were not saved.
+   every later decision was -1 and the 15 decisions were not all equal. q did not rise at the strobe. It
+   stayed low, as for a -1, and rose 8.6 ns after the strobe, 2 ns before phi2e fell, with the inputs
+   still at -0.867 V. So the latch first took the right state and then turned. The comparator alone at
+   ff_cold, fed static differential inputs from -0.75 to -1.6 V and +0.87 to +1.4 V through 2 kohm a side
+   around 0.848 V (a deck run by hand on conv's ff_cold header and netlist), decided every one of them
+   right within a nanosecond. What turns the held decision in the converter (kickback from the OTA at
+   the rail, the drivers' edges at the end of phi2, or the numerics) is not yet known, because the
+   comparator's internal nodes were not saved in conv. The earlier CI runs read 0 at every corner, and
+   their residues were not saved.
    The rows conv_clip_lo and conv_ovr_lo, on conv's existing figures, now hold both ends at every corner,
    and the two low-end rows stand in signoff/pending.
 
