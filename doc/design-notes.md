@@ -530,7 +530,7 @@ extracted netlists (capacitance only).
    every later decision was -1 and the 15 decisions were not all equal. q did not rise at the strobe. It
    stayed low, as for a -1, and rose 8.6 ns after the strobe, 2 ns before phi2e fell, with the inputs
    still at -0.867 V. So the latch first took the right state and then turned. The comparator alone at
-   ff_cold, fed static differential inputs from -0.75 to -1.6 V and +0.87 to +1.4 V through 2 kohm a side
+   ff_cold, fed static differential inputs from -0.75 to -1.6 V and of +0.87 and +1.1 V through 2 kohm a side
    around 0.848 V (a deck run by hand on conv's ff_cold header and netlist), decided every one of them
    right within a nanosecond. What turns the held decision in the converter (kickback from the OTA at
    the rail, the drivers' edges at the end of phi2, or the numerics) is not yet known, because the
