@@ -43,6 +43,19 @@ proc testlib::expect_lines {path} {
     return $rows
 }
 
+# The data rows of a file that a probe wrote or reads, each split into its words; comments and blank lines
+# left out.
+proc testlib::data_rows {path} {
+    set fh [open $path r]
+    set out {}
+    while {[gets $fh line] >= 0} {
+        if {[string match "#*" $line] || [string trim $line] eq ""} continue
+        lappend out [regexp -all -inline {\S+} $line]
+    }
+    close $fh
+    return $out
+}
+
 # The same rows keyed by their first word: {order expect}, the keys in their first order and a dict of
 # each key's rows.
 proc testlib::read_expect {path} {

@@ -5,18 +5,8 @@
 
 set root [pwd]
 source [file join $root benches model.tcl]
+source [file join $root tests testlib.tcl]
 lassign $argv kind path
-
-proc lines_of {path} {
-    set fh [open $path r]
-    set out {}
-    while {[gets $fh line] >= 0} {
-        if {[string match "#*" $line] || [string trim $line] eq ""} continue
-        lappend out [regexp -all -inline {\S+} $line]
-    }
-    close $fh
-    return $out
-}
 
 proc show {name value} { puts "$name = $value" }
 
@@ -25,7 +15,7 @@ proc probe {kind path} {
         steps {
             set pulses {}
             set times {}; set vres {}; set vocm {}
-            foreach w [lines_of $path] {
+            foreach w [testlib::data_rows $path] {
                 switch [lindex $w 0] {
                     pulse { lappend pulses [lrange $w 1 end] }
                     point { lappend times [lindex $w 1]; lappend vres [lindex $w 2]; lappend vocm [lindex $w 3] }
@@ -41,7 +31,7 @@ proc probe {kind path} {
             }
         }
         cm {
-            lassign [modelbench::cm_line [lines_of $path]] cm0 s
+            lassign [modelbench::cm_line [testlib::data_rows $path]] cm0 s
             show cm0 $cm0
             show slope $s
         }
@@ -59,7 +49,7 @@ proc probe {kind path} {
             show rms_uv [expr {1e6 * [modelbench::noise_rms $path 1e3 10e9]}]
         }
         slow {
-            lassign [modelbench::slowest [lines_of $path]] slew tau step
+            lassign [modelbench::slowest [testlib::data_rows $path]] slew tau step
             show slew_ns [expr {1e9 * $slew}]
             show tau_ns [expr {1e9 * $tau}]
             show step_v $step
@@ -74,7 +64,7 @@ proc probe {kind path} {
             set values [dict create]
             set steps {}
             set ota {}
-            foreach w [lines_of $path] {
+            foreach w [testlib::data_rows $path] {
                 switch [lindex $w 0] {
                     step { lappend steps [lrange $w 1 end] }
                     ota { lappend ota [lrange $w 1 end] }
