@@ -130,7 +130,8 @@ conv_mc: conv layout
 step_mc: layout
 	$(TCLSH) runs/long.tcl step_mc
 
-# conv at six numerical settings, five corners each; writes doc/numerics.md
+# conv at each numerical setting of runs/numerics.tcl, five corners each; writes doc/numerics.md (the later
+# records doc/numerics_repaired.md and doc/numerics_overload.md came from the same script with -root and -doc)
 numerics: conv layout
 	$(TCLSH) runs/numerics.tcl run
 	$(TCLSH) runs/numerics.tcl report

@@ -80,12 +80,13 @@ ad2s [dl3 dl2 dl1 dl0 dwin ddone] [l3 l2 l1 l0 win done] d2a
 set num_threads=1
 save vsrc vcmsrc vrpsrc vrnsrc vsup#branch vcms#branch vrps#branch vrns#branch win done
 
-* Gear integration with ngspice's default charge tolerance, a 4 ns maximum step and KLU, chosen by whole
-* runs at every corner (doc/numerics.md, make numerics): each decoded value lies within one 12-bit code of
-* the tightest setting's (1 fC, 4 ns) and each estimate within 2^-10 of it. The comparator's NOR latch, the
-* one held node below 10 fC, kept its state in every run. A 20 ns step broke an estimate at ff_cold and
-* trtol 7 moved a value by 105 codes at tt.
-option method=gear klu
+* Gear integration, a 3 fC charge tolerance, a 4 ns maximum step and KLU, chosen by whole runs at every
+* corner (doc/numerics_overload.md): each decoded value lies within one 12-bit code of the tightest
+* setting's (1 fC, 4 ns) and each estimate within 2^-10 of it. At ngspice's default 10 fC the held
+* StrongARM's outputs (about 11 fC of swing) jumped to the other state in one step at ff_cold and -0.75 V
+* read code 138 (design notes 9.14). A 20 ns step broke an estimate at ff_cold and trtol 7 moved a value
+* by 105 codes at tt (doc/numerics.md).
+option method=gear chgtol=3e-15 klu
 
 * schedule, cycles of 250 ns (the run stops when done rises)
 *   reset 1.6 stopped, start-up wait 24

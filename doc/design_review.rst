@@ -113,16 +113,18 @@ and benches and rows by ``signoff run signoff/selra.toml`` unless a make target 
      - Positive overload wraps the 10-bit code, and the flag can miss overload.
      - serious
      - The code saturates at 1023, and ovr is raised on 15 equal decisions as well as on clipping.
-     - tests/rtl tb_dec_ends, conv (rows conv_clip_hi, conv_clip_lo, conv_ovr_hi and conv_ovr_lo; the low end
-       fails at ff_cold on a wrong comparator decision and stands in signoff/pending), ctrl_tb (both overload
-       ends and the next in-range conversion)
+     - tests/rtl tb_dec_ends, conv (rows conv_clip_hi, conv_clip_lo, conv_ovr_hi and conv_ovr_lo at every
+       corner; the low end's miss at ff_cold was a numerical flip of the held StrongARM, design notes 9.13
+       and 9.14), ctrl_tb (both overload ends and the next in-range conversion)
    * - F1
      - A held kit latch flipped in one time step and voided conv rows.
      - serious
      - Gear integration and a 1 fC charge tolerance held the kit latches (design notes 9.1 to 9.3). Since
        H1 no kit latch is left in the analog netlist, and conv's numerics were chosen again by whole runs
-       (gear, the default tolerance, a 4 ns maximum step and KLU).
-     - ``make numerics`` (doc/numerics.md, doc/numerics_repaired.md), conv at every corner
+       (gear, the default tolerance, a 4 ns maximum step and KLU). The held StrongARM then flipped at the
+       default tolerance at ff_cold, and the deck runs 3 fC (design notes 9.14).
+     - ``make numerics`` (doc/numerics.md, doc/numerics_repaired.md, doc/numerics_overload.md), conv at
+       every corner
    * - F2
      - The 2^-12 rule is finer than a single pair's quantisation.
      - serious
@@ -241,14 +243,18 @@ and benches and rows by ``signoff run signoff/selra.toml`` unless a make target 
      - The retiming alone is worth 1.7 times, not 2.7.
      - serious
      - Measured on whole runs, conv at the landed 1 fC tolerance took 17 to 19 min a corner once retimed.
-       The default tolerance with KLU, which held at every corner, brought it under 10 min.
+       The default tolerance with KLU brought it under 10 min. The 3 fC that the held StrongARM needs
+       (design notes 9.14) costs about 1.33 times the time points.
      - ``make numerics`` (doc/numerics.md), conv's run time in CI
    * - J2
      - The comparator's NOR latch still holds each decision on about 3 fF.
      - serious
      - The tolerance was chosen by whole runs at every corner against the 1 fC setting, compared on decoded
-       values and estimates. The latch kept its state in every run at the chosen setting.
-     - ``make numerics`` (doc/numerics.md, doc/numerics_repaired.md)
+       values and estimates. The NOR latch kept its state in every run, but at the default 10 fC the
+       StrongARM's held outputs (about 11 fC of swing) jumped in one step at ff_cold and -0.75 V read 138.
+       The deck now runs 3 fC, below that swing, which held at every corner (design notes 9.14).
+     - ``make numerics`` (doc/numerics.md, doc/numerics_repaired.md, doc/numerics_overload.md), conv rows
+       conv_clip_lo and conv_ovr_lo
    * - J3
      - A stop let a runt phi2e through, so the phases no longer stopped whole.
      - moderate

@@ -74,29 +74,15 @@ module tb_est_exact;
         return 0.5 * (lo + hi);
     endfunction
 
-    // sign changes of e over 2,500 steps of the window
-    function automatic integer crossings(input logic [119:0] sv);
+    // sign changes of e over 2,500 steps of the window; with up_only, only those from e <= 0 to e > 0
+    function automatic integer sign_changes(input logic [119:0] sv, input bit up_only);
         integer k, nc;
         real    e0, e1;
         nc = 0;
         e0 = e_val(sv, W_LO);
         for (k = 1; k <= 2500; k++) begin
             e1 = e_val(sv, W_LO + (W_HI - W_LO) * k / 2500.0);
-            if ((e0 > 0.0) != (e1 > 0.0)) nc = nc + 1;
-            e0 = e1;
-        end
-        return nc;
-    endfunction
-
-    // crossings from e <= 0 to e > 0 over the same steps
-    function automatic integer rising(input logic [119:0] sv);
-        integer k, nc;
-        real    e0, e1;
-        nc = 0;
-        e0 = e_val(sv, W_LO);
-        for (k = 1; k <= 2500; k++) begin
-            e1 = e_val(sv, W_LO + (W_HI - W_LO) * k / 2500.0);
-            if (e0 <= 0.0 && e1 > 0.0) nc = nc + 1;
+            if (up_only ? (e0 <= 0.0 && e1 > 0.0) : ((e0 > 0.0) != (e1 > 0.0))) nc = nc + 1;
             e0 = e1;
         end
         return nc;
@@ -143,7 +129,7 @@ module tb_est_exact;
             default: m64.search(sv, f, b, clocks);
         endcase
         r    = root_exact(sv);
-        nc   = crossings(sv);
+        nc   = sign_changes(sv, 1'b0);
         bb   = $itor(b) / 65536.0;
         gap = absr(bb - r);
         $display("M = %0d, %s: S_1 %0d, e(2.0) %.0f, root %.9f, beta %.6f, distance %.2e, %0d clocks",
@@ -169,7 +155,7 @@ module tb_est_exact;
         endcase
         $display("M = %0d, %s: e(1.70) %.3f, e(1.95) %.1f, found %b, beta_est %0d, %0d clocks",
                  m, name, e_val(sv, W_LO), e_val(sv, W_HI), f, b, clocks);
-        check(root_exact(sv) < 0.0 && rising(sv) == 0,
+        check(root_exact(sv) < 0.0 && sign_changes(sv, 1'b1) == 0,
               $sformatf("M = %0d, %s: no rising root in 1.70 .. 1.95 (bench arithmetic)", m, name));
         check(!f && b == 18'd0 && clocks < 1000,
               $sformatf("M = %0d, %s: the search ends with found = 0 and beta_est = 0", m, name));
@@ -177,7 +163,7 @@ module tb_est_exact;
 
     // a rising root inside the window, or none
     task automatic judge_any(input integer which, input string name, input logic [119:0] sv);
-        if (rising(sv) == 0) judge_none(which, name, sv);
+        if (sign_changes(sv, 1'b1) == 0) judge_none(which, name, sv);
         else                 judge(which, name, sv);
     endtask
 

@@ -538,6 +538,35 @@ extracted netlists (capacitance only).
    their residues were not saved.
    The rows conv_clip_lo and conv_ovr_lo, on conv's existing figures, now hold both ends at every corner,
    and the two low-end rows stand in signoff/pending.
+   Item 14 gives the cause.
+14. **The held StrongARM turned within one time step (the cause of item 13).** A third run of conv at
+   ff_cold saved the comparator's internal nodes, the MDAC outputs, the strobe, phi2e and the supply, and
+   read code 138 again. The strobe rose at 140.7506 us and the StrongARM decided -1 within 0.5 ns: one
+   output at 1.89 V, the other at 0 V, the preamplifier's outputs and the tail node near ground, q low.
+   In the quiet held state the time steps grew from 0.9 to 1.5 to 2.2 ns. Then one step, from 140.7582 to
+   140.7587 us, took the two outputs to 0.83 and 1.09 V, the preamplifier's outputs to 0.21 V, the tail to
+   0.08 V and one internal node to 1.913 V, above the 1.89 V supply, while no node outside the comparator
+   moved (MDAC outputs 0.414 and 1.281 V, strobe 1.89 V, phi2e still high, supply 1.89 V). From there the
+   latch regenerated the other way and q rose at 140.7592 us, 2.0 ns before phi2e fell. A latch with its
+   inputs, clock and supply unchanged has no reason to leave its state, so the solver accepted a point near
+   the latch's metastable point after a long step. The outputs hold about 6 fF and swing about 11 fC, near
+   ngspice's default charge tolerance of 10 fC, so the truncation check did not reject the jump. It is the
+   class of the kit latches of items 2 and 9, and the risk that design review J2 named for the comparator's
+   NOR latch, met in the StrongARM itself. The fix belongs in conv's numerics, not in the comparator, whose
+   held state is a static one. Attempts, each a whole run at ff_cold:
+   - 1 fC and a 1 ns maximum step read 0 with the flag (err_lsb 0.16 LSB) in 15.8 min against 8.1 min for
+     the deck's setting, two runs at once; too slow to keep.
+   - With KLU, beside each other on the machine (doc/numerics_overload.md): the deck's 10 fC and 4 ns read
+     138 again (142,452 accepted and 40,034 rejected time points), and its second estimate lay 0.0013 from
+     the tightest setting's, beyond 2^-10. 10 fC with a 2 ns step read 0 with the flag (219,508 points in
+     all). 3 fC with a 4 ns step read 0 with the flag (242,966 points in all). 1 fC and 4 ns, the
+     reference, read 0 with the flag (311,171 points in all).
+   The 2 ns step decided right only because its steps fell elsewhere, and 3 fC lies below the outputs'
+   swing, so that the truncation check sees such a jump. 3 fC with a 4 ns step was run at the other four
+   corners too and held at all five against 1 fC and 4 ns (values within one 12-bit code, estimates within
+   2^-10), with codes 1023 and 0 and both flags at every corner. It takes about 1.33 times the time points
+   of the default. The deck runs gear, chgtol 3e-15, a 4 ns maximum step and KLU, and conv_clip_lo and
+   conv_ovr_lo left signoff/pending.
 
 ## 10. Real-number model (model/)
 
