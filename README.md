@@ -91,7 +91,7 @@ sign-off (`signoff run signoff/selra.toml`) makes all of them.
 | Whole converter on a 100 us supply ramp, reset released at 90% (R5) | at most 2 LSB | 0.19 LSB, beta 1.844574 (the same as on the 10 ns ramp in CI) | tt | make ramp100u (doc/ramp100u.md) | extracted |
 | Whole converter under mismatch, three fixed seeds | at most 2 LSB | 0.16 to 1.26 LSB, beta 1.8446 to 1.8449, overload codes and flags in every sample | tt | make conv_mc (doc/conv_mc.md) | extracted |
 | MDAC offset under mismatch, 30 fixed seeds (H4) | reported | sigma 5.70 mV, mean -0.20 mV, beta_eff 1.8437 to 1.8460 | tt | make step_mc (doc/step_mc.md) | extracted |
-| conv's settings against the tightest (1 fC, 4 ns): decoded values, estimates | within 1 code, 2^-10 | within at every corner; 7.6 to 8.5 min a corner against 16 to 18 | | make numerics (doc/numerics.md, doc/numerics_repaired.md), recorded on the OTA before its noise redesign and not rerun | extracted |
+| conv's settings against the tightest (1 fC, 4 ns): decoded values, estimates | within 1 code, 2^-10 | 3 fC and 4 ns, the deck's, within at every corner with 1.33 times the time points of ngspice's default 10 fC; 10 fC read -0.75 V as 138 at ff_cold and moved an estimate by 0.0013 | ff_cold | runs/numerics.tcl (doc/numerics_overload.md; the earlier doc/numerics.md and doc/numerics_repaired.md on earlier cores) | extracted |
 | MDAC core area and width | at most 0.02 mm2 | 0.0132 mm2 (72.9 x 180.9 um, with the 135 fF output loads); fits an 80 um column slot | | selra_mdac.toml (LVS) | layout |
 | DRC errors (KLayout and Magic) / LVS of selra_ota and selra_mdac | 0 / match | 0 / match | | selra_ota.toml, selra_mdac.toml | layout |
 | Radix estimation, the paper's known case | 1.72208 within 2^-12 | 1.722076 | | tests/rtl tb_est_paper | RTL |
@@ -104,7 +104,9 @@ sign-off (`signoff run signoff/selra.toml`) makes all of them.
 | Clock-tree insertion delay, and the falling-edge controls' margin before phi2e rises with it (H5) | at least 1 ns | insertion 0.58 ns (fast), 1.47 ns (slow); about 2.87 ns left at ff_cold of clk_timing's 3.24 ns, the SDC holding the outputs to 2.8 ns at fast and 3.6 ns at slow | fast | ctrl_flow, clk_timing | routed, schematic |
 
 What is not yet met or not yet built stands in signoff/pending, which CI prints. The runs outside CI are
-recorded in doc/ (crossings.md, ramp100u.md, conv_mc.md, step_mc.md, numerics.md, numerics_repaired.md).
+recorded in doc/ (crossings.md, ramp100u.md, conv_mc.md, step_mc.md, numerics.md, numerics_repaired.md,
+numerics_overload.md). The whole-converter runs among them (ramp100u.md, conv_mc.md) ran conv's deck at ngspice's
+default 10 fC charge tolerance, before the 3 fC of design notes 9.14, and were not run again.
 
 The whole-converter bench conv is 256 active and 400 stopped clock cycles. The narrowed estimation
 engine's searches and weights stop the phases for 185 more cycles than before, and took conv at tt from
@@ -155,7 +157,7 @@ line `N passed, M failed` and exits non-zero on any failure.
 | `make ramp100u` | the whole converter on a 100 us supply ramp, outside CI (doc/ramp100u.md) |
 | `make conv_mc` | the whole converter under mismatch, three seeds at tt, outside CI (doc/conv_mc.md) |
 | `make step_mc` | one multiply step of the extracted core under mismatch, 30 seeds at tt, outside CI (doc/step_mc.md) |
-| `make numerics` | the whole converter at six numerical settings and five corners, outside CI (doc/numerics.md) |
+| `make numerics` | the whole converter at each numerical setting of runs/numerics.tcl and five corners, outside CI (doc/numerics.md) |
 | `make model-params` | model/params_tt.txt again, from the model bench's block simulations at tt (about 2.5 min) |
 | `signoff sim signoff/selra.toml BENCH --corner tt` | one bench at one corner while designing |
 
@@ -174,4 +176,4 @@ The folders of the repository hold the following.
 | runs/ | the runs outside CI, namely the crossings (configuration and script), the long runs (long.tcl), conv's numerical settings (numerics.tcl), one forced pair of the estimation (step_pair.sp, step_pair.tcl, selra_pairs.toml) and the datasheet's curves (plots.tcl with the gnuplot scripts in runs/plots/) |
 | signoff/ | selra.toml (cells, benches, project rows, goals, faults), selra_ota.toml and selra_mdac.toml (the drawn cells), selra.limits.toml (the locked rows, copied unchanged), pending |
 | tests/ | rtl/, post/, loop/, step/, clk/, pairs/, numerics/, model/, modelbench/, model_meas/, plots/, ctrl_tb/, ctrl_flow/ (the project's tests), cases/ (inputs the project writes), faults/ (planted faults), fixtures/ (files from elsewhere: none yet) |
-| doc/ | datasheet.md, design-notes.md (each design failure, its cause and fix), design_review.rst (the review table), the generated records of the runs outside CI (crossings.md, ramp100u.md, conv_mc.md, step_mc.md, numerics.md, numerics_repaired.md), the generated pictures selra_mdac_layout.png and selra_spectrum.png, selra_linearity.png, selra_ota_gain.png, selra_loop_gain.png |
+| doc/ | datasheet.md, design-notes.md (each design failure, its cause and fix), design_review.rst (the review table), the generated records of the runs outside CI (crossings.md, ramp100u.md, conv_mc.md, step_mc.md, numerics.md, numerics_repaired.md, numerics_overload.md), the generated pictures selra_mdac_layout.png and selra_spectrum.png, selra_linearity.png, selra_ota_gain.png, selra_loop_gain.png |

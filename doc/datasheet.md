@@ -274,8 +274,8 @@ Runs too long for CI are recorded in doc/ by make targets, each record generated
 crossing corners that the specification's ranges allow are in doc/crossings.md (make crossings). The whole
 converter on a 100 us supply ramp is in doc/ramp100u.md (make ramp100u), and under mismatch in
 doc/conv_mc.md (make conv_mc). The MDAC offset over 30 mismatch samples is in doc/step_mc.md (make
-step_mc). The choice of conv's numerical settings is in doc/numerics.md and doc/numerics_repaired.md (make
-numerics).
+step_mc). The choice of conv's numerical settings is in doc/numerics.md, doc/numerics_repaired.md and
+doc/numerics_overload.md (runs/numerics.tcl).
 
 ## 7. Typical curves
 
