@@ -58,15 +58,15 @@ sign-off (`signoff run signoff/selra.toml`) makes all of them.
 | SNDR at typical (stretch) | at least 59 dB | 57.37 dB, missed (a stretch row gates nothing) | tt | model | model |
 | INL over every code, endpoint line, 10 fixed-seed mismatch samples | at most 1 LSB | 0.23 LSB (0.06 to 0.23) | tt | model | model |
 | Input-referred noise, sum of the three .noise estimates over the steps | reported | 394 to 542 uV (tt 448) | ss_hot | model | model |
-| Model's beta against conv's (goals beta_agree_*) | at most 0.2% | 0.086% (tt 0.066, ss_cold 0.076, ss_hot 0.046, ff_cold 0.050) | ff_hot | model, conv | model, extracted |
+| Model's beta against conv's (goals beta_agree_*) | at most 0.2% | 0.086% (tt 0.066, ss_cold 0.076, ss_hot 0.046, ff_cold 0.084) | ff_hot | model, conv | model, extracted |
 | Model's beta, conv's noiseless sequence | reported | 1.8458 (tt), 1.8434 (ss_cold), 1.8465 (ss_hot), 1.8478 (ff_cold), 1.8487 (ff_hot) | | model | model |
 | Model's beta with M = 8 and noise (G4) | reported | 0.012 to 0.026% below the noiseless beta at every corner | ss_hot | model | model |
 | conv's eight levels on the model, two-point line (R13) | at most 2 LSB | 0.13 LSB (0 at the other corners) | ss_cold | model | model |
 | Six levels from the two-point line (conv_tt) | at most 2 LSB | 0.19 LSB | tt | conv | extracted |
-| Six levels from the two-point line at every corner (conv_all) | at most 2 LSB | 0.53 LSB (tt 0.19, ss_cold 0.16, ss_hot 0.28, ff_hot 0.31) | ff_cold | conv | extracted |
+| Six levels from the two-point line at every corner (conv_all) | at most 2 LSB | 0.63 LSB (tt 0.19, ss_hot 0.28, ff_cold 0.16, ff_hot 0.31) | ss_cold | conv | extracted |
 | Power, supply and references over whole conversions | at most 0.6 mW | 0.222 mW | tt | conv | extracted |
-| beta estimated on transistors (two agreeing single-pair estimates, mean) | reported | 1.8446 (tt), 1.8419 (ss_cold), 1.8456 (ss_hot), 1.8469 (ff_cold), 1.8471 (ff_hot) | | conv | extracted |
-| Overload: +0.75 V and -0.75 V codes and flags (rows conv_clip_*, conv_ovr_*), and the next level after each | 1023 and 0 with flags, next level on the line | 1023 with its flag at every corner; 0 with its flag at four corners, but 138 without the flag at ff_cold (a wrong comparator decision, pending); next level within 0.53 LSB | ff_cold | conv | extracted |
+| beta estimated on transistors (two agreeing single-pair estimates, mean) | reported | 1.8446 (tt), 1.8419 (ss_cold), 1.8456 (ss_hot), 1.8463 (ff_cold), 1.8471 (ff_hot) | | conv | extracted |
+| Overload: +0.75 V and -0.75 V codes and flags (rows conv_clip_*, conv_ovr_*), and the next level after each | 1023 and 0 with flags, next level on the line | 1023 and 0, each with its flag, at every corner; next level within 0.63 LSB | ss_cold | conv | extracted |
 | beta_eff of one multiply step | reported | 1.8449 (tt), 1.8430 (ss_cold), 1.8456 (ss_hot), 1.8472 (ff_cold), 1.8484 (ff_hot) | | model (its mdac_step deck) | extracted |
 | conv's beta against mdac_step's beta_eff (design review G3) | at most 0.25% | 0.068% (conv 0.0005 to 0.068% below beta_eff) | ff_hot | conv, model (its mdac_step deck) | extracted |
 | OTA DC gain, least over +-0.35 V a side, common mode at vcm and vcm +-5 mV | at least 55 dB | 60.6 dB (65.3 at tt) | ss_hot | ota_dc | extracted |
@@ -111,15 +111,20 @@ default 10 fC charge tolerance, before the 3 fC of design notes 9.14, and were n
 The whole-converter bench conv is 256 active and 400 stopped clock cycles. The narrowed estimation
 engine's searches and weights stop the phases for 185 more cycles than before, and took conv at tt from
 540 s to 575 s on one thread (design notes, section 8, item 13). In the last CI run, on a clean clone with
-an empty home and eight cores, conv took 480 to 537 s a corner with its five runs at once beside the
-model bench's fifteen (budget 12 min a corner). The model bench took 92 to 110 s a run, the controller's
-flow 637 s on one thread and ctrl_tb 9 s. The whole CI run took 28.5 min, and the three sign-offs 122.4
-CPU-minutes (6,935 s for selra.toml with its four planted faults, 128 s for selra_mdac.toml and 281 s for
-selra_ota.toml). That is over the budget of 100 CPU-minutes, which stands in signoff/pending
-(signoff_cpu). On a machine of two cores the sign-offs alone would take about 62 min of the 120 at which
-CI stops. The flow starts last, because signoff queues the benches in the order of the rows and the
-locked logic rows come last, so it adds about 10 min to the wall time on eight cores. conv's time limit in
-signoff/selra.toml is 30 min, the model bench's 8 min and the flow's 25 min. conv took 27 to 39 min a
+an empty home and eight cores, on a machine two to three times slower than the one of the CI run before
+(design notes, section 9, item 15), conv took 1,944 to 2,252 s a corner with its five runs at once beside
+the model bench's fifteen (budget 12 min a corner, in signoff/pending as conv_runtime). Its 3 fC charge
+tolerance, which keeps the held comparator from turning in one time step (item 14), costs about 1.33 times
+the time points of the default, with which conv took 480 to 537 s a corner on the faster machine. The model
+bench took 234 to 352 s a run, the controller's flow 1,264 s on one thread and ctrl_tb 21 s. The whole CI
+run took 67.5 min, and the three sign-offs 369.5 CPU-minutes (21,356 s for selra.toml with its four planted
+faults, 253 s for selra_mdac.toml and 562 s for selra_ota.toml), against 122.4 CPU-minutes on the faster
+machine at the default tolerance. Both are over the budget of 100 CPU-minutes, which stands in
+signoff/pending (signoff_cpu). On a machine of two cores as slow as this one the sign-offs alone would take
+about 185 min, past the 120 at which CI stops; on one as fast as the earlier, about 68 min. The flow starts
+last, because signoff queues the benches in the order of the rows and the locked logic rows come last.
+conv's time limit in signoff/selra.toml is 75 min, the model bench's 15 min and the flow's 45 min, twice
+the longest times of this machine. conv took 27 to 39 min a
 corner before the controller took over the retiming that eight kit latches had done in the analog netlist
 and the numerics were chosen again by whole runs (doc/design-notes.md, section 9, items 9 to 11).
 

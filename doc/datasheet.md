@@ -208,9 +208,9 @@ Its noise is an estimate from .noise, because ngspice has no periodic noise anal
 | INL, endpoint line, LSB | 0.18 | 0.13 | 0.19 | 0.19 | 0.19 | at most 1 | model | model |
 | input-referred noise, uV | 448 | 394 | 542 | 432 | 525 | | model | model |
 | beta of the model on conv's sequence | 1.8458 | 1.8434 | 1.8465 | 1.8478 | 1.8487 | | model | model |
-| model's beta against conv's, % | 0.066 | 0.076 | 0.046 | 0.050 | 0.086 | at most 0.2 | model, conv | model, extracted |
-| six levels from the two-point line, LSB | 0.19 | 0.16 | 0.28 | 0.53 | 0.31 | at most 2 | conv | extracted |
-| beta estimated on transistors | 1.8446 | 1.8419 | 1.8456 | 1.8469 | 1.8471 | | conv | extracted |
+| model's beta against conv's, % | 0.066 | 0.076 | 0.046 | 0.084 | 0.086 | at most 0.2 | model, conv | model, extracted |
+| six levels from the two-point line, LSB | 0.19 | 0.63 | 0.28 | 0.16 | 0.31 | at most 2 | conv | extracted |
+| beta estimated on transistors | 1.8446 | 1.8419 | 1.8456 | 1.8463 | 1.8471 | | conv | extracted |
 | beta_eff of one multiply step | 1.8449 | 1.8430 | 1.8456 | 1.8472 | 1.8484 | | model (mdac_step deck) | extracted |
 | power, supply and references, mW | 0.222 | 0.170 | 0.277 | 0.252 | 0.303 | at most 0.6 at tt | conv | extracted |
 | OTA DC gain, least over +-0.35 V a side, dB | 65.3 | 64.9 | 60.6 | 66.4 | 63.8 | at least 55 | ota_dc | extracted |
@@ -236,10 +236,10 @@ The worst case of each remaining row is given in the next table, with its corner
 | Cs-to-X switch on-resistance, 0.70 to 1.00 V | 4.14 kohm | at most 9 kohm | ss_cold | tg_ron | schematic |
 | conv's beta against mdac_step's beta_eff | 0.068% | at most 0.25% | ff_hot | conv, model (mdac_step deck) | extracted |
 
-Every conversion at +0.75 V read code 1023 with the over-range flag. At -0.75 V the code was 0 with the
-flag at four corners, but 138 without the flag at ff_cold, where the comparator decided +1 on a residue of
--0.867 V (design notes 9.13). The level converted next lay within 0.53 LSB of the line at every corner
-(conv, extracted).
+Every conversion at +0.75 V read code 1023 and every conversion at -0.75 V code 0, each with the
+over-range flag, at every corner. The level converted next lay within 0.63 LSB of the line at every corner
+(conv, extracted). At ngspice's default charge tolerance the held comparator turned in one time step at
+ff_cold and -0.75 V read 138, so conv runs 3 fC (design notes 9.13 and 9.14).
 
 ### 6.2 Mismatch and offset
 

@@ -567,6 +567,16 @@ extracted netlists (capacitance only).
    2^-10), with codes 1023 and 0 and both flags at every corner. It takes about 1.33 times the time points
    of the default. The deck runs gear, chgtol 3e-15, a 4 ns maximum step and KLU, and conv_clip_lo and
    conv_ovr_lo left signoff/pending.
+15. **conv past its time limit.** The first CI run with the 3 fC tolerance, on a clean clone on a machine
+   slower than the one that measured 7.6 to 8.5 min a corner, stopped conv at its 30 min limit at every
+   corner, with 144 to 152 of the 164 us done. On the same run the model bench's runs took 277 to 370 s
+   against 92 to 110 s in the CI run before, and the flow 1,165 s against 637 s, so the machine was two to
+   three times slower, and the tolerance adds about a third to conv's time points. With the limits raised,
+   the next CI run on the same machine took 1,944 to 2,252 s a corner for conv, 234 to 352 s a run for the
+   model bench and 1,264 s for the flow, 67.5 min in all and 369.5 CPU-minutes for the three sign-offs, every
+   sign-off PASS. The limits stand at twice the longest of these: conv 75 min, the model bench 15 min and the
+   flow 45 min. conv's 12 min a corner and the 100 CPU-minutes stand in signoff/pending (conv_runtime,
+   signoff_cpu). On two cores of such a machine the sign-offs would take about 185 min, past CI's 120.
 
 ## 10. Real-number model (model/)
 
