@@ -331,7 +331,7 @@ if {[info exists ::argv0] && [file tail $::argv0] eq [file tail [info script]]} 
     while {[string match -* [lindex $args 0]]} {
         set args [lassign $args opt value]
         switch -- $opt {
-            -root   { set numerics::root $value }
+            -root    { set numerics::root $value }
             -doc     { set numerics::doc $value }
             -corners { set numerics::corners [split $value ,] }
             default  { numerics::fail "unknown option '$opt' (-root, -doc, -corners)" }

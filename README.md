@@ -119,7 +119,9 @@ the time points of the default, with which conv took 480 to 537 s a corner on th
 bench took 234 to 352 s a run, the controller's flow 1,264 s on one thread and ctrl_tb 21 s. The whole CI
 run took 67.5 min, and the three sign-offs 369.5 CPU-minutes (21,356 s for selra.toml with its four planted
 faults, 253 s for selra_mdac.toml and 562 s for selra_ota.toml), against 122.4 CPU-minutes on the faster
-machine at the default tolerance. Both are over the budget of 100 CPU-minutes, which stands in
+machine at the default tolerance. The next clean-clone run, of the same deck with the flow's limit at
+45 min, took 63.2 min and 347.3 CPU-minutes, with conv at 1,904 to 2,092 s a corner and the flow at 1,222 s.
+Both are over the budget of 100 CPU-minutes, which stands in
 signoff/pending (signoff_cpu). On a machine of two cores as slow as this one the sign-offs alone would take
 about 185 min, past the 120 at which CI stops; on one as fast as the earlier, about 68 min. The flow starts
 last, because signoff queues the benches in the order of the rows and the locked logic rows come last.
