@@ -6,9 +6,10 @@ Selra design review table
 ===========
 
 The table below lists every finding of the reviews held on the plan, on the first landing, on the corners
-and layout landing (H) and on the retiming plan (J). Each row gives the failing case, its severity, what the
-design does about it (or why nothing), and the test or run that covers it. Tests are run by ``make test``,
-and benches and rows by ``signoff run signoff/selra.toml`` unless a make target is named.
+and layout landing (H), on the retiming plan (J) and on the documents (K). Each row gives the failing case,
+its severity, what the design does about it (or why nothing), and the test or run that covers it. Tests are
+run by ``make test``, and benches and rows by ``signoff run signoff/selra.toml`` unless a make target is
+named.
 
 .. list-table::
    :header-rows: 1
@@ -262,3 +263,8 @@ and benches and rows by ``signoff run signoff/selra.toml`` unless a make target 
        resume run1 rises first. Every control resets to its idle value.
      - tests/rtl tb_stop, clk_timing (clk_phase_count 0 and clk_pulse_min over three stops and resumes),
        ctrl_tb (the order of run1 and run2 at every stop and resume, the phases of each running stretch)
+   * - K1
+     - The power figure, read as the converter's, left out the controller, which conv runs as logic.
+     - minor
+     - The datasheet and README name it the analog top's power, controller not included.
+     - conv (row power)

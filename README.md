@@ -64,7 +64,7 @@ sign-off (`signoff run signoff/selra.toml`) makes all of them.
 | conv's eight levels on the model, two-point line (R13) | at most 2 LSB | 0.13 LSB (0 at the other corners) | ss_cold | model | model |
 | Six levels from the two-point line (conv_tt) | at most 2 LSB | 0.19 LSB | tt | conv | extracted |
 | Six levels from the two-point line at every corner (conv_all) | at most 2 LSB | 0.63 LSB (tt 0.19, ss_hot 0.28, ff_cold 0.16, ff_hot 0.31) | ss_cold | conv | extracted |
-| Power, supply and references over whole conversions | at most 0.6 mW | 0.222 mW | tt | conv | extracted |
+| Power of the analog top, supply and references over whole conversions (controller not included) | at most 0.6 mW | 0.222 mW | tt | conv | extracted |
 | beta estimated on transistors (two agreeing single-pair estimates, mean) | reported | 1.8446 (tt), 1.8419 (ss_cold), 1.8456 (ss_hot), 1.8463 (ff_cold), 1.8471 (ff_hot) | | conv | extracted |
 | Overload: +0.75 V and -0.75 V codes and flags (rows conv_clip_*, conv_ovr_*), and the next level after each | 1023 and 0 with flags, next level on the line | 1023 and 0, each with its flag, at every corner; next level within 0.63 LSB | ss_cold | conv | extracted |
 | beta_eff of one multiply step | reported | 1.8449 (tt), 1.8430 (ss_cold), 1.8456 (ss_hot), 1.8472 (ff_cold), 1.8484 (ff_hot) | | model (its mdac_step deck) | extracted |

@@ -212,7 +212,7 @@ Its noise is an estimate from .noise, because ngspice has no periodic noise anal
 | six levels from the two-point line, LSB | 0.19 | 0.63 | 0.28 | 0.16 | 0.31 | at most 2 | conv | extracted |
 | beta estimated on transistors | 1.8446 | 1.8419 | 1.8456 | 1.8463 | 1.8471 | | conv | extracted |
 | beta_eff of one multiply step | 1.8449 | 1.8430 | 1.8456 | 1.8472 | 1.8484 | | model (mdac_step deck) | extracted |
-| power, supply and references, mW | 0.222 | 0.170 | 0.277 | 0.252 | 0.303 | at most 0.6 at tt | conv | extracted |
+| power of the analog top, supply and references (controller not included), mW | 0.222 | 0.170 | 0.277 | 0.252 | 0.303 | at most 0.6 at tt | conv | extracted |
 | OTA DC gain, least over +-0.35 V a side, dB | 65.3 | 64.9 | 60.6 | 66.4 | 63.8 | at least 55 | ota_dc | extracted |
 | MDAC loop phase margin, worst state, deg | 82.9 | 81.8 | 82.2 | 82.8 | 83.1 | at least 60 | mdac_loop | extracted |
 | CMFB loop phase margin, worst state, deg | 88.7 | 87.1 | 90.2 | 89.0 | 89.3 | at least 45 | mdac_loop | extracted |
@@ -258,7 +258,8 @@ Offset is reported before any trim and does not gate. The 32 mV limit is half th
 ### 6.3 Power by block
 
 The power at tt divides among the blocks as the table below gives, each from the run named beside it.
-The converter as a whole draws 0.222 mW in conv, supply and references together.
+The analog top draws 0.222 mW in conv, supply and references together. The controller's power is not
+included.
 
 | block | power at tt | run |
 |---|---|---|

@@ -56,8 +56,8 @@ extracted netlists (capacitance only).
    devices are three L = 7 um devices in series.
 3. **No start on a 100 us ramp until 1.71 V.** The start-up released as soon as vbn rose. It now senses the
    current of a cascoded NMOS unit against a weak PMOS leaker, NOR-ed with pd, and re-arms if the core falls.
-4. **Over budget, left open.** The bias draws 27.1 uA (48.9 uW) at tt against about 25 uA budgeted. The whole
-   converter is at 0.22 mW against 0.6 mW, so the bias is left as it is.
+4. **Over budget, left open.** The bias draws 27.1 uA (48.9 uW) at tt against about 25 uA budgeted. The analog
+   top is at 0.22 mW against 0.6 mW, so the bias is left as it is.
 
 ## 4. OTA (selra_ota) and its benches
 
